@@ -1,0 +1,30 @@
+Brulat power and read energy, low-power mode at 25 MHz
+
+* ------------------------------------------------------------------------
+* Macro, loads and pins
+* ------------------------------------------------------------------------
+.include macro.inc
+.include stimulus/power_lp.inc
+
+* ------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------
+* cycles 0 to 31 read and write in turn, 32 to 40 only read
+.tran 0.25n 1661n
+.save i(vvdd)
+
+* ------------------------------------------------------------------------
+* Measurements
+* ------------------------------------------------------------------------
+* Read energy starts one cycle after the last write, so that the restore
+* of the write bitlines when WE falls is not counted as a read.
+.meas tran supply_avg  avg    i(vvdd)  from=20n    to=1300n
+.meas tran read_charge integ  i(vvdd)  from=1340n  to=1660n
+
+.meas tran power_uw        param='-supply_avg*vdd*1e6'
+.meas tran read_energy_pj  param='-read_charge*vdd/8*1e12'
+.control
+run
+rusage tranpoints traniter trantime
+.endc
+.end

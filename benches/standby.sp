@@ -1,0 +1,27 @@
+Brulat standby current, clocks stopped low
+
+* ------------------------------------------------------------------------
+* Macro, loads and pins
+* ------------------------------------------------------------------------
+.include macro.inc
+.include stimulus/standby.inc
+
+* ------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------
+* Zeros are written into every word, then the clocks stop low with WE high
+* and DIN all ones, which opposes every stored bit so that both write
+* access devices of each cell leak.
+.tran 0.1n 581n
+.save i(vvdd)
+
+* ------------------------------------------------------------------------
+* Measurements
+* ------------------------------------------------------------------------
+.meas tran supply_avg avg i(vvdd) from=480n to=580n
+.meas tran idd_ua param='-supply_avg*1e6'
+.control
+run
+rusage tranpoints traniter trantime
+.endc
+.end

@@ -1,0 +1,78 @@
+# ------------------------------------------------------------------------
+# sequence.py  array test sequence and its expected reads
+# ------------------------------------------------------------------------
+
+from dataclasses import dataclass
+
+WORDS = 16
+BITS = 16
+MASK = (1 << BITS) - 1
+
+# Cycles 0 to 47 are the checkerboard sequence that bit_errors counts.
+MAIN_CYCLES = 48
+
+# Same-address cycles that follow it, counted apart as same_address_errors.
+# The write of cycle 49 turns ones into zeros in the word that the same
+# cycle reads, with WCLK rising early, to catch a read that returns new data.
+SAME_ADDRESS_WORD = 5
+WCLK_LEAD_NS = 0.2
+
+
+@dataclass(frozen=True)
+class Cycle:
+    index: int
+    read: int | None             # word read, None when the read is not checked
+    expect: int | None
+    write: int | None            # word written, None when WE is low
+    data: int
+    wclk_lead: bool = False      # WCLK rises WCLK_LEAD_NS early
+    same_address: bool = False   # counted in same_address_errors
+
+
+def checkerboard(word):
+    return 0x5555 if word % 2 == 0 else 0xAAAA
+
+
+def inverse(value):
+    return ~value & MASK
+
+
+def main_sequence():
+    cycles = [Cycle(0, None, None, 0, checkerboard(0))]
+
+    # reads of the word just written, writes of the checkerboard
+    for k in range(1, 16):
+        cycles.append(Cycle(k, k - 1, checkerboard(k - 1), k, checkerboard(k)))
+
+    # each word read while its lower neighbour takes the inverse
+    for k in range(16, 32):
+        j = k - 16
+        write = j - 1 if j > 0 else None
+        data = inverse(checkerboard(j - 1)) if j > 0 else 0
+        cycles.append(Cycle(k, j, checkerboard(j), write, data))
+
+    # inverse read back, word 15 inverted at the first cycle
+    for k in range(32, 48):
+        j = k - 32
+        write = 15 if k == 32 else None
+        data = inverse(checkerboard(15)) if k == 32 else 0
+        cycles.append(Cycle(k, j, inverse(checkerboard(j)), write, data))
+    return cycles
+
+
+def same_address_sequence():
+    word = SAME_ADDRESS_WORD
+    return [
+        Cycle(48, 4, inverse(checkerboard(4)), word, MASK, same_address=True),
+        Cycle(49, word, MASK, word, 0x0000, wclk_lead=True, same_address=True),
+        Cycle(50, word, 0x0000, word, MASK, wclk_lead=True, same_address=True),
+        Cycle(51, word, MASK, None, 0, same_address=True),
+    ]
+
+
+def array_sequence():
+    return main_sequence() + same_address_sequence()
+
+
+def checked_bits(cycles):
+    return sum(BITS for cycle in cycles if cycle.read is not None)

@@ -1,0 +1,144 @@
+====================
+Brulat design review
+====================
+
+1 Method
+========
+
+The plan was read against the specification by reviewers who had no part in
+it. Each finding below was worked as a concrete case by hand calculation,
+then fixed in the plan or the circuit. No limit of the specification was
+eased. The second part holds two cases found in a later reading of the plan,
+each checked by simulation of the macro.
+
+2 Findings on the plan
+======================
+
+The table gives each finding with the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - At ss, 1.45 V and 0 C, a read address latch closed from the buffered
+       PRE_B spine lets the address launched 0.5 ns after the edge through,
+       so every read of the second phase returns the next word.
+     - high
+     - The latch is closed by its own NOR of RCLK and the delayed RCLK, one
+       stage after the pin. Read benches move RA to a word of opposite data
+       0.5 ns after each edge.
+     - read_fast, read_lp, array_fast, array_lp
+   * - DR2
+     - A write word line still above threshold when data launched 0.5 ns
+       after the edge reaches the bitlines overwrites the word just written.
+     - medium
+     - WWL falls from the undelayed WCLK through two stages, the enable NAND
+       and the word-line NOR, budgeted at 0.25 ns.
+     - array_fast, array_lp at every corner (writes in most cycles)
+   * - DR3
+     - A stuck read address bit aliases onto a word with the same
+       checkerboard data, so all 512 inverse reads pass.
+     - medium
+     - Cycles 1 to 15 read the word just written, where an upward alias
+       lands on an unwritten word. 752 bits are checked.
+     - bit_errors of array_fast and array_lp
+   * - DR4
+     - The kit's sf section has the fast NMOS, the easiest write. At fs and
+       1.45 V the mismatch of a minimum access device removes most of a
+       350 mV nominal margin.
+     - high
+     - The locked row stays at sf. The project row write_margin_fs runs fs
+       at 0 and 70 C with 50 samples against 150 mV, and the cell is sized
+       for it.
+     - write_margin, write_margin_fs
+   * - DR5
+     - A low-power full-array run at a 0.1 ns step and faults on the
+       every-corner rows push CI past its time.
+     - high
+     - Step argument 0.25 ns in low-power benches, 0.1 ns in fast ones, only
+       measured nodes saved, signoff -j 6.
+     - CI wall time, recorded in the README
+   * - DR6
+     - A drawn column with only cells, precharge and latch differs from the
+       subcircuit it replaces.
+     - medium
+     - brulat_column_edge holds exactly the devices of brulat_column,
+       including the whole column I/O.
+     - LVS of the drawn column (not built yet)
+   * - DR7
+     - A checkerboard in standby leaves half the cells in the low-leakage
+       state.
+     - low
+     - The standby bench writes 0x0000 into every word.
+     - standby
+   * - DR8
+     - The bitline restore after WE falls was counted as read energy.
+     - low
+     - Read energy is integrated over 8 read-only cycles that start one
+       cycle after the last write.
+     - power_lp read_energy_pj
+   * - DR9
+     - Access stage delays were optimistic against kit gates at ss.
+     - low
+     - Budget of 2.2 ns at ss and 1.62 V, read devices at least 0.65 um
+       wide, RWL_EN spine load listed.
+     - read_fast
+   * - DR10
+     - Clock energy was low by a factor of 2.5.
+     - low
+     - Energy table corrected to 2.15 pJ a cycle.
+     - power_lp
+   * - DR11
+     - A low-power bench on vdd_lp under a row that sets vdd runs at the
+       wrong supply.
+     - low
+     - Every bench is fed from vdd except array_lp, which uses vdd_lp.
+     - bench decks, signoff's supply check
+   * - DR12
+     - SPEED = 1 below 1.62 V runs the short non-overlap.
+     - low
+     - SPEED is 1 only with VDD at least 1.62 V and changes only while RCLK
+       is low.
+     - operating conditions of the README
+
+3 Cases of the second reading
+=============================
+
+Both cases held for the plan as written and were fixed as follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - SR1
+     - Standby with WE = 1 and DIN = 0x0000 left over from the zero writes
+       matches every cell, so neither write access device leaks. With
+       DIN = 0xFFFF both leak, and the row can pass in an easy state.
+     - low
+     - After the zero writes the standby bench stops both clocks low and
+       sets WE = 1 and DIN = 0xFFFF after the last WCLK fall, the state
+       that opposes every stored bit.
+     - standby
+   * - SR2
+     - A read and a write of the same word in one cycle race at RCLK fall.
+       WWL could rise and flip the cell while RWL and LAT_EN are still on,
+       so DOUT latches the new data. No bench read and wrote one word in one
+       cycle.
+     - medium
+     - The write decoder holds WWL low until a six-stage copy of WCLK is
+       high too, so the write starts after RWL is off and the output latch
+       is closed. The array benches add four cycles that read and write
+       word 5 in the same cycle, writing zeros over ones with WCLK 0.2 ns
+       early.
+     - same_address_fast, same_address_lp at every corner

@@ -1,0 +1,68 @@
+* ------------------------------------------------------------------------
+* brulat_ralatch.sp  read address latch with its local clock gate
+* ------------------------------------------------------------------------
+
+.include brulat_gates.sp
+
+* ------------------------------------------------------------------------
+* Local clock gate
+* ------------------------------------------------------------------------
+
+.subckt brulat_ralatch_nor a b y vdd vss
+xpa  n1  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.18  ad=0.487  as=0.487  pd=3.94  ps=3.94  $ stack of two, doubled
+xpb  y   b  n1   vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.18  ad=0.487  as=0.487  pd=3.94  ps=3.94  $ stack of two, doubled
+xna  y   a  vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.365  as=0.365  pd=3.10  ps=3.10  $ closes the latch within 0.25 ns at ss
+xnb  y   b  vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.365  as=0.365  pd=3.10  ps=3.10  $ equal to the RCLK side
+.ends
+
+* ------------------------------------------------------------------------
+* One latch bit, transparent while OPEN is high
+* ------------------------------------------------------------------------
+
+.subckt brulat_ralatch_bit d rclk rclk_d open close q q_b vdd vss
+
+* clocked input inverter, store = not D
+* The clock devices sit next to the store, and RCLK cuts the pull-up itself
+* one gate before the local NOR turns the pull-down off. The pull-up uses
+* L = 0.18 um because a wide PMOS at 0.15 um leaks about 25 nA/um at ff, 70 C.
+xpd   up1    d       vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.18  ad=0.365  as=0.365  pd=3.10  ps=3.10  $ stack of three, widened
+xpk2  up2    rclk_d  up1    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.18  ad=0.365  as=0.365  pd=3.10  ps=3.10  $ stack of three, widened
+xpk1  store  rclk    up2    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.18  ad=0.365  as=0.365  pd=3.10  ps=3.10  $ stack of three, widened
+xnk   store  open    down1  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ stack of two, doubled
+xnd   down1  d       vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ stack of two, doubled
+
+* keeper, active while closed
+* Longer channels let the input stage win the short overlap as the latch
+* opens, while CLOSE is still high.
+xfwd  store  back    vdd    vss  brulat_inv1
+xpf1  kp     back    vdd    vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.30  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak keeper
+xpf2  store  open    kp     vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.30  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak keeper
+xnf2  store  close   kn     vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.30  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak keeper
+xnf1  kn     back    vss    vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.30  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ weak keeper
+
+* outputs to the predecoder
+xq    store  q       vdd    vss  brulat_inv1
+xqb   back   q_b     vdd    vss  brulat_inv1
+
+.ends
+
+* ------------------------------------------------------------------------
+* Read address latch
+* ------------------------------------------------------------------------
+
+.subckt brulat_ralatch ra0 ra1 ra2 ra3 rclk rclk_d a0 a1 a2 a3 ab0 ab1 ab2 ab3 vdd vss
+
+* local clock gate
+* OPEN is taken from the pin here, never from the PRE_B spine, so the latch
+* closes within one gate of RCLK rising and holds an address launched
+* 0.5 ns after the edge.
+xopen   rclk   rclk_d  open   vdd  vss  brulat_ralatch_nor
+xclose  open   close   vdd    vss  brulat_inv1
+
+* address bits
+xbit0   ra0  rclk  rclk_d  open  close  a0  ab0  vdd  vss  brulat_ralatch_bit
+xbit1   ra1  rclk  rclk_d  open  close  a1  ab1  vdd  vss  brulat_ralatch_bit
+xbit2   ra2  rclk  rclk_d  open  close  a2  ab2  vdd  vss  brulat_ralatch_bit
+xbit3   ra3  rclk  rclk_d  open  close  a3  ab3  vdd  vss  brulat_ralatch_bit
+
+.ends

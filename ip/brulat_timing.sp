@@ -1,0 +1,73 @@
+* ------------------------------------------------------------------------
+* brulat_timing.sp  read clock delay chain and spine drivers
+* ------------------------------------------------------------------------
+
+.include brulat_gates.sp
+
+* ------------------------------------------------------------------------
+* Delay stages
+* ------------------------------------------------------------------------
+* Long channels buy delay for less switched charge than extra stages would.
+* Equal widths leave rise and fall unequal, which cancels over each pair.
+
+.subckt brulat_timing_long a y vdd vss
+xp  y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.45  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ 300 ps a stage at ss 1.45 V
+xn  y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.45  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ same length as the PMOS
+.ends
+
+* ------------------------------------------------------------------------
+* Timing block
+* ------------------------------------------------------------------------
+
+.subckt brulat_timing rclk speed rclk_d pre_b rwl_en lat_en vdd vss
+
+* clock and mode inputs
+xin     rclk     rclk_b   vdd  vss  brulat_inv2
+xspeed  speed    speed_b  vdd  vss  brulat_inv1
+
+* short section, taps for fast mode
+xs1     rclk_b   short1   vdd  vss  brulat_inv1
+xs2     short1   short2   vdd  vss  brulat_inv1
+xs3     short2   short3   vdd  vss  brulat_inv1
+xs4     short3   short4   vdd  vss  brulat_inv1
+
+* long section, taps for low-power mode
+* The NOR holds the section at its RCLK-low levels while SPEED is high, so
+* it draws no power in fast mode and the mux sees no step at a mode change.
+xgate   short4   speed    long0    vdd  vss  brulat_nor2
+xl1     long0    long1    vdd  vss  brulat_timing_long
+xl2     long1    long2    vdd  vss  brulat_timing_long
+xl3     long2    long3    vdd  vss  brulat_timing_long
+
+* T_p select, delayed RCLK inverted
+xpf     short4   speed    tp_fast  vdd  vss  brulat_nand2
+xpl     long3    speed_b  tp_low   vdd  vss  brulat_nand2
+xpm     tp_fast  tp_low   tp_b     vdd  vss  brulat_nand2
+
+* T_h select
+xhf     short2   speed    th_fast  vdd  vss  brulat_nand2
+xhl     long1    speed_b  th_low   vdd  vss  brulat_nand2
+xhm     th_fast  th_low   th_b     vdd  vss  brulat_nand2
+
+* delayed clock for the address latch
+* Two long stages hold the latch shut until the word line is off.
+xdly1   tp_b     dly1     vdd  vss  brulat_timing_long
+xdly2   dly1     dly2     vdd  vss  brulat_timing_long
+xdly3   dly2     rclk_d   vdd  vss  brulat_inv2
+
+* PRE_B = RCLK or RCLK(T_p)
+xpre1   rclk_b   tp_b     pre_or   vdd  vss  brulat_nand2
+xpre2   pre_or   pre_n    vdd  vss  brulat_inv2
+xpre3   pre_n    pre_b    vdd  vss  brulat_inv8
+
+* RWL_EN = RCLK and RCLK(T_p)
+xrwl1   rclk_b   tp_b     rwl_and  vdd  vss  brulat_nor2
+xrwl2   rwl_and  rwl_n    vdd  vss  brulat_inv2
+xrwl3   rwl_n    rwl_en   vdd  vss  brulat_inv8
+
+* LAT_EN = RCLK and RCLK(T_h)
+xlat1   rclk_b   th_b     lat_and  vdd  vss  brulat_nor2
+xlat2   lat_and  lat_n    vdd  vss  brulat_inv2
+xlat3   lat_n    lat_en   vdd  vss  brulat_inv8
+
+.ends

@@ -1,0 +1,128 @@
+* ------------------------------------------------------------------------
+* brulat_wdec.sp  static write decoder and word-line drivers
+* ------------------------------------------------------------------------
+
+.include brulat_gates.sp
+
+.subckt brulat_wdec wa0 wa1 wa2 wa3 we wclk
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ vdd vss
+
+* ------------------------------------------------------------------------
+* Address and enable buffers
+* ------------------------------------------------------------------------
+xa0n  wa0   a0n   vdd  vss  brulat_inv1
+xa0t  a0n   a0t   vdd  vss  brulat_inv1
+xa1n  wa1   a1n   vdd  vss  brulat_inv1
+xa1t  a1n   a1t   vdd  vss  brulat_inv1
+xa2n  wa2   a2n   vdd  vss  brulat_inv1
+xa2t  a2n   a2t   vdd  vss  brulat_inv1
+xa3n  wa3   a3n   vdd  vss  brulat_inv1
+xa3t  a3n   a3t   vdd  vss  brulat_inv1
+xwen  we    wen   vdd  vss  brulat_inv1
+xwet  wen   wet   vdd  vss  brulat_inv1
+
+* ------------------------------------------------------------------------
+* Predecode, low pair WA1 WA0
+* ------------------------------------------------------------------------
+xlo0n  a1n  a0n  lo0n  vdd  vss  brulat_nand2
+xlo1n  a1n  a0t  lo1n  vdd  vss  brulat_nand2
+xlo2n  a1t  a0n  lo2n  vdd  vss  brulat_nand2
+xlo3n  a1t  a0t  lo3n  vdd  vss  brulat_nand2
+xlo0   lo0n  lo0  vdd  vss  brulat_inv2
+xlo1   lo1n  lo1  vdd  vss  brulat_inv2
+xlo2   lo2n  lo2  vdd  vss  brulat_inv2
+xlo3   lo3n  lo3  vdd  vss  brulat_inv2
+
+* ------------------------------------------------------------------------
+* Predecode, high pair WA3 WA2 with WE
+* ------------------------------------------------------------------------
+xhi0n  a3n  a2n  wet  hi0n  vdd  vss  brulat_nand3
+xhi1n  a3n  a2t  wet  hi1n  vdd  vss  brulat_nand3
+xhi2n  a3t  a2n  wet  hi2n  vdd  vss  brulat_nand3
+xhi3n  a3t  a2t  wet  hi3n  vdd  vss  brulat_nand3
+xhi0   hi0n  hi0  vdd  vss  brulat_inv2
+xhi1   hi1n  hi1  vdd  vss  brulat_inv2
+xhi2   hi2n  hi2  vdd  vss  brulat_inv2
+xhi3   hi3n  hi3  vdd  vss  brulat_inv2
+
+* ------------------------------------------------------------------------
+* Write clock enable
+* ------------------------------------------------------------------------
+* WWL rises only after the delayed copy of WCLK is high too, so a write never
+* reaches a cell that the read of the same cycle is still sensing. WWL falls
+* from the undelayed WCLK, two stages after the pin.
+xhold1  wclk   hold1  vdd  vss  brulat_wdec_slow
+xhold2  hold1  hold2  vdd  vss  brulat_wdec_slow
+xhold3  hold2  hold3  vdd  vss  brulat_wdec_slow
+xhold4  hold3  hold4  vdd  vss  brulat_wdec_slow
+xhold5  hold4  hold5  vdd  vss  brulat_wdec_slow
+xhold6  hold5  hold6  vdd  vss  brulat_wdec_slow
+xen     wclk   hold6  en_b  vdd  vss  brulat_wdec_enable
+
+* ------------------------------------------------------------------------
+* Row select and word-line drivers, row = 4 WA3:WA2 + WA1:WA0
+* ------------------------------------------------------------------------
+xsel0   lo0  hi0  sel0   vdd  vss  brulat_nand2
+xsel1   lo1  hi0  sel1   vdd  vss  brulat_nand2
+xsel2   lo2  hi0  sel2   vdd  vss  brulat_nand2
+xsel3   lo3  hi0  sel3   vdd  vss  brulat_nand2
+xsel4   lo0  hi1  sel4   vdd  vss  brulat_nand2
+xsel5   lo1  hi1  sel5   vdd  vss  brulat_nand2
+xsel6   lo2  hi1  sel6   vdd  vss  brulat_nand2
+xsel7   lo3  hi1  sel7   vdd  vss  brulat_nand2
+xsel8   lo0  hi2  sel8   vdd  vss  brulat_nand2
+xsel9   lo1  hi2  sel9   vdd  vss  brulat_nand2
+xsel10  lo2  hi2  sel10  vdd  vss  brulat_nand2
+xsel11  lo3  hi2  sel11  vdd  vss  brulat_nand2
+xsel12  lo0  hi3  sel12  vdd  vss  brulat_nand2
+xsel13  lo1  hi3  sel13  vdd  vss  brulat_nand2
+xsel14  lo2  hi3  sel14  vdd  vss  brulat_nand2
+xsel15  lo3  hi3  sel15  vdd  vss  brulat_nand2
+
+xwwl0   sel0   en_b  wwl0   vdd  vss  brulat_wdec_driver
+xwwl1   sel1   en_b  wwl1   vdd  vss  brulat_wdec_driver
+xwwl2   sel2   en_b  wwl2   vdd  vss  brulat_wdec_driver
+xwwl3   sel3   en_b  wwl3   vdd  vss  brulat_wdec_driver
+xwwl4   sel4   en_b  wwl4   vdd  vss  brulat_wdec_driver
+xwwl5   sel5   en_b  wwl5   vdd  vss  brulat_wdec_driver
+xwwl6   sel6   en_b  wwl6   vdd  vss  brulat_wdec_driver
+xwwl7   sel7   en_b  wwl7   vdd  vss  brulat_wdec_driver
+xwwl8   sel8   en_b  wwl8   vdd  vss  brulat_wdec_driver
+xwwl9   sel9   en_b  wwl9   vdd  vss  brulat_wdec_driver
+xwwl10  sel10  en_b  wwl10  vdd  vss  brulat_wdec_driver
+xwwl11  sel11  en_b  wwl11  vdd  vss  brulat_wdec_driver
+xwwl12  sel12  en_b  wwl12  vdd  vss  brulat_wdec_driver
+xwwl13  sel13  en_b  wwl13  vdd  vss  brulat_wdec_driver
+xwwl14  sel14  en_b  wwl14  vdd  vss  brulat_wdec_driver
+xwwl15  sel15  en_b  wwl15  vdd  vss  brulat_wdec_driver
+
+.ends
+
+* ------------------------------------------------------------------------
+* Hold-off stage, long channel for delay at low current
+* ------------------------------------------------------------------------
+.subckt brulat_wdec_slow a y vdd vss
+xp  y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.50  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ long channel sets the stage delay
+xn  y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ long channel sets the stage delay
+.ends
+
+* ------------------------------------------------------------------------
+* Enable NAND, drives 16 driver inputs and the spine
+* ------------------------------------------------------------------------
+.subckt brulat_wdec_enable a b y vdd vss
+xpa  y   a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.00  l=0.18  ad=1.160  as=1.160  pd=8.58  ps=8.58  $ raises 110 fF fast, the WWL hold edge
+xpb  y   b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.00  l=0.18  ad=1.160  as=1.160  pd=8.58  ps=8.58  $ raises 110 fF fast, the WWL hold edge
+xna  y   a  n1   vss  sky130_fd_pr__nfet_01v8  w=3.00  l=0.15  ad=0.870  as=0.870  pd=6.58  ps=6.58  $ stack of two, WWL rise is not critical
+xnb  n1  b  vss  vss  sky130_fd_pr__nfet_01v8  w=3.00  l=0.15  ad=0.870  as=0.870  pd=6.58  ps=6.58  $ stack of two, WWL rise is not critical
+.ends
+
+* ------------------------------------------------------------------------
+* Word-line driver, WWL = NOR(select, enable)
+* ------------------------------------------------------------------------
+.subckt brulat_wdec_driver sel en_b wwl vdd vss
+xps  mid  sel   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.18  ad=0.487  as=0.487  pd=3.94  ps=3.94  $ rise has half a cycle
+xpe  wwl  en_b  mid  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.18  ad=0.487  as=0.487  pd=3.94  ps=3.94  $ rise has half a cycle
+xns  wwl  sel   vss  vss  sky130_fd_pr__nfet_01v8  w=1.00  l=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58  $ holds an unselected row low
+xne  wwl  en_b  vss  vss  sky130_fd_pr__nfet_01v8  w=2.00  l=0.15  ad=0.580  as=0.580  pd=4.58  ps=4.58  $ 45 fF below threshold in 0.1 ns at ss
+.ends

@@ -1,0 +1,166 @@
+# ------------------------------------------------------------------------
+# test_access.py  read access on crossings of known time
+# ------------------------------------------------------------------------
+
+import io
+from contextlib import redirect_stderr, redirect_stdout
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from brulat.access import last_crossing, main
+from brulat.sequence import BITS
+from brulat.spicedata import write_table
+
+VDD = 1.8
+START = 20.0
+PERIOD = 10.0
+EDGE_3 = START + 3 * PERIOD
+EDGE_4 = START + 4 * PERIOD
+END = START + 6 * PERIOD
+
+
+def call(main, arguments):
+    stdout, stderr = io.StringIO(), io.StringIO()
+    with redirect_stdout(stdout), redirect_stderr(stderr):
+        code = main([str(item) for item in arguments])
+    return SimpleNamespace(returncode=code, stdout=stdout.getvalue(),
+                           stderr=stderr.getvalue())
+
+
+def run_access(path, *cycles):
+    return call(main, [path, "--vdd", VDD, "--start", START,
+                       "--period", PERIOD, "--cycles", *(cycles or (3, 4))])
+
+
+def figures(stdout):
+    pairs = (line.split(" = ") for line in stdout.splitlines())
+    return {name: float(value) for name, value in pairs}
+
+
+def ramp(at, start, stop, width=0.1):
+    return [(at, start), (at + width, stop)]
+
+
+def read_waves(late_bit=None, late_cycle=3, late_ns=1.6):
+    """Every bit rises in cycle 2, falls in cycle 3 and rises in cycle 4.
+
+    Ramps take 0.1 ns, so a bit crosses VDD/2 0.05 ns after its ramp
+    starts. Bit 2 pulses high early in cycle 4, as DOUT can when the
+    output latch opens on a precharged bitline.
+    """
+    waves = []
+    for bit in range(BITS):
+        fall = EDGE_3 + 1.0
+        rise = EDGE_4 + 1.2
+        if bit == late_bit and late_cycle == 3:
+            fall = EDGE_3 + late_ns
+        if bit == late_bit and late_cycle == 4:
+            rise = EDGE_4 + late_ns
+        points = [(0.0, 0.0)]
+        points += ramp(START + 2 * PERIOD + 1.0, 0.0, VDD)
+        points += ramp(fall, VDD, 0.0)
+        if bit == 2:
+            points += ramp(EDGE_4 + 0.4, 0.0, VDD)
+            points += ramp(EDGE_4 + 0.7, VDD, 0.0)
+        points += ramp(rise, 0.0, VDD)
+        points.append((END, VDD))
+        waves.append(points)
+    return waves
+
+
+def write_waves(path, waves, end=END):
+    grid = np.unique(np.concatenate([[time for time, _ in wave]
+                                     for wave in waves]))
+    grid = grid[grid <= end]
+    columns = [grid * 1e-9]
+    for wave in waves:
+        times, volts = zip(*wave)
+        columns.append(np.interp(grid, times, volts))
+    names = ["time"] + [f"v(dout{bit})" for bit in range(BITS)]
+    write_table(path, names, columns)
+    return path
+
+
+# ------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------
+
+def test_last_crossing_in_window():
+    time = np.array([0.0, 1.0, 1.02, 1.1, 2.0, 2.1, 5.0])
+    volts = np.array([0.0, 0.0, 0.54, 1.8, 1.8, 0.0, 0.0])
+    assert last_crossing(time, volts, 0.9, 0.0, 2.0) == pytest.approx(
+        1.02 + 0.08 * 0.36 / 1.26)
+    assert last_crossing(time, volts, 0.9, 0.0, 3.0) == pytest.approx(2.05)
+    assert last_crossing(time, volts, 0.9, 2.1, 5.0) is None
+
+
+# ------------------------------------------------------------------------
+# Known access
+# ------------------------------------------------------------------------
+
+# bit 2 pulses before its late rise in cycle 4, so only its last crossing
+# gives 2.35 ns
+@pytest.mark.parametrize(
+    "late_bit, late_cycle, late_ns, access_3, access_4", [
+    (5, 3, 1.6, 1.65, 1.25),
+    (5, 4, 2.3, 1.05, 2.35),
+    (2, 4, 2.3, 1.05, 2.35),
+])
+def test_late_bit(tmp_path, late_bit, late_cycle, late_ns, access_3,
+                  access_4):
+    waves = read_waves(late_bit=late_bit, late_cycle=late_cycle,
+                       late_ns=late_ns)
+    result = run_access(write_waves(tmp_path / "dout.dat", waves))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert list(values) == ["access_ns", "access_c3_ns", "access_c4_ns"]
+    assert values["access_c3_ns"] == pytest.approx(access_3, abs=1e-4)
+    assert values["access_c4_ns"] == pytest.approx(access_4, abs=1e-4)
+    assert values["access_ns"] == pytest.approx(max(access_3, access_4),
+                                                abs=1e-4)
+
+
+def test_uneven_ramp_is_interpolated(tmp_path):
+    waves = read_waves()
+    fall = EDGE_3 + 1.7
+    waves[9] = [(0.0, 0.0), (START + 2 * PERIOD + 1.0, 0.0),
+                (START + 2 * PERIOD + 1.1, VDD), (fall, VDD),
+                (fall + 0.02, 1.26), (fall + 0.1, 0.0),
+                (EDGE_4 + 1.2, 0.0), (EDGE_4 + 1.3, VDD), (END, VDD)]
+    result = run_access(write_waves(tmp_path / "dout.dat", waves), 3)
+    assert result.returncode == 0, result.stderr
+    # 1.26 V down to 0 over 0.08 ns passes 0.9 V 0.08 * 0.36 / 1.26 later
+    expected = 1.72 + 0.08 * 0.36 / 1.26
+    assert figures(result.stdout) == {
+        "access_ns": pytest.approx(expected, abs=1e-4),
+        "access_c3_ns": pytest.approx(expected, abs=1e-4)}
+
+
+# ------------------------------------------------------------------------
+# Faults
+# ------------------------------------------------------------------------
+
+def test_bit_without_crossing_fails(tmp_path):
+    waves = read_waves()
+    waves[11] = [(0.0, 0.0), (END, 0.0)]
+    result = run_access(write_waves(tmp_path / "dout.dat", waves))
+    assert result.returncode != 0
+    assert "dout11 never crosses" in result.stderr
+    assert result.stdout == ""
+
+
+def test_crossing_after_the_cycle_does_not_count(tmp_path):
+    waves = read_waves(late_bit=4, late_cycle=3, late_ns=PERIOD + 0.5)
+    result = run_access(write_waves(tmp_path / "dout.dat", waves), 3)
+    assert result.returncode != 0
+    assert "dout4 never crosses" in result.stderr
+
+
+def test_file_ending_inside_cycle_fails(tmp_path):
+    end = EDGE_4 + 5.0
+    result = run_access(write_waves(tmp_path / "dout.dat", read_waves(), end))
+    assert result.returncode != 0
+    assert "not the cycle from 60 to 70 ns" in result.stderr
+    assert result.stdout == ""

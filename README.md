@@ -1,0 +1,102 @@
+# Brulat
+
+Brulat is a 16-word by 16-bit SRAM macro in SKY130 for the side tables that a
+network switch chip reads on every packet. It has one read port and one write
+port, built from 8T cells: a 6T latch written through two NMOS access devices
+and read through a decoupled two-NMOS buffer onto a single read bitline. The
+read bitline is precharged while RCLK is low and swings rail to rail during
+evaluate, so there is no sense amplifier, reference or self-timed sense
+enable. An inverter-chain timing block sets the non-overlap between precharge,
+read word line and output latch, and the SPEED pin switches it between a fast
+mode (100 MHz, 1.62 to 1.98 V) and a low-power mode (25 MHz, 1.45 to 1.65 V).
+The circuit is hand-written SPICE on sky130_fd_pr__nfet_01v8 and
+sky130_fd_pr__pfet_01v8, simulated in ngspice.
+
+## 1 Block diagram
+
+```
+ RA[3:0]        RCLK   SPEED                      WA[3:0]  WE  WCLK
+    |             |      |                           |      |    |
++---v---------+ +-v------v-----+                 +---v------v----v--+
+| read addr   | | timing block |                 | write decoder    |
+| latch       |<+ T_p, T_h     |                 | static, WWL held |
++---+---------+ +--+----+---+--+                 | off until RWL off|
+    |        PRE_B |    |   | LAT_EN             +---+--------------+
++---v---------+    |    |   |                        | WWL[15:0]
+| read decoder|<---+----+ RWL_EN                     |
+| RWL drivers +----------------+  RWL[15:0]          |
++-------------+                |                     |
+                  +------------v---------------------v--------+
+                  |   16 x 16 array of 8T cells, 16 columns    |
+                  +-----+-------------+----------------+-------+
+                        | RBL         | WBL, WBLB      ^
+                  +-----v-------+   +-v----------------+--+
+  PRE_B, LAT_EN ->| column I/O  |   | write drivers       |<-- DIN[15:0], WE
+                  | precharge,  |   +---------------------+
+                  | output latch|
+                  +-----+-------+
+                        v DOUT[15:0]
+```
+
+## 2 Results
+
+RESULTS_TABLE
+
+## 3 Pins and operation
+
+The macro has the following pins.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V in fast mode, 1.45 to 1.65 V in low-power mode |
+| RCLK | input | Read clock. Precharge while low, evaluate while high |
+| RA[3:0] | input | Read address, captured at the RCLK rising edge |
+| DOUT[15:0] | output | Read data, valid one access time after RCLK rises, held through precharge |
+| WCLK | input | Write clock, normally the complement of RCLK. The selected word line is high while WCLK is high |
+| WE | input | Write enable |
+| WA[3:0], DIN[15:0] | input | Write address and data, stable while WCLK is high |
+| SPEED | input | 1 selects fast mode, 0 selects low-power mode |
+
+A read and a write can both happen in every cycle. The write falls in the
+precharge half of the read cycle, so a read returns the data from before that
+cycle's write, even at the same address. The write word line rises only after
+a delayed copy of WCLK, so WCLK may lead the complement of RCLK by up to
+0.2 ns. SPEED may be 1 only while VDD is at least 1.62 V, so it is set to 0
+before the supply is lowered and raised only after the supply is up. It
+changes only while RCLK is low. Clocks stop low.
+
+## 4 Files
+
+| Path | Contents |
+|---|---|
+| ip/ | one subcircuit a file; brulat.sp and the two column files are typed out by scripts/gen_netlists.py |
+| benches/ | ngspice decks, one for each transistor row; stimulus/ and wireloads.inc are typed out by scripts |
+| benches/blocks/ | block benches run by hand (cell leakage, read clock path) |
+| brulat/ | measurement package: bit errors, access time, butterfly SNM, write margin |
+| tests/ | pytest tests of the package, with inputs in tests/cases/ |
+| signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
+| doc/ | design review and design notes |
+
+## 5 Sign-off and tests
+
+The project needs `signoff`, the sign-off command installed on the design
+machine, with ngspice and the sky130A PDK under $PDK_ROOT. Only a run whose
+last line is SIGNOFF PASS is signed off. Every figure that is not met yet, and
+every part of the specification that is not built yet, stands in
+signoff/pending with its reason, which `signoff run` then reports as SIGNOFF
+OPEN.
+
+On a fresh machine, one command simulates the macro at the typical corner in
+both modes, and one installs what the tests need and runs the tests and the
+whole sign-off:
+
+```
+make typical
+bash .ci/run
+```
+
+The test command that CI runs is `make test`. It checks that the generated
+netlists and stimulus equal what the scripts type out, runs the Python tests,
+runs `signoff run -j 6 signoff/brulat.toml`, and prints signoff/pending.
+Working runs of one bench at one corner use
+`signoff sim signoff/brulat.toml BENCH --corner tt`.
