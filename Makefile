@@ -9,7 +9,7 @@ JOBS    ?= 6
 GENERATED := ip/brulat.sp ip/brulat_column.sp ip/brulat_column_edge.sp benches/wireloads.inc
 STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast read_lp power_lp standby)
 
-.PHONY: all netlists check-generated pytest signoff test typical cell-leakage read-path clean
+.PHONY: all netlists check-generated pytest signoff test typical cell-leakage read-path write-hold clean
 
 all: netlists
 
@@ -48,6 +48,9 @@ typical: netlists
 
 cell-leakage:
 	signoff sim $(CONFIG) cell_leakage --corner ff
+
+write-hold:
+	signoff sim $(CONFIG) write_hold --corner ss --at vdd=1.45
 
 read-path:
 	signoff sim $(CONFIG) read_path --corner tt

@@ -11,18 +11,35 @@ Brulat array, fast mode, checkerboard and same-address cycles at 100 MHz
 * ------------------------------------------------------------------------
 * 52 cycles; brulat.biterrors samples DOUT at 90 percent of each cycle
 .tran 0.1n 541n
-.include dout.inc
+.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.save v(vdd) v(rclk) v(wclk) v(xdut.xralatch.open) v(xdut.wwl1) v(xdut.rwl5) v(xdut.wwl5)
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+rusage tranpoints traniter trantime
+wrdata dout.dat v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
 * ------------------------------------------------------------------------
 * Hold budgets
 * ------------------------------------------------------------------------
-* Address latch closed after the RCLK pin rises, at cycle 10
-.save v(rclk) v(wclk) v(xdut.xralatch.open) v(xdut.wwl1)
-.meas tran latch_close_s  trig v(rclk) val={vdd/2} rise=11  targ v(xdut.xralatch.open) val={vdd/2} fall=11
+let half = 0.5*v(vdd)[length(v(vdd))-1]
+set half = "$&half"
 
-* Word 1 is written in cycle 1; its WWL falls under 0.4 V after WCLK falls
-.meas tran wwl_off_s  trig v(wclk) val={vdd/2} fall=2  targ v(xdut.wwl1) val=0.4 fall=1
+* address latch closed after the RCLK pin rises, cycle 10
+meas tran latch_close_s trig v(rclk) val=$half rise=11 targ v(xdut.xralatch.open) val=$half fall=11
 
-.meas tran latch_close_ns  param='latch_close_s*1e9'
-.meas tran wwl_off_ns      param='wwl_off_s*1e9'
+* word 1 is written in cycle 1, its WWL under 0.4 V after WCLK falls
+meas tran wwl_off_s trig v(wclk) val=$half fall=2 targ v(xdut.wwl1) val=0.4 fall=1
+
+* cycle 49 reads and writes word 5, WWL must rise after RWL is off
+meas tran same_gap_s trig v(xdut.rwl5) val=$half td=510n fall=1 targ v(xdut.wwl5) val=$half td=510n rise=1
+
+let latch_close_ns = latch_close_s*1e9
+let wwl_off_ns = wwl_off_s*1e9
+let same_gap_ns = same_gap_s*1e9
+print latch_close_ns wwl_off_ns same_gap_ns
+.endc
 .end

@@ -11,20 +11,22 @@ Brulat power and read energy, low-power mode at 25 MHz
 * ------------------------------------------------------------------------
 * cycles 0 to 31 read and write in turn, 32 to 40 only read
 .tran 0.25n 1661n
-.save i(vvdd)
+.save i(vvdd) v(vdd)
 
 * ------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------
-* Read energy starts one cycle after the last write, so that the restore
-* of the write bitlines when WE falls is not counted as a read.
-.meas tran supply_avg  avg    i(vvdd)  from=20n    to=1300n
-.meas tran read_charge integ  i(vvdd)  from=1340n  to=1660n
-
-.meas tran power_uw        param='-supply_avg*vdd*1e6'
-.meas tran read_energy_pj  param='-read_charge*vdd/8*1e12'
 .control
 run
 rusage tranpoints traniter trantime
+
+* Read energy starts one cycle after the last write, so that the restore
+* of the write bitlines when WE falls is not counted as a read.
+let supply = v(vdd)[length(v(vdd))-1]
+meas tran supply_avg avg i(vvdd) from=20n to=1300n
+meas tran read_charge integ i(vvdd) from=1340n to=1660n
+let power_uw = -supply_avg*supply*1e6
+let read_energy_pj = -read_charge*supply/8*1e12
+print power_uw read_energy_pj
 .endc
 .end

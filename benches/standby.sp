@@ -13,15 +13,16 @@ Brulat standby current, clocks stopped low
 * and DIN all ones, which opposes every stored bit so that both write
 * access devices of each cell leak.
 .tran 0.1n 581n
-.save i(vvdd)
+.save i(vvdd) v(vdd)
 
 * ------------------------------------------------------------------------
 * Measurements
 * ------------------------------------------------------------------------
-.meas tran supply_avg avg i(vvdd) from=480n to=580n
-.meas tran idd_ua param='-supply_avg*1e6'
 .control
 run
 rusage tranpoints traniter trantime
+meas tran supply_avg avg i(vvdd) from=480n to=580n
+let idd_ua = -supply_avg*1e6
+print idd_ua
 .endc
 .end

@@ -2,14 +2,13 @@
 # access.py  read access from RCLK rise to DOUT
 # ------------------------------------------------------------------------
 
-import argparse
 import sys
 
 import numpy as np
 
 from brulat.biterrors import Outputs
 from brulat.sequence import BITS
-from brulat.spicedata import DataError, figure, run
+from brulat.spicedata import DataError, cycle_parser, figure, run
 
 PROGRAM = "brulat.access"
 
@@ -68,14 +67,7 @@ def main(argv=None):
 
 
 def body(argv):
-    parser = argparse.ArgumentParser(prog=f"python3 -m {PROGRAM}")
-    parser.add_argument("file", help="wrdata transient: time, dout0..dout15")
-    parser.add_argument("--vdd", type=float, required=True,
-                        help="supply in V")
-    parser.add_argument("--start", type=float, required=True,
-                        help="RCLK rising edge of cycle 0 in ns")
-    parser.add_argument("--period", type=float, required=True,
-                        help="clock period in ns")
+    parser = cycle_parser(PROGRAM)
     parser.add_argument("--cycles", type=int, nargs="+", required=True,
                         help="cycles whose read access is taken")
     args = parser.parse_args(argv)

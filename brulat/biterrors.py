@@ -2,7 +2,6 @@
 # biterrors.py  bit errors of the array test sequence
 # ------------------------------------------------------------------------
 
-import argparse
 import re
 import sys
 from dataclasses import dataclass
@@ -10,8 +9,8 @@ from dataclasses import dataclass
 import numpy as np
 
 from brulat.sequence import BITS, array_sequence, checked_bits
-from brulat.spicedata import (bare_name, check_scale, figure, note,
-                              read_table, run)
+from brulat.spicedata import (bare_name, check_scale, cycle_parser, figure,
+                              note, read_table, run)
 
 PROGRAM = "brulat.biterrors"
 
@@ -125,14 +124,7 @@ def main(argv=None):
 
 
 def body(argv):
-    parser = argparse.ArgumentParser(prog=f"python3 -m {PROGRAM}")
-    parser.add_argument("file", help="wrdata transient: time, dout0..dout15")
-    parser.add_argument("--vdd", type=float, required=True,
-                        help="supply in V")
-    parser.add_argument("--start", type=float, required=True,
-                        help="RCLK rising edge of cycle 0 in ns")
-    parser.add_argument("--period", type=float, required=True,
-                        help="clock period in ns")
+    parser = cycle_parser(PROGRAM)
     parser.add_argument("--sample", type=float, default=0.9,
                         help="sample point as a fraction of the period")
     args = parser.parse_args(argv)

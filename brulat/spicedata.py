@@ -2,6 +2,7 @@
 # spicedata.py  reader of ngspice wrdata tables
 # ------------------------------------------------------------------------
 
+import argparse
 import re
 import sys
 
@@ -189,3 +190,16 @@ def run(program, body, argv):
     except DataError as error:
         note(program, f"error: {error}")
         return 1
+
+
+def cycle_parser(program):
+    """Arguments shared by the commands that read DOUT cycle by cycle."""
+    parser = argparse.ArgumentParser(prog=f"python3 -m {program}")
+    parser.add_argument("file", help="wrdata transient: time, dout0..dout15")
+    parser.add_argument("--vdd", type=float, required=True,
+                        help="supply in V")
+    parser.add_argument("--start", type=float, required=True,
+                        help="RCLK rising edge of cycle 0 in ns")
+    parser.add_argument("--period", type=float, required=True,
+                        help="clock period in ns")
+    return parser

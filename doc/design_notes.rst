@@ -55,3 +55,65 @@ that in factoring.
 Fix: every run uses KLU (spice options in signoff/brulat.toml), which took the
 same run to 71 s. Device evaluation now dominates, at about 10 ms an
 iteration for the roughly 2,900 MOSFETs of the macro.
+
+5 Write word line slow to fall
+==============================
+
+The first write decoder drove the enable spine from a symmetric NAND2 of
+4 um PMOS and the word line from a NOR2 with 1.68 um PMOS. WCLK falling to
+WWL under 0.4 V took 0.27 ns at tt, 1.80 V (array_fast) and 0.55 ns at ss,
+1.45 V, 0 C (write_hold block bench), against the 0.25 ns hold budget.
+
+Cause: the enable net carried 16 NOR inputs with large PMOS, about 110 fF,
+and rose through one 4 um PMOS, so both stages were slow.
+
+Fix: the enable NAND is skewed, with a wide PMOS on the WCLK input and a
+1 um PMOS on the delayed input, which never switches first. The NOR PMOS
+shrink to 1 um, since WWL rise has half a cycle, and its enable NMOS grows to
+3 um. With a 20 um PMOS the hold edge was 0.241 ns at ss, 1.45 V, 0 C on the
+write_hold bench and 0.249 ns in the full array (array_lp at ss, first
+sign-off run), which left 1 ps to the budget. A 24 um PMOS gives 0.230 ns on
+the block bench and 0.226 ns in array_lp at ss. Wider devices gain little more, because the WWL fall itself
+then dominates.
+
+6 Write hold-off longer than intended
+=====================================
+
+With six long-channel stages in the WCLK hold-off, WWL rose 3.2 ns after WCLK
+at ss, 1.45 V, which would leave little of the write half cycle in fast mode
+at ss, 1.62 V.
+
+Cause: the last stage of the chain drove the full-size enable NAND input, so
+each long stage was slower than estimated (1.05 ns for four at tt).
+
+Fix: two long stages into the small PMOS of the skewed NAND. WWL now rises
+0.96 ns after WCLK at tt, 1.46 ns at ss, 1.62 V and 2.09 ns at ss, 1.45 V.
+The race it guards needs about 0.6 ns at tt: RWL falls 0.4 ns after RCLK,
+and WCLK may lead by 0.2 ns.
+
+7 Bit cell that could not hold with the word line high
+======================================================
+
+The first cell sizing had a 0.42 um pull-down and a 0.65 um access device.
+In 3 of 100 mismatch samples at sf, 0 C and 1.45 V, the cell did not keep
+q = 1 at the first point of the write sweep, where WWL and both bitlines are
+at VDD, and the write_margin bench voided the run.
+
+Cause: with a fast NMOS, the access device outweighed the pull-down, so the
+low node rose past the trip point of the other inverter.
+
+Fix: the widths were exchanged (pull-down 0.65 um, access 0.42 um), and the
+write margin is kept by the long pull-up (0.42 by 0.35 um). All 100 samples
+at sf then held, and the least fs margin over 50 samples is 271 mV.
+
+8 Full-array benches simulated twice
+====================================
+
+The first array_fast run at tt took 16 minutes of CPU, twice the expected
+time. ngspice in batch mode runs the transient again after the control
+section when the deck also holds a .meas card, so every bench with both was
+simulated twice.
+
+Fix: the macro benches make their measurements as control commands after a
+single run, and hold no .meas card. The run statistics are printed by rusage
+in the same section.

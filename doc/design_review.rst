@@ -136,9 +136,12 @@ Both cases held for the plan as written and were fixed as follows.
        so DOUT latches the new data. No bench read and wrote one word in one
        cycle.
      - medium
-     - The write decoder holds WWL low until a six-stage copy of WCLK is
+     - The write decoder holds WWL low until a delayed copy of WCLK is
        high too, so the write starts after RWL is off and the output latch
        is closed. The array benches add four cycles that read and write
        word 5 in the same cycle, writing zeros over ones with WCLK 0.2 ns
-       early.
+       early, and measure the gap from RWL falling to WWL rising. A scratch
+       copy with the hold-off taken out also read the old data at tt and at
+       sf in fast mode, so the race did not show at those corners, and the
+       hold-off is kept as margin for the others.
      - same_address_fast, same_address_lp at every corner

@@ -54,11 +54,7 @@ xhi3   hi3n  hi3  vdd  vss  brulat_inv2
 * from the undelayed WCLK, two stages after the pin.
 xhold1  wclk   hold1  vdd  vss  brulat_wdec_slow
 xhold2  hold1  hold2  vdd  vss  brulat_wdec_slow
-xhold3  hold2  hold3  vdd  vss  brulat_wdec_slow
-xhold4  hold3  hold4  vdd  vss  brulat_wdec_slow
-xhold5  hold4  hold5  vdd  vss  brulat_wdec_slow
-xhold6  hold5  hold6  vdd  vss  brulat_wdec_slow
-xen     wclk   hold6  en_b  vdd  vss  brulat_wdec_enable
+xen     wclk   hold2  en_b  vdd  vss  brulat_wdec_enable
 
 * ------------------------------------------------------------------------
 * Row select and word-line drivers, row = 4 WA3:WA2 + WA1:WA0
@@ -108,21 +104,21 @@ xn  y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.122  as=0.122 
 .ends
 
 * ------------------------------------------------------------------------
-* Enable NAND, drives 16 driver inputs and the spine
+* Enable NAND, skewed for a fast rise from WCLK
 * ------------------------------------------------------------------------
-.subckt brulat_wdec_enable a b y vdd vss
-xpa  y   a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.00  l=0.18  ad=1.160  as=1.160  pd=8.58  ps=8.58  $ raises 110 fF fast, the WWL hold edge
-xpb  y   b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=4.00  l=0.18  ad=1.160  as=1.160  pd=8.58  ps=8.58  $ raises 110 fF fast, the WWL hold edge
-xna  y   a  n1   vss  sky130_fd_pr__nfet_01v8  w=3.00  l=0.15  ad=0.870  as=0.870  pd=6.58  ps=6.58  $ stack of two, WWL rise is not critical
-xnb  n1  b  vss  vss  sky130_fd_pr__nfet_01v8  w=3.00  l=0.15  ad=0.870  as=0.870  pd=6.58  ps=6.58  $ stack of two, WWL rise is not critical
+.subckt brulat_wdec_enable wclk hold en_b vdd vss
+xpw  en_b  wclk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=24.0  l=0.18  ad=6.960  as=6.960  pd=48.58 ps=48.58  $ 110 fF up in 0.12 ns at ss 1.45 V, the WWL hold edge
+xph  en_b  hold  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.00  l=0.18  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ follows WCLK, never the first to switch
+xnw  en_b  wclk  n1   vss  sky130_fd_pr__nfet_01v8  w=6.00  l=0.15  ad=1.740  as=1.740  pd=12.58 ps=12.58  $ stack of two, sets the WWL rise
+xnh  n1    hold  vss  vss  sky130_fd_pr__nfet_01v8  w=6.00  l=0.15  ad=1.740  as=1.740  pd=12.58 ps=12.58  $ stack of two, sets the WWL rise
 .ends
 
 * ------------------------------------------------------------------------
 * Word-line driver, WWL = NOR(select, enable)
 * ------------------------------------------------------------------------
 .subckt brulat_wdec_driver sel en_b wwl vdd vss
-xps  mid  sel   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.18  ad=0.487  as=0.487  pd=3.94  ps=3.94  $ rise has half a cycle
-xpe  wwl  en_b  mid  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.18  ad=0.487  as=0.487  pd=3.94  ps=3.94  $ rise has half a cycle
+xps  mid  sel   vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.00  l=0.18  ad=0.290  as=0.290  pd=2.58  ps=2.58  $ rise has half a cycle, keeps the en_b load low
+xpe  wwl  en_b  mid  vdd  sky130_fd_pr__pfet_01v8  w=1.00  l=0.18  ad=0.290  as=0.290  pd=2.58  ps=2.58  $ rise has half a cycle, keeps the en_b load low
 xns  wwl  sel   vss  vss  sky130_fd_pr__nfet_01v8  w=1.00  l=0.15  ad=0.290  as=0.290  pd=2.58  ps=2.58  $ holds an unselected row low
-xne  wwl  en_b  vss  vss  sky130_fd_pr__nfet_01v8  w=2.00  l=0.15  ad=0.580  as=0.580  pd=4.58  ps=4.58  $ 45 fF below threshold in 0.1 ns at ss
+xne  wwl  en_b  vss  vss  sky130_fd_pr__nfet_01v8  w=3.00  l=0.15  ad=0.870  as=0.870  pd=6.58  ps=6.58  $ 45 fF under 0.4 V in 0.1 ns at ss 1.45 V
 .ends

@@ -2,9 +2,6 @@
 # test_access.py  read access on crossings of known time
 # ------------------------------------------------------------------------
 
-import io
-from contextlib import redirect_stderr, redirect_stdout
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -12,6 +9,7 @@ import pytest
 from brulat.access import last_crossing, main
 from brulat.sequence import BITS
 from brulat.spicedata import write_table
+from support import call
 
 VDD = 1.8
 START = 20.0
@@ -19,14 +17,6 @@ PERIOD = 10.0
 EDGE_3 = START + 3 * PERIOD
 EDGE_4 = START + 4 * PERIOD
 END = START + 6 * PERIOD
-
-
-def call(main, arguments):
-    stdout, stderr = io.StringIO(), io.StringIO()
-    with redirect_stdout(stdout), redirect_stderr(stderr):
-        code = main([str(item) for item in arguments])
-    return SimpleNamespace(returncode=code, stdout=stdout.getvalue(),
-                           stderr=stderr.getvalue())
 
 
 def run_access(path, *cycles):

@@ -2,10 +2,7 @@
 # test_biterrors.py  bit counts on streams of known errors
 # ------------------------------------------------------------------------
 
-import io
 import re
-from contextlib import redirect_stderr, redirect_stdout
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -14,18 +11,11 @@ from brulat.sequence import (BITS, array_sequence, checked_bits,
                              main_sequence, same_address_sequence)
 from brulat.biterrors import main
 from brulat.spicedata import write_table
+from support import call
 
 START = 20.0
 PERIOD = 10.0
 EDGE = 0.05
-
-
-def call(main, arguments):
-    stdout, stderr = io.StringIO(), io.StringIO()
-    with redirect_stdout(stdout), redirect_stderr(stderr):
-        code = main([str(item) for item in arguments])
-    return SimpleNamespace(returncode=code, stdout=stdout.getvalue(),
-                           stderr=stderr.getvalue())
 
 
 def run_biterrors(path, vdd=1.8, *extra):

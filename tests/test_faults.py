@@ -3,23 +3,18 @@
 # ------------------------------------------------------------------------
 
 import importlib
-import io
 import os
 import re
 import shutil
 import subprocess
 import sys
-from contextlib import redirect_stderr, redirect_stdout
-from pathlib import Path
-from types import SimpleNamespace
 
 import pytest
 
+from support import CASES, ROOT, call
 from test_access import read_waves, write_waves
 from test_biterrors import dout_stream
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 TIMING = ["--vdd", "1.8", "--start", "20", "--period", "10"]
 FIGURE = re.compile(r"^\s*\S+\s*=\s*\S+\s*$", re.MULTILINE)
 
@@ -74,13 +69,9 @@ def run(arguments):
                           text=True)
 
 
-def call(arguments):
+def call_module(arguments):
     main = importlib.import_module(arguments[0]).main
-    stdout, stderr = io.StringIO(), io.StringIO()
-    with redirect_stdout(stdout), redirect_stderr(stderr):
-        code = main([str(item) for item in arguments[1:]])
-    return SimpleNamespace(returncode=code, stdout=stdout.getvalue(),
-                           stderr=stderr.getvalue())
+    return call(main, arguments[1:])
 
 
 # ------------------------------------------------------------------------
@@ -173,7 +164,7 @@ def check_failure(result, target, fault):
 @pytest.mark.parametrize("command", COMMANDS)
 def test_good_input_passes(tmp_path, command):
     arguments, _ = COMMANDS[command](tmp_path)
-    result = call(arguments)
+    result = call_module(arguments)
     assert result.returncode == 0, result.stderr
     assert FIGURE.search(result.stdout)
 
@@ -183,7 +174,7 @@ def test_good_input_passes(tmp_path, command):
 def test_bad_file_fails(tmp_path, command, spoiler):
     arguments, target = COMMANDS[command](tmp_path)
     fault = spoiler(target)
-    check_failure(call(arguments), target, fault)
+    check_failure(call_module(arguments), target, fault)
 
 
 @pytest.mark.parametrize("spoiler", COMMAND_SPOILERS,
@@ -202,7 +193,7 @@ def test_wrong_header_width(tmp_path, command):
     lines = target.read_text().splitlines()
     lines = ["  ".join(line.split()[:2]) for line in lines]
     target.write_text("\n".join(lines) + "\n")
-    result = call(arguments)
+    result = call_module(arguments)
     assert result.returncode != 0
     assert result.stdout == ""
     assert "header names 2 columns" in result.stderr

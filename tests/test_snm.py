@@ -2,28 +2,15 @@
 # test_snm.py  butterfly squares on curves of known answer
 # ------------------------------------------------------------------------
 
-import io
-from contextlib import redirect_stderr, redirect_stdout
-from pathlib import Path
-from types import SimpleNamespace
 
 import numpy as np
 import pytest
 
 from brulat.snm import lobe_squares, main
 from brulat.spicedata import write_table
+from support import CASES, call
 
-ROOT = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
 VDD = 1.8
-
-
-def call(main, arguments):
-    stdout, stderr = io.StringIO(), io.StringIO()
-    with redirect_stdout(stdout), redirect_stderr(stderr):
-        code = main([str(item) for item in arguments])
-    return SimpleNamespace(returncode=code, stdout=stdout.getvalue(),
-                           stderr=stderr.getvalue())
 
 
 def run_snm(path):

@@ -40,7 +40,39 @@ sky130_fd_pr__pfet_01v8, simulated in ngspice.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from the schematic, with estimated wire loads,
+simulated by `signoff run -j 6 signoff/brulat.toml` in `bash .ci/run` on a
+clean clone (RUN_NAME). Each is the worst over the corners and mismatch
+samples that its row names. No layout is drawn yet, so no figure comes from
+the extracted column, and the model is not built yet.
+
+| Figure | Limit | Result | Worst at | Source |
+|---|---|---|---|---|
+| Bit errors, fast mode, 752 bits | 0 | FUNC_FAST | every corner | schematic |
+| Bit errors, low-power mode, 752 bits | 0 | FUNC_LP | every corner | schematic |
+| Same-address read of old data, both modes | 0 | SAME | every corner | schematic |
+| Read access, fast mode, 1.62 V | 4 ns (stretch 2.5 ns) | ACC_FAST ns | ACC_FAST_AT | schematic |
+| Read access, low-power mode, 1.45 V | 15 ns | ACC_LP ns | ACC_LP_AT | schematic |
+| Average power, low-power mode, 25 MHz, 1.55 V | 100 uW | POWER uW | tt | schematic |
+| Energy per read, low-power mode, 1.55 V | stretch 1 pJ | ENERGY pJ (stretch missed) | tt | schematic |
+| Standby current, clocks stopped | 5 uA | STANDBY uA | ff, 1.98 V, 70 C | schematic |
+| Hold SNM, 1.45 V, 50 samples a corner | at least 250 mV | SNM mV | SNM_AT | schematic cell |
+| Write margin, sf, 1.45 V, 50 samples | at least 150 mV | WM_SF mV | WM_SF_AT | schematic cell |
+| Write margin, fs, 1.45 V, 50 samples (project row) | at least 150 mV | WM_FS mV | WM_FS_AT | schematic cell |
+| RCLK pin to address latch closed | 0.25 ns | LATCH ns | LATCH_AT | schematic |
+| WCLK pin falling to WWL under 0.4 V | 0.25 ns | WWL ns | WWL_AT | schematic |
+| RWL off to WWL on, same word, WCLK 0.2 ns early | at least 0 ns | GAP ns | GAP_AT | schematic |
+
+The model rows (read access of the model against the transistors) and the
+rows of the self-test controller are not built yet and stand in
+signoff/pending.
+
+The full-array benches cost the following at the typical corner (ngspice 45
+with KLU, one thread, from rusage in each run of the same sign-off run).
+
+| Bench | Simulated time | Time points | CPU time |
+|---|---|---|---|
+STATS
 
 ## 3 Pins and operation
 
