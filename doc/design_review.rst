@@ -110,7 +110,7 @@ The table gives each finding with the run that covers it.
 3 Cases of the second reading
 =============================
 
-Both cases held for the plan as written and were fixed as follows.
+The table gives each case with what a simulation showed and the fix.
 
 .. list-table::
    :header-rows: 1
@@ -124,7 +124,11 @@ Both cases held for the plan as written and were fixed as follows.
    * - SR1
      - Standby with WE = 1 and DIN = 0x0000 left over from the zero writes
        matches every cell, so neither write access device leaks. With
-       DIN = 0xFFFF both leak, and the row can pass in an easy state.
+       DIN = 0xFFFF both leak, and the row can pass in an easy state. The
+       case holds in direction but is small here. The cell_leakage bench at
+       ff, 1.98 V, 70 C gives 0.043 nA a cell with the bitlines matching and
+       0.047 nA with them opposed, because a 0.42 um access device leaks
+       about 8 pA, far less than the doubling the case assumed.
      - low
      - After the zero writes the standby bench stops both clocks low and
        sets WE = 1 and DIN = 0xFFFF after the last WCLK fall, the state
@@ -142,6 +146,6 @@ Both cases held for the plan as written and were fixed as follows.
        word 5 in the same cycle, writing zeros over ones with WCLK 0.2 ns
        early, and measure the gap from RWL falling to WWL rising. A scratch
        copy with the hold-off taken out also read the old data at tt and at
-       sf in fast mode, so the race did not show at those corners, and the
-       hold-off is kept as margin for the others.
+       sf in fast mode, so the race did not show at those corners. The
+       hold-off is kept as margin for the others and for WCLK skew.
      - same_address_fast, same_address_lp at every corner
