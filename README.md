@@ -42,37 +42,50 @@ sky130_fd_pr__pfet_01v8, simulated in ngspice.
 
 The figures below come from the schematic, with estimated wire loads,
 simulated by `signoff run -j 6 signoff/brulat.toml` in `bash .ci/run` on a
-clean clone (RUN_NAME). Each is the worst over the corners and mismatch
-samples that its row names. No layout is drawn yet, so no figure comes from
-the extracted column, and the model is not built yet.
+clean clone of commit 26992d9 on 2026-12-24. Each is the worst over the
+corners and mismatch samples that its row names. No layout is drawn yet, so
+no figure comes from the extracted column, and the model is not built yet.
 
 | Figure | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| Bit errors, fast mode, 752 bits | 0 | FUNC_FAST | every corner | schematic |
-| Bit errors, low-power mode, 752 bits | 0 | FUNC_LP | every corner | schematic |
-| Same-address read of old data, both modes | 0 | SAME | every corner | schematic |
-| Read access, fast mode, 1.62 V | 4 ns (stretch 2.5 ns) | ACC_FAST ns | ACC_FAST_AT | schematic |
-| Read access, low-power mode, 1.45 V | 15 ns | ACC_LP ns | ACC_LP_AT | schematic |
-| Average power, low-power mode, 25 MHz, 1.55 V | 100 uW | POWER uW | tt | schematic |
-| Energy per read, low-power mode, 1.55 V | stretch 1 pJ | ENERGY pJ (stretch missed) | tt | schematic |
-| Standby current, clocks stopped | 5 uA | STANDBY uA | ff, 1.98 V, 70 C | schematic |
-| Hold SNM, 1.45 V, 50 samples a corner | at least 250 mV | SNM mV | SNM_AT | schematic cell |
-| Write margin, sf, 1.45 V, 50 samples | at least 150 mV | WM_SF mV | WM_SF_AT | schematic cell |
-| Write margin, fs, 1.45 V, 50 samples (project row) | at least 150 mV | WM_FS mV | WM_FS_AT | schematic cell |
-| RCLK pin to address latch closed | 0.25 ns | LATCH ns | LATCH_AT | schematic |
-| WCLK pin falling to WWL under 0.4 V | 0.25 ns | WWL ns | WWL_AT | schematic |
-| RWL off to WWL on, same word, WCLK 0.2 ns early | at least 0 ns | GAP ns | GAP_AT | schematic |
+| Bit errors, fast mode, 752 bits | 0 | 0 | every corner | schematic |
+| Bit errors, low-power mode, 752 bits | 0 | 0 | every corner | schematic |
+| Same-address read of old data, both modes | 0 | 0 | every corner | schematic |
+| Read access, fast mode, 1.62 V | 4 ns (stretch 2.5 ns) | 1.867 ns | ss, 0 C, 1.62 V | schematic |
+| Read access, low-power mode, 1.45 V | 15 ns | 3.527 ns | ss, 0 C, 1.45 V | schematic |
+| Average power, low-power mode, 25 MHz, 1.55 V | 100 uW | 74.0 uW | tt | schematic |
+| Energy per read, low-power mode, 1.55 V | stretch 1 pJ | 2.42 pJ (stretch missed) | tt | schematic |
+| Standby current, clocks stopped | 5 uA | 0.193 uA | ff, 1.98 V, 70 C | schematic |
+| Hold SNM, 1.45 V, 50 samples a corner | at least 250 mV | 423.8 mV | sf, 1.45 V, mismatch sample 18 | schematic cell |
+| Write margin, sf, 1.45 V, 50 samples | at least 150 mV | 531.6 mV | sf, 0 C, mismatch sample 1 | schematic cell |
+| Write margin, fs, 1.45 V, 50 samples (project row) | at least 150 mV | 270.6 mV | fs, 0 C, mismatch sample 1 | schematic cell |
+| RCLK pin to address latch closed | 0.25 ns | 0.065 ns | fs, low-power mode | schematic |
+| WCLK pin falling to WWL under 0.4 V | 0.25 ns | 0.226 ns | ss, low-power mode | schematic |
+| RWL off to WWL on, same word, WCLK 0.2 ns early | at least 0 ns | 0.172 ns | ff, fast mode | schematic |
 
 The model rows (read access of the model against the transistors) and the
 rows of the self-test controller are not built yet and stand in
 signoff/pending.
+
+The same run notes that an operating point of the write-margin bench converged
+only through ngspice's fallback. Its logs show dynamic gmin stepping failing
+and true gmin stepping completing, in 14 of the 200 runs (two sweeps each),
+all at sf. One of them (sf, 0 C, mismatch sample 14, side A) was run again in
+pieces and its sweep read point by point: Q is at 1.247 V on the last step
+before the flip (WBL 0.727 V), and from WBL 0.726 V down to 0.688 V, 26 of the
+39 steps land on the cell's metastable balance point (Q 0.51 to 0.60 V, QB
+0.73 to 0.82 V) instead of the written state (Q 0.17 V). Every one of those
+steps has Q below QB, so the margin, read at the first step where Q falls
+below QB, is the flip point to within one 1 mV step: 726.1 mV on that side.
+The other 13 runs were not run again.
 
 The full-array benches cost the following at the typical corner (ngspice 45
 with KLU, one thread, from rusage in each run of the same sign-off run).
 
 | Bench | Simulated time | Time points | CPU time |
 |---|---|---|---|
-STATS
+| array_fast | 541 ns | 8,406 | 535 s |
+| array_lp | 2,101 ns | 12,559 | 696 s |
 
 ## 3 Pins and operation
 
