@@ -11,16 +11,12 @@ Brulat array, fast mode, checkerboard and same-address cycles at 100 MHz
 * ------------------------------------------------------------------------
 * 52 cycles; brulat.biterrors samples DOUT at 90 percent of each cycle
 .tran 0.1n 541n
-.save v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
-+ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.include dout.inc
 .save v(vdd) v(rclk) v(wclk) v(xdut.xralatch.open) v(xdut.wwl1) v(xdut.rwl5) v(xdut.wwl5)
 
+* ngspice runs the control sections in file order on the one simulation
+* that dout.inc starts.
 .control
-set wr_singlescale
-set wr_vecnames
-run
-rusage tranpoints traniter trantime
-wrdata dout.dat v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 
 * ------------------------------------------------------------------------
 * Hold budgets
