@@ -42,7 +42,7 @@ sky130_fd_pr__pfet_01v8, simulated in ngspice.
 
 The figures below come from the schematic, with estimated wire loads,
 simulated by `signoff run -j 6 signoff/brulat.toml` in `bash .ci/run` on a
-clean clone of commit 26992d9 on 2026-12-24. Each is the worst over the
+clean clone of commit ec69eb6 on 2026-12-24. Each is the worst over the
 corners and mismatch samples that its row names. No layout is drawn yet, so
 no figure comes from the extracted column, and the model is not built yet.
 
@@ -84,8 +84,8 @@ with KLU, one thread, from rusage in each run of the same sign-off run).
 
 | Bench | Simulated time | Time points | CPU time |
 |---|---|---|---|
-| array_fast | 541 ns | 8,406 | 535 s |
-| array_lp | 2,101 ns | 12,559 | 696 s |
+| array_fast | 541 ns | 8,406 | 439 s |
+| array_lp | 2,101 ns | 12,559 | 597 s |
 
 ## 3 Pins and operation
 
