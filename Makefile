@@ -2,21 +2,38 @@
 # Makefile  netlists, tests and sign-off of the Brulat macro
 # ------------------------------------------------------------------------
 
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/brulat.toml
 JOBS    ?= 6
+
+# signoff's post steps call python3, which must be the environment's
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 GENERATED := ip/brulat.sp ip/brulat_column.sp ip/brulat_column_edge.sp benches/wireloads.inc
 STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast read_lp power_lp standby)
 
-.PHONY: all netlists check-generated pytest signoff test typical cell-leakage read-path write-hold clean
+.PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold clean
 
 all: netlists
 
 # ------------------------------------------------------------------------
+# Python environment, pinned
+# ------------------------------------------------------------------------
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+plots-venv: venv requirements-plots.txt
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements-plots.txt
+
+# ------------------------------------------------------------------------
 # Generated netlists and stimulus
 # ------------------------------------------------------------------------
-netlists:
+netlists: venv
 	$(PYTHON) scripts/gen_netlists.py
 	$(PYTHON) scripts/gen_stimulus.py
 
@@ -27,7 +44,7 @@ check-generated: netlists
 # ------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q
 
 signoff:
