@@ -9,7 +9,8 @@ Brulat read access, fast mode at 100 MHz
 * ------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------
-* word 15 holds zeros and word 14 ones; cycles 3 and 4 read 14 then 15
-.tran 0.1n 81n
+* word 15 holds zeros and word 14 ones; cycles 3, 4 and 6 change every
+* bit of DOUT, and cycles 5 and 7 read the same word again
+.tran 0.1n 101n
 .include dout.inc
 .end

@@ -9,7 +9,8 @@ Brulat read access, low-power mode at 25 MHz
 * ------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------
-* word 15 holds zeros and word 14 ones; cycles 3 and 4 read 14 then 15
-.tran 0.25n 261n
+* word 15 holds zeros and word 14 ones; cycles 3, 4 and 6 change every
+* bit of DOUT, and cycles 5 and 7 read the same word again
+.tran 0.25n 341n
 .include dout.inc
 .end

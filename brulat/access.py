@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# access.py  read access from RCLK rise to DOUT
+# access.py  read access, output hold and glitch from DOUT
 # ------------------------------------------------------------------------
 
 import sys
@@ -11,6 +11,9 @@ from brulat.sequence import BITS
 from brulat.spicedata import DataError, cycle_parser, figure, run
 
 PROGRAM = "brulat.access"
+
+# DOUT has left its old word once a bit is this share of VDD away from it
+HOLD_BAND = 0.1
 
 
 # ------------------------------------------------------------------------
@@ -39,11 +42,7 @@ def last_crossing(time, volts, level, begin, end):
 
 def cycle_access(outputs, vdd, edge, period):
     """Latest last crossing of vdd/2 over the DOUT bits, less the edge."""
-    if outputs.begin > edge or outputs.end < edge + period:
-        raise DataError(outputs.path,
-                        f"file covers {outputs.begin * 1e9:.4g} to "
-                        f"{outputs.end * 1e9:.4g} ns, not the cycle from "
-                        f"{edge * 1e9:.4g} to {(edge + period) * 1e9:.4g} ns")
+    check_cycle(outputs, edge, period)
 
     latest = None
     for bit in range(BITS):
@@ -58,6 +57,76 @@ def cycle_access(outputs, vdd, edge, period):
     return latest - edge
 
 
+def check_cycle(outputs, edge, period):
+    if outputs.begin > edge or outputs.end < edge + period:
+        raise DataError(outputs.path,
+                        f"file covers {outputs.begin * 1e9:.4g} to "
+                        f"{outputs.end * 1e9:.4g} ns, not the cycle from "
+                        f"{edge * 1e9:.4g} to {(edge + period) * 1e9:.4g} ns")
+
+
+def window(time, volts, begin, end):
+    """Samples in [begin, end), with the level at begin placed first."""
+    inside = (time > begin) & (time < end)
+    start = float(np.interp(begin, time, volts))
+    return (np.concatenate([[begin], time[inside]]),
+            np.concatenate([[start], volts[inside]]))
+
+
+# ------------------------------------------------------------------------
+# Hold and glitch
+# ------------------------------------------------------------------------
+
+def first_departure(time, volts, begin, end, band):
+    """First time in [begin, end) that volts is band away from its level at
+    begin, or None."""
+    times, values = window(time, volts, begin, end)
+    offset = np.abs(values - values[0])
+    beyond = np.nonzero(offset > band)[0]
+    if beyond.size == 0:
+        return None
+    index = beyond[0]
+    share = (band - offset[index - 1]) / (offset[index] - offset[index - 1])
+    return float(times[index - 1] + share * (times[index] - times[index - 1]))
+
+
+def cycle_hold(outputs, vdd, edge, period):
+    """Earliest departure of a DOUT bit from its old level, less the edge."""
+    check_cycle(outputs, edge, period)
+    earliest = None
+    for bit in range(BITS):
+        departure = first_departure(outputs.time, outputs.volts[bit], edge,
+                                    edge + period, HOLD_BAND * vdd)
+        if departure is None:
+            raise DataError(outputs.path,
+                            f"dout{bit} never leaves its old level in the "
+                            f"cycle from {edge * 1e9:.4g} ns, the read bench "
+                            f"changes every bit there")
+        earliest = departure if earliest is None else min(earliest, departure)
+    return earliest - edge
+
+
+def cycle_glitch(outputs, vdd, edge, period):
+    """Largest excursion of a DOUT bit from its level at the edge, in V.
+
+    The cycle reads the word that DOUT already holds, so every bit should
+    stay where it is.
+    """
+    check_cycle(outputs, edge, period)
+    largest = 0.0
+    for bit in range(BITS):
+        _, values = window(outputs.time, outputs.volts[bit], edge,
+                           edge + period)
+        level = values[0]
+        if min(level, vdd - level) > HOLD_BAND * vdd:
+            raise DataError(outputs.path,
+                            f"dout{bit} is at {level:.4g} V at "
+                            f"{edge * 1e9:.4g} ns, not at a rail, so it holds "
+                            f"no word to read again")
+        largest = max(largest, float(np.abs(values - level).max()))
+    return largest
+
+
 # ------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------
@@ -69,23 +138,41 @@ def main(argv=None):
 def body(argv):
     parser = cycle_parser(PROGRAM)
     parser.add_argument("--cycles", type=int, nargs="+", required=True,
-                        help="cycles whose read access is taken")
+                        help="cycles that change every bit, whose access "
+                             "and hold are taken")
+    parser.add_argument("--same", type=int, nargs="+", default=[],
+                        help="cycles that read the word DOUT already holds, "
+                             "whose glitch is taken")
     args = parser.parse_args(argv)
 
-    if args.vdd <= 0 or args.period <= 0 or min(args.cycles) < 0:
+    if (args.vdd <= 0 or args.period <= 0
+            or min(args.cycles + args.same) < 0):
         parser.error("--vdd and --period must be positive and every cycle "
                      "at least 0")
+    if set(args.cycles) & set(args.same):
+        parser.error("a cycle can't both change DOUT and read its word again")
 
     outputs = Outputs(args.file)
     period = args.period * 1e-9
+
+    def edge(cycle):
+        return (args.start + cycle * args.period) * 1e-9
+
     access = {}
+    hold = {}
     for cycle in dict.fromkeys(args.cycles):
-        edge = (args.start + cycle * args.period) * 1e-9
-        access[cycle] = cycle_access(outputs, args.vdd, edge, period)
+        access[cycle] = cycle_access(outputs, args.vdd, edge(cycle), period)
+        hold[cycle] = cycle_hold(outputs, args.vdd, edge(cycle), period)
+
+    glitch = [cycle_glitch(outputs, args.vdd, edge(cycle), period)
+              for cycle in dict.fromkeys(args.same)]
 
     figure("access_ns", max(access.values()) * 1e9)
     for cycle, seconds in access.items():
         figure(f"access_c{cycle}_ns", seconds * 1e9)
+    figure("dout_hold_ns", min(hold.values()) * 1e9)
+    if glitch:
+        figure("dout_glitch_pct", max(glitch) / args.vdd * 100)
     return 0
 
 

@@ -44,16 +44,14 @@ xpf     short4   speed    tp_fast  vdd  vss  brulat_nand2
 xpl     long3    speed_b  tp_low   vdd  vss  brulat_nand2
 xpm     tp_fast  tp_low   tp_b     vdd  vss  brulat_nand2
 
-* T_h select
-xhf     short2   speed    th_fast  vdd  vss  brulat_nand2
-xhl     long1    speed_b  th_low   vdd  vss  brulat_nand2
-xhm     th_fast  th_low   th_b     vdd  vss  brulat_nand2
-
-* delayed clock for the address latch
-* Two long stages hold the latch shut until the word line is off.
+* delayed clocks for the address latch and the output latch
+* Two long stages after T_p hold the address latch shut until the word
+* line is off, and open the output latch only once a read zero has pulled
+* RBL well below the latch trip, so that DOUT never pulses on a repeated
+* read of a zero.
 xdly1   tp_b     dly1     vdd  vss  brulat_timing_long
-xdly2   dly1     dly2     vdd  vss  brulat_timing_long
-xdly3   dly2     rclk_d   vdd  vss  brulat_inv2
+xdly2   dly1     tl_b     vdd  vss  brulat_timing_long
+xdly3   tl_b     rclk_d   vdd  vss  brulat_inv2
 
 * PRE_B = RCLK or RCLK(T_p)
 xpre1   rclk_b   tp_b     pre_or   vdd  vss  brulat_nand2
@@ -65,8 +63,8 @@ xrwl1   rclk_b   tp_b     rwl_and  vdd  vss  brulat_nor2
 xrwl2   rwl_and  rwl_n    vdd  vss  brulat_inv2
 xrwl3   rwl_n    rwl_en   vdd  vss  brulat_inv8
 
-* LAT_EN = RCLK and RCLK(T_h)
-xlat1   rclk_b   th_b     lat_and  vdd  vss  brulat_nor2
+* LAT_EN = RCLK and RCLK(T_l)
+xlat1   rclk_b   tl_b     lat_and  vdd  vss  brulat_nor2
 xlat2   lat_and  lat_n    vdd  vss  brulat_inv2
 xlat3   lat_n    lat_en   vdd  vss  brulat_inv8
 

@@ -129,8 +129,10 @@ def array_plan(name, period, supply, speed):
 
 
 def read_plan(name, period, speed):
-    # word 15 holds zeros and word 14 ones, RA moves to the other word after each edge
-    steps = [Step(15 if cycle % 2 == 0 else 14) for cycle in range(6)]
+    # word 15 holds zeros and word 14 ones; cycles 5 and 7 read again the
+    # word that DOUT holds, the others change every bit
+    reads = [15, 14, 15, 14, 15, 15, 14, 14]
+    steps = [Step(word) for word in reads]
     steps[0].write, steps[0].data = 15, 0x0000
     steps[1].write, steps[1].data = 14, MASK
     return Plan(name, period, "vdd", speed, steps)

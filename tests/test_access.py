@@ -105,11 +105,14 @@ def test_late_bit(tmp_path, late_bit, late_cycle, late_ns, access_3,
     result = run_access(write_waves(tmp_path / "dout.dat", waves))
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
-    assert list(values) == ["access_ns", "access_c3_ns", "access_c4_ns"]
+    assert list(values) == ["access_ns", "access_c3_ns", "access_c4_ns",
+                            "dout_hold_ns"]
     assert values["access_c3_ns"] == pytest.approx(access_3, abs=1e-4)
     assert values["access_c4_ns"] == pytest.approx(access_4, abs=1e-4)
     assert values["access_ns"] == pytest.approx(max(access_3, access_4),
                                                 abs=1e-4)
+    # bit 2's pulse in cycle 4 is 0.18 V up 0.01 ns into its ramp
+    assert values["dout_hold_ns"] == pytest.approx(0.41, abs=1e-4)
 
 
 def test_uneven_ramp_is_interpolated(tmp_path):
@@ -125,7 +128,79 @@ def test_uneven_ramp_is_interpolated(tmp_path):
     expected = 1.72 + 0.08 * 0.36 / 1.26
     assert figures(result.stdout) == {
         "access_ns": pytest.approx(expected, abs=1e-4),
-        "access_c3_ns": pytest.approx(expected, abs=1e-4)}
+        "access_c3_ns": pytest.approx(expected, abs=1e-4),
+        "dout_hold_ns": pytest.approx(1.01, abs=1e-4)}
+
+
+# ------------------------------------------------------------------------
+# Known hold and glitch
+# ------------------------------------------------------------------------
+
+def repeat_waves(pulses):
+    """DOUT low from cycle 2, read again in cycles 5 and 6, then high.
+
+    pulses maps (bit, cycle) to the peak in V of a pulse 0.4 ns into that
+    cycle, which rises and falls in 0.2 ns each.
+    """
+    end = START + 8 * PERIOD + 1.0
+    waves = []
+    for bit in range(BITS):
+        points = [(0.0, VDD), (START + 2 * PERIOD + 1.0, VDD),
+                  (START + 2 * PERIOD + 1.1, 0.0)]
+        for cycle in (5, 6):
+            peak = pulses.get((bit, cycle))
+            if peak:
+                edge = START + cycle * PERIOD
+                points += [(edge + 0.4, 0.0), (edge + 0.6, peak),
+                           (edge + 0.8, 0.0)]
+        rise = START + 7 * PERIOD + 1.3
+        points += [(rise, 0.0), (rise + 0.1, VDD), (end, VDD)]
+        waves.append(points)
+    return waves, end
+
+
+def run_repeat(path, pulses, same=(5, 6)):
+    waves, end = repeat_waves(pulses)
+    write_waves(path, waves, end)
+    return call(main, [path, "--vdd", VDD, "--start", START, "--period",
+                       PERIOD, "--cycles", 7, "--same", *same])
+
+
+@pytest.mark.parametrize("pulses, percent", [
+    ({}, 0.0),
+    ({(3, 5): 0.36, (12, 6): 0.9}, 50.0),
+    ({(3, 5): 0.9, (12, 6): 0.36}, 50.0),
+    ({(0, 6): 1.8}, 100.0),
+])
+def test_glitch_is_largest_excursion(tmp_path, pulses, percent):
+    result = run_repeat(tmp_path / "dout.dat", pulses)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["dout_glitch_pct"] == pytest.approx(percent, abs=1e-6)
+    # every bit rises 1.3 ns into cycle 7, 0.18 V up after 0.01 ns
+    assert values["dout_hold_ns"] == pytest.approx(1.31, abs=1e-4)
+    assert values["access_ns"] == pytest.approx(1.35, abs=1e-4)
+
+
+def test_glitch_cycle_off_a_rail_fails(tmp_path):
+    # dout6 stops half way down in cycle 2, so it holds no word in cycle 5
+    waves, end = repeat_waves({})
+    rise = START + 7 * PERIOD + 1.3
+    waves[6] = [(0.0, VDD), (START + 2 * PERIOD + 1.0, VDD),
+                (START + 2 * PERIOD + 1.1, 0.9), (rise, 0.9),
+                (rise + 0.1, VDD), (end, VDD)]
+    path = write_waves(tmp_path / "dout.dat", waves, end)
+    result = call(main, [path, "--vdd", VDD, "--start", START, "--period",
+                         PERIOD, "--cycles", 7, "--same", 5])
+    assert result.returncode != 0
+    assert "dout6 is at 0.9 V" in result.stderr
+    assert result.stdout == ""
+
+
+def test_cycle_both_changing_and_repeated_fails(tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        run_repeat(tmp_path / "dout.dat", {}, same=(5, 7))
+    assert stop.value.code != 0
 
 
 # ------------------------------------------------------------------------
