@@ -149,3 +149,55 @@ The table gives each case with what a simulation showed and the fix.
        sf in fast mode, so the race did not show at those corners. The
        hold-off is kept as margin for the others and for WCLK skew.
      - same_address_fast, same_address_lp at every corner
+
+4 Findings on the first circuit
+===============================
+
+The landed schematic macro was read block by block and its read bench was
+run again with inner nodes saved. The table gives each case with its fix and
+the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - read_fast at tt, 1.62 V, 0 C with the same word of zeros read in
+       consecutive cycles: every DOUT bit rose to the supply about 0.8 ns
+       after RCLK and fell back 0.8 ns later. LAT_EN opened the output latch
+       at T_h, two stages before RWL_EN, onto a bitline that was still
+       precharged. With the read benches extended to read each word twice,
+       the excursion was 101.8% of the supply at tt and 101.6% at fs, both
+       at 1.62 V and 0 C, and 101.2% in low-power mode at fs, 1.45 V, 70 C.
+     - medium
+     - LAT_EN is taken from the delayed clock of the address latch, two
+       long stages after T_p, so the latch opens once a read zero has pulled
+       RBL below a third of the supply. The T_h taps are gone. DOUT now
+       holds the old word until it changes once to the new one. In scratch
+       runs of read_fast the excursion fell to 0.18% of the supply at tt and
+       0.15% at ss (1.62 V, 0 C), and fast-mode access at ss went from
+       1.867 to 1.847 ns, because a zero no longer has to pull DOUT back
+       down.
+     - dout_glitch_fast and dout_glitch_lp at every corner, 1.62 and 1.45 V,
+       0 and 70 C, limit 10% of the supply
+   * - R2
+     - A reader of the README can't tell why no stability or start-up row
+       exists.
+     - low
+     - README section 3 names each block and why none is a feedback
+       amplifier or a self-biased circuit.
+     - README
+   * - R3
+     - .ci/run installed numpy and pytest with pip into the first python3.
+       A distribution Python that is externally managed refuses that, so CI
+       would stop before any test.
+     - low
+     - .ci/run installs python3-venv and make venv builds build/venv from
+       the pinned requirements.txt. The tests, the measurement package in
+       signoff's post steps and the layout script run from it.
+     - .ci/run on a clean clone

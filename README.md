@@ -110,6 +110,22 @@ a delayed copy of WCLK, so WCLK may lead the complement of RCLK by up to
 before the supply is lowered and raised only after the supply is up. It
 changes only while RCLK is low. Clocks stop low.
 
+No block of the macro is a feedback amplifier or a self-biased circuit, so
+no stability or start-up row applies. The table below gives the reason for
+each block.
+
+| Block | Why no stability or start-up row applies |
+|---|---|
+| Half cell and bit cell | A cross-coupled latch, bistable by design. It powers up in either state and every bench writes it before reading it |
+| Column I/O | Precharge switch, a clocked output latch and inverters. The latch loop is closed only while LAT_EN is low and holds either level |
+| Timing block | An open chain of inverters and gates from RCLK, with no loop |
+| Read address latch | Four clocked latches like the output latch, and a NOR clock gate |
+| Read decoder, write decoder | Static NAND and NOR gates and inverting drivers, with no loop |
+| Write driver | Static NAND gates from DIN and WE |
+
+No block draws a bias current or holds a reference, so nothing has to start
+up. The supply ramps from 0 V in every macro bench with the clocks low.
+
 ## 4 Files
 
 | Path | Contents |
