@@ -13,7 +13,8 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 GENERATED := ip/brulat.sp ip/brulat_column.sp ip/brulat_column_edge.sp benches/wireloads.inc
 STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast read_lp power_lp standby)
 
-.PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold clean
+.PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
+        mismatch-1000 mismatch-summary plots clean
 
 all: netlists
 
@@ -71,6 +72,39 @@ write-hold:
 
 read-path:
 	signoff sim $(CONFIG) read_path --corner tt
+
+# ------------------------------------------------------------------------
+# Cell mismatch, 1,000 samples a case, outside CI
+# ------------------------------------------------------------------------
+MC_OUT     := build/mc/mismatch
+MC_SAMPLES := 1000
+MC_SEED    := 0
+MC_JOBS    ?= 3
+MC_RUNS    := hold_snm=$(MC_OUT)/hold_snm/spec/values.csv \
+              write_margin=$(MC_OUT)/write_margin/spec/values.csv
+MC_ARGS    := --samples $(MC_SAMPLES) --limits signoff/brulat.limits.toml $(MC_RUNS)
+
+# A run that misses its limit still leaves every value, so signoff's exit
+# status is logged and the summary decides whether the record is whole.
+mismatch-1000: venv
+	@mkdir -p $(MC_OUT)
+	@{ echo "date   $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	   echo "commit $$(git rev-parse HEAD)"; \
+	   echo "dirty  $$(git status --porcelain --untracked-files=no | wc -l) files"; } > $(MC_OUT)/run.txt
+	signoff sim $(CONFIG) hold_snm --samples $(MC_SAMPLES) --seed $(MC_SEED) -j $(MC_JOBS) \
+	    --out $(MC_OUT)/hold_snm > $(MC_OUT)/hold_snm.log 2>&1 \
+	    || echo "signoff sim exit status $$?" | tee -a $(MC_OUT)/hold_snm.log
+	signoff sim $(CONFIG) write_margin --corner sf,fs --samples $(MC_SAMPLES) --seed $(MC_SEED) -j $(MC_JOBS) \
+	    --out $(MC_OUT)/write_margin > $(MC_OUT)/write_margin.log 2>&1 \
+	    || echo "signoff sim exit status $$?" | tee -a $(MC_OUT)/write_margin.log
+	@echo "end    $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $(MC_OUT)/run.txt
+	$(MAKE) mismatch-summary
+
+mismatch-summary: venv
+	$(PYTHON) -m brulat.mismatch $(MC_ARGS) --csv $(MC_OUT)/summary.csv --table $(MC_OUT)/summary.rst
+
+plots: plots-venv
+	$(PYTHON) scripts/plot_mismatch.py $(MC_ARGS) --png doc/mismatch_histogram.png
 
 clean:
 	rm -rf build
