@@ -14,7 +14,7 @@ GENERATED := ip/brulat.sp ip/brulat_column.sp ip/brulat_column_edge.sp benches/w
 STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast read_lp power_lp standby)
 
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
-        mismatch-1000 mismatch-summary plots clean
+        mismatch-1000 mismatch-summary plots crossings crossings-doc clean
 
 all: netlists
 
@@ -105,6 +105,18 @@ mismatch-summary: venv
 
 plots: plots-venv
 	$(PYTHON) scripts/plot_mismatch.py $(MC_ARGS) --png doc/mismatch_histogram.png
+
+# ------------------------------------------------------------------------
+# Range crossings of every block, outside CI
+# ------------------------------------------------------------------------
+# CASES takes all, cell, macro, a crossing or a case name pattern.
+CASES ?= all
+
+crossings: venv
+	$(PYTHON) scripts/crossings.py --jobs $(MC_JOBS) $(CASES)
+
+crossings-doc: venv
+	$(PYTHON) scripts/crossings.py --doc-only
 
 clean:
 	rm -rf build

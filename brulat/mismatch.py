@@ -166,8 +166,8 @@ def read_values(path, row, samples, limits_path):
         if set(group) != expected:
             missing = sorted(expected - set(group))
             extra = sorted(set(group) - expected)
-            raise DataError(path, f"{row} at {where} holds {len(group)} "
-                                  f"samples, {samples} were asked for"
+            raise DataError(path, f"{row} at {where} holds {len(group)} of "
+                                  f"the {samples} samples asked for"
                                   + (f", sample {missing[0]} is missing"
                                      if missing else "")
                                   + (f", sample {extra[0]} is extra"
