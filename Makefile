@@ -14,7 +14,7 @@ GENERATED := ip/brulat.sp ip/brulat_column.sp ip/brulat_column_edge.sp benches/w
 STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast read_lp power_lp standby)
 
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
-        mismatch-1000 mismatch-summary plots crossings crossings-doc clean
+        mismatch-1000 mismatch-summary plots crossings crossings-doc layout clean
 
 all: netlists
 
@@ -41,6 +41,12 @@ netlists: venv
 # The committed outputs must equal what the scripts type out now.
 check-generated: netlists
 	git diff --exit-code -- $(GENERATED) $(STIMULUS)
+
+# ------------------------------------------------------------------------
+# Drawn edge column
+# ------------------------------------------------------------------------
+layout: venv
+	$(PYTHON) layout/brulat_column_edge.py build/gds/brulat_column_edge.gds
 
 # ------------------------------------------------------------------------
 # Tests and sign-off
@@ -103,8 +109,9 @@ mismatch-1000: venv
 mismatch-summary: venv
 	$(PYTHON) -m brulat.mismatch $(MC_ARGS) --csv $(MC_OUT)/summary.csv --table $(MC_OUT)/summary.rst
 
-plots: plots-venv
+plots: plots-venv layout
 	$(PYTHON) scripts/plot_mismatch.py $(MC_ARGS) --png doc/mismatch_histogram.png
+	$(PYTHON) layout/plot_column.py build/gds/brulat_column_edge.gds
 
 # ------------------------------------------------------------------------
 # Range crossings of every block, outside CI

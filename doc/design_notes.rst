@@ -3,8 +3,8 @@ Brulat design notes
 ===================
 
 Each entry is a failure met while the circuit was built, with its cause and
-its fix. Figures name the bench and corner that gave them, and all come from
-schematic runs.
+its fix. Figures name the bench and corner that gave them. They come from
+schematic runs, except under Layout, where the column was extracted by Magic.
 
 1 Periphery leakage at minimum PMOS length
 ==========================================
@@ -117,3 +117,50 @@ simulated twice.
 Fix: the macro benches make their measurements as control commands after a
 single run, and hold no .meas card. The run statistics are printed by rusage
 in the same section.
+
+Layout
+======
+
+The drawn edge column (layout/brulat_column_edge.py) is checked by
+signoff/column.toml, whose column_read bench reads the extracted netlist at
+tt, ss (1.62 V, 0 C) and ff (1.98 V, 70 C).
+
+9 Droop of a one measured on a rising DOUT
+------------------------------------------
+
+The first column_read runs gave a droop of 51 mV at ss while word 14 was read
+as a one, against 0.2 mV at tt.
+
+Cause: the read of word 14 follows the zero read of word 15, so DOUT started
+low and rose only once the latch opened. At ss it was still 50 mV short of
+VDD when the measurement window opened at 24.8 ns.
+
+Fix: the bench opens LAT_EN for 0.5 ns during each precharge, which sets DOUT
+high before every read. The droop is now under 0.001 mV at every corner, and
+the figure has its own row (column_one, at most 160 mV).
+
+10 Read access at ss over its limit
+-----------------------------------
+
+The extracted column misses the 0.8 ns column_read limit at ss by 8 ps. This
+entry is still open. The access time at each corner is given in the
+following table.
+
+======  ===========  ===========
+Corner  RWL to DOUT  Limit
+======  ===========  ===========
+tt      0.516 ns     0.8 ns
+ss      0.808 ns     0.8 ns
+ff      0.365 ns     0.8 ns
+======  ===========  ===========
+
+Cause: at ss, RBL falls to VDD/2 0.16 ns after RWL, but the latch node held
+then takes 0.47 ns to rise through the stack of two 0.84 um PMOS, and the
+DOUT driver 0.18 ns more. Held carries 2.7 fF of wiring and RBL 8.6 fF. In
+scratch runs of the ss deck, 1 fF more on held cost 38 ps and 1 fF more on
+RBL cost 12.5 ps. Moving the middle VSS track of the cell 0.08 um away from
+RBL took only 0.23 fF off RBL and added 0.33 fF to WBL, so it was not kept.
+
+Fix: none yet in the layout. Removing 0.25 fF from held would be enough, but
+the latch wiring has no spare room for that. A wider input stack in the
+output latch would gain more than any wiring change.
