@@ -5,6 +5,7 @@
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/brulat.toml
+CONFIGS := $(CONFIG) signoff/column.toml
 JOBS    ?= 6
 
 # signoff's post steps call python3, which must be the environment's
@@ -54,12 +55,13 @@ layout: venv
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-signoff:
-	signoff run -j $(JOBS) $(CONFIG)
+signoff: layout
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=$$?; done; exit $$status
 
-# The pending list is printed whatever the verdict.
-test: check-generated pytest
-	@status=0; signoff run -j $(JOBS) $(CONFIG) || status=$$?; \
+# Both configurations run whatever the first one's verdict, and the pending
+# list is printed after them.
+test: check-generated pytest layout
+	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=$$?; done; \
 	echo "Pending items (signoff/pending):"; \
 	grep -vE '^\s*(#|$$)' signoff/pending || true; \
 	exit $$status
@@ -67,7 +69,7 @@ test: check-generated pytest
 # ------------------------------------------------------------------------
 # Working runs at the typical corner
 # ------------------------------------------------------------------------
-typical: netlists
+typical: netlists layout
 	signoff sim $(CONFIG) array_fast array_lp --corner tt
 
 cell-leakage:

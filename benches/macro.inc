@@ -4,7 +4,6 @@
 
 .include ../ip/brulat.sp
 .include ../ip/brulat_column.sp
-.include ../ip/brulat_column_edge.sp
 .include wireloads.inc
 
 xdut rclk ra0 ra1 ra2 ra3
