@@ -142,25 +142,29 @@ the figure has its own row (column_one, at most 160 mV).
 10 Read access at ss over its limit
 -----------------------------------
 
-The extracted column misses the 0.8 ns column_read limit at ss by 8 ps. This
-entry is still open. The access time at each corner is given in the
-following table.
+The first extracted column missed the 0.8 ns column_read limit at ss by
+8 ps, with 0.808 ns against 0.516 ns at tt and 0.365 ns at ff.
+
+Cause: at ss, RBL falls to VDD/2 0.16 ns after RWL, but the latch node held
+then took 0.47 ns to rise through the stack of two 0.84 um PMOS, and the
+DOUT driver 0.18 ns more. Held carries 2.7 fF of wiring and RBL 8.6 fF. In
+scratch runs of the ss deck, 1 fF more on held cost 38 ps and 1 fF more on
+RBL cost 12.5 ps. Moving the middle VSS track of the cell 0.08 um away from
+RBL took only 0.23 fF off RBL and added 0.33 fF to WBL, so no wiring change
+was kept.
+
+Fix: both PMOS of the latch input stack (gates RBL and LAT_B) are 1.26 um
+wide. Their diffusion steps out at the shared VDD contact, and the column
+keeps its size. The precharge device stays 0.84 um wide, because a wider one
+would add drain junction on RBL. Exchanging the order of the two gates gained
+only 23 ps more in schematic runs at ss, so the order was kept. The sign-off
+run of signoff/column.toml on the extracted column gives the access times in
+the following table.
 
 ======  ===========  ===========
 Corner  RWL to DOUT  Limit
 ======  ===========  ===========
-tt      0.516 ns     0.8 ns
-ss      0.808 ns     0.8 ns
-ff      0.365 ns     0.8 ns
+tt      0.435 ns     0.8 ns
+ss      0.662 ns     0.8 ns
+ff      0.314 ns     0.8 ns
 ======  ===========  ===========
-
-Cause: at ss, RBL falls to VDD/2 0.16 ns after RWL, but the latch node held
-then takes 0.47 ns to rise through the stack of two 0.84 um PMOS, and the
-DOUT driver 0.18 ns more. Held carries 2.7 fF of wiring and RBL 8.6 fF. In
-scratch runs of the ss deck, 1 fF more on held cost 38 ps and 1 fF more on
-RBL cost 12.5 ps. Moving the middle VSS track of the cell 0.08 um away from
-RBL took only 0.23 fF off RBL and added 0.33 fF to WBL, so it was not kept.
-
-Fix: none yet in the layout. Removing 0.25 fF from held would be enough, but
-the latch wiring has no spare room for that. A wider input stack in the
-output latch would gain more than any wiring change.

@@ -23,8 +23,8 @@ xpch   rbl  pre_loc  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.244
 * Output latch, transparent while LAT_EN is high
 * ------------------------------------------------------------------------
 * input clocked inverter, held = not RBL
-xpi1   pi      rbl      vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ stack of two, doubled
-xpi2   held    lat_b    pi   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ stack of two, doubled
+xpi1   pi      rbl      vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.18  ad=0.365  as=0.365  pd=3.10  ps=3.10  $ held rises in time at ss with drawn wiring
+xpi2   held    lat_b    pi   vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.18  ad=0.365  as=0.365  pd=3.10  ps=3.10  $ held rises in time at ss with drawn wiring
 xni2   held    lat_loc  ni   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ stack of two, doubled
 xni1   ni      rbl      vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ RBL trip near VDD/2
 

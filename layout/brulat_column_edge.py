@@ -225,20 +225,24 @@ track(io, "met2", VSS_RIGHT, -10.25, -1.15)
 # --- upper row: PMOS precharge and latch ---
 # P: rbl | pre_loc | vdd | rbl | pi | lat_b | held | lat_loc | pf | back | vdd
 # N:              vss | back | nf | lat_b | held | lat_loc | ni | rbl | vss
-box(io, "diff", 0.83, -1.84, 3.09, -1.00)             # 0.84 wide
+# The precharge device stays 0.84 wide to keep its drain junction off RBL.
+# The input stack steps out to 1.26 at the shared VDD contact, up to where
+# its well stays 0.34 from the NMOS of row 0.
+box(io, "diff", 0.83, -1.84, 3.09, -1.00)             # precharge, 0.84 wide
+box(io, "diff", 1.775, -1.93, 3.09, -0.67)            # input stack, 1.26 wide
 box(io, "diff", 3.09, -1.84, 4.73, -1.42)             # keeper, 0.42 wide
 box(io, "diff", 1.79, -3.91, 3.425, -3.49)            # keeper, 0.42 wide
 box(io, "diff", 3.425, -4.33, 4.71, -3.49)            # 0.84 wide
-box(io, "nwell", 0.60, -2.02, 4.94, -0.50)
+box(io, "nwell", 0.60, -2.12, 4.94, -0.49)
 box(io, "nwell", 2.56, -0.50, 4.94, 0.0)
-box(io, "psdm", 0.0, -1.965, 4.94, -0.33)
+box(io, "psdm", 0.0, -2.065, 4.94, -0.33)
 box(io, "nsdm", 1.665, -4.455, 4.835, -3.365)
 
 # gates: PMOS 0.18 long, NMOS 0.15; tiers of heads between the rows
-UPPER, MIDDLE, LOWER = -2.19, -2.69, -3.19
+UPPER, MIDDLE, LOWER = -2.26, -2.69, -3.19
 box(io, "poly", 1.33, UPPER, 1.51, -0.87)             # pre_loc, precharge
-box(io, "poly", 2.06, UPPER, 2.24, -0.87)             # rbl, pi1
-box(io, "poly", 2.66, LOWER, 2.84, -0.87)             # lat_b, pi2
+box(io, "poly", 2.06, UPPER, 2.24, -0.54)             # rbl, pi1
+box(io, "poly", 2.66, LOWER, 2.84, -0.54)             # lat_b, pi2
 box(io, "poly", 3.66, LOWER, 3.84, -1.29)             # lat_loc, pf2
 box(io, "poly", 4.26, UPPER, 4.44, -1.29)             # back, pf1
 box(io, "poly", 2.075, -4.04, 2.225, LOWER)           # back, nf1
