@@ -162,8 +162,14 @@ FIGURES = {
                             digits=1)],
     "cell_leakage": [Figure("leak_idle_na", "idle", "nA"),
                      Figure("leak_opposed_na", "opposed", "nA")],
-    "read_fast": [Figure("access_ns", "access", "ns", row="access_fast")],
-    "read_lp": [Figure("access_ns", "access", "ns", row="access_lp")],
+    "read_fast": [Figure("access_ns", "access", "ns", row="access_fast"),
+                  Figure("dout_hold_ns", "DOUT hold", "ns"),
+                  Figure("dout_glitch_pct", "DOUT glitch", "% of VDD",
+                         row="dout_glitch_fast", digits=2)],
+    "read_lp": [Figure("access_ns", "access", "ns", row="access_lp"),
+                Figure("dout_hold_ns", "DOUT hold", "ns"),
+                Figure("dout_glitch_pct", "DOUT glitch", "% of VDD",
+                       row="dout_glitch_lp", digits=2)],
     "read_path": [
         Figure(f"{name}_{mode}{suffix}", label, unit, row=row,
                least=least, most=most)
@@ -430,9 +436,12 @@ def write_doc(every, records, rows):
         "The five sign-off corners pair the slow NMOS processes with the low "
         "end of each supply range and the fast ones with the high end. The "
         "specification's ranges also allow the combinations below, at which "
-        "each block's shortest bench was run once with signoff sim on the "
-        "schematic, with the estimated wire loads. No figure here comes from "
-        "the extracted column or the model. The bounds in the status columns "
+        "each block's shortest bench was run once with signoff sim. The cell "
+        "benches run the schematic cell. The read benches run the macro with "
+        "column 15 extracted from its drawn layout and the other columns "
+        "from the schematic with estimated wire loads, and the read path and "
+        "write hold benches run their schematic blocks. No figure here comes "
+        "from the model. The bounds in the status columns "
         "are those of the sign-off rows, applied at conditions that the rows "
         "themselves do not name.\n\n",
         title("Crossings", 1),
@@ -463,12 +472,12 @@ def write_doc(every, records, rows):
         "passives must therefore repeat the figures of the plain ff and ss "
         "cases at the same temperature and supplies exactly, and a difference "
         "would point to a fault in the runs rather than in the circuit.\n\n",
-        "Once the edge column is drawn, its capacitance is extracted by "
-        "Magic at the typical interconnect values and is still fixed in the "
-        "netlist, so res and cap will not move it either. Covering the wire "
-        "against the transistors then takes an extraction at the high and "
-        "low interconnect corners, or a scaled copy of the extracted "
-        "capacitors, run at ff and ss.\n\n",
+        "The drawn edge column's capacitance is extracted by Magic at the "
+        "typical interconnect values and is fixed in the netlist, so res and "
+        "cap do not move it either. These two crossings therefore do not set "
+        "the wire against the transistors. That takes an extraction at the "
+        "high and low interconnect corners, or scaled wire capacitors, run at "
+        "ff and ss, and it stands open in signoff/pending.\n\n",
         title("Bit cell", 3),
         "The hold SNM cases give the following figures, against the "
         "specification's 250 mV at 1.45 V.\n\n",
@@ -487,6 +496,12 @@ def write_doc(every, records, rows):
         "fast mode and 15 ns in low-power mode.\n\n",
         figure_table(every, records, "read_fast", FIGURES["read_fast"]),
         "\n",
+        "The rows named speed low supply hold SPEED high at 1.45 V. They "
+        "show whether the read path alone still works below the fast-mode "
+        "range. The full-array bench (array_fast), the only one that writes "
+        "and reads every word in fast mode, was not run there, so these rows "
+        "do not show that the macro works with SPEED high at 1.45 V.\n\n",
+        "Low-power mode gives the following figures.\n\n",
         figure_table(every, records, "read_lp", FIGURES["read_lp"]), "\n",
         title("Read clock path", 5),
         "The read_path block bench runs four fast-mode cycles from the "
