@@ -12,7 +12,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from brulat.spicedata import DataError, note
+from brulat.spicedata import DataError, run
 
 PROGRAM = "brulat.mismatch"
 
@@ -250,11 +250,7 @@ def write_record(cases, csv_path, table_path):
 # ------------------------------------------------------------------------
 
 def main(argv=None):
-    try:
-        return body(argv)
-    except DataError as error:
-        note(PROGRAM, f"error: {error}")
-        return 1
+    return run(PROGRAM, body, argv)
 
 
 def body(argv):
