@@ -184,7 +184,9 @@ the run that covers it.
        1.867 to 1.847 ns, because a zero no longer has to pull DOUT back
        down.
      - dout_glitch_fast and dout_glitch_lp at every corner, 1.62 and 1.45 V,
-       0 and 70 C, limit 10% of the supply
+       0 and 70 C, limit 10% of the supply. The CI run of commit dba0ec5,
+       with the extracted column, gave at most 0.68% (ff, 0 C) and 0.72%
+       (sf, 70 C).
    * - R2
      - A reader of the README can't tell why no stability or start-up row
        exists.
@@ -200,4 +202,5 @@ the run that covers it.
      - .ci/run installs python3-venv and make venv builds build/venv from
        the pinned requirements.txt. The tests, the measurement package in
        signoff's post steps and the layout script run from it.
-     - .ci/run on a clean clone
+     - .ci/run on a clean clone with an empty HOME, which passed at commit
+       dba0ec5

@@ -77,7 +77,7 @@ the four write cases, so the cases are not independent of one another.
 3 Comparison with sign-off
 ==========================
 
-The sign-off run of commit ec69eb6 (README, section 2) gives the least of
+The sign-off run of commit dba0ec5 (README, section 2) gives the least of
 50 samples. The 1,000-sample run compares with it as follows.
 
 .. list-table::

@@ -40,52 +40,85 @@ sky130_fd_pr__pfet_01v8, simulated in ngspice.
 
 ## 2 Results
 
-The figures below come from the schematic, with estimated wire loads,
-simulated by `signoff run -j 6 signoff/brulat.toml` in `bash .ci/run` on a
-clean clone of commit ec69eb6 on 2026-12-24. Each is the worst over the
-corners and mismatch samples that its row names. No layout is drawn yet, so
-no figure comes from the extracted column, and the model is not built yet.
+The figures below come from `bash .ci/run` on a clean clone of commit
+dba0ec5 on 2026-12-24, with an empty HOME, which ran `signoff run -j 6` on
+signoff/brulat.toml and then on signoff/column.toml. The commits after it
+change documents and the mismatch summary's command wrapper, whose tests
+passed in a local pytest run.
+Each is the worst over the corners and mismatch samples that its row names.
+Every macro bench runs column 15 from its drawn layout, extracted by Magic
+with capacitance only, and the other 15 columns from the schematic with
+estimated wire loads. Such a figure is marked "extracted column" below. The
+cell rows run the schematic cell. The address latch and write word-line
+figures are taken in the same full-array runs, on paths of schematic blocks
+that do not pass through the column. The model is not built yet, so no
+figure comes from it.
 
 | Figure | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| Bit errors, fast mode, 752 bits | 0 | 0 | every corner | schematic |
-| Bit errors, low-power mode, 752 bits | 0 | 0 | every corner | schematic |
-| Same-address read of old data, both modes | 0 | 0 | every corner | schematic |
-| Read access, fast mode, 1.62 V | 4 ns (stretch 2.5 ns) | 1.867 ns | ss, 0 C, 1.62 V | schematic |
-| Read access, low-power mode, 1.45 V | 15 ns | 3.527 ns | ss, 0 C, 1.45 V | schematic |
-| Average power, low-power mode, 25 MHz, 1.55 V | 100 uW | 74.0 uW | tt | schematic |
-| Energy per read, low-power mode, 1.55 V | stretch 1 pJ | 2.42 pJ (stretch missed) | tt | schematic |
-| Standby current, clocks stopped | 5 uA | 0.193 uA | ff, 1.98 V, 70 C | schematic |
+| Bit errors, fast mode, 752 bits | 0 | 0 | every corner | extracted column |
+| Bit errors, low-power mode, 752 bits | 0 | 0 | every corner | extracted column |
+| Same-address read of old data, both modes | 0 | 0 | every corner | extracted column |
+| Read access, fast mode, 1.62 V | 4 ns (stretch 2.5 ns) | 1.850 ns | ss, 0 C, 1.62 V | extracted column |
+| Read access, low-power mode, 1.45 V | 15 ns | 3.529 ns | ss, 0 C, 1.45 V | extracted column |
+| DOUT excursion in repeated same-data reads, fast mode (project row) | 10% of VDD | 0.68% | ff, 0 C, 1.62 V | extracted column |
+| DOUT excursion in repeated same-data reads, low-power mode (project row) | 10% of VDD | 0.72% | sf, 70 C, 1.45 V | extracted column |
+| Average power, low-power mode, 25 MHz, 1.55 V | 100 uW | 73.7 uW | tt | extracted column |
+| Energy per read, low-power mode, 1.55 V | stretch 1 pJ | 2.35 pJ (stretch missed) | tt | extracted column |
+| Standby current, clocks stopped | 5 uA | 0.191 uA | ff, 1.98 V, 70 C | extracted column |
 | Hold SNM, 1.45 V, 50 samples a corner | at least 250 mV | 423.8 mV | sf, 1.45 V, mismatch sample 18 | schematic cell |
 | Write margin, sf, 1.45 V, 50 samples | at least 150 mV | 531.6 mV | sf, 0 C, mismatch sample 1 | schematic cell |
 | Write margin, fs, 1.45 V, 50 samples (project row) | at least 150 mV | 270.6 mV | fs, 0 C, mismatch sample 1 | schematic cell |
-| RCLK pin to address latch closed | 0.25 ns | 0.065 ns | fs, low-power mode | schematic |
-| WCLK pin falling to WWL under 0.4 V | 0.25 ns | 0.226 ns | ss, low-power mode | schematic |
-| RWL off to WWL on, same word, WCLK 0.2 ns early | at least 0 ns | 0.172 ns | ff, fast mode | schematic |
+| RCLK pin to address latch closed | 0.25 ns | 0.065 ns | fs, low-power mode | schematic blocks in the array |
+| WCLK pin falling to WWL under 0.4 V | 0.25 ns | 0.229 ns | ss, low-power mode | schematic blocks in the array |
+| RWL off to WWL on, same word, WCLK 0.2 ns early | at least 0 ns | 0.208 ns | ff, fast mode | extracted column |
+
+The drawn column has its own configuration, signoff/column.toml, whose last
+line in the same CI run was SIGNOFF PASS. It gives the following figures on
+the extracted column alone.
+
+| Check or figure | Limit | Result |
+|---|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation | no violation |
+| LVS, Magic and netgen | match | 149 devices and 40 ports match |
+| Extracted wiring | | 98.0 fF |
+| RWL to DOUT, zero from word 15 (column's share of the fast access) | 0.8 ns | 0.662 ns at ss, 1.62 V, 0 C (tt 1.80 V: 0.435 ns, ff 1.98 V: 0.314 ns) |
+| DOUT droop while a one is read | 160 mV | 0.0012 mV |
 
 The model rows (read access of the model against the transistors) and the
 rows of the self-test controller are not built yet and stand in
-signoff/pending.
+signoff/pending. Each macro run notes that the 15 schematic columns, the
+periphery and the cell are simulated from their SPICE netlists.
+
+The 1,000-sample record of the cell (doc/mismatch.rst) repeats the 50-sample
+least values above and lowers the least write margin at fs, 0 C to
+245.6 mV, 5.25 sigma above the 150 mV limit. The range crossings
+(doc/crossings.rst) meet every bound in all 76 cases.
 
 The same run notes that an operating point of the write-margin bench converged
-only through ngspice's fallback. Its logs show dynamic gmin stepping failing
-and true gmin stepping completing, in 14 of the 200 runs (two sweeps each),
-all at sf. One of them (sf, 0 C, mismatch sample 14, side A) was run again in
-pieces and its sweep read point by point: Q is at 1.247 V on the last step
-before the flip (WBL 0.727 V), and from WBL 0.726 V down to 0.688 V, 26 of the
-39 steps land on the cell's metastable balance point (Q 0.51 to 0.60 V, QB
-0.73 to 0.82 V) instead of the written state (Q 0.17 V). Every one of those
-steps has Q below QB, so the margin, read at the first step where Q falls
-below QB, is the flip point to within one 1 mV step: 726.1 mV on that side.
-The other 13 runs were not run again.
+only through ngspice's fallback. An earlier sign-off run (commit ec69eb6)
+found 14 such runs of 200 (two sweeps each), all at sf. One of them (sf,
+0 C, mismatch sample 14, side A) was run again in pieces and its sweep read
+point by point: Q is at 1.247 V on the last step before the flip (WBL
+0.727 V), and from WBL 0.726 V down to 0.688 V, 26 of the 39 steps land on
+the cell's metastable balance point (Q 0.51 to 0.60 V, QB 0.73 to 0.82 V)
+instead of the written state (Q 0.17 V). Every one of those steps has Q
+below QB, so the margin, read at the first step where Q falls below QB, is
+the flip point to within one 1 mV step: 726.1 mV on that side. The other 13
+runs were not run again, and the runs of this CI run were not counted.
 
-The full-array benches cost the following at the typical corner (ngspice 45
-with KLU, one thread, from rusage in each run of the same sign-off run).
+The whole of `bash .ci/run` took 52 minutes of wall time (3,134 s), over
+the 30 minutes that the specification aims at. The sign-off rows of
+signoff/brulat.toml took 2,546 s, the planted write-driver fault 550 s, and
+signoff/column.toml under a minute. Two other ngspice runs shared the
+machine's eight cores for the first 31 minutes. The full-array benches cost
+the following at the typical corner in that run (ngspice 45 with KLU, one
+thread).
 
-| Bench | Simulated time | Time points | CPU time |
+| Bench | Simulated time | Time points | Transient analysis time reported by ngspice |
 |---|---|---|---|
-| array_fast | 541 ns | 8,406 | 439 s |
-| array_lp | 2,101 ns | 12,559 | 597 s |
+| array_fast | 541 ns | 8,593 | 818 s |
+| array_lp | 2,101 ns | 12,647 | 1,101 s |
 
 ## 3 Pins and operation
 
@@ -96,7 +129,7 @@ The macro has the following pins.
 | VDD, VSS | supply | 1.62 to 1.98 V in fast mode, 1.45 to 1.65 V in low-power mode |
 | RCLK | input | Read clock. Precharge while low, evaluate while high |
 | RA[3:0] | input | Read address, captured at the RCLK rising edge |
-| DOUT[15:0] | output | Read data, valid one access time after RCLK rises, held through precharge |
+| DOUT[15:0] | output | Read data, valid one access time after RCLK rises, held through precharge and into the next read |
 | WCLK | input | Write clock, normally the complement of RCLK. The selected word line is high while WCLK is high |
 | WE | input | Write enable |
 | WA[3:0], DIN[15:0] | input | Write address and data, stable while WCLK is high |
@@ -109,6 +142,20 @@ a delayed copy of WCLK, so WCLK may lead the complement of RCLK by up to
 0.2 ns. SPEED may be 1 only while VDD is at least 1.62 V, so it is set to 0
 before the supply is lowered and raised only after the supply is up. It
 changes only while RCLK is low. Clocks stop low.
+
+DOUT keeps the previous word for a while after RCLK rises and then changes
+once to the new word, which is valid by the access time. Reading the same
+word again moves DOUT by under 1% of VDD. The following times from RCLK
+rising are the least hold and the greatest access over the sign-off corners
+at the low end of each supply (CI run above), and the least hold at the
+fastest crossing (doc/crossings.rst), all with the extracted column.
+
+| Mode | DOUT holds the old word for at least | At the fastest crossing | New word valid by |
+|---|---|---|---|
+| Fast, 1.62 V | 1.080 ns (ff, 0 C) | 0.757 ns (ff, 0 C, 1.98 V) | 1.850 ns (ss, 0 C) |
+| Low power, 1.45 V | 2.013 ns (ff, 70 C) | 1.529 ns (ff, 0 C, 1.65 V) | 3.529 ns (ss, 0 C) |
+
+A hold is the first time any DOUT bit moves 10% of VDD from its old level.
 
 No block of the macro is a feedback amplifier or a self-biased circuit, so
 no stability or start-up row applies. The table below gives the reason for
@@ -126,19 +173,66 @@ each block.
 No block draws a bias current or holds a reference, so nothing has to start
 up. The supply ramps from 0 V in every macro bench with the clocks low.
 
-## 4 Files
+## 4 Drawn edge column
+
+Column 15 is drawn by layout/brulat_column_edge.py, a klayout.db script that
+writes build/gds/brulat_column_edge.gds (`make layout`). The 8T cell is drawn
+once and placed 16 times, flipped in pairs so that neighbouring rows share
+their supply contacts on one edge and their bitline contacts on the other.
+The two half cells are mirror images about the cell's centre line, because
+the hold margin rests on their match. The column I/O (precharge, output
+latch, PRE_B and LAT_EN buffers, DOUT driver) is placed in two rows below the
+cells on the same pitch. The other 15 columns are still schematic.
+
+The drawn layout gives the following sizes.
+
+| Item | Value |
+|---|---|
+| Cell pitch | 6.60 x 1.86 um |
+| Area per bit | 12.28 um² |
+| Column, 16 cells and I/O | 6.60 x 40.645 um, 268.26 um² |
+| Column height outside the 16 cells (I/O, well edge) | 10.885 um, 27% of the column |
+
+Magic extracts capacitance only, at the PDK's typical interconnect values.
+The extraction (`signoff extract signoff/column.toml brulat_column_edge`)
+holds 98.0 fF of wiring, of which the main nets carry the following.
+
+| Net | Extracted | Estimate for a schematic column |
+|---|---|---|
+| RBL | 8.63 fF | 12 fF |
+| WBL | 6.27 fF | 12 fF |
+| WBLB | 5.52 fF | 12 fF |
+| RWL, one row, this column's share | 1.75 fF | 9 fF for all 16 columns |
+| WWL, one row, this column's share | 2.05 fF | 9 fF for all 16 columns |
+| Output latch node | 2.75 fF | none |
+
+The drawn bitlines are lighter than the estimate, which stays on the 15
+schematic columns. The word-line estimates cover all 16 columns and stay as
+they were, so the edge column's share of each word line is counted twice.
+Only the output latch node was found short of drive once drawn (design
+notes, entry 10).
+
+![Drawn edge column](doc/column_layout.png)
+
+![Two bit cells, a mirrored pair](doc/bitcell_layout.png)
+
+## 5 Files
 
 | Path | Contents |
 |---|---|
 | ip/ | one subcircuit a file; brulat.sp and the two column files are typed out by scripts/gen_netlists.py |
+| layout/ | the klayout.db script of the edge column and the script that draws its pictures |
 | benches/ | ngspice decks, one for each transistor row; stimulus/ and wireloads.inc are typed out by scripts |
-| benches/blocks/ | block benches run by hand (cell leakage, read clock path) |
-| brulat/ | measurement package: bit errors, access time, butterfly SNM, write margin |
-| tests/ | pytest tests of the package, with inputs in tests/cases/ |
-| signoff/ | sign-off configuration, the copy of the locked limits, and the pending list |
-| doc/ | design review and design notes |
+| benches/blocks/ | block benches run by hand (cell leakage, read clock path, write hold) |
+| benches/crossings.toml | the two corners with swapped passives, for the crossing runs outside CI |
+| brulat/ | measurement package: bit errors, access time and DOUT hold, butterfly SNM, write margin, mismatch statistics |
+| scripts/ | netlist and stimulus writers, the crossing runs and the mismatch histogram |
+| tests/ | pytest tests of the package, with inputs in tests/cases/ and planted faults in tests/faults/ |
+| signoff/ | the macro and column configurations, the copy of the locked limits, and the pending list |
+| doc/ | design review, design notes, range crossings, 1,000-sample mismatch record, layout pictures |
+| requirements.txt, requirements-plots.txt | pinned Python packages for build/venv, and matplotlib for the plots |
 
-## 5 Sign-off and tests
+## 6 Sign-off and tests
 
 The project needs `signoff`, the sign-off command installed on the design
 machine, with ngspice and the sky130A PDK under $PDK_ROOT. Only a run whose
@@ -158,6 +252,23 @@ bash .ci/run
 
 The test command that CI runs is `make test`. It checks that the generated
 netlists and stimulus equal what the scripts type out, runs the Python tests,
-runs `signoff run -j 6 signoff/brulat.toml`, and prints signoff/pending.
+draws the edge column, runs `signoff run -j 6` on signoff/brulat.toml and on
+signoff/column.toml, and prints signoff/pending. .ci/run first installs make,
+git and python3-venv and makes the pinned environment in build/venv.
 Working runs of one bench at one corner use
 `signoff sim signoff/brulat.toml BENCH --corner tt`.
+
+Each configuration holds its planted faults, patches that signoff applies to
+a copy of the project and that its run must catch.
+
+| Fault | Patch | Must fail |
+|---|---|---|
+| Write driver gates take DIN and its complement the wrong way round | tests/faults/wdrv_polarity_slip.patch | function_fast_typical |
+| WBL and WBLB exchanged at the shared contacts of rows 8 and 9 of the drawn column | tests/faults/column_wbl_swap.patch | lvs of signoff/column.toml |
+
+Two longer records run outside CI. `make mismatch-1000` runs the cell's hold
+SNM and write margin over 1,000 fixed-seed mismatch samples (doc/mismatch.rst),
+and `make crossings` runs each block's shortest bench at the corners of the
+supply and temperature ranges that the sign-off corners do not hold
+(doc/crossings.rst). `make plots` draws the mismatch histogram and the layout
+pictures.
