@@ -6,6 +6,7 @@ VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/brulat.toml
 CONFIGS := $(CONFIG) signoff/column.toml
+GDS     := build/gds/brulat_column_edge.gds
 JOBS    ?= 6
 
 # signoff's post steps call python3, which must be the environment's
@@ -47,7 +48,7 @@ check-generated: netlists
 # Drawn edge column
 # ------------------------------------------------------------------------
 layout: venv
-	$(PYTHON) layout/brulat_column_edge.py build/gds/brulat_column_edge.gds
+	$(PYTHON) layout/brulat_column_edge.py $(GDS)
 
 # ------------------------------------------------------------------------
 # Tests and sign-off
@@ -55,13 +56,13 @@ layout: venv
 pytest: venv
 	$(PYTHON) -m pytest -q
 
+# Every configuration runs whatever the verdict of the one before.
 signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=$$?; done; exit $$status
 
-# Both configurations run whatever the first one's verdict, and the pending
-# list is printed after them.
-test: check-generated pytest layout
-	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=$$?; done; \
+# The pending list is printed whatever the verdict.
+test: check-generated pytest
+	@status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 	echo "Pending items (signoff/pending):"; \
 	grep -vE '^\s*(#|$$)' signoff/pending || true; \
 	exit $$status
@@ -113,7 +114,7 @@ mismatch-summary: venv
 
 plots: plots-venv layout
 	$(PYTHON) scripts/plot_mismatch.py $(MC_ARGS) --png doc/mismatch_histogram.png
-	$(PYTHON) layout/plot_column.py build/gds/brulat_column_edge.gds
+	$(PYTHON) layout/plot_column.py $(GDS)
 
 # ------------------------------------------------------------------------
 # Range crossings of every block, outside CI

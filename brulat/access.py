@@ -42,19 +42,28 @@ def last_crossing(time, volts, level, begin, end):
 
 def cycle_access(outputs, vdd, edge, period):
     """Latest last crossing of vdd/2 over the DOUT bits, less the edge."""
-    check_cycle(outputs, edge, period)
+    crossings = each_bit(
+        outputs, edge, period,
+        lambda volts: last_crossing(outputs.time, volts, vdd / 2, edge,
+                                    edge + period),
+        f"never crosses {vdd / 2:.4g} V")
+    return max(crossings) - edge
 
-    latest = None
+
+def each_bit(outputs, edge, period, find, failure):
+    """find() of every DOUT bit's trace in the cycle; a bit with no time
+    fails, since the read benches change every bit in these cycles."""
+    check_cycle(outputs, edge, period)
+    found = []
     for bit in range(BITS):
-        crossing = last_crossing(outputs.time, outputs.volts[bit], vdd / 2,
-                                 edge, edge + period)
-        if crossing is None:
+        moment = find(outputs.volts[bit])
+        if moment is None:
             raise DataError(outputs.path,
-                            f"dout{bit} never crosses {vdd / 2:.4g} V in the "
-                            f"cycle from {edge * 1e9:.4g} ns, the read bench "
-                            f"changes every bit there")
-        latest = crossing if latest is None else max(latest, crossing)
-    return latest - edge
+                            f"dout{bit} {failure} in the cycle from "
+                            f"{edge * 1e9:.4g} ns, the read bench changes "
+                            f"every bit there")
+        found.append(moment)
+    return found
 
 
 def check_cycle(outputs, edge, period):
@@ -92,18 +101,12 @@ def first_departure(time, volts, begin, end, band):
 
 def cycle_hold(outputs, vdd, edge, period):
     """Earliest departure of a DOUT bit from its old level, less the edge."""
-    check_cycle(outputs, edge, period)
-    earliest = None
-    for bit in range(BITS):
-        departure = first_departure(outputs.time, outputs.volts[bit], edge,
-                                    edge + period, HOLD_BAND * vdd)
-        if departure is None:
-            raise DataError(outputs.path,
-                            f"dout{bit} never leaves its old level in the "
-                            f"cycle from {edge * 1e9:.4g} ns, the read bench "
-                            f"changes every bit there")
-        earliest = departure if earliest is None else min(earliest, departure)
-    return earliest - edge
+    departures = each_bit(
+        outputs, edge, period,
+        lambda volts: first_departure(outputs.time, volts, edge,
+                                      edge + period, HOLD_BAND * vdd),
+        "never leaves its old level")
+    return min(departures) - edge
 
 
 def cycle_glitch(outputs, vdd, edge, period):
