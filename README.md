@@ -43,8 +43,9 @@ sky130_fd_pr__pfet_01v8, simulated in ngspice.
 The figures below come from `bash .ci/run` on a clean clone of commit
 dba0ec5 on 2026-12-24, with an empty HOME, which ran `signoff run -j 6` on
 signoff/brulat.toml and then on signoff/column.toml. The commits after it
-change documents and the mismatch summary's command wrapper, whose tests
-passed in a local pytest run.
+change documents, the mismatch summary's command wrapper, the per-bit search
+shared by the access and hold figures, and the way `make test` calls the
+sign-off target. Their Python tests passed in a local pytest run.
 Each is the worst over the corners and mismatch samples that its row names.
 Every macro bench runs column 15 from its drawn layout, extracted by Magic
 with capacitance only, and the other 15 columns from the schematic with
