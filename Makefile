@@ -9,6 +9,10 @@ CONFIGS := $(CONFIG) signoff/column.toml
 GDS     := build/gds/brulat_column_edge.gds
 JOBS    ?= 6
 
+empty :=
+space := $(empty) $(empty)
+comma := ,
+
 # signoff's post steps call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
@@ -16,7 +20,7 @@ GENERATED := ip/brulat.sp ip/brulat_column.sp ip/brulat_column_edge.sp benches/w
 STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast read_lp power_lp standby)
 
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
-        mismatch-1000 mismatch-summary plots crossings crossings-doc layout clean
+        mismatch-1000 mismatch-summary plots crossings crossings-doc layout model model-params clean
 
 all: netlists
 
@@ -115,6 +119,26 @@ mismatch-summary: venv
 plots: plots-venv layout
 	$(PYTHON) scripts/plot_mismatch.py $(MC_ARGS) --png doc/mismatch_histogram.png
 	$(PYTHON) layout/plot_column.py $(GDS)
+
+# ------------------------------------------------------------------------
+# Real-number model
+# ------------------------------------------------------------------------
+MODEL_OUT     := build/model
+MODEL_CORNERS := tt ss ff fs sf
+
+# The model against the transistors at the typical corner, as CI runs it
+model: venv layout
+	signoff sim $(CONFIG) model --corner tt --out $(MODEL_OUT)/compare
+
+# Parameter files of every corner from the block runs, committed under
+# model/params/CORNER so that the model reads any of them.
+model-params: venv layout
+	signoff sim $(CONFIG) model_params --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 3 \
+	    --out $(MODEL_OUT)/params
+	@for corner in $(MODEL_CORNERS); do \
+	    mkdir -p model/params/$$corner; \
+	    cp $(MODEL_OUT)/params/spec/model_params/$$corner/params/brulat_params.svh model/params/$$corner/; \
+	done
 
 # ------------------------------------------------------------------------
 # Range crossings of every block, outside CI

@@ -1,0 +1,355 @@
+# ------------------------------------------------------------------------
+# modelblocks.py  block simulations behind the macro's model
+# ------------------------------------------------------------------------
+
+import os
+import subprocess
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from brulat.spicedata import DataError
+
+ROOT = Path(__file__).resolve().parent.parent
+EDGE_NS = 0.1
+SOURCE_OHM = "1k"
+START_NS = 10.0
+
+NFET = "sky130_fd_pr__nfet_01v8"
+READ_GATE = f"{NFET}  w=0.65  l=0.15  ad=0.1885  as=0.1885  pd=1.88  ps=1.88"
+ACCESS_GATE = f"{NFET}  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42"
+
+
+@dataclass(frozen=True)
+class Mode:
+    name: str
+    supply: str          # parameter of the supply
+    period: float        # ns
+    speed: int
+    step: float          # .tran step in ns
+
+
+FAST = Mode("fast", "vdd", 10.0, 1, 0.05)
+LOW_POWER = Mode("lp", "vdd_lp", 40.0, 0, 0.1)
+MODES = (FAST, LOW_POWER)
+
+
+# ------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------
+
+class Wave:
+    """A digital pin as PWL points, each change an edge centred on its time."""
+
+    def __init__(self, level=0):
+        self.points = [(0.0, level)]
+
+    def set(self, time, level):
+        if level == self.points[-1][1]:
+            return self
+        before = time - EDGE_NS / 2
+        if before < self.points[-1][0]:
+            raise ValueError(f"edge at {time} ns overlaps the previous one")
+        self.points += [(before, self.points[-1][1]), (time + EDGE_NS / 2, level)]
+        return self
+
+    def pwl(self, high="{supply}"):
+        return " ".join(f"{time:g}n {high if level else 0}" for time, level in self.points)
+
+
+def clock(cycles, period, offset=0.0, invert=False):
+    wave = Wave(1 if invert else 0)
+    for cycle in range(cycles):
+        rise = START_NS + cycle * period + offset
+        wave.set(rise, 0 if invert else 1)
+        wave.set(rise + period / 2, 1 if invert else 0)
+    if invert:
+        wave.set(START_NS + cycles * period + offset, 0)
+    return wave
+
+
+def source(name, node, wave, high="{supply}"):
+    return [f"v{name}  {node}_src  0  pwl({wave.pwl(high)})",
+            f"r{name}  {node}_src  {node}  {SOURCE_OHM}"]
+
+
+def title(text, mode):
+    return [f"Brulat model block: {text}, {'fast' if mode.speed else 'low-power'} mode", ""]
+
+
+def head(header, netlist, mode):
+    return [f".include {header}", f".include {netlist}",
+            f".param supply={{{mode.supply}}}", ""]
+
+
+def control(lines, data, vectors):
+    return ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+            *lines, f"wrdata {data} {' '.join(vectors)}", ".endc", ".end", ""]
+
+
+# ------------------------------------------------------------------------
+# Read clock path: timing block, address latch, decoder, word line
+# ------------------------------------------------------------------------
+# Cycles 0 to 3 read word 15 with RA held. RA then moves after edges 3, 4
+# and 5, so cycles 3 to 5 pay for one address bit each and cycles 4 to 6
+# read words 14, 15 and 14.
+# Clocks stop low after cycle 6 and the last cycle gives the leakage.
+
+CLOCK_CYCLES = 7
+
+
+def clock_path_deck(header, netlist, mode):
+    period = mode.period
+    lines = title("read clock path into 16 column I/Os and two loaded word lines", mode)
+    lines += head(header, netlist, mode)
+    lines += ["vsupply  vdd  0  pwl(0 0 1n {supply})", ""]
+    lines += source("rclk", "rclk", clock(CLOCK_CYCLES, period))
+    lines += source("speed", "speed", Wave(mode.speed))
+    address = Wave(1)
+    for cycle, word in ((3, 14), (4, 15), (5, 14)):
+        address.set(START_NS + cycle * period + 0.5, word & 1)
+    lines += source("ra0", "ra0", address)
+    lines += [f"vra{bit}  ra{bit}  0  {{supply}}" for bit in (1, 2, 3)]
+    lines += ["", "xtiming   rclk speed rclk_d pre_b rwl_en lat_en vdd 0 brulat_timing",
+              "xralatch  ra0 ra1 ra2 ra3 rclk rclk_d a0 a1 a2 a3 ab0 ab1 ab2 ab3 vdd 0 brulat_ralatch",
+              "xrdec     a0 a1 a2 a3 ab0 ab1 ab2 ab3 rwl_en " + " ".join(f"rwl{row}" for row in range(16))
+              + " vdd 0 brulat_rdec", ""]
+
+    # spines and column I/O loads; RBL is held high by its own source so
+    # that no read current reaches the supply measured here
+    lines += ["cpre  pre_b   0  12f", "clat  lat_en  0  12f", "vrbl  rbl_tied  0  {supply}"]
+    for column in range(16):
+        lines.append(f"xio{column}  rbl_tied pre_b lat_en dout{column} vdd 0 brulat_colio")
+        lines.append(f"cdout{column}  dout{column}  0  10f")
+
+    # word lines 14 and 15: wire and sixteen read-device gates
+    for row in (14, 15):
+        lines.append(f"cwire{row}  rwl{row}  0  9f")
+        lines += [f"xgate{row}_{column}  0 rwl{row} 0 0  {READ_GATE}" for column in range(16)]
+
+    stop = START_NS + CLOCK_CYCLES * period + period
+    lines += ["", f".tran {mode.step}n {stop:g}n",
+              ".save v(rclk) v(pre_b) v(rwl_en) v(rwl14) v(rwl15) v(xio15.lat_loc) i(vsupply)"]
+    lines += control(["run"], "clock.dat",
+                     ["v(rclk)", "v(pre_b)", "v(rwl_en)", "v(rwl14)", "v(rwl15)",
+                      "v(xio15.lat_loc)", "i(vsupply)"])
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------
+# Read current and latch trip, DC
+# ------------------------------------------------------------------------
+# The cell is held at a stored zero by its own write port, its read word
+# line is high, and RBL is swept; the column I/O on the same RBL is
+# transparent, so its held node gives the trip point.
+
+def bitline_deck(header, netlist, mode):
+    lines = title("read current of one cell and the latch trip point", mode)
+    lines += head(header, netlist, mode)
+    lines += ["vsupply  vdd  0  {supply}", "vhigh  high  0  {supply}", "vrbl  rbl  0  {supply}", "",
+              "xcell  0 high high rbl high vdd 0 brulat_bitcell",
+              "xio    rbl high high dout vdd 0 brulat_colio",
+              "cdout  dout  0  10f", "",
+              ".dc vrbl 0 {supply} 0.002",
+              ".save v(rbl) i(vrbl) v(xio.held)"]
+    lines += control(["run"], "bitline.dat", ["i(vrbl)", "v(xio.held)"])
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------
+# RBL capacitance, transient
+# ------------------------------------------------------------------------
+# A 10 uA sink pulls the precharged RBL of each column kind down with
+# every word line low; C = I t / dV from VDD to the trip point.
+
+SINK_UA = 10.0
+SINK_ON_NS = 6.0
+
+
+def rbl_cap_deck(header, netlist, mode):
+    words = " ".join(["0"] * 16)
+    lines = title("RBL capacitance of the schematic column and the drawn edge column", mode)
+    lines += head(header, netlist, mode)
+    lines += [f".include {ROOT}/ip/brulat_column.sp", ""]
+    lines += ["vsupply  vdd  0  pwl(0 0 1n {supply})", "vhigh  high  0  pwl(0 0 1n {supply})", ""]
+    lines += source("pre", "pre_b", Wave(0).set(SINK_ON_NS - 1.0, 1))
+    lines += source("lat", "lat_en", Wave(0).set(SINK_ON_NS - 1.0, 1))
+    lines += ["", f"xcol   high high rbl_col {words} {words} pre_b lat_en dout_col vdd 0 brulat_column",
+              f"xedge  high high rbl_edge {words} {words} pre_b lat_en dout_edge vdd 0 brulat_column_edge",
+              "cwire  rbl_col  0  12f", "cdcol  dout_col  0  10f", "cdedge  dout_edge  0  10f", ""]
+    ramp = f"pwl(0 0 {SINK_ON_NS}n 0 {SINK_ON_NS + 0.01}n {SINK_UA}u)"
+    lines += [f"isinkcol   rbl_col   0  {ramp}", f"isinkedge  rbl_edge  0  {ramp}", "",
+              f".tran 0.02n {SINK_ON_NS + 8.0:g}n", ".save v(rbl_col) v(rbl_edge)"]
+    lines += control(["run"], "rblcap.dat", ["v(rbl_col)", "v(rbl_edge)"])
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------
+# Output stage: a real read of the drawn column through its latch
+# ------------------------------------------------------------------------
+# Word 15 is written to zeros and word 14 to ones through the write port,
+# then the column reads 15, 15, 14, 14, 15, 14, 15 with PRE_B, LAT_EN and
+# RWL timed as the clock path block measured them. The word line driver
+# is the decoder's, with the gates of the other fifteen columns.
+
+OUTPUT_READS = (15, 15, 14, 14, 15, 14, 15)
+
+
+def output_deck(header, netlist, mode, timing):
+    period = mode.period
+    cycles = len(OUTPUT_READS)
+    pre = Wave(0)
+    lat = Wave(0)
+    rwl = {14: Wave(0), 15: Wave(0)}
+    for cycle, word in enumerate(OUTPUT_READS):
+        rise = START_NS + cycle * period
+        fall = rise + period / 2
+        pre.set(rise + timing["t_clock"], 1)
+        lat.set(rise + timing["t_latch"], 1)
+        lat.set(fall + timing["t_clock"] * 0.5, 0)
+        rwl[word].set(rise + timing["t_clock"] + timing["t_p"], 1)
+        rwl[word].set(fall + timing["t_clock"] * 0.5, 0)
+        pre.set(fall + timing["t_clock"] + timing["t_p"], 0)
+
+    write = Wave(0).set(2.0, 1).set(4.0, 0)
+    first = Wave(0).set(5.0, 1).set(7.0, 0)
+    rows_r = [f"rwl{row}" if row in (14, 15) else "0" for row in range(16)]
+    rows_w = ["wwl14" if row == 14 else "wwl15" if row == 15 else "0" for row in range(16)]
+
+    lines = title("read of the drawn column through its output latch", mode)
+    lines += head(header, netlist, mode)
+    lines += ["vsupply  vdd  0  pwl(0 0 1n {supply})", "vdrive  vdrive  0  pwl(0 0 1n {supply})", ""]
+    lines += source("pre", "pre_b", pre) + source("lat", "lat_en", lat)
+    lines += source("wwl15", "wwl15", write) + source("wwl14", "wwl14", first)
+    lines += source("wbl", "wbl", Wave(0).set(4.5, 1))
+    lines += source("wblb", "wblb", Wave(1).set(4.5, 0).set(7.5, 1))
+    for row in (14, 15):
+        lines += source(f"sel{row}", f"sel{row}", rwl[row], high="{supply}")
+        lines += [f"xinv{row}  sel{row} sel{row}_b vdrive 0 brulat_inv1",
+                  f"xdrv{row}  sel{row}_b rwl{row} vdrive 0 brulat_inv4",
+                  f"cwire{row}  rwl{row}  0  9f"]
+        lines += [f"xgate{row}_{column}  0 rwl{row} 0 0  {READ_GATE}" for column in range(15)]
+    lines += ["", f"xedge  wbl wblb rbl {' '.join(rows_r)} {' '.join(rows_w)} pre_b lat_en dout vdd 0 "
+              "brulat_column_edge", "cdout  dout  0  10f", ""]
+    stop = START_NS + cycles * period
+    lines += [f".tran {mode.step}n {stop:g}n", ".save v(rbl) v(dout) v(rwl14) v(rwl15) v(xedge.xio_lat_loc) i(vsupply)"]
+    lines += control(["run"], "output.dat", ["v(rbl)", "v(dout)", "v(rwl14)", "v(rwl15)",
+                                              "v(xedge.xio_lat_loc)", "i(vsupply)"])
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------
+# Write path: decoder, word lines and the sixteen drivers
+# ------------------------------------------------------------------------
+# WCLK is the complement of a 50% RCLK. Cycles 0 and 1 run with WE low,
+# WE rises in cycle 2, cycles 3 and 4 write word 15 with unchanged data,
+# and 5 to 7 flip every DIN bit; the clock then stops low for the leakage.
+
+WRITE_CYCLES = 8
+
+
+def write_path_deck(header, netlist, mode):
+    period = mode.period
+    wclk = clock(WRITE_CYCLES, period, offset=period / 2)
+    enable = Wave(0).set(START_NS + 2 * period + 0.5, 1)
+    data = Wave(0)
+    for cycle in range(5, WRITE_CYCLES):
+        data.set(START_NS + cycle * period + 0.5, cycle % 2)
+
+    lines = title("write decoder, word lines and write drivers", mode)
+    lines += head(header, netlist, mode)
+    lines += ["vsupply  vdd  0  pwl(0 0 1n {supply})", ""]
+    lines += source("wclk", "wclk", wclk) + source("we", "we", enable) + source("din", "din", data)
+    lines += [f"vwa{bit}  wa{bit}  0  {{supply}}" for bit in range(4)]
+    lines += ["", "xwdec  wa0 wa1 wa2 wa3 we wclk " + " ".join(f"wwl{row}" for row in range(16))
+              + " vdd 0 brulat_wdec"]
+    for column in range(16):
+        lines.append(f"xwdrv{column}  din we wbl{column} wblb{column} vdd 0 brulat_wdrv")
+        for line in ("wbl", "wblb"):
+            lines.append(f"c{line}{column}  {line}{column}  0  12f")
+            lines += [f"xj{line}{column}_{row}  {line}{column} 0 0 0  {ACCESS_GATE}" for row in range(16)]
+    lines.append("cwire15  wwl15  0  9f")
+    lines += [f"xgate15_{index}  0 wwl15 0 0  {ACCESS_GATE}" for index in range(32)]
+    stop = START_NS + WRITE_CYCLES * period + period
+    lines += ["", f".tran {mode.step}n {stop:g}n", ".save v(wclk) v(wwl15) i(vsupply)"]
+    lines += control(["run"], "write.dat", ["v(wclk)", "v(wwl15)", "i(vsupply)"])
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------
+# Cell leakage, DC
+# ------------------------------------------------------------------------
+# One cell holding a zero, word lines low, every bitline high: the state
+# of the standby bench.
+
+def leakage_deck(header, netlist, mode):
+    lines = title("leakage of one cell holding a zero", mode)
+    lines += head(header, netlist, mode)
+    lines += ["vsupply  vdd  0  {supply}", "vbl  bl  0  {supply}", "vwwl  wwl  0  0",
+              "xcell  bl bl wwl bl 0 vdd 0 brulat_bitcell",
+              ".nodeset v(xcell.q)=0 v(xcell.qb)={supply}",
+              ".op"]
+    lines += ["", ".control", "set num_threads=1", "run",
+              "let cell_leakage = -i(vsupply) - i(vbl)", "print cell_leakage", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------
+# Running
+# ------------------------------------------------------------------------
+
+def simulate(folder, name, text, timeout=900):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as stream:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=stream,
+                                stderr=subprocess.STDOUT, timeout=timeout,
+                                env={**os.environ, "OMP_NUM_THREADS": "1"})
+    if result.returncode != 0:
+        raise DataError(deck, f"ngspice exit status {result.returncode}, see {log.name}")
+    text = log.read_text(errors="replace")
+    for word in ("Error", "error:", "singular matrix", "Timestep too small"):
+        if word in text:
+            raise DataError(log, f"ngspice reports '{word}'")
+    return folder
+
+
+# ------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------
+
+def crossing(time, volts, level, rising, begin, end=None):
+    """First crossing of level in the given direction within [begin, end)."""
+    above = volts > level
+    index = np.nonzero((above[1:] != above[:-1]) & (above[1:] == rising))[0]
+    for at in index:
+        share = (level - volts[at]) / (volts[at + 1] - volts[at])
+        moment = time[at] + share * (time[at + 1] - time[at])
+        if moment >= begin and (end is None or moment < end):
+            return float(moment)
+    return None
+
+
+def must(value, what, path):
+    if value is None:
+        raise DataError(path, f"no {what}")
+    return value
+
+
+def energy_pj(time, current, supply, begin, end):
+    """Energy drawn from the supply between two times, in pJ."""
+    inside = (time >= begin) & (time <= end)
+    if inside.sum() < 3:
+        raise DataError("energy", f"fewer than three points in {begin:g} to {end:g} s")
+    power = -current[inside] * supply
+    return float(np.trapezoid(power, time[inside]) * 1e12)
+
+
+def mean_current_ua(time, current, begin, end):
+    inside = (time >= begin) & (time <= end)
+    if inside.sum() < 3:
+        raise DataError("leakage", f"fewer than three points in {begin:g} to {end:g} s")
+    return float(-np.trapezoid(current[inside], time[inside]) / (time[inside][-1] - time[inside][0]) * 1e6)

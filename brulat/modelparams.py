@@ -1,0 +1,250 @@
+# ------------------------------------------------------------------------
+# modelparams.py  model parameters from the block simulations
+# ------------------------------------------------------------------------
+
+import csv
+import re
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from brulat import modelblocks as blocks
+from brulat.spicedata import DataError, read_table
+
+NS = 1e-9
+
+# Input timing rules of the model, ns. The figures come from the bisection
+# record where it exists; otherwise these rules, which every array bench
+# keeps (inputs launched 0.5 ns after the edge, WCLK 0.2 ns early), stand.
+INPUT_RULES = {"T_RA_SETUP": 2.0, "T_RA_HOLD": 0.3, "T_W_SETUP": 2.0, "T_W_HOLD": 0.3,
+               "T_WCLK_LEAD": 0.2}
+INPUT_RECORD = blocks.ROOT / "doc" / "input_timing.csv"
+
+
+# ------------------------------------------------------------------------
+# Reading the block runs
+# ------------------------------------------------------------------------
+
+def table(folder, name, width):
+    data = read_table(folder / name)
+    if len(data.names) != width:
+        data.fail(f"holds {len(data.names)} columns, expected {width}")
+    return data
+
+
+def edge(mode, cycle):
+    return (blocks.START_NS + cycle * mode.period) * NS
+
+
+def cycle_energy(time, current, supply, mode, cycle):
+    return blocks.energy_pj(time, current, supply, edge(mode, cycle), edge(mode, cycle + 1))
+
+
+def clock_path(folder, mode, supply):
+    data = table(folder, "clock.dat", 8)
+    time, rclk, pre, enable, rwl14, rwl15, latch, current = data.values.T
+    half = supply / 2
+    found = []
+    for cycle, rwl in ((4, rwl14), (5, rwl15)):
+        start = edge(mode, cycle)
+        end = edge(mode, cycle + 1)
+        t_pre = blocks.must(blocks.crossing(time, pre, half, True, start, end), "PRE_B rise", data.path)
+        t_enable = blocks.must(blocks.crossing(time, enable, half, True, start, end), "RWL_EN rise",
+                               data.path)
+        t_rwl = blocks.must(blocks.crossing(time, rwl, half, True, start, end), "RWL rise", data.path)
+        t_latch = blocks.must(blocks.crossing(time, latch, half, True, start, end), "LAT_EN rise",
+                              data.path)
+        found.append({"t_clock": (t_pre - start) / NS, "t_p": (t_enable - t_pre) / NS,
+                      "t_driver": (t_rwl - t_enable) / NS, "t_latch": (t_latch - start) / NS})
+    timing = max(found, key=lambda item: item["t_clock"] + item["t_p"] + item["t_driver"])
+
+    held = np.mean([cycle_energy(time, current, supply, mode, cycle) for cycle in (1, 2)])
+    moving = np.mean([cycle_energy(time, current, supply, mode, cycle) for cycle in (3, 4, 5)])
+    stop = edge(mode, blocks.CLOCK_CYCLES)
+    leakage = blocks.mean_current_ua(time, current, stop + 0.3 * mode.period * NS,
+                                     stop + mode.period * NS)
+    return timing | {"e_clock": held, "e_address": moving - held, "i_read_side": leakage}
+
+
+def bitline(folder, supply):
+    data = table(folder, "bitline.dat", 3)
+    sweep, current, held = data.values.T
+    if not (np.diff(sweep) > 0).all():
+        data.fail("RBL sweep is not rising")
+    trip = blocks.must(blocks.crossing(sweep, held, supply / 2, False, 0.0), "latch trip", data.path)
+    read = -current
+    inside = sweep >= trip
+    if inside.sum() < 10 or (read[inside] <= 0).any():
+        data.fail("read current is not positive from the trip point to VDD")
+    # average current over the swing, as the discharge sees it
+    average = (sweep[inside][-1] - sweep[inside][0]) / np.trapezoid(1 / read[inside], sweep[inside])
+    return {"v_trip": trip, "i_read": average * 1e6, "i_read_top": read[-1] * 1e6}
+
+
+def rbl_cap(folder, supply, trip):
+    data = table(folder, "rblcap.dat", 3)
+    time, column, edge_column = data.values.T
+    on = blocks.SINK_ON_NS * NS
+    found = {}
+    for name, volts in (("c_rbl_column", column), ("c_rbl_edge", edge_column)):
+        start = float(np.interp(on, time, volts))
+        if start < 0.95 * supply:
+            data.fail(f"{name}: RBL precharged to {start:.3f} V only")
+        reach = blocks.must(blocks.crossing(time, volts, trip, False, on), f"{name} trip", data.path)
+        found[name] = blocks.SINK_UA * (reach - on) / NS / (start - trip)
+    return found
+
+
+def output(folder, mode, supply, trip):
+    data = table(folder, "output.dat", 7)
+    time, rbl, dout, rwl14, rwl15, latch, current = data.values.T
+    half = supply / 2
+    falls = []
+    for cycle in (4, 6):
+        start, end = edge(mode, cycle), edge(mode, cycle + 1)
+        t_trip = blocks.must(blocks.crossing(time, rbl, trip, False, start, end), "RBL trip", data.path)
+        t_dout = blocks.must(blocks.crossing(time, dout, half, False, t_trip, end), "DOUT fall",
+                             data.path)
+        falls.append((t_dout - t_trip) / NS)
+    opens = []
+    for cycle in (2, 5):
+        start, end = edge(mode, cycle), edge(mode, cycle + 1)
+        t_latch = blocks.must(blocks.crossing(time, latch, half, True, start, end), "LAT_EN rise",
+                              data.path)
+        t_leave = blocks.must(blocks.crossing(time, dout, 0.1 * supply, True, start, end),
+                              "DOUT leaving zero", data.path)
+        opens.append((t_leave - t_latch) / NS)
+    # reads 15, 15, 14, 14, 15, 14, 15: word 15 holds zeros, 14 ones
+    energy = [cycle_energy(time, current, supply, mode, cycle) for cycle in range(len(blocks.OUTPUT_READS))]
+    zero_after_zero, one_after_one = energy[1], energy[3]
+    rise = np.mean([energy[2], energy[5]]) - one_after_one
+    fall = np.mean([energy[4], energy[6]]) - zero_after_zero
+    return {"t_output": max(falls), "t_open": min(opens), "e_zero_edge": zero_after_zero - one_after_one,
+            "e_rise": rise, "e_fall": fall}
+
+
+def write_path(folder, mode, supply):
+    data = table(folder, "write.dat", 4)
+    time, wclk, wwl, current = data.values.T
+    energy = [cycle_energy(time, current, supply, mode, cycle) for cycle in range(blocks.WRITE_CYCLES)]
+    idle = np.mean(energy[0:2])
+    write = np.mean(energy[3:5])
+    flips = np.mean(energy[5:8])
+    stop = edge(mode, blocks.WRITE_CYCLES)
+    leakage = blocks.mean_current_ua(time, current, stop + 0.3 * mode.period * NS,
+                                     stop + mode.period * NS)
+    return {"e_wclock": idle, "e_write": write - idle, "e_bitline": (flips - write) / 16,
+            "i_write_side": leakage}
+
+
+PRINTED = re.compile(r"^cell_leakage\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def leakage(folder):
+    path = folder / "leakage.log"
+    found = PRINTED.findall(path.read_text())
+    if len(found) != 1:
+        raise DataError(path, "cell leakage not printed once")
+    try:
+        return {"i_cell": float(found[0]) * 1e6}
+    except ValueError:
+        raise DataError(path, f"cell leakage '{found[0]}' is not a number") from None
+
+
+# ------------------------------------------------------------------------
+# One mode at the corner in the header
+# ------------------------------------------------------------------------
+
+def mode_parameters(folder, header, netlist, mode, supply, jobs=1):
+    folder = Path(folder) / mode.name
+    decks = {"clock": blocks.clock_path_deck(header, netlist, mode),
+             "bitline": blocks.bitline_deck(header, netlist, mode),
+             "rblcap": blocks.rbl_cap_deck(header, netlist, mode),
+             "write": blocks.write_path_deck(header, netlist, mode),
+             "leakage": blocks.leakage_deck(header, netlist, mode)}
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for future in [pool.submit(blocks.simulate, folder, name, text) for name, text in decks.items()]:
+            future.result()
+
+    found = clock_path(folder, mode, supply)
+    found |= bitline(folder, supply)
+    found |= rbl_cap(folder, supply, found["v_trip"])
+    found |= write_path(folder, mode, supply)
+    found |= leakage(folder)
+    blocks.simulate(folder, "output", blocks.output_deck(header, netlist, mode, found))
+    found |= output(folder, mode, supply, found["v_trip"])
+
+    found["supply"] = supply
+    found["c_rbl"] = max(found["c_rbl_column"], found["c_rbl_edge"])
+    # fifteen schematic columns and the drawn one; the read of a zero in a
+    # schematic column recharges its larger RBL
+    extra = (found["c_rbl_column"] - found["c_rbl_edge"]) * supply ** 2 * 1e-3
+    found["e_zero"] = found["e_zero_edge"] + 15 / 16 * extra
+    found["t_bitline"] = found["c_rbl"] * (supply - found["v_trip"]) / found["i_read"]
+    found["t_hold"] = found["t_latch"] + found["t_open"]
+    found["i_leak"] = found["i_read_side"] + found["i_write_side"] + 256 * found["i_cell"]
+    return found
+
+
+def input_rules():
+    """Input timing rules, from the bisection record where it exists."""
+    rules = dict(INPUT_RULES)
+    origin = "the launch rules that the array benches keep"
+    if INPUT_RECORD.exists():
+        with open(INPUT_RECORD) as stream:
+            rows = list(csv.DictReader(stream))
+        for row in rows:
+            name = row.get("model_rule", "")
+            if name in rules:
+                rules[name] = max(float(row["datasheet_ns"]), 0.0)
+        origin = "doc/input_timing.csv, the bisection record"
+    return rules, origin
+
+
+# ------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------
+
+FIELDS = [
+    ("T_CLOCK",   "t_clock",   "ns  RCLK pin to PRE_B at the column I/Os"),
+    ("T_P",       "t_p",       "ns  PRE_B to RWL_EN, the non-overlap"),
+    ("T_DRIVER",  "t_driver",  "ns  RWL_EN to the word line at half supply"),
+    ("C_RBL",     "c_rbl",     "fF  RBL, the larger of the two column kinds"),
+    ("V_TRIP",    "v_trip",    "V   RBL level that flips the output latch"),
+    ("I_READ",    "i_read",    "uA  cell read current, averaged over the swing"),
+    ("T_OUTPUT",  "t_output",  "ns  latch trip to DOUT at half supply, 10 fF"),
+    ("T_HOLD",    "t_hold",    "ns  RCLK pin to DOUT leaving its old word"),
+    ("E_CLOCK",   "e_clock",   "pJ  read clocks and column I/O, one cycle"),
+    ("E_ADDRESS", "e_address", "pJ  each RA bit that changes"),
+    ("E_ZERO",    "e_zero",    "pJ  each stored zero read, RBL fall and recharge"),
+    ("E_RISE",    "e_rise",    "pJ  each DOUT bit that rises"),
+    ("E_FALL",    "e_fall",    "pJ  each DOUT bit that falls"),
+    ("E_WCLOCK",  "e_wclock",  "pJ  WCLK and write decoder, one cycle"),
+    ("E_WRITE",   "e_write",   "pJ  enabled write, drivers and word line"),
+    ("E_BITLINE", "e_bitline", "pJ  each write bitline that rises"),
+    ("I_LEAK",    "i_leak",    "uA  whole macro, clocks stopped"),
+]
+
+
+def parameter_file(corner, temperature, found, rules, origin, command):
+    rule = "// " + "-" * 72
+    lines = [rule, "// brulat_params.svh  model parameters at one corner", rule,
+             f"// Generated by {command}. Edit the generator, not this file.",
+             f"// Block simulations at corner {corner}, {temperature:g} C; fast mode at "
+             f"{found['fast']['supply']:.2f} V, low-power mode at {found['lp']['supply']:.2f} V.", ""]
+    lines.append(f'localparam string CORNER   = "{corner}";')
+    lines.append(f"localparam real   TEMP_C   = {temperature:.1f};")
+    for suffix, key in (("FAST", "fast"), ("LP", "lp")):
+        lines += ["", f"// {'fast' if key == 'fast' else 'low-power'} mode",
+                  f"localparam real VDD_{suffix:<12} = {found[key]['supply']:.4f};  // V"]
+        for name, field, text in FIELDS:
+            unit, words = text.split("  ", 1)
+            lines.append(f"localparam real {name + '_' + suffix:<16} = {found[key][field]:.6g};  "
+                         f"// {unit:<3} {words.strip()}")
+    lines += ["", "// standby, clocks stopped at the fast-mode supply",
+              f"localparam real I_STANDBY_UA     = {found['fast']['i_leak']:.6g};", "",
+              f"// input timing rules, ns, from {origin}"]
+    for name, value in rules.items():
+        lines.append(f"localparam real {name:<16} = {value:.4f};")
+    return "\n".join(lines) + "\n"

@@ -1,0 +1,156 @@
+# ------------------------------------------------------------------------
+# test_model.py  model parameters from block data of known answer
+# ------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+import pytest
+
+from brulat import modelblocks as blocks
+from brulat import modelparams as params
+from brulat.spicedata import DataError, write_table
+from support import ROOT
+
+sys.path.insert(0, str(ROOT / "scripts"))
+import model_bench  # noqa: E402
+
+SUPPLY = 1.8
+
+
+# ------------------------------------------------------------------------
+# Crossings, energy and current
+# ------------------------------------------------------------------------
+
+def test_crossing_finds_each_direction():
+    time = np.linspace(0, 4, 401)
+    volts = np.interp(time, [0, 1, 2, 3, 4], [0, 1.8, 1.8, 0, 0])
+    assert blocks.crossing(time, volts, 0.9, True, 0) == pytest.approx(0.5)
+    assert blocks.crossing(time, volts, 0.9, False, 0) == pytest.approx(2.5)
+    assert blocks.crossing(time, volts, 0.9, True, 1.0) is None
+
+
+def test_energy_of_a_known_current():
+    time = np.linspace(0, 10e-9, 101)
+    current = np.full_like(time, -1e-3)      # 1 mA out of the supply
+    assert blocks.energy_pj(time, current, 1.5, 0, 4e-9) == pytest.approx(6.0)
+    assert blocks.mean_current_ua(time, current, 0, 4e-9) == pytest.approx(1000.0)
+
+
+def test_energy_needs_points():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(DataError):
+        blocks.energy_pj(time, np.zeros_like(time), 1.8, 1e-9, 1.5e-9)
+
+
+# ------------------------------------------------------------------------
+# Read current and latch trip
+# ------------------------------------------------------------------------
+
+def bitline_table(folder, current):
+    sweep = np.linspace(0, SUPPLY, 901)
+    held = SUPPLY - sweep                          # trips at half supply
+    write_table(folder / "bitline.dat", ["v-sweep", "i(vrbl)", "v(xio.held)"],
+                [sweep, -current(sweep), held])
+
+
+def test_bitline_trip_and_constant_current(tmp_path):
+    bitline_table(tmp_path, lambda volts: np.full_like(volts, 100e-6))
+    found = params.bitline(tmp_path, SUPPLY)
+    assert found["v_trip"] == pytest.approx(0.9, abs=1e-3)
+    assert found["i_read"] == pytest.approx(100.0, rel=1e-3)
+
+
+def test_bitline_average_follows_the_swing(tmp_path):
+    # current proportional to RBL: the discharge time is C ln(2) / g, so the
+    # average over 0.9 to 1.8 V is 0.9 g / ln(2)
+    bitline_table(tmp_path, lambda volts: 100e-6 * volts)
+    found = params.bitline(tmp_path, SUPPLY)
+    assert found["i_read"] == pytest.approx(100 * 0.9 / np.log(2), rel=2e-3)
+
+
+def test_bitline_rejects_a_current_of_the_wrong_sign(tmp_path):
+    bitline_table(tmp_path, lambda volts: np.full_like(volts, -100e-6))
+    with pytest.raises(DataError):
+        params.bitline(tmp_path, SUPPLY)
+
+
+def test_bitline_rejects_a_garbled_file(tmp_path):
+    (tmp_path / "bitline.dat").write_text(" v-sweep i(vrbl) v(xio.held)\n 0 1e-4 1.8\n 0.1 x 1.7\n")
+    with pytest.raises(DataError):
+        params.bitline(tmp_path, SUPPLY)
+
+
+# ------------------------------------------------------------------------
+# RBL capacitance
+# ------------------------------------------------------------------------
+
+def test_rbl_capacitance_from_the_sink(tmp_path):
+    on = blocks.SINK_ON_NS * 1e-9
+    time = np.linspace(0, on + 8e-9, 2001)
+    sink = blocks.SINK_UA * 1e-6
+    column = np.where(time < on, SUPPLY, SUPPLY - sink * (time - on) / 20e-15)
+    edge = np.where(time < on, SUPPLY, SUPPLY - sink * (time - on) / 15e-15)
+    write_table(tmp_path / "rblcap.dat", ["time", "v(rbl_col)", "v(rbl_edge)"],
+                [time, np.maximum(column, 0), np.maximum(edge, 0)])
+    found = params.rbl_cap(tmp_path, SUPPLY, 0.9)
+    assert found["c_rbl_column"] == pytest.approx(20.0, rel=5e-3)
+    assert found["c_rbl_edge"] == pytest.approx(15.0, rel=5e-3)
+
+
+def test_rbl_capacitance_needs_a_precharged_line(tmp_path):
+    time = np.linspace(0, 14e-9, 101)
+    low = np.full_like(time, 0.5)
+    write_table(tmp_path / "rblcap.dat", ["time", "v(rbl_col)", "v(rbl_edge)"], [time, low, low])
+    with pytest.raises(DataError):
+        params.rbl_cap(tmp_path, SUPPLY, 0.9)
+
+
+# ------------------------------------------------------------------------
+# Cell leakage and the model's own report
+# ------------------------------------------------------------------------
+
+def test_leakage_is_read_once(tmp_path):
+    (tmp_path / "leakage.log").write_text("Circuit: x\ncell_leakage = 1.250000e-11\n")
+    assert params.leakage(tmp_path)["i_cell"] == pytest.approx(1.25e-5)
+    (tmp_path / "leakage.log").write_text("Circuit: x\n")
+    with pytest.raises(DataError):
+        params.leakage(tmp_path)
+
+
+def model_log(skip=None, extra=""):
+    lines = []
+    for cycle in range(8):
+        if cycle != skip:
+            lines.append(f"model cycle {cycle} access_ns = {1.0 + cycle / 10:.4f}")
+            lines.append(f"model cycle {cycle} energy_pj = {2.0 + cycle:.5f}")
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_model_report_is_read_by_cycle():
+    access, energy = model_bench.parse_model(model_log(), "log")
+    assert max(access[cycle] for cycle in model_bench.ACCESS_CYCLES) == pytest.approx(1.6)
+    assert energy[7] == pytest.approx(9.0)
+
+
+def test_model_report_with_a_missing_cycle_fails():
+    with pytest.raises(DataError):
+        model_bench.parse_model(model_log(skip=4), "log")
+
+
+def test_model_report_with_a_broken_rule_fails():
+    with pytest.raises(DataError):
+        model_bench.parse_model(model_log(extra="brulat model 3.000 ns: DOUT is X, RA is unknown\n"), "log")
+
+
+# ------------------------------------------------------------------------
+# Parameter file
+# ------------------------------------------------------------------------
+
+def test_parameter_file_names_every_field():
+    found = {mode: {field: 1.0 for _, field, _ in params.FIELDS} | {"supply": 1.8} for mode in ("fast", "lp")}
+    text = params.parameter_file("tt", 25, found, dict(params.INPUT_RULES), "rules", "generator")
+    for name, _, _ in params.FIELDS:
+        assert f"localparam real {name}_FAST" in text
+        assert f"localparam real {name}_LP" in text
+    assert "Generated by generator" in text
