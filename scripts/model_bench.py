@@ -23,7 +23,7 @@ from brulat.biterrors import Outputs  # noqa: E402
 from brulat.spicedata import DataError, figure, note, read_table  # noqa: E402
 
 PROGRAM = "model_bench"
-GENERATOR = "scripts/model_bench.py params"
+GENERATOR = "scripts/model_bench.py"
 
 # the read benches: 8 cycles from 20 ns, cycles 3, 4 and 6 change every bit
 READS = {"fast": ("read_fast", blocks.FAST), "lp": ("read_lp", blocks.LOW_POWER)}
@@ -45,7 +45,7 @@ def environment():
 # Block runs and the parameter file
 # ------------------------------------------------------------------------
 
-def block_parameters(env, jobs):
+def block_parameters(env, jobs, command):
     folder = Path(env["DIR"]) / "blocks"
     supplies = {"fast": float(env["VDD"]), "lp": float(env["VDD_LP"])}
     with ThreadPoolExecutor(max_workers=2) as pool:
@@ -54,7 +54,8 @@ def block_parameters(env, jobs):
                    for mode in blocks.MODES}
         found = {name: future.result() for name, future in futures.items()}
     rules, origin = params.input_rules()
-    text = params.parameter_file(env["CORNER"], float(env["TEMP"]), found, rules, origin, GENERATOR)
+    text = params.parameter_file(env["CORNER"], float(env["TEMP"]), found, rules, origin,
+                                 f"{GENERATOR} {command}")
     target = Path(env["DIR"]) / "params" / "brulat_params.svh"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
@@ -175,7 +176,7 @@ def run_transistors(env, mode, supply):
 
 def command_params(args):
     env = environment()
-    found, target = block_parameters(env, args.jobs)
+    found, target = block_parameters(env, args.jobs, "params")
     print_parameters(found)
     note(PROGRAM, f"parameter file {target}")
     return 0
@@ -183,7 +184,7 @@ def command_params(args):
 
 def command_compare(args):
     env = environment()
-    found, target = block_parameters(env, args.jobs)
+    found, target = block_parameters(env, args.jobs, "compare")
     print_parameters(found)
     supplies = {"fast": float(env["VDD"]), "lp": float(env["VDD_LP"])}
     folder = Path(env["DIR"]) / "icarus"
