@@ -20,7 +20,7 @@ GENERATED := ip/brulat.sp ip/brulat_column.sp ip/brulat_column_edge.sp benches/w
 STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast read_lp power_lp standby)
 
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
-        mismatch-1000 mismatch-summary plots crossings crossings-doc layout model model-params clean
+        mismatch-1000 mismatch-summary plots crossings crossings-doc layout model model-params datasheet-runs datasheet-plots clean
 
 all: netlists
 
@@ -139,6 +139,37 @@ model-params: venv layout
 	    mkdir -p model/params/$$corner; \
 	    cp $(MODEL_OUT)/params/spec/model_params/$$corner/params/brulat_params.svh model/params/$$corner/; \
 	done
+
+# ------------------------------------------------------------------------
+# Datasheet curves, outside CI
+# ------------------------------------------------------------------------
+SHEET_OUT := build/datasheet
+SHEET_JOBS ?= 3
+
+# Access against supply at tt, ss and ff at their own temperatures, and the
+# nominal-plus-mismatch cell curves at the worst corners of their rows.
+datasheet-runs: venv layout
+	signoff sim $(CONFIG) read_fast --corner tt --at vdd=1.62,1.80,1.98 --at temp=25 -j $(SHEET_JOBS) --out $(SHEET_OUT)/fast_tt
+	signoff sim $(CONFIG) read_fast --corner ss --at vdd=1.62,1.80,1.98 --at temp=0 -j $(SHEET_JOBS) --out $(SHEET_OUT)/fast_ss
+	signoff sim $(CONFIG) read_fast --corner ff --at vdd=1.62,1.80,1.98 --at temp=70 -j $(SHEET_JOBS) --out $(SHEET_OUT)/fast_ff
+	signoff sim $(CONFIG) read_lp --corner tt --at vdd=1.45,1.55,1.65 --at temp=25 -j $(SHEET_JOBS) --out $(SHEET_OUT)/lp_tt
+	signoff sim $(CONFIG) read_lp --corner ss --at vdd=1.45,1.55,1.65 --at temp=0 -j $(SHEET_JOBS) --out $(SHEET_OUT)/lp_ss
+	signoff sim $(CONFIG) read_lp --corner ff --at vdd=1.45,1.55,1.65 --at temp=70 -j $(SHEET_JOBS) --out $(SHEET_OUT)/lp_ff
+	signoff sim $(CONFIG) hold_snm --corner sf --at vdd=1.45 --out $(SHEET_OUT)/hold_snm
+	signoff sim $(CONFIG) write_margin --corner fs --at vdd=1.45 --at temp=0 --out $(SHEET_OUT)/write_margin
+	cat $(SHEET_OUT)/fast_*/spec/values.csv | awk 'NR == 1 || !/^row,/' > $(SHEET_OUT)/access_fast.csv
+	cat $(SHEET_OUT)/lp_*/spec/values.csv | awk 'NR == 1 || !/^row,/' > $(SHEET_OUT)/access_lp.csv
+
+# The worst mismatch samples of the two cell rows: sf sample 18 for hold
+# SNM and fs, 0 C, sample 1 for write margin in the sign-off seeds.
+datasheet-plots: plots-venv
+	$(PYTHON) scripts/plot_datasheet.py --access-fast $(SHEET_OUT)/access_fast.csv \
+	    --access-lp $(SHEET_OUT)/access_lp.csv \
+	    --butterfly $(SHEET_OUT)/hold_snm/spec/hold_snm/sf_vdd_1.45_sample_18/butterfly.dat \
+	    --write-a $(SHEET_OUT)/write_margin/spec/write_margin/fs_temp_0.0_vdd_1.45_sample_1/write_a.dat \
+	    --write-b $(SHEET_OUT)/write_margin/spec/write_margin/fs_temp_0.0_vdd_1.45_sample_1/write_b.dat \
+	    --cell-labels "sf, 1.45 V, 0 C, sample 18" "fs, 1.45 V, 0 C, sample 1" \
+	    --params model/params/tt/brulat_params.svh --out doc
 
 # ------------------------------------------------------------------------
 # Range crossings of every block, outside CI

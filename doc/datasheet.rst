@@ -1,0 +1,288 @@
+=====================================================
+Brulat 16 x 16 two-port 8T SRAM macro, SKY130
+=====================================================
+
+Brulat is a 16-word by 16-bit SRAM macro with one read port and one write
+port, for small tables that are read on every clock cycle. It is built from
+8T cells in SKY130 with the nfet_01v8 and pfet_01v8 devices only. The read
+bitline of each column is precharged while RCLK is low and swings rail to rail
+during evaluate, so the macro has no sense amplifier, reference or self-timed
+sense enable. A pin selects a fast mode (100 MHz, 1.62 to 1.98 V) or a
+low-power mode (25 MHz, 1.45 to 1.65 V).
+
+Each figure below names the run that made it and whether it comes from the
+transistor macro with its edge column extracted from the drawn layout, from
+the schematic cell, or from the real-number model. The transistor macro runs
+column 15 from its drawn layout, extracted by Magic with capacitance only,
+and the other 15 columns and the periphery from their schematics with
+estimated wire loads.
+
+1 Features
+==========
+
+- 256 bits as 16 words of 16 bits, one read and one write in every cycle.
+- A read returns the word from before the same cycle's write, also at the same
+  address.
+- Fast-mode read access 1.85 ns at most (ss, 0 C, 1.62 V), low-power read
+  access 3.53 ns at most (ss, 0 C, 1.45 V).
+- 73.7 uW at 25 MHz and 1.55 V with writes and reads of random data, 0.19 uA
+  standby at ff, 1.98 V and 70 C.
+- Cell area 12.28 um² a bit in the drawn column.
+- A real-number SystemVerilog model (model/brulat.sv) and a self-test
+  controller (rtl/brulat_bist.sv) with checkerboard and March C- tests.
+
+2 Block diagram
+===============
+
+The read path and the write path share only the array.
+
+::
+
+    RA[3:0]        RCLK   SPEED                      WA[3:0]  WE  WCLK
+       |             |      |                           |      |    |
+   +---v---------+ +-v------v-----+                 +---v------v----v--+
+   | read address| | timing block |                 | write decoder    |
+   | latch       |<+ T_p, T_h     |                 | static, WWL held |
+   +---+---------+ +--+----+---+--+                 | off until RWL off|
+       |        PRE_B |    |   | LAT_EN             +---+--------------+
+   +---v---------+    |    |   |                        | WWL[15:0]
+   | read decoder|<---+----+ RWL_EN                     |
+   | RWL drivers +----------------+  RWL[15:0]          |
+   +-------------+                |                     |
+                     +------------v---------------------v--------+
+                     |   16 x 16 array of 8T cells, 16 columns    |
+                     +-----+-------------+----------------+-------+
+                           | RBL         | WBL, WBLB      ^
+                     +-----v-------+   +-v----------------+--+
+     PRE_B, LAT_EN ->| column I/O  |   | write drivers       |<-- DIN[15:0], WE
+                     | precharge,  |   +---------------------+
+                     | output latch|
+                     +-----+-------+
+                           v DOUT[15:0]
+
+3 Pins
+======
+
+The macro has the following pins.
+
+============  =========  ================================================================
+Pin           Direction  Function
+============  =========  ================================================================
+VDD, VSS      supply     1.62 to 1.98 V in fast mode, 1.45 to 1.65 V in low-power mode
+RCLK          input      Read clock. Precharge while low, evaluate while high
+RA[3:0]       input      Read address, captured at the RCLK rising edge
+DOUT[15:0]    output     Read data, valid one access time after RCLK rises, held through
+                         precharge and into the next read
+WCLK          input      Write clock, normally the complement of RCLK. The selected word
+                         line is high while WCLK is high
+WE            input      Write enable
+WA[3:0]       input      Write address, stable while WCLK is high
+DIN[15:0]     input      Write data, stable while WCLK is high
+SPEED         input      1 selects fast mode, 0 selects low-power mode
+============  =========  ================================================================
+
+4 Operating conditions
+======================
+
+The macro runs in the following modes. Temperature is 0 to 70 C in both.
+
+===========  =====  ===============  ==========
+Mode         SPEED  VDD              Clock
+===========  =====  ===============  ==========
+Fast         1      1.62 to 1.98 V   100 MHz
+Low power    0      1.45 to 1.65 V   25 MHz
+===========  =====  ===============  ==========
+
+SPEED may be 1 only while VDD is at least 1.62 V, so it is set to 0 before
+the supply is lowered and raised only after the supply is up. SPEED changes
+only while RCLK is low. Both clocks stop low. The system drives WCLK as the
+complement of RCLK and launches RA, WA, WE and DIN from flip-flops on the
+RCLK rising edge, so a write falls in the precharge half of its read cycle.
+
+5 Timing
+========
+
+5.1 Read and write cycle
+------------------------
+
+RA is captured as RCLK rises. DOUT keeps the previous word until the output
+hold time and then changes once to the new word, which is valid by the access
+time. The write word line is high while WCLK is high, so WA, WE and DIN must
+be set up before WCLK rises and held after it falls.
+
+::
+
+              |<----------------- cycle ----------------->|
+   RCLK   ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________/‾‾‾‾‾
+   RA     ==X===== A1 ==========================X== A2 ===X=======
+            |<-- t_su(RA) -->|<- t_h(RA) ->|
+   DOUT   ======= word A0 ========X?????X== word A1 ===========X??
+                  t_oh --------->|     |
+                  t_acc -------------->|
+   WCLK   ‾‾‾‾\______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+   WA,WE, ===X========= W1 ===========================X=== W2 ====
+   DIN       |<-- t_su(W) -->|                     |<-- t_h(W) -->|
+
+t_acc and t_oh are taken from the RCLK rising edge, t_su(RA) and t_h(RA)
+against it, t_su(W) against WCLK rising and t_h(W) against WCLK falling. The
+lead of WCLK is how long WCLK may rise before RCLK falls.
+
+5.2 Read access and output hold
+-------------------------------
+
+The read access is the last DOUT bit's last crossing of VDD/2 after RCLK
+rises, in reads that change every bit. The output hold is the first time any
+DOUT bit moves 10% of VDD from its old word. The following table gives both
+at each corner at the low end of each supply, from the transistor macro with
+the extracted column, in the sign-off run of commit d65ca8d on a clean clone
+(signoff run of signoff/brulat.toml, rows access_fast and access_lp, each at
+0 and 70 C).
+
+======  ==========  ================  ===============  ================  ===============
+Corner  Temp (C)    Fast access (ns)  Fast hold (ns)   Low-power access  Low-power hold
+                    1.62 V            1.62 V           1.45 V (ns)       1.45 V (ns)
+======  ==========  ================  ===============  ================  ===============
+tt      0           1.497             1.305            2.905             2.588
+tt      70          1.495             1.317            2.736             2.375
+ss      0           1.850             1.602            3.529             3.136
+ss      70          1.810             1.562            3.268             2.902
+ff      0           1.244             1.080            2.339             2.101
+ff      70          1.282             1.085            2.266             2.013
+fs      0           1.504             1.288            2.820             2.517
+fs      70          1.543             1.327            2.741             2.358
+sf      0           1.593             1.358            3.211             2.876
+sf      70          1.512             1.332            2.861             2.501
+======  ==========  ================  ===============  ================  ===============
+
+The output hold is shortest at the top of each supply range. The range
+crossings (doc/crossings.rst, transistor macro with the extracted column)
+give 0.757 ns in fast mode at ff, 0 C, 1.98 V and 1.529 ns in low-power mode
+at ff, 0 C, 1.65 V, which are the guaranteed least output holds.
+
+Access against supply at three corners is shown below (make datasheet-runs,
+transistor macro with the extracted column, each corner at its own
+temperature).
+
+.. image:: access_supply.png
+   :alt: Read access against VDD at tt, ss and ff in both modes
+
+@INPUT_TIMING@
+
+5.4 Timing summary
+------------------
+
+The following limits hold over the whole operating range. The access and
+hold figures are those of sections 5.2 and 5.3.
+
+@TIMING_SUMMARY@
+
+6 Power
+=======
+
+The specification's power figures come from the transistor macro with the
+extracted column in the sign-off run of commit d65ca8d.
+
+=========================================================  ==========  =============  ========
+Figure                                                     Condition   Result         Limit
+=========================================================  ==========  =============  ========
+Average power, writes and reads of random data, 25 MHz     tt, 1.55 V  73.7 uW        100 uW
+Energy per read cycle, WE low                              tt, 1.55 V  2.35 pJ        1 pJ (stretch, missed)
+Standby current, clocks stopped low                        ff, 1.98 V, 70 C  0.191 uA   5 uA
+=========================================================  ==========  =============  ========
+
+The model takes its energy parameters from block runs at each corner
+(section 8). At tt they give the following energies per event.
+
+@ENERGY_TABLE@
+
+An average read of random data at 25 MHz and 1.55 V costs the parts below,
+summed by the model from those parameters.
+
+.. image:: energy_read.png
+   :alt: Energy of an average read by block at tt in both modes
+
+7 Cell stability
+================
+
+The cell's hold SNM serves as its read SNM too, because the read port does
+not disturb the latch. Write margin is the highest write-bitline voltage
+that still flips the cell, the smaller of its two sides. Both come from the
+schematic cell with the PDK's mismatch models, 1,000 fixed-seed samples a
+case (doc/mismatch.rst, run of commit 42e0276).
+
+============  ======  ========  ==========  ==========  =========  ==========  ==========
+Figure        Corner  Temp (C)  Supply (V)  Least (mV)  Mean (mV)  Sigma (mV)  Limit (mV)
+============  ======  ========  ==========  ==========  =========  ==========  ==========
+Hold SNM      tt      25        1.45        507.6       563.2      16.4        250
+Hold SNM      ss      0         1.45        515.3       568.5      16.3        250
+Hold SNM      ff      70        1.45        488.0       550.2      16.6        250
+Hold SNM      fs      70        1.45        553.8       618.6      11.8        250
+Hold SNM      sf      0         1.45        422.9       476.2      16.4        250
+Write margin  sf      0         1.45        507.6       651.5      45.8        150
+Write margin  sf      70        1.45        513.6       657.6      45.8        150
+Write margin  fs      0         1.45        245.6       390.4      45.8        150
+Write margin  fs      70        1.45        253.6       400.3      46.4        150
+============  ======  ========  ==========  ==========  =========  ==========  ==========
+
+The butterfly and the write sweep of the worst sign-off samples are shown
+below (make datasheet-runs, schematic cell, signoff's mismatch seeds 18 and 1).
+
+.. image:: cell_curves.png
+   :alt: Hold butterfly at sf and write sweep at fs, 0 C
+
+The histogram of the case nearest its limit, write margin at fs and 0 C,
+follows.
+
+.. image:: mismatch_histogram.png
+   :alt: Write margin at fs, 0 C, 1.45 V, 1,000 samples
+
+8 Model
+=======
+
+model/brulat.sv is a real-number SystemVerilog model with the macro's pins.
+Its read access is the sum of its stages, each with parameters from block
+simulations at one corner:
+
+   t_acc = t_clock + T_p + t_driver + C_RBL (VDD - V_trip) / I_read + t_output
+
+where t_clock runs from the RCLK pin to PRE_B at the column I/Os, T_p is the
+non-overlap to RWL_EN, t_driver the read word line at half supply, C_RBL the
+larger read bitline of the schematic and the drawn column, V_trip the RBL
+level that flips the output latch, I_read the cell's read current averaged
+over that swing, and t_output the latch and DOUT driver into 10 fF. The
+model drives the bits that change to X from the output hold time to the
+access time. A broken input rule (setup or hold, SPEED moving while RCLK is
+high, VDD outside the mode's range) drives DOUT to X and prints the reason.
+Energy is summed per event with the parameters of section 6.
+
+``make model-params`` writes one parameter file a corner under
+model/params/, and ``-I model/params/CORNER`` selects it. The model bench of
+sign-off runs the block simulations at tt, the read benches' cycles on the
+model in Icarus and on the transistor macro with the extracted column, and
+compares them.
+
+@MODEL_TABLE@
+
+9 Self-test controller
+======================
+
+@BIST@
+
+10 Layout
+=========
+
+Column 15 is drawn by a klayout.db script and passes DRC in KLayout and
+Magic and LVS in netgen (signoff/column.toml). The drawn layout gives the
+following sizes.
+
+=====================================  ============================
+Item                                   Value
+=====================================  ============================
+Cell pitch                             6.60 x 1.86 um
+Area per bit                           12.28 um²
+Column, 16 cells and I/O               6.60 x 40.645 um, 268.26 um²
+Extracted RBL wiring                   8.63 fF
+=====================================  ============================
+
+.. image:: column_layout.png
+   :alt: The drawn edge column
