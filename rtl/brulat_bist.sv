@@ -34,14 +34,14 @@ module brulat_bist (
   logic       start_seen;
   logic [7:0] step;
 
-  wire [3:0] segment = step[7:4];
-  wire [3:0] index   = step[3:0];
-  wire [3:0] previous  = index - 4'd1;
-  wire [3:0] falling = 4'd15 - index;
+  wire [3:0] segment  = step[7:4];
+  wire [3:0] index    = step[3:0];
+  wire [3:0] previous = index - 4'd1;
+  wire [3:0] falling  = 4'd15 - index;
 
-  function automatic logic [15:0] pattern (input logic [3:0] word);
-    pattern = word[0] ? ODD_WORD : EVEN_WORD;
-  endfunction
+  // checkerboard word C(k) of this step's index and of the one below it
+  wire [15:0] pattern_index    = index[0] ? ODD_WORD : EVEN_WORD;
+  wire [15:0] pattern_previous = ~pattern_index;
 
   // ----------------------------------------------------------------------
   // Operation of the current step
@@ -68,30 +68,30 @@ module brulat_bist (
         4'd0: begin
           op_check  = (index != 4'd0);
           op_read   = previous;
-          op_expect = pattern(previous);
+          op_expect = pattern_previous;
           op_write  = 1'b1;
           op_waddr  = index;
-          op_wdata  = pattern(index);
+          op_wdata  = pattern_index;
         end
 
         // each word read while its lower neighbour takes the inverse
         4'd1: begin
           op_check  = 1'b1;
           op_read   = index;
-          op_expect = pattern(index);
+          op_expect = pattern_index;
           op_write  = (index != 4'd0);
           op_waddr  = previous;
-          op_wdata  = ~pattern(previous);
+          op_wdata  = ~pattern_previous;
         end
 
         // inverse read back, word 15 inverted in the first step
         4'd2: begin
           op_check  = 1'b1;
           op_read   = index;
-          op_expect = ~pattern(index);
+          op_expect = ~pattern_index;
           op_write  = (index == 4'd0);
           op_waddr  = 4'd15;
-          op_wdata  = ~pattern(4'd15);
+          op_wdata  = ~ODD_WORD;
         end
 
         // March C-: up(w0)
@@ -184,54 +184,60 @@ module brulat_bist (
   // ----------------------------------------------------------------------
   // Macro pins and compare pipeline
   // ----------------------------------------------------------------------
-  // RA is issued one step ahead of the write of the same macro cycle,
-  // because the macro captures RA at the rising edge while WA, WE and DIN
-  // act in the low half after it. DOUT is held through precharge, so it is
-  // captured at the edge after the read and compared one step later.
-  logic        write_next;
-  logic [3:0]  waddr_next;
-  logic [15:0] wdata_next;
-  logic        check_read;
-  logic [3:0]  addr_read;
-  logic [15:0] expect_read;
-  logic        check_data;
-  logic [3:0]  addr_data;
-  logic [15:0] expect_data;
+  // RA leads the write of the same macro cycle by one clock, because the
+  // macro captures RA at the rising edge and writes in the low half after
+  // it. DOUT is held through precharge, so it is captured at the edge after
+  // the read cycle and compared one clock later.
+  logic        write_issued;
+  logic [3:0]  waddr_issued;
+  logic [15:0] wdata_issued;
+
+  logic        check_issued, check_cycle, check_data;
+  logic [3:0]  addr_issued,  addr_cycle,  addr_data;
+  logic [15:0] expect_issued, expect_cycle, expect_data;
   logic [15:0] dout_data;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      ra          <= 4'd0;
-      wa          <= 4'd0;
-      we          <= 1'b0;
-      din         <= ZEROS;
-      write_next  <= 1'b0;
-      waddr_next  <= 4'd0;
-      wdata_next  <= ZEROS;
-      check_read  <= 1'b0;
-      addr_read   <= 4'd0;
-      expect_read <= ZEROS;
-      check_data  <= 1'b0;
-      addr_data   <= 4'd0;
-      expect_data <= ZEROS;
-      dout_data   <= ZEROS;
+      ra            <= 4'd0;
+      write_issued  <= 1'b0;
+      waddr_issued  <= 4'd0;
+      wdata_issued  <= ZEROS;
+      we            <= 1'b0;
+      wa            <= 4'd0;
+      din           <= ZEROS;
+
+      check_issued  <= 1'b0;
+      addr_issued   <= 4'd0;
+      expect_issued <= ZEROS;
+      check_cycle   <= 1'b0;
+      addr_cycle    <= 4'd0;
+      expect_cycle  <= ZEROS;
+      check_data    <= 1'b0;
+      addr_data     <= 4'd0;
+      expect_data   <= ZEROS;
+      dout_data     <= ZEROS;
     end else begin
-      ra          <= op_read;
-      write_next  <= op_write;
-      waddr_next  <= op_waddr;
-      wdata_next  <= op_wdata;
-      check_read  <= op_check;
-      addr_read   <= op_read;
-      expect_read <= op_expect;
+      // read address now, write one clock later
+      ra            <= op_read;
+      write_issued  <= op_write;
+      waddr_issued  <= op_waddr;
+      wdata_issued  <= op_wdata;
+      we            <= write_issued;
+      wa            <= waddr_issued;
+      din           <= wdata_issued;
 
-      we          <= write_next;
-      wa          <= waddr_next;
-      din         <= wdata_next;
-      check_data  <= check_read;
-      addr_data   <= addr_read;
-      expect_data <= expect_read;
-
-      dout_data   <= dout;
+      // expected word follows its read
+      check_issued  <= op_check;
+      addr_issued   <= op_read;
+      expect_issued <= op_expect;
+      check_cycle   <= check_issued;
+      addr_cycle    <= addr_issued;
+      expect_cycle  <= expect_issued;
+      check_data    <= check_cycle;
+      addr_data     <= addr_cycle;
+      expect_data   <= expect_cycle;
+      dout_data     <= dout;
     end
   end
 

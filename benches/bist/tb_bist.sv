@@ -1,0 +1,95 @@
+// ------------------------------------------------------------------------
+// tb_bist.sv  self-test controller around the macro model
+// ------------------------------------------------------------------------
+
+`timescale 1ns/1ps
+
+module tb_bist;
+
+  // ----------------------------------------------------------------------
+  // Run settings
+  // ----------------------------------------------------------------------
+  real    period_ns = 10.0;
+  real    vdd       = 1.8;
+  integer speed     = 1;
+  integer limit     = 400;
+
+  // RA, WA, WE and DIN reach the macro this long after the clock edge,
+  // as from a system flop.
+  localparam real LAUNCH_NS = 0.5;
+
+  logic        clk = 1'b0;
+  logic        rst_n = 1'b0;
+  logic        start = 1'b0;
+  logic [3:0]  ra, wa, fail_addr, fail_bit;
+  logic        we, busy, done, fail;
+  logic [15:0] din, dout;
+  logic [3:0]  ra_pin, wa_pin;
+  logic        we_pin;
+  logic [15:0] din_pin;
+
+  // ----------------------------------------------------------------------
+  // Controller and macro
+  // ----------------------------------------------------------------------
+  brulat_bist controller (
+    .clk(clk), .rst_n(rst_n), .start(start),
+    .ra(ra), .wa(wa), .we(we), .din(din), .dout(dout),
+    .busy(busy), .done(done), .fail(fail),
+    .fail_addr(fail_addr), .fail_bit(fail_bit));
+
+  assign #(LAUNCH_NS) ra_pin  = ra;
+  assign #(LAUNCH_NS) wa_pin  = wa;
+  assign #(LAUNCH_NS) we_pin  = we;
+  assign #(LAUNCH_NS) din_pin = din;
+
+  brulat macro (
+    .VDD(vdd), .VSS(0.0),
+    .RCLK(clk), .RA(ra_pin), .DOUT(dout),
+    .WCLK(~clk), .WE(we_pin), .WA(wa_pin), .DIN(din_pin),
+    .SPEED(speed[0]));
+
+  // ----------------------------------------------------------------------
+  // Clock
+  // ----------------------------------------------------------------------
+  initial begin
+    void'($value$plusargs("period_ns=%f", period_ns));
+    void'($value$plusargs("vdd=%f", vdd));
+    void'($value$plusargs("speed=%d", speed));
+    void'($value$plusargs("limit=%d", limit));
+    #(period_ns);
+    forever begin
+      clk = 1'b1;
+      #(period_ns / 2);
+      clk = 1'b0;
+      #(period_ns / 2);
+    end
+  end
+
+  // ----------------------------------------------------------------------
+  // Reset, start and wait for done
+  // ----------------------------------------------------------------------
+  integer cycles;
+
+  initial begin
+    repeat (3) @(posedge clk);
+    #(LAUNCH_NS) rst_n = 1'b1;
+    repeat (2) @(posedge clk);
+    #(LAUNCH_NS) start = 1'b1;
+    @(posedge clk);
+    #(LAUNCH_NS) start = 1'b0;
+
+    cycles = 1;
+    while (done !== 1'b1 && cycles < limit) begin
+      @(posedge clk);
+      cycles = cycles + 1;
+    end
+
+    if (done === 1'b1)
+      $display("bist result: done %0b busy %0b fail %0b fail_addr %0d fail_bit %0d cycles %0d",
+               done, busy, fail, fail_addr, fail_bit, cycles);
+    else
+      $display("bist result: timeout after %0d cycles", cycles);
+    $finish;
+  end
+
+endmodule
