@@ -70,6 +70,8 @@ def run(command, log):
 # ------------------------------------------------------------------------
 
 def build(model, source, folder):
+    if not (source / "brulat.sv").is_file():
+        raise CaseError(f"no model at {source / 'brulat.sv'}")
     copy = folder / model.name
     shutil.rmtree(copy, ignore_errors=True)
     shutil.copytree(source, copy / "model")

@@ -19,7 +19,7 @@ module tb_bist;
   localparam real LAUNCH_NS = 0.5;
 
   logic        clk = 1'b0;
-  logic        rst_n = 1'b0;
+  logic        rst_n;
   logic        start = 1'b0;
   logic [3:0]  ra, wa, fail_addr, fail_bit;
   logic        we, busy, done, fail;
@@ -70,7 +70,11 @@ module tb_bist;
   // ----------------------------------------------------------------------
   integer cycles;
 
+  // Reset is asserted before the first edge, so RA is known when the macro
+  // first captures it.
   initial begin
+    rst_n = 1'b1;
+    #(LAUNCH_NS) rst_n = 1'b0;
     repeat (3) @(posedge clk);
     #(LAUNCH_NS) rst_n = 1'b1;
     repeat (2) @(posedge clk);
