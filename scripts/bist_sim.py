@@ -97,25 +97,30 @@ def simulate(image, mode):
     log = image.parent / f"{mode.name}.log"
     output = run(["vvp", "-n", str(image), f"+period_ns={mode.period_ns}", f"+speed={mode.speed}",
                   f"+vdd={mode.vdd}", f"+limit={CYCLE_LIMIT}"], log)
-    found = RESULT.findall(output)
-    if len(found) != 1:
+    lines = RESULT.findall(output)
+    if not lines:
         raise CaseError(f"no result line in {log}")
-    if found[0].startswith("timeout"):
-        return None
-    return {name: int(value) for name, value in FIELDS.findall(found[0])}
+    return lines
 
 
-def verdict(model, result):
-    if result is None:
+def verdict(model, lines):
+    if any("timeout" in line for line in lines):
         return False, f"never finished within {CYCLE_LIMIT} cycles"
-    if not result.get("done") or result.get("busy"):
-        return False, "done not asserted"
-    where = f"word {result['fail_addr']} bit {result['fail_bit']}"
+    if any("left" in line for line in lines):
+        return False, "the second start did not clear the first result"
+    runs = [{name: int(value) for name, value in FIELDS.findall(line)} for line in lines]
+    if len(runs) != 2:
+        return False, f"{len(runs)} results where two runs were started"
+    first, second = ({key: run[key] for key in ("fail", "fail_addr", "fail_bit")} for run in runs)
+    if first != second:
+        return False, "the second run disagrees with the first"
+
+    where = f"word {first['fail_addr']} bit {first['fail_bit']}"
     if model.patch is None:
-        return (not result["fail"]), (f"fail at {where}" if result["fail"] else "no fail")
-    if not result["fail"]:
+        return (not first["fail"]), (f"fail at {where}" if first["fail"] else "no fail")
+    if not first["fail"]:
         return False, "fault missed"
-    if model.fail_addr is not None and (result["fail_addr"], result["fail_bit"]) != (model.fail_addr, model.fail_bit):
+    if model.fail_addr is not None and (first["fail_addr"], first["fail_bit"]) != (model.fail_addr, model.fail_bit):
         return False, f"fail at {where}, planted at word {model.fail_addr} bit {model.fail_bit}"
     return True, f"fail at {where}"
 

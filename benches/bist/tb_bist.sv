@@ -66,9 +66,24 @@ module tb_bist;
   end
 
   // ----------------------------------------------------------------------
-  // Reset, start and wait for done
+  // Reset, two runs and their results
   // ----------------------------------------------------------------------
+  // The first run starts from a one-clock pulse. The second starts with
+  // start held high, and must clear the first run's result and repeat it.
   integer cycles;
+
+  task automatic wait_done (input int run);
+    cycles = 0;
+    while ((busy !== 1'b0 || done !== 1'b1 || cycles < 2) && cycles < limit) begin
+      @(posedge clk);
+      cycles = cycles + 1;
+    end
+    if (busy === 1'b0 && done === 1'b1)
+      $display("bist result: run %0d done %0b fail %0b fail_addr %0d fail_bit %0d cycles %0d",
+               run, done, fail, fail_addr, fail_bit, cycles);
+    else
+      $display("bist result: timeout in run %0d after %0d cycles", run, cycles);
+  endtask
 
   // Reset is asserted before the first edge, so RA is known when the macro
   // first captures it.
@@ -78,21 +93,19 @@ module tb_bist;
     repeat (3) @(posedge clk);
     #(LAUNCH_NS) rst_n = 1'b1;
     repeat (2) @(posedge clk);
+
     #(LAUNCH_NS) start = 1'b1;
     @(posedge clk);
     #(LAUNCH_NS) start = 1'b0;
+    wait_done(1);
 
-    cycles = 1;
-    while (done !== 1'b1 && cycles < limit) begin
-      @(posedge clk);
-      cycles = cycles + 1;
-    end
-
-    if (done === 1'b1)
-      $display("bist result: done %0b busy %0b fail %0b fail_addr %0d fail_bit %0d cycles %0d",
-               done, busy, fail, fail_addr, fail_bit, cycles);
-    else
-      $display("bist result: timeout after %0d cycles", cycles);
+    repeat (2) @(posedge clk);
+    #(LAUNCH_NS) start = 1'b1;
+    @(posedge clk);
+    #(LAUNCH_NS);
+    if (busy !== 1'b1 || done !== 1'b0 || fail !== 1'b0)
+      $display("bist result: run 2 left busy %b done %b fail %b after its start", busy, done, fail);
+    wait_done(2);
     $finish;
   end
 
