@@ -16,7 +16,7 @@ GENERATED := ip/brulat.sp ip/brulat_column.sp ip/brulat_column_edge.sp benches/w
 STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast read_lp power_lp standby)
 
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
-        mismatch-1000 mismatch-summary plots crossings crossings-doc layout clean
+        mismatch-1000 mismatch-summary plots crossings crossings-doc layout bist-flow bist-picture clean
 
 all: netlists
 
@@ -127,6 +127,18 @@ crossings: venv
 
 crossings-doc: venv
 	$(PYTHON) scripts/crossings.py --doc-only
+
+# ------------------------------------------------------------------------
+# Self-test controller through the stock OpenROAD flow
+# ------------------------------------------------------------------------
+BIST_GDS := build/flow/bist/results/sky130hd/brulat_bist/base/6_final.gds
+
+bist-flow:
+	sh scripts/bist_flow.sh
+
+# The picture needs the klayout module of the design machine's Python.
+bist-picture:
+	$(PYTHON_EXE) layout/plot_bist.py $(BIST_GDS) doc/bist_layout.png
 
 clean:
 	rm -rf build

@@ -5,7 +5,7 @@
 # BRULAT_ROOT is set by scripts/bist_flow.sh, since the flow runs from its
 # own folder under build/.
 HD_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
-HERE   := $(BRULAT_ROOT)/flow/brulat_bist
+FOLDER := $(BRULAT_ROOT)/flow/brulat_bist
 
 export DESIGN_NAME     = brulat_bist
 export DESIGN_NICKNAME = brulat_bist
@@ -14,11 +14,9 @@ export PLATFORM        = sky130hd
 # ------------------------------------------------------------------------
 # Sources and constraints
 # ------------------------------------------------------------------------
-BIST_RTL ?= $(BRULAT_ROOT)/rtl/brulat_bist.sv
-
-export VERILOG_FILES      = $(BIST_RTL)
+export VERILOG_FILES      = $(BRULAT_ROOT)/rtl/brulat_bist.sv
 export SYNTH_HDL_FRONTEND = slang
-export SDC_FILE           = $(HERE)/constraint.sdc
+export SDC_FILE           = $(FOLDER)/constraint.sdc
 export BIST_SDC           = $(SDC_FILE)
 
 # The flow looks for a literal period in the SDC, which keeps it in a
@@ -44,7 +42,7 @@ export PLACE_DENSITY    = 0.65
 # Port delays count from the mean clock arrival, which exists only once the
 # tree is built, so timing is repaired after the SDC is read again.
 export SKIP_CTS_REPAIR_TIMING = 1
-export POST_CTS_TCL           = $(HERE)/post_cts.tcl
+export POST_CTS_TCL           = $(FOLDER)/post_cts.tcl
 
 export HOLD_SLACK_MARGIN  = 0.1
 export SETUP_SLACK_MARGIN = 0.1

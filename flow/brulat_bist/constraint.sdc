@@ -5,11 +5,14 @@
 # ------------------------------------------------------------------------
 # Budgets, ns and pF
 # ------------------------------------------------------------------------
-# DOUT timing is the specification's fast-mode access limit and the
-# specification's hold, until the datasheet gives measured ones.
 set period          10.0
+
+# DOUT is valid by the specification's fast-mode access limit and held for
+# a working 1.0 ns, until the datasheet gives measured times.
 set dout_valid      4.0
 set dout_hold       1.0
+
+# macro input window at RCLK and WCLK
 set macro_setup     0.5
 set macro_hold      0.3
 
@@ -17,7 +20,7 @@ set macro_hold      0.3
 set system_latest   2.0
 set system_earliest 0.5
 
-# A macro pin seen through the 1 kOhm of the transistor benches
+# a macro pin seen through the 1 kOhm of the transistor benches
 set pin_load        0.005
 set driver          sky130_fd_sc_hd__buf_2
 
@@ -65,6 +68,7 @@ set_output_delay {*}$outside -min [expr {-$macro_hold}] -add_delay  $write_ports
 # ------------------------------------------------------------------------
 # Status outputs, to a system flop on clk
 # ------------------------------------------------------------------------
+# The system flop is given the macro's own hold window.
 set status_ports [get_ports {busy done fail fail_addr[*] fail_bit[*]}]
 set_output_delay {*}$outside -max $system_latest         $status_ports
 set_output_delay {*}$outside -min [expr {-$macro_hold}]  $status_ports
