@@ -136,9 +136,8 @@ BIST_GDS := build/flow/bist/results/sky130hd/brulat_bist/base/6_final.gds
 bist-flow:
 	sh scripts/bist_flow.sh
 
-# The picture needs the klayout module of the design machine's Python.
-bist-picture:
-	$(PYTHON_EXE) layout/plot_bist.py $(BIST_GDS) doc/bist_layout.png
+bist-picture: venv
+	$(PYTHON) layout/plot_bist.py $(BIST_GDS) doc/bist_layout.png
 
 clean:
 	rm -rf build

@@ -42,7 +42,7 @@ for file in 6_final.odb 6_final.spef 6_final.gds; do
 done
 
 # ------------------------------------------------------------------------
-# Timing, one corner a session on the same routed database
+# Timing, one OpenROAD run a corner on the same routed database
 # ------------------------------------------------------------------------
 for corner in slow fast; do
     upper=$(echo "$corner" | tr a-z A-Z)
