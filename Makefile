@@ -20,7 +20,8 @@ GENERATED := ip/brulat.sp ip/brulat_column.sp ip/brulat_column_edge.sp benches/w
 STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast read_lp power_lp standby)
 
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
-        mismatch-1000 mismatch-summary plots crossings crossings-doc layout model model-params datasheet-runs datasheet-plots clean
+        mismatch-1000 mismatch-summary plots crossings crossings-doc layout model model-params \
+        datasheet-runs datasheet-plots bist-flow bist-picture clean
 
 all: netlists
 
@@ -182,6 +183,17 @@ crossings: venv
 
 crossings-doc: venv
 	$(PYTHON) scripts/crossings.py --doc-only
+
+# ------------------------------------------------------------------------
+# Self-test controller through the stock OpenROAD flow
+# ------------------------------------------------------------------------
+BIST_GDS := build/flow/bist/results/sky130hd/brulat_bist/base/6_final.gds
+
+bist-flow:
+	sh scripts/bist_flow.sh
+
+bist-picture: venv
+	$(PYTHON) layout/plot_bist.py $(BIST_GDS) doc/bist_layout.png
 
 clean:
 	rm -rf build
