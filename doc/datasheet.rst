@@ -113,13 +113,13 @@ be set up before WCLK rises and held after it falls.
 ::
 
               |<----------------- cycle ----------------->|
-   RCLK   ____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\______________________/‾‾‾‾‾
+   RCLK   ____/---------------------\______________________/-----
    RA     ==X===== A1 ==========================X== A2 ===X=======
             |<-- t_su(RA) -->|<- t_h(RA) ->|
    DOUT   ======= word A0 ========X?????X== word A1 ===========X??
                   t_oh --------->|     |
                   t_acc -------------->|
-   WCLK   ‾‾‾‾\______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_____
+   WCLK   ----\______________________/----------------------\_____
    WA,WE, ===X========= W1 ===========================X=== W2 ====
    DIN       |<-- t_su(W) -->|                     |<-- t_h(W) -->|
 
@@ -193,7 +193,23 @@ Standby current, clocks stopped low                        ff, 1.98 V, 70 C  0.1
 The model takes its energy parameters from block runs at each corner
 (section 8). At tt they give the following energies per event.
 
-@ENERGY_TABLE@
+===========================================  ==================  =====================
+Event                                        Fast, 1.80 V (pJ)   Low power, 1.55 V (pJ)
+===========================================  ==================  =====================
+Read clocks and column I/O, every cycle      1.641               1.234
+WCLK and write decoder, every cycle          0.199               0.147
+Each RA bit that changes                     0.100               0.080
+Each stored zero read (RBL fall, recharge)   0.080               0.059
+Each DOUT bit that rises, 10 fF              0.068               0.050
+Each DOUT bit that falls, 10 fF              0.030               0.022
+Enabled write (drivers, word line)           0.246               0.178
+Each write bitline that rises                0.087               0.064
+===========================================  ==================  =====================
+
+The model's block runs give a leakage of 0.100 uA at tt and 1.80 V. Its
+estimate at ff, 1.98 V and 70 C is 0.266 uA, 39% above the standby bench's
+0.191 uA on the transistor macro, so the datasheet quotes the transistor
+figure.
 
 An average read of random data at 25 MHz and 1.55 V costs the parts below,
 summed by the model from those parameters.
@@ -261,12 +277,106 @@ sign-off runs the block simulations at tt, the read benches' cycles on the
 model in Icarus and on the transistor macro with the extracted column, and
 compares them.
 
-@MODEL_TABLE@
+The model bench of the run below gives the following figures at tt, with
+the blocks and the transistor macro (extracted edge column) simulated in
+the same run (``signoff sim signoff/brulat.toml model --corner tt`` at
+commit 49f3472). The access is the latest of the read cycles that change
+every DOUT bit, and the energy is the mean of the six read-only cycles of
+the read sequence.
+
+=====================================  ============  ============  =======  ======
+Figure                                 Model         Transistors   Error    Limit
+=====================================  ============  ============  =======  ======
+Read access, fast mode, 1.80 V         1.268 ns      1.226 ns      3.4%     15%
+Read access, low-power mode, 1.55 V    2.368 ns      2.377 ns      0.4%     15%
+Energy per read, fast mode, 1.80 V     3.284 pJ      3.452 pJ      4.9%
+Energy per read, low power, 1.55 V     2.453 pJ      2.587 pJ      5.2%     15%
+=====================================  ============  ============  =======  ======
+
+The model's stages at tt are the following, from the same block runs.
+
+=====================================  ============  ============
+Stage                                  Fast, 1.80 V  Low, 1.55 V
+=====================================  ============  ============
+t_clock                                0.270 ns      0.350 ns
+T_p                                    0.288 ns      1.019 ns
+t_driver                               0.138 ns      0.202 ns
+C_RBL (VDD - V_trip) / I_read          0.131 ns      0.166 ns
+t_output                               0.440 ns      0.633 ns
+C_RBL, schematic / drawn column        22.1 / 17.0 fF  22.1 / 17.0 fF
+V_trip                                 0.808 V       0.707 V
+I_read                                 167 uA        112 uA
+=====================================  ============  ============
 
 9 Self-test controller
 ======================
 
-@BIST@
+rtl/brulat_bist.sv is a self-test controller in synthesisable
+SystemVerilog for the macro's ports. It runs from the clock that drives
+RCLK, with WCLK as its complement, and every output comes straight from a
+register. A rising edge of start begins a run of 147 cycles: the 48-cycle
+checkerboard sequence, in which each word is read in the cycle that writes
+the inverse into the word below it and every inverse is then read back, and a
+March C- over the 16 words, in which each read and its write share one cycle
+on the same address. A read is compared with its expected word one cycle
+after DOUT is sampled, and the first failing word and its lowest failing bit
+are kept.
+
+The controller has the following ports.
+
+==========  =========  =====  ==========================================================
+Port        Direction  Width  Function
+==========  =========  =====  ==========================================================
+clk         in         1      Clock, the macro's RCLK; WCLK is its complement
+rst_n       in         1      Asynchronous reset, active low; every output goes to 0
+start       in         1      A rising edge starts a run when idle
+ra          out        4      Read address
+wa          out        4      Write address
+we          out        1      Write enable
+din         out        16     Write data
+dout        in         16     The macro's DOUT
+busy        out        1      High while a run is in progress
+done        out        1      High after a run, until the next start
+fail        out        1      At least one read mismatched
+fail_addr   out        4      Word of the first failing read
+fail_bit    out        4      Lowest failing bit of that read
+==========  =========  =====  ==========================================================
+
+The two tests take the following cycles.
+
+===================================================================  ======
+Test                                                                 Cycles
+===================================================================  ======
+Checkerboard, each word read as its neighbour takes the inverse      48
+March C-, six elements of 16 cycles                                  96
+Flush of the last compares                                           3
+===================================================================  ======
+
+Its self-checking bench runs it around the model in Icarus in both modes.
+The good model passes, and copies of the model with a stuck bit, a coupling
+fault between neighbouring words and two addresses on one word are each
+caught with the right first failing word. A reset test with every input
+unknown until reset finds no unknown output after reset.
+
+The kit's stock OpenROAD flow places and routes it on sky130hd at 100 MHz
+(scripts/bist_flow.sh), timed at the slow (ss, 100 C, 1.60 V) and fast
+(ff, -40 C, 1.95 V) Liberty with a 5% derate. Its port budgets are those of
+section 5.4. It gives the following figures (``signoff sim
+signoff/brulat.toml bist_flow --corner tt``, branch of commit 0e79ab3, the
+same RTL as now).
+
+=====================================  ============
+Figure                                 Value
+=====================================  ============
+Worst setup slack, slow corner         2.100 ns
+Worst hold slack, fast corner          0.109 ns
+Detailed-route violations              0
+Logic cells (72 flip-flops)            380
+Die                                    93.15 x 93.15 um
+=====================================  ============
+
+.. image:: bist_layout.png
+   :alt: The routed self-test controller
 
 10 Layout
 =========

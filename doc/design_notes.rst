@@ -168,3 +168,28 @@ tt      0.435 ns     0.8 ns
 ss      0.662 ns     0.8 ns
 ff      0.314 ns     0.8 ns
 ======  ===========  ===========
+
+Model
+=====
+
+11 Model energy per read 15% low
+--------------------------------
+
+The first model gave 2.20 pJ per read in the low-power read cycles of the
+read_lp sequence at tt, 1.55 V, against 2.59 pJ drawn by the transistor
+macro with the extracted column, an error of 14.9% against the 15% of the
+project's row. Its access times were within 3.4% in both modes.
+
+Cause: read cycle by cycle, three terms were short. The write bitlines that
+return high when WE falls after a write were not counted, since the model
+charged write energy only as WCLK rose, and the first read cycle of the
+comparison follows a write. The energy of a stored zero was taken from the
+drawn column alone, whose RBL is 17.0 fF against 22.1 fF for a schematic
+column with its wire estimate. A rising and a falling DOUT bit were given one
+mean energy, while a rise charges the 10 fF load and costs twice a fall.
+
+Fix: the model tracks both bitlines of every bit and charges each one that
+rises, when WE or DIN moves. The energy of a zero adds the larger RBL of the
+15 schematic columns, and DOUT rises and falls have their own parameters from
+the output block run. The error is now 5.2% in low-power mode and 4.9% in
+fast mode (model bench at tt, block runs and transistor reads of one run).
