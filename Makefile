@@ -16,7 +16,7 @@ GENERATED := ip/brulat.sp ip/brulat_column.sp ip/brulat_column_edge.sp benches/w
 STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast read_lp power_lp standby)
 
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
-        mismatch-1000 mismatch-summary plots crossings crossings-doc layout clean
+        mismatch-1000 mismatch-summary plots crossings crossings-doc input-timing input-timing-doc layout clean
 
 all: netlists
 
@@ -127,6 +127,17 @@ crossings: venv
 
 crossings-doc: venv
 	$(PYTHON) scripts/crossings.py --doc-only
+
+# ------------------------------------------------------------------------
+# Input setup, hold and WCLK lead, outside CI
+# ------------------------------------------------------------------------
+TIMING_CORES ?= 3
+
+input-timing: venv layout
+	$(PYTHON) scripts/input_timing_record.py --cores $(TIMING_CORES)
+
+input-timing-doc: venv
+	$(PYTHON) scripts/input_timing_record.py --doc-only
 
 clean:
 	rm -rf build

@@ -28,6 +28,8 @@ class Step:
     write: int | None = None     # WA when WE is high
     data: int = 0
     wclk_lead: bool = False
+    address: int | None = None   # WA and DIN driven while WE is low
+    launch: dict = field(default_factory=dict)   # pin group to ns after the edge
 
 
 @dataclass
@@ -81,22 +83,27 @@ def waves(plan):
         rise = edge(plan, cycle)
         half = rise + plan.period / 2
 
+        def launch(group):
+            return rise + step.launch.get(group, LAUNCH_NS)
+
         # clocks, WCLK the complement of RCLK
         pins["rclk"].set(rise, 1)
         pins["rclk"].set(half, 0)
-        pins["wclk"].set(half - (WCLK_LEAD_NS if step.wclk_lead else 0), 1)
+        early = WCLK_LEAD_NS if step.wclk_lead else 0
+        pins["wclk"].set(rise + step.launch.get("wclk", plan.period / 2 - early), 1)
         pins["wclk"].set(rise + plan.period, 0)
 
         # next read address, launched after this edge
         following = plan.steps[cycle + 1].read if cycle + 1 < len(plan.steps) else None
         if following is not None:
-            word("ra", following, rise + LAUNCH_NS, 4)
+            word("ra", following, launch("ra"), 4)
 
         # this cycle's write, launched after this edge
-        pins["we"].set(rise + LAUNCH_NS, int(step.write is not None))
-        if step.write is not None:
-            word("wa", step.write, rise + LAUNCH_NS, 4)
-            word("din", step.data, rise + LAUNCH_NS, BITS)
+        pins["we"].set(launch("we"), int(step.write is not None))
+        address = step.write if step.write is not None else step.address
+        if address is not None:
+            word("wa", address, launch("wa"), 4)
+            word("din", step.data, launch("din"), BITS)
 
     stop = edge(plan, len(plan.steps))
     for pin, level in plan.after.items():

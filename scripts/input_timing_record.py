@@ -1,0 +1,343 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------
+# input_timing_record.py  runs the input timing jobs and their record
+# ------------------------------------------------------------------------
+
+import argparse
+import csv
+import json
+import os
+import shlex
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from datetime import datetime, timezone
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from brulat.inputtiming import (ACCESS_GROWTH, LAUNCH_NS, RESOLUTION_NS,  # noqa: E402
+                                SAMPLE)
+from brulat.mismatch import rst_table  # noqa: E402
+
+CONFIG = "signoff/brulat.toml"
+OUT = Path("build/timing")
+DOC = Path("doc/input_timing.rst")
+CSV = Path("doc/input_timing.csv")
+
+
+@dataclass(frozen=True)
+class Job:
+    mode: str
+    kind: str
+    corner: str
+    vdd: float
+    temp: float
+
+    @property
+    def name(self):
+        return f"{self.mode}_{self.kind}"
+
+    @property
+    def bench(self):
+        return f"input_timing_{self.name}"
+
+    def command(self):
+        return ["signoff", "sim", CONFIG, self.bench, "--corner", self.corner,
+                "--at", f"vdd={self.vdd:g}", "--at", f"temp={self.temp:g}",
+                "--out", str(OUT / self.name)]
+
+
+# setup at the slow, cold, low-supply end and hold at the fast, hot,
+# high-supply end of each mode's range
+JOBS = [Job("fast", "setup", "ss", 1.62, 0), Job("fast", "hold", "ff", 1.98, 70),
+        Job("lp", "setup", "ss", 1.45, 0), Job("lp", "hold", "ff", 1.65, 70)]
+
+MODE_TITLES = {"fast": "fast", "lp": "low power"}
+
+FIGURES = {
+    "ra_setup": ("RA setup", "RCLK rising"),
+    "ra_hold": ("RA hold", "RCLK rising"),
+    "wa_setup": ("WA setup", "WCLK rising"),
+    "we_setup": ("WE setup", "WCLK rising"),
+    "din_setup": ("DIN setup", "WCLK rising"),
+    "wa_hold": ("WA hold", "WCLK falling"),
+    "we_hold": ("WE hold", "WCLK falling"),
+    "din_hold": ("DIN hold", "WCLK falling"),
+    "wclk_lead": ("WCLK lead", "RCLK falling"),
+}
+
+ORDER = ["ra_setup", "ra_hold", "wa_setup", "we_setup", "din_setup",
+         "wa_hold", "we_hold", "din_hold", "wclk_lead"]
+
+COLUMNS = ["figure", "mode", "against", "corner", "vdd_v", "temp_c",
+           "outcome", "value_ns", "last_pass_ns", "first_fail_ns",
+           "range_low_ns", "range_high_ns", "commit", "date"]
+
+
+# ------------------------------------------------------------------------
+# Running
+# ------------------------------------------------------------------------
+
+def git(*words):
+    done = subprocess.run(["git", *words], cwd=ROOT, capture_output=True,
+                          text=True, check=True)
+    return done.stdout.strip()
+
+
+def run_job(job, cores):
+    # The bench's python3 must be this one, and every job shares the same
+    # ngspice slots.
+    environment = dict(os.environ)
+    environment["PATH"] = (str(Path(sys.executable).parent) + os.pathsep
+                           + environment.get("PATH", ""))
+    environment["INPUT_TIMING_SLOTS"] = str(ROOT / OUT / "slots")
+    environment["INPUT_TIMING_CORES"] = str(cores)
+    start = time.monotonic()
+    with open(ROOT / OUT / f"{job.name}.log", "w") as stream:
+        done = subprocess.run(job.command(), cwd=ROOT, stdout=stream,
+                              stderr=subprocess.STDOUT, env=environment)
+    return done.returncode, time.monotonic() - start
+
+
+def stamp():
+    return datetime.now(timezone.utc).strftime("%Y-%m-%d %H:%M UTC")
+
+
+def run_all(cores):
+    (ROOT / OUT).mkdir(parents=True, exist_ok=True)
+    info = {"commit": git("rev-parse", "--short", "HEAD"),
+            "dirty": len(git("status", "--porcelain",
+                             "--untracked-files=no").splitlines()),
+            "start": stamp(), "cores": cores,
+            "commands": [shlex.join(job.command()) for job in JOBS]}
+    with ThreadPoolExecutor(len(JOBS)) as pool:
+        results = list(pool.map(lambda job: run_job(job, cores), JOBS))
+    info["end"] = stamp()
+    info["jobs"] = {job.name: {"status": code, "seconds": round(seconds)}
+                    for job, (code, seconds) in zip(JOBS, results)}
+    (ROOT / OUT / "run.json").write_text(json.dumps(info, indent=1) + "\n")
+    return all(code == 0 for code, _ in results)
+
+
+# ------------------------------------------------------------------------
+# Records
+# ------------------------------------------------------------------------
+
+def load(job):
+    found = sorted((ROOT / OUT / job.name / "spec" / job.bench).glob("*/input_timing.json"))
+    if len(found) != 1:
+        raise SystemExit(f"input_timing_record: {len(found)} records of "
+                         f"{job.bench} under {OUT / job.name}, expected one")
+    return json.loads(found[0].read_text())
+
+
+def number(value):
+    return "" if value is None else f"{value:.2f}"
+
+
+def result_text(item):
+    if item["outcome"] == "found":
+        return f"{item['last_pass_ns']:.2f} ns"
+    if item["outcome"] == "passes_range":
+        return "passes at the end of the range"
+    return "fails at the safe end of the range"
+
+
+def rows_of(records, info):
+    """One row a figure and job, then the least WCLK lead of each mode."""
+    rows = []
+    for job, record in records:
+        for item in record["figures"]:
+            rows.append({"figure": item["name"], "mode": job.mode,
+                         "against": FIGURES[item["name"]][1],
+                         "corner": job.corner, "vdd_v": f"{job.vdd:g}",
+                         "temp_c": f"{job.temp:g}", "outcome": item["outcome"],
+                         "value_ns": number(item.get("last_pass_ns")
+                                            if item["outcome"] == "found" else None),
+                         "last_pass_ns": number(item.get("last_pass_ns")),
+                         "first_fail_ns": number(item.get("first_fail_ns")),
+                         "range_low_ns": number(item["low_ns"]),
+                         "range_high_ns": number(item["high_ns"]),
+                         "commit": info["commit"], "date": info["end"],
+                         "item": item, "job": job})
+    rows.sort(key=lambda row: (row["mode"] != "fast", ORDER.index(row["figure"])))
+    return rows
+
+
+def least_lead(rows, mode):
+    """The least WCLK lead over both corners, or None when one corner
+    found no figure because its safe end failed."""
+    leads = [row for row in rows if row["mode"] == mode and row["figure"] == "wclk_lead"]
+    if any(row["outcome"] == "fails_safe_end" for row in leads):
+        return None
+    found = [row for row in leads if row["outcome"] == "found"]
+    if not found:
+        return "passes at the end of the range at both corners"
+    worst = min(found, key=lambda row: float(row["last_pass_ns"]))
+    return f"{float(worst['last_pass_ns']):.2f} ns ({worst['corner']})"
+
+
+def write_csv(rows):
+    with open(ROOT / CSV, "w", newline="") as stream:
+        stream.write("# Generated by scripts/input_timing_record.py from the runs "
+                     "under build/timing. Do not edit.\n")
+        writer = csv.writer(stream)
+        writer.writerow(COLUMNS)
+        for row in rows:
+            writer.writerow([row[column] for column in COLUMNS])
+
+
+def title(text, number_=None):
+    if number_ is None:
+        return f"{'=' * len(text)}\n{text}\n{'=' * len(text)}\n"
+    heading = f"{number_} {text}"
+    return f"{heading}\n{'=' * len(heading)}\n"
+
+
+def write_doc(rows, records, info):
+    lines = [".. Generated by scripts/input_timing_record.py from the runs under "
+             "build/timing. Do not edit.", "", title("Brulat input timing")]
+
+    lines += ["The read address latch captures RA as RCLK rises, and the static "
+              "write decoder passes WA, WE and DIN to the word line and bitlines "
+              "while WCLK is high. The figures below give how close to those "
+              "edges each input may change. They were taken on the macro's "
+              "transistors with column 15 extracted from its drawn layout "
+              "(capacitance only) and the other 15 columns from the schematic "
+              "with estimated wire loads. No figure comes from the model.", "",
+              "Setup is taken at ss, 0 C and the low end of the mode's supply, "
+              "hold at ff, 70 C and the high end, and the WCLK lead at both. "
+              "Both modes run from the corner's supply, the low-power mode with "
+              "SPEED low. A positive setup is a time before the clock edge by "
+              "which the input must be stable, and a negative one means the "
+              "input may still change after the edge. A positive hold is a time "
+              "after the edge for which the input must stay, and a negative one "
+              "means it may change before the edge. Every figure is the last "
+              "passing value of a bisection, which ends with a failing value "
+              f"{RESOLUTION_NS * 1000:.0f} ps away.", ""]
+
+    # figures
+    lines += [title("Figures", 1), "The figures of both modes are listed below. "
+              "A range that holds no failure gives no figure, and the table "
+              "says so.", ""]
+    table = [["Figure", "Mode", "Against", "Corner", "Supply (V)", "Temp (C)",
+              "Result", "Last pass (ns)", "First fail (ns)"]]
+    for row in rows:
+        table.append([FIGURES[row["figure"]][0], MODE_TITLES[row["mode"]],
+                      row["against"], row["corner"], row["vdd_v"], row["temp_c"],
+                      result_text(row["item"]), row["last_pass_ns"],
+                      row["first_fail_ns"]])
+    lines += [rst_table(table)]
+
+    lead_rows = [["Mode", "Least WCLK lead over ss and ff"]]
+    for mode in ("fast", "lp"):
+        lead = least_lead(rows, mode)
+        lead_rows.append([MODE_TITLES[mode],
+                          lead if lead else "no figure, a corner fails with no lead"])
+    lines += ["The datasheet's WCLK lead is the least of the two corners.", "",
+              rst_table(lead_rows)]
+
+    # criteria
+    lines += [title("Pass criteria", 2),
+              "Each figure moves one input in a cycle of its own while every other "
+              f"input is launched {LAUNCH_NS:g} ns after the RCLK rising edge and "
+              "WCLK is the complement of RCLK. DOUT is read as a word "
+              f"{SAMPLE * 100:.0f}% into each read cycle, a bit being one above 80% "
+              "and zero below 20% of VDD. A bit between the two fails.", "",
+              "The criteria are the following.", "",
+              "- RA setup and hold. The read of the cycle returns the intended word on "
+              "every bit, and its access (the last crossing of VDD/2 of the latest "
+              f"DOUT bit) is no more than {ACCESS_GROWTH * 100:.0f}% above the same "
+              "read with RA launched normally. The neighbouring reads return their "
+              "own words. For hold, the cycle in which RA moves early must still "
+              "return the old address's word.",
+              "- WA, WE and DIN setup and hold. The target word holds the new data "
+              "afterwards, and the word that WA moved from (setup) or to (hold) "
+              "keeps its data. Both are read back through the read port in later "
+              "cycles. The target and the other word hold 0x5555 before the write of "
+              "0xAAAA, so the old and new data differ in every bit.",
+              "- WCLK lead. The read of the cycle that writes the inverse into the "
+              "word it reads still returns the old data, and its access is no more "
+              f"than {ACCESS_GROWTH * 100:.0f}% above the same read with WCLK the "
+              "exact complement of RCLK.", ""]
+
+    # method
+    lines += [title("Method", 3),
+              "Each job simulates one deck a step. The deck writes words 0 and 1 with "
+              "0x0000 and 0xFFFF for the timed reads, then gives every input its own "
+              "cycle, so all the searches of a job advance together. Setup moves the "
+              "input from its previous value to the new one the stated time before the "
+              "edge, and hold moves it to the next cycle's value the stated time after "
+              "the edge, where the next cycle has WE low. A setup move comes later "
+              "than the normal launch and a hold move earlier, so every other input "
+              "of the move's cycle stays at its normal launch.", "",
+              "The first step of each job runs three decks side by side: every input "
+              "at its normal launch (the reference, whose timed reads set the access "
+              "bounds and must all pass), every input at the safe end of its range, "
+              "and every input at the other end. A figure is searched only when the "
+              "safe end passes and the other end fails. The search ranges are "
+              "-1 to +1 ns for setup and hold and 0 to 2 ns for the WCLK lead.", ""]
+
+    # runs
+    lines += [title("Runs", 4),
+              f"The record was made by ``make input-timing`` at commit {info['commit']}"
+              + (f" with {info['dirty']} tracked files changed" if info["dirty"] else "")
+              + f", from {info['start']} to {info['end']}, with at most "
+              f"{info['cores']} ngspice runs at once, each one thread. Each job ran "
+              "the following command.", ""]
+    run_rows = [["Job", "Command", "Decks", "Wall time (min)", "Exit status"]]
+    for job, record in records:
+        state = info["jobs"][job.name]
+        run_rows.append([job.name.replace("_", " "), " ".join(job.command()),
+                         str(record["runs"]), f"{state['seconds'] / 60:.0f}",
+                         str(state["status"])])
+    lines += [rst_table(run_rows)]
+
+    access_rows = [["Job", "Cycle", "Reference access (ns)"]]
+    for job, record in records:
+        for cycle, access in sorted(record["reference_access_ns"].items(),
+                                    key=lambda pair: int(pair[0])):
+            access_rows.append([job.name.replace("_", " "), cycle, f"{access:.3f}"])
+    lines += ["The reference runs gave the following access times of the timed reads.",
+              "", rst_table(access_rows)]
+    (ROOT / DOC).write_text("\n".join(lines))
+
+
+def write_record():
+    info = json.loads((ROOT / OUT / "run.json").read_text())
+    records = [(job, load(job)) for job in JOBS]
+    rows = rows_of(records, info)
+    write_csv(rows)
+    write_doc(rows, records, info)
+
+
+# ------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="input_timing_record.py")
+    parser.add_argument("--cores", type=int, default=3,
+                        help="ngspice runs at once over every job, each one thread")
+    parser.add_argument("--doc-only", action="store_true",
+                        help="write the record from the runs already in build/timing")
+    args = parser.parse_args(argv)
+    if args.cores < 1:
+        parser.error("--cores must be at least 1")
+
+    passed = True
+    if not args.doc_only:
+        passed = run_all(args.cores)
+    write_record()
+    if not passed:
+        print("input_timing_record: a job failed, see build/timing/*.log",
+              file=sys.stderr)
+    return 0 if passed else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

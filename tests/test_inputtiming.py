@@ -1,0 +1,273 @@
+# ------------------------------------------------------------------------
+# test_inputtiming.py  input timing pass criteria and search
+# ------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+import pytest
+
+from brulat.biterrors import Outputs
+from brulat.inputtiming import (HOLD_CYCLES, HOLD_FIGURES, LAUNCH_NS, MASK, NEW, OLD,
+                                RESOLUTION_NS, SETUP_CYCLES, SETUP_FIGURES,
+                                Figure, Read, Search, judge)
+from brulat.sequence import BITS
+from brulat.spicedata import DataError, write_table
+from support import CASES, ROOT
+
+VDD = 1.62
+START = 20.0
+PERIOD = 10.0
+RAMP = 0.1
+ACCESS = 1.5        # every bit crosses VDD/2 this long after the edge
+
+
+def expected_words(cycles):
+    """What an ideal macro reads in each cycle of a table."""
+    memory = {}
+    words = []
+    for cycle in cycles:
+        words.append(memory.get(cycle.read, 0))
+        if cycle.write is not None:
+            memory[cycle.write] = cycle.data
+    return words
+
+
+def dout_record(path, words, late=None):
+    """DOUT stepping to each cycle's word ACCESS after its edge, with the
+    cycles in late (cycle to ns) slower by that much."""
+    late = late or {}
+    end = START + (len(words) + 1) * PERIOD
+    waves = []
+    for bit in range(BITS):
+        points = [(0.0, 0.0)]
+        level = 0
+        for cycle, word in enumerate(words):
+            new = (word >> bit) & 1
+            if new == level:
+                continue
+            moment = START + cycle * PERIOD + ACCESS + late.get(cycle, 0.0)
+            points += [(moment - RAMP / 2, level * VDD),
+                       (moment + RAMP / 2, new * VDD)]
+            level = new
+        points.append((end, level * VDD))
+        waves.append(points)
+
+    grid = np.unique(np.concatenate([[time for time, _ in wave]
+                                     for wave in waves]))
+    columns = [grid * 1e-9]
+    for wave in waves:
+        times, volts = zip(*wave)
+        columns.append(np.interp(grid, times, volts))
+    write_table(path, ["time"] + [f"v(dout{bit})" for bit in range(BITS)],
+                columns)
+    return Outputs(path)
+
+
+def reference_access(figures):
+    return {read.cycle: ACCESS for item in figures for read in item.reads
+            if read.timed}
+
+
+# ------------------------------------------------------------------------
+# Cycle tables
+# ------------------------------------------------------------------------
+
+@pytest.mark.parametrize("cycles, figures", [(SETUP_CYCLES, SETUP_FIGURES),
+                                             (HOLD_CYCLES, HOLD_FIGURES)])
+def test_tables_expect_what_an_ideal_macro_reads(cycles, figures):
+    words = expected_words(cycles)
+    for item in figures:
+        for read in item.reads:
+            assert words[read.cycle] == read.expect, (item.name, read.cycle)
+
+
+@pytest.mark.parametrize("cycles, figures", [(SETUP_CYCLES, SETUP_FIGURES),
+                                             (HOLD_CYCLES, HOLD_FIGURES)])
+def test_timed_reads_change_every_bit(cycles, figures):
+    words = expected_words(cycles)
+    for item in figures:
+        for read in item.reads:
+            if read.timed:
+                assert words[read.cycle - 1] ^ words[read.cycle] == MASK
+
+
+def test_written_data_differs_in_every_bit():
+    assert OLD ^ NEW == MASK
+
+
+# ------------------------------------------------------------------------
+# Known pass and fail
+# ------------------------------------------------------------------------
+
+def test_ideal_record_passes_every_figure(tmp_path):
+    outputs = dout_record(tmp_path / "dout.dat", expected_words(SETUP_CYCLES))
+    reference = reference_access(SETUP_FIGURES)
+    for item in SETUP_FIGURES:
+        verdict = judge(outputs, VDD, START, PERIOD, item.reads, reference)
+        assert verdict.passed, (item.name, verdict.faults)
+    verdict = judge(outputs, VDD, START, PERIOD, SETUP_FIGURES[0].reads)
+    assert verdict.access[3] == pytest.approx(ACCESS)
+
+
+def test_disturbed_word_fails_only_its_figure(tmp_path):
+    words = expected_words(SETUP_CYCLES)
+    words[11] = NEW                  # word 3 took the write meant for word 2
+    outputs = dout_record(tmp_path / "dout.dat", words)
+    reference = reference_access(SETUP_FIGURES)
+    failed = [item.name for item in SETUP_FIGURES
+              if not judge(outputs, VDD, START, PERIOD, item.reads,
+                           reference).passed]
+    assert failed == ["wa_setup"]
+
+
+def test_access_growth_is_judged_against_five_percent(tmp_path):
+    words = expected_words(SETUP_CYCLES)
+    reads = SETUP_FIGURES[0].reads
+    reference = {3: ACCESS}
+    inside = dout_record(tmp_path / "inside.dat", words, {3: 0.07})
+    over = dout_record(tmp_path / "over.dat", words, {3: 0.08})
+    assert judge(inside, VDD, START, PERIOD, reads, reference).passed
+    verdict = judge(over, VDD, START, PERIOD, reads, reference)
+    assert not verdict.passed
+    assert "access" in verdict.faults[0]
+
+
+def test_read_of_the_new_address_fails_hold(tmp_path):
+    words = expected_words(HOLD_CYCLES)
+    words[3] = words[4]              # RA moved before the latch closed
+    outputs = dout_record(tmp_path / "dout.dat", words)
+    ra_hold = HOLD_FIGURES[0]
+    verdict = judge(outputs, VDD, START, PERIOD, ra_hold.reads,
+                    reference_access(HOLD_FIGURES))
+    assert not verdict.passed
+
+
+def test_unsettled_bit_fails(tmp_path):
+    path = tmp_path / "dout.dat"
+    outputs = dout_record(path, expected_words(SETUP_CYCLES))
+    outputs.volts[0] = np.full_like(outputs.volts[0], VDD / 2)
+    verdict = judge(outputs, VDD, START, PERIOD, SETUP_FIGURES[3].reads)
+    assert not verdict.passed
+    assert "unsettled" in verdict.faults[0]
+
+
+def test_record_short_of_a_read_is_an_error(tmp_path):
+    words = expected_words(SETUP_CYCLES)[:10]
+    outputs = dout_record(tmp_path / "dout.dat", words)
+    with pytest.raises(DataError):
+        judge(outputs, VDD, START, PERIOD, SETUP_FIGURES[3].reads)
+
+
+def test_garbled_record_is_an_error():
+    with pytest.raises(DataError, match="garbled"):
+        Outputs(CASES / "input_timing_garbled.dat")
+
+
+# ------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------
+
+def run_search(figure, passes, probes=1):
+    search = Search(figure)
+    for index in search.bounds():
+        search.record(index, passes(search.value(index)))
+    rounds = 0
+    while not search.done:
+        points = search.probes(probes)
+        assert points, "an open search must offer a probe"
+        for index in points:
+            search.record(index, passes(search.value(index)))
+        rounds += 1
+    return search, rounds
+
+
+SETUP = Figure("x_setup", "setup", "wa", 0, -1.0, 1.0, True,
+               (Read(0, 0),), "test")
+LEAD = Figure("x_lead", "lead", "wclk", 0, 0.0, 2.0, False,
+              (Read(0, 0),), "test")
+
+
+@pytest.mark.parametrize("threshold", [-0.995, -0.4137, 0.0, 0.2349, 0.999])
+@pytest.mark.parametrize("probes", [1, 3])
+def test_setup_search_brackets_threshold(threshold, probes):
+    search, rounds = run_search(SETUP, lambda value: value >= threshold,
+                                probes)
+    summary = search.summary()
+    assert summary["outcome"] == "found"
+    last_pass, first_fail = summary["last_pass_ns"], summary["first_fail_ns"]
+    assert first_fail < threshold <= last_pass
+    assert last_pass - first_fail == pytest.approx(RESOLUTION_NS)
+    assert rounds <= (8 if probes == 1 else 4)
+
+
+def test_lead_search_takes_greatest_pass():
+    search, _ = run_search(LEAD, lambda value: value <= 0.4321)
+    summary = search.summary()
+    assert summary["last_pass_ns"] == pytest.approx(0.43)
+    assert summary["first_fail_ns"] == pytest.approx(0.44)
+
+
+def test_range_with_no_fail_gives_no_figure():
+    search, rounds = run_search(SETUP, lambda value: True)
+    assert search.outcome == "passes_range"
+    assert rounds == 0
+    assert "first_fail_ns" not in search.summary()
+    assert search.summary()["last_pass_ns"] == -1.0
+
+
+def test_safe_end_that_fails_gives_no_figure():
+    search, _ = run_search(SETUP, lambda value: False)
+    assert search.outcome == "fails_safe_end"
+    assert "last_pass_ns" not in search.summary()
+
+
+# ------------------------------------------------------------------------
+# Stimulus
+# ------------------------------------------------------------------------
+
+def pin_changes(plan, pin):
+    """Centre times of a pin's edges, in ns."""
+    sys.path.insert(0, str(ROOT / "scripts"))
+    from gen_stimulus import waves
+    points = waves(plan)[pin].points
+    return [(points[index][0] + points[index + 1][0]) / 2
+            for index in range(1, len(points) - 1, 2)]
+
+
+def moves_at(plan, pin, moment):
+    return any(abs(change - moment) < 1e-6 for change in pin_changes(plan, pin))
+
+
+def plan_with(mode, kind, **moved):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    from input_timing import MODES, build_plan
+    period = MODES[mode]["period"]
+    figures = SETUP_FIGURES if kind == "setup" else HOLD_FIGURES
+    values = {item.name: item.normal(period) for item in figures} | moved
+    return build_plan(mode, kind, values), period
+
+
+@pytest.mark.parametrize("mode", ["fast", "lp"])
+def test_setup_moves_land_before_their_edge(mode):
+    plan, period = plan_with(mode, "setup", wa_setup=0.3, ra_setup=-0.2,
+                             wclk_lead=0.7)
+    wclk_rise_9 = START + 9 * period + period / 2
+    assert moves_at(plan, "wa0", wclk_rise_9 - 0.3)
+    assert moves_at(plan, "ra0", START + 3 * period + 0.2)
+    assert moves_at(plan, "wclk", START + 6 * period + period / 2 - 0.7)
+
+
+@pytest.mark.parametrize("mode", ["fast", "lp"])
+def test_hold_moves_land_after_their_edge(mode):
+    plan, period = plan_with(mode, "hold", din_hold=-0.25, we_hold=0.8)
+    assert moves_at(plan, "din0", START + 10 * period - 0.25)
+    assert moves_at(plan, "we", START + 7 * period + 0.8)
+    assert moves_at(plan, "wa0", START + 12 * period + LAUNCH_NS)
+
+
+def test_normal_plan_launches_everything_at_half_a_nanosecond():
+    plan, period = plan_with("fast", "setup")
+    for pin in ("ra0", "wa0", "we", "din0"):
+        for moment in pin_changes(plan, pin):
+            assert (moment - START) % period == pytest.approx(LAUNCH_NS)
