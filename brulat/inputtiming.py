@@ -6,7 +6,7 @@ from dataclasses import dataclass, field
 
 from brulat.access import check_cycle, last_crossing
 from brulat.biterrors import HIGH_LEVEL, LOW_LEVEL
-from brulat.sequence import BITS, MASK
+from brulat.sequence import BITS, LAUNCH_NS, MASK
 from brulat.spicedata import DataError
 
 # ------------------------------------------------------------------------
@@ -22,9 +22,6 @@ RESOLUTION_NS = 0.01
 
 # DOUT is sampled this far into each read cycle, as in the bit-error count.
 SAMPLE = 0.9
-
-# Normal launch of RA, WA, WE and DIN after the RCLK rising edge
-LAUNCH_NS = 0.5
 
 OLD = 0x5555
 NEW = 0xAAAA

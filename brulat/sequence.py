@@ -17,6 +17,10 @@ MAIN_CYCLES = 48
 SAME_ADDRESS_WORD = 5
 WCLK_LEAD_NS = 0.2
 
+# RA, WA, WE and DIN change this long after the RCLK rising edge, as from a
+# system flop.
+LAUNCH_NS = 0.5
+
 
 @dataclass(frozen=True)
 class Cycle:

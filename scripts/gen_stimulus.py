@@ -12,12 +12,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from brulat.sequence import BITS, MASK, WCLK_LEAD_NS, array_sequence  # noqa: E402
+from brulat.sequence import BITS, LAUNCH_NS, MASK, WCLK_LEAD_NS, array_sequence  # noqa: E402
 
 START_NS = 20.0          # first RCLK rising edge
 RAMP_NS = 2.0            # supply ramp from 0 V
 EDGE_NS = 0.1            # 10 to 90 percent is about 80 ps
-LAUNCH_NS = 0.5          # RA, WA, WE and DIN after the RCLK rising edge
 SOURCE_OHM = "1k"
 POWER_SEED = 2026
 

@@ -280,7 +280,11 @@ def write_doc(rows, records, info):
               "bounds and must all pass), every input at the safe end of its range, "
               "and every input at the other end. A figure is searched only when the "
               "safe end passes and the other end fails. The search ranges are "
-              "-1 to +1 ns for setup and hold and 0 to 2 ns for the WCLK lead.", ""]
+              "-1 to +1 ns for setup and hold and 0 to 2 ns for the WCLK lead.", "",
+              "The decks cap the time step at 0.1 ns in fast mode and 0.25 ns in "
+              "low-power mode and save only DOUT. Each deck is one signoff "
+              "command bench run at the job's corner, through the configuration's "
+              "models, cells and extracted edge column.", ""]
 
     # runs
     lines += [title("Runs", 4),
