@@ -34,6 +34,7 @@ MODES = {"fast": {"period": 10.0, "speed": 1, "step": "0.1n"},
 # this folder, one file a slot.
 SLOT_FOLDER = "INPUT_TIMING_SLOTS"
 SLOT_COUNT = "INPUT_TIMING_CORES"
+POLL_S = 2
 
 
 # ------------------------------------------------------------------------
@@ -105,8 +106,13 @@ def slot():
             finally:
                 fcntl.flock(stream, fcntl.LOCK_UN)
                 stream.close()
+
+            # Waiters poll every POLL_S, so the releasing job stays off the
+            # slots a little longer. Without it, the job that releases a slot
+            # takes it straight back and the other jobs starve.
+            time.sleep(POLL_S + 1)
             return
-        time.sleep(2)
+        time.sleep(POLL_S)
 
 
 def simulate(folder):
