@@ -21,7 +21,7 @@ STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast r
 
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
         mismatch-1000 mismatch-summary plots crossings crossings-doc layout model model-params \
-        datasheet-runs datasheet-plots bist-flow bist-picture clean
+        datasheet-runs datasheet-plots bist-flow bist-picture input-timing input-timing-doc clean
 
 all: netlists
 
@@ -194,6 +194,17 @@ bist-flow:
 
 bist-picture: venv
 	$(PYTHON) layout/plot_bist.py $(BIST_GDS) doc/bist_layout.png
+
+# ------------------------------------------------------------------------
+# Input setup, hold and WCLK lead, outside CI
+# ------------------------------------------------------------------------
+TIMING_CORES ?= 3
+
+input-timing: venv layout
+	$(PYTHON) scripts/input_timing_record.py --cores $(TIMING_CORES)
+
+input-timing-doc: venv
+	$(PYTHON) scripts/input_timing_record.py --doc-only
 
 clean:
 	rm -rf build
