@@ -14,11 +14,18 @@ from brulat.spicedata import DataError, read_table
 
 NS = 1e-9
 
-# Input timing rules of the model, ns. The figures come from the bisection
-# record where it exists; otherwise these rules, which every array bench
-# keeps (inputs launched 0.5 ns after the edge, WCLK 0.2 ns early), stand.
-INPUT_RULES = {"T_RA_SETUP": 2.0, "T_RA_HOLD": 0.3, "T_W_SETUP": 2.0, "T_W_HOLD": 0.3,
+# Input timing rules of the model and the datasheet, ns. The setup figures
+# round up the bisection record (doc/input_timing.rst), which searched setup
+# at ss and hold at ff. Holds are set instead by the rows that bound them at
+# every corner: the read address latch closes within 0.065 ns of the RCLK
+# pin, and WWL falls under 0.4 V within 0.229 ns of the WCLK pin falling
+# (0.25 ns budget). The WCLK lead is the 0.2 ns that the same-address rows
+# hold at every corner; the record found 0.95 ns at ff and more at ss.
+INPUT_RULES = {"T_RA_SETUP": 0.1, "T_RA_HOLD": 0.1, "T_W_SETUP": 0.0, "T_W_HOLD": 0.25,
                "T_WCLK_LEAD": 0.2}
+RECORD_FIGURES = {"T_RA_SETUP": ["ra_setup"], "T_RA_HOLD": ["ra_hold"],
+                  "T_W_SETUP": ["wa_setup", "we_setup", "din_setup"],
+                  "T_W_HOLD": ["wa_hold", "we_hold", "din_hold"]}
 INPUT_RECORD = blocks.ROOT / "doc" / "input_timing.csv"
 
 
@@ -187,19 +194,30 @@ def mode_parameters(folder, header, netlist, mode, supply, jobs=1):
     return found
 
 
-def input_rules():
-    """Input timing rules, from the bisection record where it exists."""
-    rules = dict(INPUT_RULES)
-    origin = "the launch rules that the array benches keep"
-    if INPUT_RECORD.exists():
-        with open(INPUT_RECORD) as stream:
-            rows = list(csv.DictReader(stream))
-        for row in rows:
-            name = row.get("model_rule", "")
-            if name in rules:
-                rules[name] = max(float(row["datasheet_ns"]), 0.0)
-        origin = "doc/input_timing.csv, the bisection record"
-    return rules, origin
+def input_rules(record=None):
+    """The input rules, checked against the bisection record: no measured
+    setup or hold may need more than its rule."""
+    record = Path(record or INPUT_RECORD)
+    if not record.exists():
+        raise DataError(record, "no input timing record")
+    with open(record) as stream:
+        rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
+    for rule, figures in RECORD_FIGURES.items():
+        found = [row for row in rows if row.get("figure") in figures]
+        if len(found) != 2 * len(figures):
+            raise DataError(record, f"{rule}: {len(found)} rows of {', '.join(figures)}, expected "
+                                    f"{2 * len(figures)}")
+        for row in found:
+            # a figure that passed the whole range needs no more than its end
+            needed = float(row["last_pass_ns"])
+            if needed > INPUT_RULES[rule] + 1e-9:
+                raise DataError(record, f"{row['figure']} {row['mode']} needs {needed} ns, "
+                                        f"more than {rule} = {INPUT_RULES[rule]} ns")
+    leads = [float(row["last_pass_ns"]) for row in rows if row.get("figure") == "wclk_lead"]
+    if not leads or min(leads) < INPUT_RULES["T_WCLK_LEAD"]:
+        raise DataError(record, f"WCLK lead of the record {leads} does not reach "
+                                f"{INPUT_RULES['T_WCLK_LEAD']} ns")
+    return dict(INPUT_RULES), "the datasheet, checked against doc/input_timing.csv"
 
 
 # ------------------------------------------------------------------------

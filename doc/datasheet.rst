@@ -166,15 +166,68 @@ temperature).
 .. image:: access_supply.png
    :alt: Read access against VDD at tt, ss and ff in both modes
 
-@INPUT_TIMING@
+5.3 Input setup and hold
+------------------------
+
+The least setup and hold of each input were found by bisection to 10 ps on
+the transistor macro with the extracted column (``make input-timing``,
+record doc/input_timing.rst, run of commit b996735). Setup was searched at
+ss, 0 C and the low end of each mode's supply, hold at ff, 70 C and the high
+end, each input moved alone in a cycle of its own. A read passes when it
+returns the intended word within 5% of its normal access, a write when the
+target word takes its data and the other word keeps its own. A negative
+figure means that the input may still change after the edge (setup) or
+before it (hold). The search ran from -1 to +1 ns, and an input that passed
+over the whole range is given as at most -1 ns.
+
+==============  ============  ==============  ===============  =====================
+Input           Against       Fast mode (ns)  Low power (ns)   Corner
+==============  ============  ==============  ===============  =====================
+RA setup        RCLK rising   0.04            0.06             ss, 0 C, low supply
+RA hold         RCLK rising   -0.17           -0.23            ff, 70 C, high supply
+WA setup        WCLK rising   at most -1      at most -1       ss, 0 C, low supply
+WE setup        WCLK rising   at most -1      at most -1       ss, 0 C, low supply
+DIN setup       WCLK rising   at most -1      at most -1       ss, 0 C, low supply
+WA hold         WCLK falling  -0.57           -0.80            ff, 70 C, high supply
+WE hold         WCLK falling  at most -1      at most -1       ff, 70 C, high supply
+DIN hold        WCLK falling  -0.01           -0.02            ff, 70 C, high supply
+WCLK lead       RCLK falling  0.95            1.37             ff, 70 C, high supply
+==============  ============  ==============  ===============  =====================
+
+The holds were searched at ff alone, while the write word line falls last at
+ss. The sign-off rows bound both hold paths at every corner instead: the read
+address latch closes at most 0.065 ns after the RCLK pin rises, and WWL falls
+under 0.4 V at most 0.229 ns after the WCLK pin falls (run of commit d65ca8d,
+rows hold_latch and hold_wwl). The limits of section 5.4 take the larger of
+the record and these bounds. The WCLK lead was found only at ss and ff, so
+the limit stays at the 0.2 ns that the same-address rows test at every
+corner.
 
 5.4 Timing summary
 ------------------
 
-The following limits hold over the whole operating range. The access and
-hold figures are those of sections 5.2 and 5.3.
+The following limits hold over the whole operating range, from the figures
+of sections 5.2 and 5.3.
 
-@TIMING_SUMMARY@
+The model checks the same input limits and drives DOUT to X when one is
+broken.
+
+=========  ===================================================  ===========  ===========  ====
+Symbol     Parameter                                            Fast mode    Low power    Unit
+=========  ===================================================  ===========  ===========  ====
+t_acc      RCLK rising to DOUT valid, at most                   1.85         3.53         ns
+t_oh       RCLK rising to DOUT leaving its old word, at least   0.75         1.52         ns
+t_su(RA)   RA setup to RCLK rising, at least                    0.10         0.10         ns
+t_h(RA)    RA hold after RCLK rising, at least                  0.10         0.10         ns
+t_su(W)    WA, WE, DIN setup to WCLK rising, at least           0            0            ns
+t_h(W)     WA, WE, DIN hold after WCLK falling, at least        0.25         0.25         ns
+t_lead     WCLK rising before RCLK falling, at most             0.2          0.2          ns
+=========  ===================================================  ===========  ===========  ====
+
+WA, WE and DIN must stay stable while WCLK is high. The access limits are
+the worst of section 5.2 and the output holds the least of the crossings,
+rounded down. The specification's limits on read access are 4 ns in fast
+mode and 15 ns in low-power mode.
 
 6 Power
 =======
@@ -182,13 +235,13 @@ hold figures are those of sections 5.2 and 5.3.
 The specification's power figures come from the transistor macro with the
 extracted column in the sign-off run of commit d65ca8d.
 
-=========================================================  ==========  =============  ========
-Figure                                                     Condition   Result         Limit
-=========================================================  ==========  =============  ========
-Average power, writes and reads of random data, 25 MHz     tt, 1.55 V  73.7 uW        100 uW
-Energy per read cycle, WE low                              tt, 1.55 V  2.35 pJ        1 pJ (stretch, missed)
-Standby current, clocks stopped low                        ff, 1.98 V, 70 C  0.191 uA   5 uA
-=========================================================  ==========  =============  ========
+=======================================================  ================  ========  ======================
+Figure                                                   Condition         Result    Limit
+=======================================================  ================  ========  ======================
+Average power, writes and reads of random data, 25 MHz   tt, 1.55 V        73.7 uW   100 uW
+Energy per read cycle, WE low                            tt, 1.55 V        2.35 pJ   1 pJ (stretch, missed)
+Standby current, clocks stopped low                      ff, 1.98 V, 70 C  0.191 uA  5 uA
+=======================================================  ================  ========  ======================
 
 The model takes its energy parameters from block runs at each corner
 (section 8). At tt they give the following energies per event.
@@ -303,7 +356,8 @@ T_p                                    0.288 ns      1.019 ns
 t_driver                               0.138 ns      0.202 ns
 C_RBL (VDD - V_trip) / I_read          0.131 ns      0.166 ns
 t_output                               0.440 ns      0.633 ns
-C_RBL, schematic / drawn column        22.1 / 17.0 fF  22.1 / 17.0 fF
+C_RBL, schematic column                22.1 fF       22.1 fF
+C_RBL, drawn column                    17.0 fF       17.0 fF
 V_trip                                 0.808 V       0.707 V
 I_read                                 167 uA        112 uA
 =====================================  ============  ============
@@ -362,17 +416,20 @@ The kit's stock OpenROAD flow places and routes it on sky130hd at 100 MHz
 (scripts/bist_flow.sh), timed at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty with a 5% derate. Its port budgets are those of
 section 5.4. It gives the following figures (``signoff sim
-signoff/brulat.toml bist_flow --corner tt``, branch of commit 0e79ab3, the
-same RTL as now).
+signoff/brulat.toml bist_flow --corner tt`` on the RTL and constraints of
+this release, 192 s of flow).
 
 =====================================  ============
 Figure                                 Value
 =====================================  ============
-Worst setup slack, slow corner         2.100 ns
-Worst hold slack, fast corner          0.109 ns
+Worst setup slack, slow corner         2.598 ns
+Worst setup slack, fast corner         4.224 ns
+Worst hold slack, fast corner          0.162 ns
+Worst hold slack, slow corner          0.185 ns
 Detailed-route violations              0
-Logic cells (72 flip-flops)            380
-Die                                    93.15 x 93.15 um
+Cells, including 72 flip-flops         374
+Cell area                              4,128 um²
+Core area                              7,888 um²
 =====================================  ============
 
 .. image:: bist_layout.png

@@ -255,7 +255,7 @@ def write_doc(rows, records, info):
         lead = least_lead(rows, mode)
         lead_rows.append([MODE_TITLES[mode],
                           lead if lead else "no figure, a corner fails with no lead"])
-    lines += ["The datasheet's WCLK lead is the least of the two corners.", "",
+    lines += ["The least WCLK lead of the two corners is given below.", "",
               rst_table(lead_rows)]
 
     # criteria

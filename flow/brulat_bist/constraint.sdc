@@ -7,18 +7,21 @@
 # ------------------------------------------------------------------------
 set period          10.0
 
-# DOUT is valid by the specification's fast-mode access limit and held for
-# a working 1.0 ns, until the datasheet gives measured times.
-set dout_valid      4.0
-set dout_hold       1.0
+# Macro timing from its datasheet, section 5.4: read access and output
+# hold after RCLK rises, RA against RCLK rising, WA, WE and DIN set up to
+# WCLK rising and held past WCLK falling.
+set dout_valid      1.85
+set dout_hold       0.75
+set ra_setup        0.1
+set ra_hold         0.1
+set write_setup     0.0
+set write_hold      0.25
 
-# macro input window at RCLK and WCLK
-set macro_setup     0.5
-set macro_hold      0.3
-
-# start and rst_n come from a system flop on clk. The window is an estimate.
+# start, rst_n and the status outputs meet system flops on clk. Their
+# window is an estimate.
 set system_latest   2.0
 set system_earliest 0.5
+set system_hold     0.3
 
 # a macro pin seen through the 1 kOhm of the transistor benches
 set pin_load        0.005
@@ -52,8 +55,8 @@ set_input_delay {*}$outside -min $system_earliest [get_ports {start rst_n}]
 # ------------------------------------------------------------------------
 # Read address, captured at the next RCLK rise
 # ------------------------------------------------------------------------
-set_output_delay {*}$outside -max $macro_setup           [get_ports {ra[*]}]
-set_output_delay {*}$outside -min [expr {-$macro_hold}]  [get_ports {ra[*]}]
+set_output_delay {*}$outside -max $ra_setup              [get_ports {ra[*]}]
+set_output_delay {*}$outside -min [expr {-$ra_hold}]     [get_ports {ra[*]}]
 
 # ------------------------------------------------------------------------
 # Write port, on WCLK = not clk
@@ -62,13 +65,12 @@ set_output_delay {*}$outside -min [expr {-$macro_hold}]  [get_ports {ra[*]}]
 # past WCLK falling (the next clk rise), so setup counts from the falling
 # edge and hold from the rising one.
 set write_ports [get_ports {wa[*] we din[*]}]
-set_output_delay {*}$outside -clock_fall -max $macro_setup          $write_ports
-set_output_delay {*}$outside -min [expr {-$macro_hold}] -add_delay  $write_ports
+set_output_delay {*}$outside -clock_fall -max $write_setup          $write_ports
+set_output_delay {*}$outside -min [expr {-$write_hold}] -add_delay  $write_ports
 
 # ------------------------------------------------------------------------
 # Status outputs, to a system flop on clk
 # ------------------------------------------------------------------------
-# The system flop is given the macro's own hold window.
 set status_ports [get_ports {busy done fail fail_addr[*] fail_bit[*]}]
-set_output_delay {*}$outside -max $system_latest         $status_ports
-set_output_delay {*}$outside -min [expr {-$macro_hold}]  $status_ports
+set_output_delay {*}$outside -max $system_latest          $status_ports
+set_output_delay {*}$outside -min [expr {-$system_hold}]  $status_ports

@@ -50,9 +50,9 @@ localparam real I_LEAK_LP        = 0.0297161;  // uA  whole macro, clocks stoppe
 // standby, clocks stopped at the fast-mode supply
 localparam real I_STANDBY_UA     = 0.0998085;
 
-// input timing rules, ns, from the launch rules that the array benches keep
-localparam real T_RA_SETUP       = 2.0000;
-localparam real T_RA_HOLD        = 0.3000;
-localparam real T_W_SETUP        = 2.0000;
-localparam real T_W_HOLD         = 0.3000;
+// input timing rules, ns, from the datasheet, checked against doc/input_timing.csv
+localparam real T_RA_SETUP       = 0.1000;
+localparam real T_RA_HOLD        = 0.1000;
+localparam real T_W_SETUP        = 0.0000;
+localparam real T_W_HOLD         = 0.2500;
 localparam real T_WCLK_LEAD      = 0.2000;

@@ -12,6 +12,10 @@ mode (100 MHz, 1.62 to 1.98 V) and a low-power mode (25 MHz, 1.45 to 1.65 V).
 The circuit is hand-written SPICE on sky130_fd_pr__nfet_01v8 and
 sky130_fd_pr__pfet_01v8, simulated in ngspice.
 
+The customer's view of the macro (pins, operating conditions, timing at
+every corner, power, cell margins, the model and the self-test controller)
+is its datasheet, doc/datasheet.rst.
+
 ## 1 Block diagram
 
 ```
@@ -52,8 +56,8 @@ with capacitance only, and the other 15 columns from the schematic with
 estimated wire loads. Such a figure is marked "extracted column" below. The
 cell rows run the schematic cell. The address latch and write word-line
 figures are taken in the same full-array runs, on paths of schematic blocks
-that do not pass through the column. The model is not built yet, so no
-figure comes from it.
+that do not pass through the column. The model and self-test rows are
+given further below.
 
 | Figure | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
@@ -86,10 +90,23 @@ the extracted column alone.
 | RWL to DOUT, zero from word 15 (column's share of the fast access) | 0.8 ns | 0.662 ns at ss, 1.62 V, 0 C (tt 1.80 V: 0.435 ns, ff 1.98 V: 0.314 ns) |
 | DOUT droop while a one is read | 160 mV | 0.0012 mV |
 
-The model rows (read access of the model against the transistors) and the
-rows of the self-test controller are not built yet and stand in
-signoff/pending. Each macro run notes that the 15 schematic columns, the
-periphery and the cell are simulated from their SPICE netlists.
+The model and self-test rows came later than that run. The figures below
+come from `signoff sim signoff/brulat.toml model bist_sim bist_reset
+--corner tt` at commit 49f3472 and from `signoff sim signoff/brulat.toml
+bist_flow --corner tt` after the flow's port budgets were set from the
+datasheet (section 5.4 of doc/datasheet.rst). The model's figures compare it
+with the transistor macro, extracted column included, in the same run.
+
+| Figure | Limit | Result | Source |
+|---|---|---|---|
+| Model read access against the transistors, fast mode, tt, 1.80 V | 15% | 3.4% (1.268 ns against 1.226 ns) | model and extracted column |
+| Model read access against the transistors, low-power mode, tt, 1.55 V | 15% | 0.4% (2.368 ns against 2.377 ns) | model and extracted column |
+| Model energy per read against the transistors, low-power mode (project row) | 15% | 5.2% (2.453 pJ against 2.587 pJ) | model and extracted column |
+| Self-test bench around the model, wrong verdicts | 0 | 0 of 8 cases | Icarus |
+| Outputs unknown after reset | 0 | 0 | Icarus |
+| Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 2.598 ns (slow corner) | routed controller |
+| Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.162 ns (fast corner) | routed controller |
+| Detailed-route violations | 0 | 0 | routed controller |
 
 The 1,000-sample record of the cell (doc/mismatch.rst) repeats the 50-sample
 least values above and lowers the least write margin at fs, 0 C to
@@ -222,15 +239,19 @@ notes, entry 10).
 | Path | Contents |
 |---|---|
 | ip/ | one subcircuit a file; brulat.sp and the two column files are typed out by scripts/gen_netlists.py |
-| layout/ | the klayout.db script of the edge column and the script that draws its pictures |
+| layout/ | the klayout.db script of the edge column and the scripts that draw the layout pictures |
+| model/ | the real-number SystemVerilog model, its read testbench, and the parameter files of the five corners (model/params/CORNER, written by `make model-params`) |
+| rtl/ | the self-test controller in SystemVerilog |
+| flow/ | the stock OpenROAD flow's configuration and constraints of the controller |
 | benches/ | ngspice decks, one for each transistor row; stimulus/ and wireloads.inc are typed out by scripts |
 | benches/blocks/ | block benches run by hand (cell leakage, read clock path, write hold) |
+| benches/bist/ | the controller's Icarus testbenches |
 | benches/crossings.toml | the two corners with swapped passives, for the crossing runs outside CI |
-| brulat/ | measurement package: bit errors, access time and DOUT hold, butterfly SNM, write margin, mismatch statistics |
-| scripts/ | netlist and stimulus writers, the crossing runs and the mismatch histogram |
+| brulat/ | measurement package: bit errors, access time and DOUT hold, butterfly SNM, write margin, mismatch statistics, the model's block runs and input timing |
+| scripts/ | netlist and stimulus writers, the model bench, the controller's benches and flow, the crossing, mismatch and input timing runs, and the datasheet plots |
 | tests/ | pytest tests of the package, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the macro and column configurations, the copy of the locked limits, and the pending list |
-| doc/ | design review, design notes, range crossings, 1,000-sample mismatch record, layout pictures |
+| doc/ | datasheet, design review, design notes, range crossings, input timing, 1,000-sample mismatch record, plots and layout pictures |
 | requirements.txt, requirements-plots.txt | pinned Python packages for build/venv, and matplotlib for the plots |
 
 ## 6 Sign-off and tests
@@ -266,10 +287,22 @@ a copy of the project and that its run must catch.
 |---|---|---|
 | Write driver gates take DIN and its complement the wrong way round | tests/faults/wdrv_polarity_slip.patch | function_fast_typical |
 | WBL and WBLB exchanged at the shared contacts of rows 8 and 9 of the drawn column | tests/faults/column_wbl_swap.patch | lvs of signoff/column.toml |
+| The timing block's SPEED input tied to VDD at the top level, so low-power mode runs on the fast mode's chain | tests/faults/timing_speed_tied.patch | model_access_lp |
+| The controller takes the first failing address one pipeline stage early | tests/faults/bist_fail_addr_early.patch | bist_bench |
 
-Two longer records run outside CI. `make mismatch-1000` runs the cell's hold
-SNM and write margin over 1,000 fixed-seed mismatch samples (doc/mismatch.rst),
-and `make crossings` runs each block's shortest bench at the corners of the
-supply and temperature ranges that the sign-off corners do not hold
-(doc/crossings.rst). `make plots` draws the mismatch histogram and the layout
-pictures.
+The self-test bench's own faulty models (a stuck bit, a coupling fault
+between neighbouring words, two addresses on one word) are patches too,
+tests/faults/model_*.patch, which the bench applies to copies of the model.
+
+Several records run outside CI, each with its result committed.
+
+| Target | Record |
+|---|---|
+| `make mismatch-1000` | hold SNM and write margin over 1,000 fixed-seed mismatch samples (doc/mismatch.rst) |
+| `make crossings` | each block's shortest bench at the corners of the supply and temperature ranges that the sign-off corners do not hold (doc/crossings.rst) |
+| `make crossings-wire` | the read benches with every wire capacitor scaled by the kit's interconnect spread, against slow and fast transistors (doc/crossings_wire.rst) |
+| `make input-timing` | setup, hold and WCLK lead of every input by bisection (doc/input_timing.rst) |
+| `make model-params` | the model's parameter files of the five corners (model/params/) |
+| `make datasheet-runs`, `make datasheet-plots` | the runs behind the datasheet's curves, and the curves |
+| `make bist-flow`, `make bist-picture` | the controller through the stock flow, and its picture |
+| `make plots` | the mismatch histogram and the layout pictures |
