@@ -20,7 +20,7 @@ GENERATED := ip/brulat.sp ip/brulat_column.sp ip/brulat_column_edge.sp benches/w
 STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast read_lp power_lp standby)
 
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
-        mismatch-1000 mismatch-summary plots crossings crossings-doc layout model model-params \
+        mismatch-1000 mismatch-summary plots crossings crossings-doc crossings-wire crossings-wire-doc layout model model-params \
         datasheet-runs datasheet-plots bist-flow bist-picture clean
 
 all: netlists
@@ -183,6 +183,14 @@ crossings: venv
 
 crossings-doc: venv
 	$(PYTHON) scripts/crossings.py --doc-only
+
+# Wire capacitance scaled by the kit's interconnect spread, one case at a
+# time with its two read benches side by side (doc/crossings_wire.rst)
+crossings-wire: venv layout
+	$(PYTHON) scripts/wire_crossing.py run
+
+crossings-wire-doc: venv
+	$(PYTHON) scripts/wire_crossing.py doc
 
 # ------------------------------------------------------------------------
 # Self-test controller through the stock OpenROAD flow
