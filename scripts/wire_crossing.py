@@ -410,8 +410,9 @@ def write_doc(records, found, factors, bounds):
         "around it, the coupling to a neighbour and the capacitance to the "
         "planes (area and fringe together, called ground here) per um of "
         "wire at a list of spacings. Each table holds the minimum width "
-        "alone (0.17 um li1, 0.14 um met1 and met2), which is the width of "
-        "the drawn bitlines. The drawn column uses li1, met1 and met2, and "
+        "alone (0.17 um li1, 0.14 um met1 and met2). That is the width of "
+        "the drawn bitlines, and the met1 word lines are drawn 0.23 um wide. "
+        "The drawn column uses li1, met1 and met2, and "
         "the tables below are those of its wires at their drawn spacings, "
         "with the isolated wire of each table for the ground capacitance "
         "alone. The ratios of the calibre rule set are as follows.\n\n",
