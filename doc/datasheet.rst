@@ -112,20 +112,22 @@ be set up before WCLK rises and held after it falls.
 
 ::
 
-              |<----------------- cycle ----------------->|
-   RCLK   ____/---------------------\______________________/-----
-   RA     ==X===== A1 ==========================X== A2 ===X=======
-            |<-- t_su(RA) -->|<- t_h(RA) ->|
-   DOUT   ======= word A0 ========X?????X== word A1 ===========X??
-                  t_oh --------->|     |
-                  t_acc -------------->|
-   WCLK   ----\______________________/----------------------\_____
-   WA,WE, ===X========= W1 ===========================X=== W2 ====
-   DIN       |<-- t_su(W) -->|                     |<-- t_h(W) -->|
+                      |<----- cycle, 10 ns in fast mode ----->|
+   RCLK     __________/-------------------\___________________/-----------
+   RA       ==== A1 ====X================= A2 ==================X=========
+                |<--->| t_su(RA)
+   DOUT     ====== A0 =====X??X============= word A1 ======================
+                      |<-->| t_oh
+                      |<----->| t_acc
+   WCLK     ----------\___________________/-------------------\___________
+   WA, WE,  ==== W0 ====X================= W1 ==================X=========
+   DIN                  |<--- t_su(W) --->|                   |-| t_h(W)
 
 t_acc and t_oh are taken from the RCLK rising edge, t_su(RA) and t_h(RA)
-against it, t_su(W) against WCLK rising and t_h(W) against WCLK falling. The
-lead of WCLK is how long WCLK may rise before RCLK falls.
+against it, t_su(W) against WCLK rising and t_h(W) against WCLK falling. In
+the diagram every input moves 0.5 ns after RCLK rises, as it does from a
+system flip-flop, which meets the holds by a wide margin. The lead of WCLK
+is how long WCLK may rise before RCLK falls.
 
 5.2 Read access and output hold
 -------------------------------
@@ -157,7 +159,10 @@ sf      70          1.512             1.332            2.861             2.501
 The output hold is shortest at the top of each supply range. The range
 crossings (doc/crossings.rst, transistor macro with the extracted column)
 give 0.757 ns in fast mode at ff, 0 C, 1.98 V and 1.529 ns in low-power mode
-at ff, 0 C, 1.65 V, which are the guaranteed least output holds.
+at ff, 0 C, 1.65 V. With every wire capacitor at the low end of the kit's
+interconnect spread (doc/crossings_wire.rst) they fall to 0.755 ns (ff,
+0 C, 1.98 V) and 1.508 ns (ff, 70 C, 1.65 V), and with the wire at the high
+end the access at ss, 0 C rises to 1.901 ns and 3.642 ns.
 
 Access against supply at three corners is shown below (make datasheet-runs,
 transistor macro with the extracted column, each corner at its own
@@ -216,7 +221,7 @@ broken.
 Symbol     Parameter                                            Fast mode    Low power    Unit
 =========  ===================================================  ===========  ===========  ====
 t_acc      RCLK rising to DOUT valid, at most                   1.85         3.53         ns
-t_oh       RCLK rising to DOUT leaving its old word, at least   0.75         1.52         ns
+t_oh       RCLK rising to DOUT leaving its old word, at least   0.75         1.50         ns
 t_su(RA)   RA setup to RCLK rising, at least                    0.10         0.10         ns
 t_h(RA)    RA hold after RCLK rising, at least                  0.10         0.10         ns
 t_su(W)    WA, WE, DIN setup to WCLK rising, at least           0            0            ns
@@ -225,8 +230,8 @@ t_lead     WCLK rising before RCLK falling, at most             0.2          0.2
 =========  ===================================================  ===========  ===========  ====
 
 WA, WE and DIN must stay stable while WCLK is high. The access limits are
-the worst of section 5.2 and the output holds the least of the crossings,
-rounded down. The specification's limits on read access are 4 ns in fast
+the worst of section 5.2 at the typical interconnect, and the output holds
+the least of the crossings with the low wire, rounded down. The specification's limits on read access are 4 ns in fast
 mode and 15 ns in low-power mode.
 
 6 Power
@@ -259,7 +264,10 @@ Enabled write (drivers, word line)           0.246               0.178
 Each write bitline that rises                0.087               0.064
 ===========================================  ==================  =====================
 
-The model's block runs give a leakage of 0.100 uA at tt and 1.80 V. Its
+A cycle that neither writes nor changes DOUT or RA, reading a word of ones,
+therefore costs the two clock terms, 1.84 pJ in fast mode and 1.38 pJ in
+low-power mode, with leakage added. The model's block runs give a leakage of
+0.100 uA at tt and 1.80 V. Its
 estimate at ff, 1.98 V and 70 C is 0.266 uA, 39% above the standby bench's
 0.191 uA on the transistor macro, so the datasheet quotes the transistor
 figure.

@@ -475,9 +475,17 @@ def write_doc(every, records, rows):
         "The drawn edge column's capacitance is extracted by Magic at the "
         "typical interconnect values and is fixed in the netlist, so res and "
         "cap do not move it either. These two crossings therefore do not set "
-        "the wire against the transistors. That takes an extraction at the "
-        "high and low interconnect corners, or scaled wire capacitors, run at "
-        "ff and ss, and it stands open in signoff/pending.\n\n",
+        "the wire against the transistors. That is done in a separate record, "
+        "Brulat wire against transistors (doc/crossings_wire.rst), where every "
+        "wire capacitor, the estimated loads and the edge column's extraction "
+        "alike, is scaled by 1.40 or 0.75, the widest spread of the kit's "
+        "interconnect corners at the drawn layers and spacings. The read "
+        "benches run at ss, 0 C and the low end of each supply against the "
+        "high wire, and at ff, 0 and 70 C and the high end against the low "
+        "wire. Fast-mode access rises from 1.850 to 1.901 ns and low-power "
+        "access from 3.529 to 3.642 ns, within the specification's 4 and "
+        "15 ns. The least DOUT hold falls to 0.755 ns in fast mode and "
+        "1.508 ns in low-power mode.\n\n",
         title("Bit cell", 3),
         "The hold SNM cases give the following figures, against the "
         "specification's 250 mV at 1.45 V.\n\n",
