@@ -126,8 +126,8 @@ be set up before WCLK rises and held after it falls.
 t_acc and t_oh are taken from the RCLK rising edge, t_su(RA) and t_h(RA)
 against it, t_su(W) against WCLK rising and t_h(W) against WCLK falling. In
 the diagram every input moves 0.5 ns after RCLK rises, as it does from a
-system flip-flop, which meets the holds by a wide margin. The lead of WCLK
-is how long WCLK may rise before RCLK falls.
+system flip-flop, which meets the holds by a wide margin. t_lead is how
+long WCLK may rise before RCLK falls.
 
 5.2 Read access and output hold
 -------------------------------

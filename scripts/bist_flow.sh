@@ -10,6 +10,11 @@ mkdir -p "$run"
 run=$(cd "$run" && pwd)
 
 export TMPDIR=/tmp
+
+# signoff's SDC helpers lie beside its command
+signoff_bin=$(command -v signoff) || { echo "missing tool: signoff" >&2; exit 1; }
+export SIGNOFF_SDC_TCL="$(dirname "$(dirname "$(readlink -f "$signoff_bin")")")/sdc.tcl"
+[ -s "$SIGNOFF_SDC_TCL" ] || { echo "no $SIGNOFF_SDC_TCL" >&2; exit 1; }
 export BRULAT_ROOT="$root"
 config="$root/flow/brulat_bist/config.mk"
 flow() {

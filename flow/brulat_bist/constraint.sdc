@@ -27,7 +27,8 @@ set system_hold     0.3
 set pin_load        0.005
 set driver          sky130_fd_sc_hd__buf_2
 
-source /opt/signoff/sdc.tcl
+# signoff's at_mean_arrival, found by scripts/bist_flow.sh
+source $::env(SIGNOFF_SDC_TCL)
 
 # ------------------------------------------------------------------------
 # Clock, drive, load and derate
