@@ -46,10 +46,15 @@ is its datasheet, doc/datasheet.rst.
 
 The figures below come from `bash .ci/run` on a clean clone of commit
 dba0ec5 on 2026-12-24, with an empty HOME, which ran `signoff run -j 6` on
-signoff/brulat.toml and then on signoff/column.toml. The commits after it
-change documents, the mismatch summary's command wrapper, the per-bit search
-shared by the access and hold figures, and the way `make test` calls the
-sign-off target. Their Python tests passed in a local pytest run.
+signoff/brulat.toml and then on signoff/column.toml. A later run of
+`bash .ci/run` on a clean clone of commit 62a9ab9, with the model, the
+self-test controller and its flow, gave every one of these figures again to
+the digit. Its last lines were SIGNOFF PASS for both configurations, with
+the spec group of signoff/brulat.toml passing 29 of 29 items in 3,048 s and
+its three planted faults caught in 698 s. That run took 63 minutes of wall
+time (20:00 to 21:03 UTC), over the 30 minutes that the specification aims
+at. The one commit after it adds the patch package to the packages that
+.ci/run installs.
 Each is the worst over the corners and mismatch samples that its row names.
 Every macro bench runs column 15 from its drawn layout, extracted by Magic
 with capacitance only, and the other 15 columns from the schematic with
@@ -90,11 +95,11 @@ the extracted column alone.
 | RWL to DOUT, zero from word 15 (column's share of the fast access) | 0.8 ns | 0.662 ns at ss, 1.62 V, 0 C (tt 1.80 V: 0.435 ns, ff 1.98 V: 0.314 ns) |
 | DOUT droop while a one is read | 160 mV | 0.0012 mV |
 
-The model and self-test rows came later than that run. The figures below
-come from `signoff sim signoff/brulat.toml model bist_sim bist_reset
---corner tt` at commit 49f3472 and from `signoff sim signoff/brulat.toml
-bist_flow --corner tt` after the flow's port budgets were set from the
-datasheet (section 5.4 of doc/datasheet.rst). The model's figures compare it
+The model and self-test rows came later than the first run. The figures
+below are those of the clean-clone run of commit 62a9ab9, and the same as
+`signoff sim signoff/brulat.toml model bist_sim bist_reset bist_flow
+--corner tt` gave before it. The flow's port budgets come from the datasheet
+(section 5.4 of doc/datasheet.rst). The model's figures compare it
 with the transistor macro, extracted column included, in the same run.
 
 | Figure | Limit | Result | Source |
