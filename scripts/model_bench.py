@@ -16,6 +16,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from brulat import macrodeck  # noqa: E402
 from brulat import modelblocks as blocks  # noqa: E402
 from brulat import modelparams as params  # noqa: E402
 from brulat.access import cycle_access  # noqa: E402
@@ -133,23 +134,10 @@ def parse_model(text, path):
 
 def transistor_deck(env, mode):
     name, plan = READS[mode]
-    macro = (ROOT / "benches" / "macro.inc").read_text()
-    macro = macro.replace(".include ../ip/", f".include {ROOT}/ip/")
-    macro = macro.replace(".include wireloads.inc", f".include {ROOT}/benches/wireloads.inc")
-    stop = READ_START_NS + 8 * plan.period + 1.0
-    # the low-power read runs from the corner's low-power supply
-    stimulus = (ROOT / "benches" / "stimulus" / f"{name}.inc").read_text()
-    if mode == "lp":
-        stimulus = stimulus.replace("{vdd}", "{vdd_lp}")
-    dout = " ".join(f"v(dout{bit})" for bit in range(16))
-    return "\n".join([
-        f"Brulat model comparison: {name} on the transistor macro", "",
-        f".include {env['HEADER']}", f".include {env['NETLIST']}", macro,
-        stimulus, "",
-        f".tran {0.1 if mode == 'fast' else 0.25}n {stop:g}n",
-        f".save {dout} i(vvdd)", "",
-        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
-        f"wrdata dout.dat {dout}", "wrdata supply.dat i(vvdd)", ".endc", ".end", ""])
+    return macrodeck.read_deck(f"Brulat model comparison: {name} on the transistor macro",
+                               env["HEADER"], env["NETLIST"], ROOT / "benches" / "wireloads.inc",
+                               name, "vdd" if mode == "fast" else "vdd_lp", plan.period,
+                               0.1 if mode == "fast" else 0.25, supply_current=True)
 
 
 def run_transistors(env, mode, supply):

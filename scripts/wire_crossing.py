@@ -19,6 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from brulat import macrodeck  # noqa: E402
 from brulat import modelblocks as blocks  # noqa: E402
 from brulat import wirecap  # noqa: E402
 from brulat.access import cycle_access, cycle_glitch, cycle_hold  # noqa: E402
@@ -76,35 +77,11 @@ def scaled_files(folder, netlist, scale):
     return edge, loads
 
 
-def replace_once(text, old, new, what):
-    if text.count(old) != 1:
-        raise DataError(what, f"expected '{old}' once, found it "
-                              f"{text.count(old)} times")
-    return text.replace(old, new)
-
-
 def read_deck(env, mode, folder):
     name, plan, supply, step = READS[mode]
-    macro_path = ROOT / "benches" / "macro.inc"
-    macro = macro_path.read_text()
-    for cell in ("brulat.sp", "brulat_column.sp"):
-        macro = replace_once(macro, f".include ../ip/{cell}",
-                             f".include {ROOT}/ip/{cell}", macro_path)
-    macro = replace_once(macro, ".include wireloads.inc",
-                         f".include {folder}/wireloads.inc", macro_path)
-    stimulus = (ROOT / "benches" / "stimulus" / f"{name}.inc").read_text()
-    stimulus = stimulus.replace("{vdd}", "{" + supply + "}")
-    stop = READ_START_NS + 8 * plan.period + 1.0
-    dout = " ".join(f"v(dout{bit})" for bit in range(16))
-    return "\n".join([
-        f"Brulat wire crossing: {name} with scaled wire capacitance", "",
-        f".include {env['HEADER']}", f".include {folder}/cells.spice", macro,
-        stimulus, "",
-        f".tran {step}n {stop:g}n",
-        f".save {dout}", "",
-        ".control", "set num_threads=1", "set wr_singlescale",
-        "set wr_vecnames", "run", f"wrdata dout.dat {dout}", ".endc",
-        ".end", ""])
+    return macrodeck.read_deck(f"Brulat wire crossing: {name} with scaled wire capacitance",
+                               env["HEADER"], f"{folder}/cells.spice", f"{folder}/wireloads.inc",
+                               name, supply, plan.period, step)
 
 
 def measure(path, vdd, period_ns):

@@ -183,3 +183,25 @@ def test_input_rule_shorter_than_a_measured_setup_fails(tmp_path):
 def test_input_rules_need_the_record(tmp_path):
     with pytest.raises(DataError):
         params.input_rules(tmp_path / "missing.csv")
+
+
+# ------------------------------------------------------------------------
+# Read decks on the macro
+# ------------------------------------------------------------------------
+
+def test_read_deck_runs_from_the_named_supply():
+    from brulat import macrodeck
+    deck = macrodeck.read_deck("title", "h.spice", "n.spice", "w.inc", "read_lp", "vdd_lp", 40.0, 0.25,
+                               supply_current=True)
+    assert "{vdd}" not in deck and "{vdd_lp}" in deck
+    assert ".tran 0.25n 341n" in deck
+    assert "wrdata supply.dat i(vvdd)" in deck
+    assert f".include {macrodeck.ROOT}/ip/brulat.sp" in deck and ".include w.inc" in deck
+
+
+def test_replace_once_needs_exactly_one():
+    from brulat import macrodeck
+    with pytest.raises(DataError):
+        macrodeck.replace_once("a a", "a", "b", "text")
+    with pytest.raises(DataError):
+        macrodeck.replace_once("c", "a", "b", "text")

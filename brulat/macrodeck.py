@@ -1,0 +1,49 @@
+# ------------------------------------------------------------------------
+# macrodeck.py  read bench decks on the transistor macro
+# ------------------------------------------------------------------------
+
+from pathlib import Path
+
+from brulat.spicedata import DataError
+
+ROOT = Path(__file__).resolve().parent.parent
+READ_START_NS = 20.0
+READ_CYCLES = 8
+DOUT = " ".join(f"v(dout{bit})" for bit in range(16))
+
+
+def replace_once(text, old, new, what):
+    if text.count(old) != 1:
+        raise DataError(what, f"expected '{old}' once, found it "
+                              f"{text.count(old)} times")
+    return text.replace(old, new)
+
+
+def macro_text(wireloads):
+    """benches/macro.inc with its includes made absolute and its wire loads
+    taken from the given file."""
+    path = ROOT / "benches" / "macro.inc"
+    macro = path.read_text()
+    for cell in ("brulat.sp", "brulat_column.sp"):
+        macro = replace_once(macro, f".include ../ip/{cell}", f".include {ROOT}/ip/{cell}", path)
+    return replace_once(macro, ".include wireloads.inc", f".include {wireloads}", path)
+
+
+def read_deck(title, header, netlist, wireloads, name, supply, period, step, supply_current=False):
+    """A read bench's cycles on the macro, its DOUT written to dout.dat and,
+    when asked, the supply current to supply.dat. The stimulus runs from the
+    named supply parameter."""
+    stimulus = (ROOT / "benches" / "stimulus" / f"{name}.inc").read_text()
+    if supply != "vdd":
+        stimulus = stimulus.replace("{vdd}", "{" + supply + "}")
+    stop = READ_START_NS + READ_CYCLES * period + 1.0
+    saves = f"{DOUT} i(vvdd)" if supply_current else DOUT
+    writes = [f"wrdata dout.dat {DOUT}"] + (["wrdata supply.dat i(vvdd)"] if supply_current else [])
+    return "\n".join([
+        title, "",
+        f".include {header}", f".include {netlist}", macro_text(wireloads),
+        stimulus, "",
+        f".tran {step:g}n {stop:g}n",
+        f".save {saves}", "",
+        ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
+        *writes, ".endc", ".end", ""])
