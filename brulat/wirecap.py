@@ -275,14 +275,23 @@ def check_scale(scale):
                                  f"not {scale!r}")
 
 
+# An estimated load written against the corner's wire parameter; the scale
+# given here takes that parameter's place.
+CORNER_WIRE = re.compile(r"\{(.+)\*wire\}")
+
+
 def scale_line(line, scale, path, number):
     """A capacitor line with its value times scale; it must be NAME N1 N2 VALUE."""
     fields = line.split()
     if len(fields) != 4:
         raise DataError(path, f"line {number}: capacitor is not "
                               f"'name node node value': '{line.strip()}'")
+    value = fields[3]
+    estimate = CORNER_WIRE.fullmatch(value)
+    if estimate:
+        value = estimate.group(1)
     try:
-        farads = spice_value(fields[3])
+        farads = spice_value(value)
     except ValueError as error:
         raise DataError(path, f"line {number}: {error}") from None
     if farads <= 0:

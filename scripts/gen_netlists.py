@@ -58,26 +58,28 @@ def macro():
 def wire_loads():
     lines = banner("wireloads.inc", "estimated wire loads on the macro's nets")
     lines += ["* Placed by flat name on the instance xdut. The drawn edge column carries its",
-              "* own extracted bitline capacitance, so its bitlines get no estimate here.", ""]
+              "* own extracted bitline capacitance, so its bitlines get no estimate here.",
+              "* Every estimate scales by the corner's wire parameter, so that slow",
+              "* transistors meet slow wire. The extraction stays at typical interconnect.", ""]
 
     lines += ["* bitlines"]
     for bit in range(BITS):
         if bit == EDGE:
             continue
         for net in ("rbl", "wbl", "wblb"):
-            lines.append(f"cw_{net}{bit:<2d} xdut.{net}{bit} 0 {BITLINE_FF}f")
+            lines.append(f"cw_{net}{bit:<2d} xdut.{net}{bit} 0 {{{BITLINE_FF}f*wire}}")
 
     lines += ["", "* word lines",
               "* Each estimate spans all 16 columns. The edge column's own share of it is",
               "* also in its extraction, so that share is counted twice."]
     for row in range(WORDS):
         for net in ("rwl", "wwl"):
-            lines.append(f"cw_{net}{row:<2d} xdut.{net}{row} 0 {WORDLINE_FF}f")
+            lines.append(f"cw_{net}{row:<2d} xdut.{net}{row} 0 {{{WORDLINE_FF}f*wire}}")
 
     lines += ["", "* clock spines"]
     for net in ("pre_b", "lat_en", "rwl_en"):
-        lines.append(f"cw_{net} xdut.{net} 0 {SPINE_FF}f")
-    lines.append(f"cw_wen xdut.xwdec.en_b 0 {SPINE_FF}f")
+        lines.append(f"cw_{net} xdut.{net} 0 {{{SPINE_FF}f*wire}}")
+    lines.append(f"cw_wen xdut.xwdec.en_b 0 {{{SPINE_FF}f*wire}}")
     return lines
 
 

@@ -177,11 +177,18 @@ def test_project_wire_loads():
     assert scaled.farads == pytest.approx((45 * 12 + 32 * 9 + 4 * 12) * 1e-15)
 
 
+def test_corner_wire_replaced_by_scale():
+    scaled = wirecap.scale_capacitors("cw_rbl0 xdut.rbl0 0 {12f*wire}\n", 1.4)
+    assert scaled.text.strip() == "cw_rbl0 xdut.rbl0 0 1.68e-14"
+
+
 @pytest.mark.parametrize("old, new", [
     ("Cw1 rbl dout 3.5f", "Cw1 rbl dout 3.5f m=2"),
     ("Cw1 rbl dout 3.5f", "Cw1 rbl dout 3.5x"),
     ("Cw1 rbl dout 3.5f", "Cw1 rbl dout\n+ 3.5f"),
     ("Cw1 rbl dout 3.5f", "Cw1 rbl dout 0"),
+    ("Cw1 rbl dout 3.5f", "Cw1 rbl dout {3.5f*wires}"),
+    ("Cw1 rbl dout 3.5f", "Cw1 rbl dout {3.5f}"),
     (".ends brulat_column_edge", ""),
     (".subckt brulat_column_edge", ".subckt brulat_column_top"),
     (".subckt brulat_colio", ".subckt brulat_column_edge"),

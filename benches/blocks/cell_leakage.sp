@@ -19,11 +19,11 @@ rwbl   wbl_src   wbl   1k
 rwblb  wblb_src  wblb  1k
 
 * wire loads of one row and one column
-cwwl   wwl   0  9f
-crwl   rwl   0  9f
-crbl   rbl   0  12f
-cwbl   wbl   0  12f
-cwblb  wblb  0  12f
+cwwl   wwl   0  {9f*wire}
+crwl   rwl   0  {9f*wire}
+crbl   rbl   0  {12f*wire}
+cwbl   wbl   0  {12f*wire}
+cwblb  wblb  0  {12f*wire}
 
 xcell  wbl  wblb  wwl  rbl  rwl  vdd  0  brulat_bitcell
 

@@ -53,9 +53,9 @@ xrdec     a0 a1 a2 a3  ab0 ab1 ab2 ab3  rwl_en
 * Loads
 * ------------------------------------------------------------------------
 * spine wires
-cpre     pre_b   0  12f
-clat     lat_en  0  12f
-crwlen   rwl_en  0  12f
+cpre     pre_b   0  {12f*wire}
+clat     lat_en  0  {12f*wire}
+crwlen   rwl_en  0  {12f*wire}
 
 * first local buffer of each column I/O
 xpreload0   pre_b   pre_local  vdd  0  brulat_inv1
@@ -93,22 +93,22 @@ xlatload14  lat_en  lat_local  vdd  0  brulat_inv1
 xlatload15  lat_en  lat_local  vdd  0  brulat_inv1
 
 * word-line wires
-cwire0   rwl0   0  9f
-cwire1   rwl1   0  9f
-cwire2   rwl2   0  9f
-cwire3   rwl3   0  9f
-cwire4   rwl4   0  9f
-cwire5   rwl5   0  9f
-cwire6   rwl6   0  9f
-cwire7   rwl7   0  9f
-cwire8   rwl8   0  9f
-cwire9   rwl9   0  9f
-cwire10  rwl10  0  9f
-cwire11  rwl11  0  9f
-cwire12  rwl12  0  9f
-cwire13  rwl13  0  9f
-cwire14  rwl14  0  9f
-cwire15  rwl15  0  9f
+cwire0   rwl0   0  {9f*wire}
+cwire1   rwl1   0  {9f*wire}
+cwire2   rwl2   0  {9f*wire}
+cwire3   rwl3   0  {9f*wire}
+cwire4   rwl4   0  {9f*wire}
+cwire5   rwl5   0  {9f*wire}
+cwire6   rwl6   0  {9f*wire}
+cwire7   rwl7   0  {9f*wire}
+cwire8   rwl8   0  {9f*wire}
+cwire9   rwl9   0  {9f*wire}
+cwire10  rwl10  0  {9f*wire}
+cwire11  rwl11  0  {9f*wire}
+cwire12  rwl12  0  {9f*wire}
+cwire13  rwl13  0  {9f*wire}
+cwire14  rwl14  0  {9f*wire}
+cwire15  rwl15  0  {9f*wire}
 
 * read devices N2 of the two watched rows
 * Drain and source are grounded, which gives the full inverted-channel

@@ -20,7 +20,7 @@ xdut  wa0 wa1 wa2 wa3 we wclk
 * Word-line loads, 9 fF of wire and 32 access gates of 0.42 um
 * ------------------------------------------------------------------------
 .subckt write_hold_load wwl
-cwire  wwl  0  9f
+cwire  wwl  0  {9f*wire}
 xg1    0  wwl  0  0  sky130_fd_pr__nfet_01v8  w=6.72  l=0.15  ad=1.949  as=1.949  pd=14.02  ps=14.02
 xg2    0  wwl  0  0  sky130_fd_pr__nfet_01v8  w=6.72  l=0.15  ad=1.949  as=1.949  pd=14.02  ps=14.02
 .ends
@@ -41,7 +41,7 @@ xload12 wwl12 write_hold_load
 xload13 wwl13 write_hold_load
 xload14 wwl14 write_hold_load
 xload15 wwl15 write_hold_load
-cspine  xdut.en_b  0  12f
+cspine  xdut.en_b  0  {12f*wire}
 
 * ------------------------------------------------------------------------
 * Measurements
