@@ -1,4 +1,4 @@
-Brulat array, low-power mode, checkerboard and same-address cycles at 25 MHz
+Brulat array, low-power mode, checkerboard, same-address and RA window cycles at 25 MHz
 
 * ------------------------------------------------------------------------
 * Macro, loads and pins
@@ -6,11 +6,14 @@ Brulat array, low-power mode, checkerboard and same-address cycles at 25 MHz
 .include macro.inc
 .include stimulus/array_lp.inc
 
+* latch clock gates for the hold budget
+.save v(xdut.xralatch.close)
+
 * ------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------
-* 52 cycles from vdd_lp; brulat.biterrors samples DOUT at 90 percent of each cycle
-.tran 0.25n 2101n
+* 58 cycles from vdd_lp; brulat.biterrors samples DOUT at 90 percent of each cycle
+.tran 0.25n 2341n
 .include dout.inc
 .save v(vdd) v(rclk) v(wclk) v(xdut.xralatch.open) v(xdut.wwl1) v(xdut.rwl5) v(xdut.wwl5)
 
@@ -25,7 +28,13 @@ let half = 0.5*v(vdd)[length(v(vdd))-1]
 set half = "$&half"
 
 * address latch closed after the RCLK pin rises, cycle 10
-meas tran latch_close_s trig v(rclk) val=$half rise=11 targ v(xdut.xralatch.open) val=$half fall=11
+* Taken once both input devices are cut, OPEN under 0.3 V for the NMOS and
+* CLOSE within 0.3 V of the supply for the PMOS. At half swing of OPEN the
+* NMOS still conducts.
+let open_gate = v(vdd)[length(v(vdd))-1] - 0.3
+set open_gate = "$&open_gate"
+meas tran nmos_cut_s trig v(rclk) val=$half td=419n rise=1 targ v(xdut.xralatch.open) val=0.3 td=419n fall=1
+meas tran pmos_cut_s trig v(rclk) val=$half td=419n rise=1 targ v(xdut.xralatch.close) val=$open_gate td=419n rise=1
 
 * word 1 is written in cycle 1, its WWL under 0.4 V after WCLK falls
 meas tran wwl_off_s trig v(wclk) val=$half fall=2 targ v(xdut.wwl1) val=0.4 fall=1
@@ -33,7 +42,7 @@ meas tran wwl_off_s trig v(wclk) val=$half fall=2 targ v(xdut.wwl1) val=0.4 fall
 * cycle 49 reads and writes word 5, WWL must rise after RWL is off
 meas tran same_gap_s trig v(xdut.rwl5) val=$half td=1980n fall=1 targ v(xdut.wwl5) val=$half td=1980n rise=1
 
-let latch_close_ns = latch_close_s*1e9
+let latch_close_ns = 1e9*max(nmos_cut_s, pmos_cut_s)
 let wwl_off_ns = wwl_off_s*1e9
 let same_gap_ns = same_gap_s*1e9
 print latch_close_ns wwl_off_ns same_gap_ns

@@ -81,6 +81,7 @@ class BitCheck:
     volts: float | None
     right: bool
     same_address: bool
+    ra_window: bool
 
 
 def check_reads(outputs, vdd, start_ns, period_ns, sample=0.9,
@@ -105,7 +106,8 @@ def check_reads(outputs, vdd, start_ns, period_ns, sample=0.9,
                 else:
                     right = volts < LOW_LEVEL * vdd
             checks.append(BitCheck(cycle.index, cycle.read, bit, expected,
-                                   volts, right, cycle.same_address))
+                                   volts, right, cycle.same_address,
+                                   cycle.ra_window))
     return checks
 
 
@@ -141,11 +143,16 @@ def body(argv):
     for check in wrong:
         note(PROGRAM, describe(check))
 
+    # every wrong bit falls in exactly one of the three counts
     main_cycles = [cycle for cycle in array_sequence()
-                   if not cycle.same_address]
-    figure("bit_errors", sum(not check.same_address for check in wrong))
+                   if not (cycle.same_address or cycle.ra_window)]
+    window_cycles = [cycle for cycle in array_sequence() if cycle.ra_window]
+    figure("bit_errors", sum(not (check.same_address or check.ra_window)
+                             for check in wrong))
     figure("same_address_errors", sum(check.same_address for check in wrong))
+    figure("ra_window_errors", sum(check.ra_window for check in wrong))
     figure("bits_checked", checked_bits(main_cycles))
+    figure("ra_window_bits_checked", checked_bits(window_cycles))
 
     # the figures above already count the bits past the end as errors
     unsampled = [check for check in checks if check.volts is None]

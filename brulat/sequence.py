@@ -21,6 +21,16 @@ WCLK_LEAD_NS = 0.2
 # system flop.
 LAUNCH_NS = 0.5
 
+# RA window cycles that close the sequence, counted apart as
+# ra_window_errors. Words 5 and 10 take data held by no other word, and
+# each is read once with RA arriving from the other address the window's
+# setup before the edge and leaving for it the window's hold after, so every
+# RA bit is taken rising and falling at both ends of the window.
+WINDOW_SETUP_NS = 0.15
+WINDOW_HOLD_NS = 0.10
+WINDOW_WORDS = (5, 10)
+WINDOW_DATA = {5: 0x0FF0, 10: 0xF00F}
+
 
 @dataclass(frozen=True)
 class Cycle:
@@ -31,6 +41,9 @@ class Cycle:
     data: int
     wclk_lead: bool = False      # WCLK rises WCLK_LEAD_NS early
     same_address: bool = False   # counted in same_address_errors
+    ra_window: bool = False      # counted in ra_window_errors
+    ra_setup: float | None = None    # next RA this long before the next edge
+    ra_hold: float | None = None     # next RA this long after this edge
 
 
 def checkerboard(word):
@@ -74,8 +87,25 @@ def same_address_sequence():
     ]
 
 
+def window_sequence():
+    low, high = WINDOW_WORDS
+    setup, hold = WINDOW_SETUP_NS, WINDOW_HOLD_NS
+    return [
+        Cycle(52, high, inverse(checkerboard(high)), low, WINDOW_DATA[low],
+              ra_window=True, ra_setup=setup),
+        Cycle(53, low, WINDOW_DATA[low], high, WINDOW_DATA[high],
+              ra_window=True, ra_hold=hold),
+        Cycle(54, high, WINDOW_DATA[high], None, 0, ra_window=True),
+        Cycle(55, low, WINDOW_DATA[low], None, 0, ra_window=True,
+              ra_setup=setup),
+        Cycle(56, high, WINDOW_DATA[high], None, 0, ra_window=True,
+              ra_hold=hold),
+        Cycle(57, low, WINDOW_DATA[low], None, 0, ra_window=True),
+    ]
+
+
 def array_sequence():
-    return main_sequence() + same_address_sequence()
+    return main_sequence() + same_address_sequence() + window_sequence()
 
 
 def checked_bits(cycles):

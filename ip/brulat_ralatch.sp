@@ -19,15 +19,15 @@ xnb  y   b  vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.365  as=0.36
 * One latch bit, transparent while OPEN is high
 * ------------------------------------------------------------------------
 
-.subckt brulat_ralatch_bit d rclk rclk_d open close q q_b vdd vss
+.subckt brulat_ralatch_bit d open close q q_b vdd vss
 
 * clocked input inverter, store = not D
-* The clock devices sit next to the store, and RCLK cuts the pull-up itself
-* one gate before the local NOR turns the pull-down off. The pull-up uses
-* L = 0.18 um because a wide PMOS at 0.15 um leaks about 25 nA/um at ff, 70 C.
-xpd   up1    d       vdd    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.18  ad=0.365  as=0.365  pd=3.10  ps=3.10  $ stack of three, widened
-xpk2  up2    rclk_d  up1    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.18  ad=0.365  as=0.365  pd=3.10  ps=3.10  $ stack of three, widened
-xpk1  store  rclk    up2    vdd  sky130_fd_pr__pfet_01v8  w=1.26  l=0.18  ad=0.365  as=0.365  pd=3.10  ps=3.10  $ stack of three, widened
+* CLOSE gates the pull-up and OPEN the pull-down, so both halves stay on
+* until the local clock gate switches and a falling D is taken as late as a
+* rising one. The PMOS use L = 0.18 um because a wide PMOS at 0.15 um leaks
+* about 25 nA/um at ff, 70 C.
+xpd   up1    d       vdd    vdd  sky130_fd_pr__pfet_01v8  w=2.10  l=0.18  ad=0.609  as=0.609  pd=4.78  ps=4.78  $ stack of two, 2.5 times the NMOS
+xpk   store  close   up1    vdd  sky130_fd_pr__pfet_01v8  w=2.10  l=0.18  ad=0.609  as=0.609  pd=4.78  ps=4.78  $ stack of two, 2.5 times the NMOS
 xnk   store  open    down1  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ stack of two, doubled
 xnd   down1  d       vss    vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ stack of two, doubled
 
@@ -54,15 +54,15 @@ xqb   back   q_b     vdd    vss  brulat_inv1
 
 * local clock gate
 * OPEN is taken from the pin here, never from the PRE_B spine, so the latch
-* closes within one gate of RCLK rising and holds an address launched
+* closes within two gates of RCLK rising and holds an address launched
 * 0.5 ns after the edge.
 xopen   rclk   rclk_d  open   vdd  vss  brulat_ralatch_nor
-xclose  open   close   vdd    vss  brulat_inv1
+xclose  open   close   vdd    vss  brulat_inv4
 
 * address bits
-xbit0   ra0  rclk  rclk_d  open  close  a0  ab0  vdd  vss  brulat_ralatch_bit
-xbit1   ra1  rclk  rclk_d  open  close  a1  ab1  vdd  vss  brulat_ralatch_bit
-xbit2   ra2  rclk  rclk_d  open  close  a2  ab2  vdd  vss  brulat_ralatch_bit
-xbit3   ra3  rclk  rclk_d  open  close  a3  ab3  vdd  vss  brulat_ralatch_bit
+xbit0   ra0  open  close  a0  ab0  vdd  vss  brulat_ralatch_bit
+xbit1   ra1  open  close  a1  ab1  vdd  vss  brulat_ralatch_bit
+xbit2   ra2  open  close  a2  ab2  vdd  vss  brulat_ralatch_bit
+xbit3   ra3  open  close  a3  ab3  vdd  vss  brulat_ralatch_bit
 
 .ends

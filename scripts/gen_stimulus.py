@@ -130,7 +130,14 @@ def include(plan):
 
 
 def array_plan(name, period, supply, speed):
-    steps = [Step(c.read, c.write, c.data, c.wclk_lead) for c in array_sequence()]
+    steps = []
+    for cycle in array_sequence():
+        step = Step(cycle.read, cycle.write, cycle.data, cycle.wclk_lead)
+        if cycle.ra_setup is not None:
+            step.launch["ra"] = period - cycle.ra_setup
+        if cycle.ra_hold is not None:
+            step.launch["ra"] = cycle.ra_hold
+        steps.append(step)
     return Plan(name, period, supply, speed, steps)
 
 
@@ -142,6 +149,31 @@ def read_plan(name, period, speed):
     steps[0].write, steps[0].data = 15, 0x0000
     steps[1].write, steps[1].data = 14, MASK
     return Plan(name, period, "vdd", speed, steps)
+
+
+# RA capture grid of the block bench, 0.70 down to -0.30 ns; each value is
+# tried with every bit falling and then with every bit rising, setup first,
+# then hold
+CAPTURE_GRID_NS = [round(0.70 - 0.025 * k, 3) for k in range(41)]
+
+
+def capture_plan():
+    # words 15 and 0 alternate, so every RA bit moves in every cycle
+    words = [15, 0, 15]
+    launches = [{}, {}, {}]
+    for setup in CAPTURE_GRID_NS:
+        for word in (0, 15):
+            launches[-1] = {"ra": 10.0 - setup}
+            words.append(word)
+            launches.append({})
+    for hold in CAPTURE_GRID_NS:
+        for word in (0, 15):
+            words.append(word)
+            launches.append({"ra": hold})
+    words.append(0)
+    launches.append({})
+    steps = [Step(word, launch=launch) for word, launch in zip(words, launches)]
+    return Plan("ra_capture", 10.0, "vdd", 1, steps)
 
 
 def power_plan():
@@ -168,7 +200,8 @@ def main():
     root = parser.parse_args().root
 
     plans = [array_plan("array_fast", 10.0, "vdd", 1), array_plan("array_lp", 40.0, "vdd_lp", 0),
-             read_plan("read_fast", 10.0, 1), read_plan("read_lp", 40.0, 0), power_plan(), standby_plan()]
+             read_plan("read_fast", 10.0, 1), read_plan("read_lp", 40.0, 0), power_plan(), standby_plan(),
+             capture_plan()]
     folder = root / "benches" / "stimulus"
     folder.mkdir(parents=True, exist_ok=True)
     for plan in plans:

@@ -7,8 +7,9 @@ import re
 import numpy as np
 import pytest
 
-from brulat.sequence import (BITS, array_sequence, checked_bits,
-                             main_sequence, same_address_sequence)
+from brulat.sequence import (BITS, WINDOW_DATA, array_sequence,
+                             checked_bits, main_sequence,
+                             same_address_sequence, window_sequence)
 from brulat.biterrors import main
 from brulat.spicedata import write_table
 from support import call
@@ -77,8 +78,26 @@ def dout_stream(path, vdd=1.8, faults=None, end_cycle=None, names=None,
 def test_main_sequence_checks_752_bits():
     assert checked_bits(main_sequence()) == 752
     assert checked_bits(same_address_sequence()) == 64
-    main = [cycle for cycle in array_sequence() if not cycle.same_address]
+    assert checked_bits(window_sequence()) == 96
+    main = [cycle for cycle in array_sequence()
+            if not (cycle.same_address or cycle.ra_window)]
     assert checked_bits(main) == 752
+
+
+def test_window_words_hold_data_of_their_own():
+    # a read of any other word, or of a mix, must show as wrong bits
+    others = {0x5555, 0xAAAA, 0xFFFF, 0x0000}
+    assert len(set(WINDOW_DATA.values()) | others) == len(others) + 2
+    tight = [cycle for cycle in window_sequence()
+             if cycle.ra_setup is not None or cycle.ra_hold is not None]
+    assert [cycle.index for cycle in tight] == [52, 53, 55, 56]
+
+    # every RA bit moves in both directions into and out of a timed read
+    reads = {cycle.index: cycle.read for cycle in array_sequence()}
+    for cycle in (53, 56):
+        assert reads[cycle - 1] ^ reads[cycle] == 0xF
+        assert reads[cycle + 1] ^ reads[cycle] == 0xF
+    assert reads[53] ^ reads[56] == 0xF
 
 
 # ------------------------------------------------------------------------
@@ -90,7 +109,9 @@ def test_clean_stream(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == {"bit_errors": 0,
                                       "same_address_errors": 0,
-                                      "bits_checked": 752}
+                                      "ra_window_errors": 0,
+                                      "bits_checked": 752,
+                                      "ra_window_bits_checked": 96}
     assert "wrong bit" not in result.stderr
 
 
@@ -124,9 +145,24 @@ def test_same_address_counted_apart(tmp_path):
     faults = {(49, 2): 0.0, (50, 9): 1.8, (51, 0): 0.9}
     result = run_biterrors(dout_stream(tmp_path / "dout.dat", faults=faults))
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"bit_errors": 0,
-                                      "same_address_errors": 3,
-                                      "bits_checked": 752}
+    values = figures(result.stdout)
+    assert values["bit_errors"] == 0
+    assert values["same_address_errors"] == 3
+    assert values["ra_window_errors"] == 0
+
+
+# word 10 read in cycle 56 as word 15 would give 0x5555, not 0xF00F
+def test_window_counted_apart(tmp_path):
+    faults = {(56, bit): 1.8 * ((0x5555 >> bit) & 1) for bit in range(BITS)}
+    faults[(47, 4)] = 0.9
+    result = run_biterrors(dout_stream(tmp_path / "dout.dat", faults=faults))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    wrong = bin(0x5555 ^ WINDOW_DATA[10]).count("1")
+    assert values["ra_window_errors"] == wrong
+    assert values["bit_errors"] == 1
+    assert values["same_address_errors"] == 0
+    assert "cycle 56 word 10" in result.stderr
 
 
 def test_sample_point_moves(tmp_path):
@@ -137,7 +173,7 @@ def test_sample_point_moves(tmp_path):
     previous = 0
     expected_errors = 0
     for cycle in array_sequence():
-        if cycle.read is None or cycle.same_address:
+        if cycle.read is None or cycle.same_address or cycle.ra_window:
             continue
         expected_errors += bin(previous ^ cycle.expect).count("1")
         previous = cycle.expect
@@ -190,6 +226,8 @@ def test_cut_short_counts_and_fails(tmp_path):
     assert result.returncode != 0
     assert figures(result.stdout) == {"bit_errors": 3 * BITS,
                                       "same_address_errors": 4 * BITS,
-                                      "bits_checked": 752}
+                                      "ra_window_errors": 6 * BITS,
+                                      "bits_checked": 752,
+                                      "ra_window_bits_checked": 96}
     assert "cut short" in result.stderr
     assert "not sampled" in result.stderr
