@@ -57,7 +57,10 @@ xqb   back   q_b     vdd    vss  brulat_inv1
 * closes within two gates of RCLK rising and holds an address launched
 * 0.5 ns after the edge.
 xopen   rclk   rclk_d  open   vdd  vss  brulat_ralatch_nor
-xclose  open   close   vdd    vss  brulat_inv4
+* CLOSE rises through a wide PMOS, because the input PMOS stay on until it
+* is within 0.3 V of the supply.
+xclosep close  open  vdd  vdd  sky130_fd_pr__pfet_01v8  w=5.04  l=0.18  ad=1.462  as=1.462  pd=10.66  ps=10.66  $ skewed for a fast rise
+xclosen close  open  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ a slow fall only reopens the latch later
 
 * address bits
 xbit0   ra0  open  close  a0  ab0  vdd  vss  brulat_ralatch_bit
