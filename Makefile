@@ -22,7 +22,7 @@ STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast r
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
         mismatch-1000 mismatch-summary plots crossings crossings-doc crossings-wire crossings-wire-doc \
         layout model model-params datasheet-runs datasheet-plots bist-flow bist-picture input-timing \
-        input-timing-doc clean
+        input-timing-doc input-timing-ra clean
 
 all: netlists
 
@@ -214,6 +214,11 @@ input-timing: venv layout
 
 input-timing-doc: venv
 	$(PYTHON) scripts/input_timing_record.py --doc-only
+
+# RA alone in both directions at ss and ff; the record keeps the write
+# inputs' figures from the runs of input-timing.
+input-timing-ra: venv layout
+	$(PYTHON) scripts/input_timing_record.py --ra --cores $(TIMING_CORES)
 
 clean:
 	rm -rf build

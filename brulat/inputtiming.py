@@ -152,8 +152,44 @@ HOLD_FIGURES = [
            "WCLK rising ahead of RCLK falling"),
 ]
 
+# RA of both directions: words 0 and 15 hold 0x0000 and 0xFFFF, so every
+# RA bit and every DOUT bit moves in each timed read. A setup move is
+# followed by a read of the same word, so that the next normal launch never
+# comes before it.
+RA_CYCLES = [
+    Cycle(0, 0, 0x0000),
+    Cycle(0, 15, MASK),
+    Cycle(0),
+    Cycle(15),
+    Cycle(15),
+    Cycle(0),
+    Cycle(0),
+    Cycle(15),
+    Cycle(0),
+    Cycle(15),
+    Cycle(0),
+    Cycle(15),
+    Cycle(15),
+]
+
+RA_FIGURES = [
+    Figure("ra_setup_rise", "setup", "ra", 2, -1.0, 1.0, True,
+           (Read(2, 0x0000), Read(3, MASK, True), Read(4, MASK)),
+           "RA bits rising, stable before RCLK rises"),
+    Figure("ra_setup_fall", "setup", "ra", 4, -1.0, 1.0, True,
+           (Read(4, MASK), Read(5, 0x0000, True), Read(6, 0x0000)),
+           "RA bits falling, stable before RCLK rises"),
+    Figure("ra_hold_fall", "hold", "ra", 7, -1.0, 1.0, True,
+           (Read(6, 0x0000), Read(7, MASK, True), Read(8, 0x0000)),
+           "RA held after RCLK rises, then falling"),
+    Figure("ra_hold_rise", "hold", "ra", 10, -1.0, 1.0, True,
+           (Read(9, MASK), Read(10, 0x0000, True), Read(11, MASK)),
+           "RA held after RCLK rises, then rising"),
+]
+
 TABLES = {"setup": (SETUP_CYCLES, SETUP_FIGURES),
-          "hold": (HOLD_CYCLES, HOLD_FIGURES)}
+          "hold": (HOLD_CYCLES, HOLD_FIGURES),
+          "ra": (RA_CYCLES, RA_FIGURES)}
 
 
 # ------------------------------------------------------------------------

@@ -9,8 +9,8 @@ import pytest
 
 from brulat.biterrors import Outputs
 from brulat.inputtiming import (HOLD_CYCLES, HOLD_FIGURES, LAUNCH_NS, MASK, NEW, OLD,
-                                RESOLUTION_NS, SETUP_CYCLES, SETUP_FIGURES,
-                                Figure, Read, Search, judge)
+                                RA_CYCLES, RA_FIGURES, RESOLUTION_NS, SETUP_CYCLES,
+                                SETUP_FIGURES, TABLES, Figure, Read, Search, judge)
 from brulat.sequence import BITS
 from brulat.spicedata import DataError, write_table
 from support import CASES, ROOT
@@ -74,7 +74,8 @@ def reference_access(figures):
 # ------------------------------------------------------------------------
 
 @pytest.mark.parametrize("cycles, figures", [(SETUP_CYCLES, SETUP_FIGURES),
-                                             (HOLD_CYCLES, HOLD_FIGURES)])
+                                             (HOLD_CYCLES, HOLD_FIGURES),
+                                             (RA_CYCLES, RA_FIGURES)])
 def test_tables_expect_what_an_ideal_macro_reads(cycles, figures):
     words = expected_words(cycles)
     for item in figures:
@@ -83,13 +84,36 @@ def test_tables_expect_what_an_ideal_macro_reads(cycles, figures):
 
 
 @pytest.mark.parametrize("cycles, figures", [(SETUP_CYCLES, SETUP_FIGURES),
-                                             (HOLD_CYCLES, HOLD_FIGURES)])
+                                             (HOLD_CYCLES, HOLD_FIGURES),
+                                             (RA_CYCLES, RA_FIGURES)])
 def test_timed_reads_change_every_bit(cycles, figures):
     words = expected_words(cycles)
     for item in figures:
         for read in item.reads:
             if read.timed:
                 assert words[read.cycle - 1] ^ words[read.cycle] == MASK
+
+
+# the moved launch takes every RA bit the named way
+@pytest.mark.parametrize("name, before, after", [
+    ("ra_setup_rise", 0, 15), ("ra_setup_fall", 15, 0),
+    ("ra_hold_rise", 0, 15), ("ra_hold_fall", 15, 0)])
+def test_ra_figures_move_every_bit_their_way(name, before, after):
+    item = next(item for item in RA_FIGURES if item.name == name)
+    assert RA_CYCLES[item.cycle].read == before
+    assert RA_CYCLES[item.cycle + 1].read == after
+    timed = [read.cycle for read in item.reads if read.timed]
+    assert timed == [item.cycle + (1 if item.kind == "setup" else 0)]
+
+
+def test_ra_figures_judge_reads_no_other_moves():
+    # a read judged by one figure lies outside every other figure's move
+    for item in RA_FIGURES:
+        for other in RA_FIGURES:
+            if other is item:
+                continue
+            moved = other.cycle + 1 if other.kind == "setup" else other.cycle
+            assert moved not in [read.cycle for read in item.reads], (item.name, other.name)
 
 
 def test_written_data_differs_in_every_bit():
@@ -243,7 +267,7 @@ def plan_with(mode, kind, **moved):
     sys.path.insert(0, str(ROOT / "scripts"))
     from input_timing import MODES, build_plan
     period = MODES[mode]["period"]
-    figures = SETUP_FIGURES if kind == "setup" else HOLD_FIGURES
+    figures = TABLES[kind][1]
     values = {item.name: item.normal(period) for item in figures} | moved
     return build_plan(mode, kind, values), period
 
@@ -264,6 +288,16 @@ def test_hold_moves_land_after_their_edge(mode):
     assert moves_at(plan, "din0", START + 10 * period - 0.25)
     assert moves_at(plan, "we", START + 7 * period + 0.8)
     assert moves_at(plan, "wa0", START + 12 * period + LAUNCH_NS)
+
+
+@pytest.mark.parametrize("mode", ["fast", "lp"])
+def test_ra_moves_land_on_both_sides_of_their_edge(mode):
+    plan, period = plan_with(mode, "ra", ra_setup_rise=0.2, ra_setup_fall=-0.1,
+                             ra_hold_fall=0.3, ra_hold_rise=-0.4)
+    assert moves_at(plan, "ra3", START + 3 * period - 0.2)
+    assert moves_at(plan, "ra3", START + 5 * period + 0.1)
+    assert moves_at(plan, "ra3", START + 7 * period + 0.3)
+    assert moves_at(plan, "ra3", START + 10 * period - 0.4)
 
 
 def test_normal_plan_launches_everything_at_half_a_nanosecond():
