@@ -193,3 +193,106 @@ rises, when WE or DIN moves. The energy of a zero adds the larger RBL of the
 15 schematic columns, and DOUT rises and falls have their own parameters from
 the output block run. The error is now 5.2% in low-power mode and 4.9% in
 fast mode (model bench at tt, block runs and transistor reads of one run).
+
+Read address latch
+==================
+
+12 Falling address bit missed near the edge
+-------------------------------------------
+
+With RA arriving from the complement of its new value, the read address latch
+missed a falling bit at the datasheet's 0.10 ns setup at ss, 0 C and at ff,
+70 C, so every read returned word 15. A rising bit needed 0.075 ns at most.
+
+Cause: a falling D charged the store node through three PMOS in series (D,
+rclk_d and RCLK), and RCLK cut that pull-up directly, one gate before the
+local NOR (OPEN) cut the NMOS pull-down. The pull-up was the weaker half and
+was also cut first. The hold_latch rows timed OPEN at half swing, where its
+NMOS still conducts, and the input timing record had searched setup with
+rising bits and hold with falling bits only.
+
+The ra_capture block bench (timing block, latch and read decoder with their
+loads, schematic) steps RA from 0.70 to -0.30 ns in 25 ps steps, each value
+once with every bit falling and once with every bit rising. A read passes when
+its word line is past half supply no more than 50 ps after that of a read
+with RA launched 0.5 ns after the previous edge, and no other word line
+reaches 0.2 of VDD. Each figure is the last value that passes with every
+larger value passing too, and no read passed below a failing value. The latch
+is taken as closed at the later of OPEN under 0.3 V and the gate of its
+clocked input PMOS within 0.3 V of VDD, both timed from the RCLK pin at half
+supply. Every run was ``signoff sim signoff/brulat.toml ra_capture --corner
+C --at vdd=V --at temp=T -j 1``, fast-mode clocking at each supply. The bench
+is that of commit 6634622. For the first latch (commit e248c73) the clocked
+PMOS gate was RCLK itself.
+
+The figures of the first latch are given below, in ns.
+
+======  ========  ========  =====  ==========  ==========  =========  =========
+Corner  VDD (V)   Temp (C)  Close  Setup fall  Setup rise  Hold fall  Hold rise
+======  ========  ========  =====  ==========  ==========  =========  =========
+ss      1.62      0         0.070  0.400       0.050       <= -0.300  -0.025
+ss      1.45      0         0.080  0.575       0.075       <= -0.300  -0.050
+ff      1.98      70        0.052  0.200       0.025       -0.175     0.000
+ff      1.65      70        0.059  0.250       0.050       -0.225     -0.025
+======  ========  ========  =====  ==========  ==========  =========  =========
+
+Attempt 1 (commit 6634622): the pull-up became a stack of two, D and CLOSE,
+each 2.10 um at L = 0.18 um (2.5 times the 0.84 um NMOS), with CLOSE from a
+brulat_inv4 on OPEN. Both halves are then cut by the local clock gate, the
+NMOS one inverter before the PMOS. CLOSE also gates the keeper's NMOS, so the
+pull-up never fights the keeper as the latch opens. The figures are given
+below.
+
+======  ========  ========  =====  ==========  ==========  =========  =========
+Corner  VDD (V)   Temp (C)  Close  Setup fall  Setup rise  Hold fall  Hold rise
+======  ========  ========  =====  ==========  ==========  =========  =========
+ss      1.62      0         0.184  0.075       0.100       -0.025     -0.075
+ss      1.45      0         0.236  0.100       0.125       -0.075     -0.100
+ff      1.98      70        0.116  0.025       0.050       0.000      -0.025
+ff      1.65      70        0.141  0.025       0.075       0.000      -0.050
+======  ========  ========  =====  ==========  ==========  =========  =========
+
+Both directions were within 0.125 ns of setup, but CLOSE took 0.146 ns after
+OPEN to come within 0.3 V of VDD at ss, 1.45 V, which left the latch closed
+only 14 ps inside the 0.25 ns hold budget.
+
+Attempt 2 (commit 7482a71): CLOSE is driven by a skewed inverter with a
+5.04 um PMOS and a 0.84 um NMOS, whose slow fall only reopens the latch later.
+The figures are given below.
+
+======  ========  ========  =====  ==========  ==========  =========  =========
+Corner  VDD (V)   Temp (C)  Close  Setup fall  Setup rise  Hold fall  Hold rise
+======  ========  ========  =====  ==========  ==========  =========  =========
+ss      1.62      0         0.158  0.075       0.100       -0.050     -0.050
+ss      1.45      0         0.197  0.125       0.125       -0.100     -0.100
+ff      1.98      70        0.099  0.025       0.050       0.000      -0.025
+ff      1.65      70        0.122  0.025       0.075       0.000      -0.050
+======  ========  ========  =====  ==========  ==========  =========  =========
+
+Fix: attempt 2 is kept. Both directions need at most 0.125 ns of setup and
+no hold at either end of the range, and the latch closes within 0.197 ns.
+The array benches now time the latch closed the same way (rows hold_latch_fast
+and hold_latch_lp), and six cycles at the end of their sequence read words 5
+and 10, which hold data of their own, with every RA bit arriving both ways
+0.15 ns before RCLK rises and leaving both ways 0.10 ns after it (rows
+ra_window_fast and ra_window_lp, no wrong bit allowed).
+
+The array runs with the kept latch, on the macro with the extracted edge
+column, gave the figures below. Each was ``signoff sim signoff/brulat.toml
+BENCH --corner C -j 1`` at commit 7482a71 with the corner's own supply and
+temperature.
+
+==========  ======  =======  ========  ==========  ==========  ================
+Bench       Corner  VDD (V)  Temp (C)  Bit errors  RA window   Latch close (ns)
+==========  ======  =======  ========  ==========  ==========  ================
+array_fast  ss      1.62     0         0           0 of 96     0.152
+array_fast  ff      1.98     70        0           0 of 96     0.096
+array_lp    ss      1.45     0         0           0 of 96     0.186
+==========  ======  =======  ========  ==========  ==========  ================
+
+With the clocks stopped low the latch is open, so CLOSE is low and each bit
+whose RA is high leaks through its off 2.10 um input PMOS, and the CLOSE
+driver through its off 5.04 um PMOS. Both are at L = 0.18 um. The standby
+bench gave 0.190 uA at ff, 1.98 V, 70 C (``signoff sim signoff/brulat.toml
+standby --corner ff -j 1`` at commit 7482a71), against 0.191 uA with the
+first latch.
