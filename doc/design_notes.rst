@@ -295,4 +295,4 @@ whose RA is high leaks through its off 2.10 um input PMOS, and the CLOSE
 driver through its off 5.04 um PMOS. Both are at L = 0.18 um. The standby
 bench gave 0.190 uA at ff, 1.98 V, 70 C (``signoff sim signoff/brulat.toml
 standby --corner ff -j 1`` at commit 7482a71), against 0.191 uA with the
-first latch.
+first latch in the datasheet.
