@@ -296,3 +296,20 @@ driver through its off 5.04 um PMOS. Both are at L = 0.18 um. The standby
 bench gave 0.190 uA at ff, 1.98 V, 70 C (``signoff sim signoff/brulat.toml
 standby --corner ff -j 1`` at commit 7482a71), against 0.191 uA with the
 first latch in the datasheet.
+
+The fast-mode RA searches of the input timing record were run on the kept
+latch with the whole macro and the extracted edge column, by ``signoff sim
+signoff/brulat.toml input_timing_fast_ra --corner C --at vdd=V --at temp=T``
+at commit 5dcc75c, with 2 ngspice runs at once. Each search ended with a
+failing value 10 ps from its last pass, and its figures are given below, in ns.
+
+======  =======  ========  ==========  ==========  =========  =========
+Corner  VDD (V)  Temp (C)  Setup rise  Setup fall  Hold rise  Hold fall
+======  =======  ========  ==========  ==========  =========  =========
+ss      1.62     0         0.09        0.08        -0.07      -0.06
+ff      1.98     70        0.05        0.02        -0.04      -0.01
+======  =======  ========  ==========  ==========  =========  =========
+
+The two jobs took 42 minutes of wall time with 11 decks each. The low-power
+jobs were not run, and doc/input_timing.rst still holds the one-direction RA
+figures of the first latch until ``make input-timing-ra`` is run.
