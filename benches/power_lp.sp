@@ -10,7 +10,9 @@ Brulat power and read energy, low-power mode at 25 MHz
 * Run
 * ------------------------------------------------------------------------
 * cycles 0 to 31 read and write in turn, 32 to 40 only read
-.tran 0.25n 1661n
+* The step is capped at 1 ns, not at the print step; the error control
+* still refines every edge.
+.tran 0.25n 1661n 0 1n
 .save i(vvdd) v(vdd)
 
 * ------------------------------------------------------------------------

@@ -12,8 +12,10 @@ Brulat standby current, clocks stopped low
 * Zeros are written into every word, then the clocks stop low with WE high
 * and DIN all ones, which opposes every stored bit so that both write
 * access devices of each cell leak.
-.tran 0.1n 581n
-.save i(vvdd) v(vdd)
+* The step is capped at 1 ns, not at the print step; the error control
+* still refines every edge.
+.tran 0.1n 581n 0 1n
+.save i(vvdd)
 
 * ------------------------------------------------------------------------
 * Measurements
