@@ -10,9 +10,10 @@ Brulat array, low-power mode, checkerboard and same-address cycles at 25 MHz
 * Run
 * ------------------------------------------------------------------------
 * 52 cycles from vdd_lp; brulat.biterrors samples DOUT at 90 percent of each cycle
-* The step is capped at 1 ns, not at the print step; the error control
-* still refines every edge.
-.tran 0.25n 2101n 0 1n
+* The largest step is a tenth of the 40 ns cycle. Without it ngspice
+* holds every step to the print step, and the edges are refined by the
+* error control in either case.
+.tran 0.25n 2101n 0 4n
 .include dout.inc
 .save v(vdd) v(rclk) v(wclk) v(xdut.xralatch.open) v(xdut.wwl1) v(xdut.rwl5) v(xdut.wwl5)
 

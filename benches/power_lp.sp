@@ -10,9 +10,10 @@ Brulat power and read energy, low-power mode at 25 MHz
 * Run
 * ------------------------------------------------------------------------
 * cycles 0 to 31 read and write in turn, 32 to 40 only read
-* The step is capped at 1 ns, not at the print step; the error control
-* still refines every edge.
-.tran 0.25n 1661n 0 1n
+* The largest step is a tenth of the 40 ns cycle. Without it ngspice
+* holds every step to the print step, and the edges are refined by the
+* error control in either case.
+.tran 0.25n 1661n 0 4n
 .save i(vvdd) v(vdd)
 
 * ------------------------------------------------------------------------

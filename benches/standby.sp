@@ -12,8 +12,9 @@ Brulat standby current, clocks stopped low
 * Zeros are written into every word, then the clocks stop low with WE high
 * and DIN all ones, which opposes every stored bit so that both write
 * access devices of each cell leak.
-* The step is capped at 1 ns, not at the print step; the error control
-* still refines every edge.
+* The largest step is a tenth of the 10 ns cycle. Without it ngspice
+* holds every step to the print step, and the edges are refined by the
+* error control in either case.
 .tran 0.1n 581n 0 1n
 .save i(vvdd)
 
