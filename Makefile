@@ -22,7 +22,7 @@ STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast r
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
         mismatch-1000 mismatch-summary plots crossings crossings-doc crossings-wire crossings-wire-doc \
         layout model model-params datasheet-runs datasheet-plots bist-flow bist-picture input-timing \
-        input-timing-doc clean
+        input-timing-doc step-record step-doc step-clean clean
 
 all: netlists
 
@@ -214,6 +214,65 @@ input-timing: venv layout
 
 input-timing-doc: venv
 	$(PYTHON) scripts/input_timing_record.py --doc-only
+
+# ------------------------------------------------------------------------
+# Time step record of the long benches, outside CI
+# ------------------------------------------------------------------------
+# Every long bench runs at tt and ss and at its own rows' conditions, once on
+# a worktree of the commit before the step cap and once on HEAD. Run it with
+# make -j 2, so that no more than two ngspice runs share the machine.
+STEP_OUT           := build/steprecord
+STEP_COMMIT.before ?= e248c73
+STEP_COMMIT.after  ?= HEAD
+
+STEP.array_fast_tt       := array_fast --corner tt
+STEP.array_fast_ss       := array_fast --corner ss
+STEP.array_lp_tt         := array_lp --corner tt
+STEP.array_lp_ss         := array_lp --corner ss
+STEP.read_fast_tt        := read_fast --corner tt --at vdd=1.62 --at temp=0,70
+STEP.read_fast_ss        := read_fast --corner ss --at vdd=1.62 --at temp=0,70
+STEP.read_lp_tt          := read_lp --corner tt --at vdd=1.45 --at temp=0,70
+STEP.read_lp_ss          := read_lp --corner ss --at vdd=1.45 --at temp=0,70
+STEP.power_lp_tt_1v55    := power_lp --corner tt --at vdd=1.55
+STEP.power_lp_ss         := power_lp --corner ss
+STEP.standby_ff_1v98_70c := standby --corner ff --at vdd=1.98 --at temp=70
+STEP.standby_tt          := standby --corner tt
+STEP.standby_ss          := standby --corner ss
+
+# longest first
+STEP_NAMES := array_lp_ss array_lp_tt array_fast_ss array_fast_tt power_lp_ss power_lp_tt_1v55 \
+              standby_ss standby_tt standby_ff_1v98_70c read_lp_ss read_fast_ss read_lp_tt read_fast_tt
+STEP_TREES := before after
+STEP_RUNS  := $(foreach name,$(STEP_NAMES),$(foreach tree,$(STEP_TREES),$(STEP_OUT)/$(tree)/$(name)/spec/values.csv))
+
+step-record: $(STEP_RUNS)
+
+# The two worktrees are made one after the other, because git locks its
+# worktree list.
+$(STEP_OUT)/after/commit.txt: | $(STEP_OUT)/before/commit.txt
+
+$(STEP_OUT)/%/commit.txt: | venv
+	@mkdir -p $(STEP_OUT)/$*
+	if [ -e $(STEP_OUT)/$*/tree ]; then git worktree remove --force $(STEP_OUT)/$*/tree; fi
+	git worktree add --detach $(STEP_OUT)/$*/tree $(STEP_COMMIT.$*)
+	cd $(STEP_OUT)/$*/tree && $(CURDIR)/$(PYTHON) layout/brulat_column_edge.py $(GDS)
+	git -C $(STEP_OUT)/$*/tree rev-parse HEAD > $@
+
+define step_run
+$(STEP_OUT)/$(1)/$(2)/spec/values.csv: $(STEP_OUT)/$(1)/commit.txt
+	cd $(STEP_OUT)/$(1)/tree && signoff sim $(CONFIG) $(STEP.$(2)) -j 1 \
+	    --out $(CURDIR)/$(STEP_OUT)/$(1)/$(2) > $(CURDIR)/$(STEP_OUT)/$(1)/$(2).log 2>&1
+endef
+$(foreach tree,$(STEP_TREES),$(foreach name,$(STEP_NAMES),$(eval $(call step_run,$(tree),$(name)))))
+
+step-doc: venv
+	$(PYTHON) scripts/step_record.py $(STEP_OUT) $(STEP_NAMES) --doc doc/sim_step.rst
+
+# The record's worktrees are removed once the table is written.
+step-clean:
+	for tree in $(STEP_TREES); do \
+	    if [ -e $(STEP_OUT)/$$tree/tree ]; then git worktree remove --force $(STEP_OUT)/$$tree/tree; fi; \
+	done
 
 clean:
 	rm -rf build
