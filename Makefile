@@ -218,9 +218,10 @@ input-timing-doc: venv
 # ------------------------------------------------------------------------
 # Time step record of the long benches, outside CI
 # ------------------------------------------------------------------------
-# Every long bench runs at tt and ss and at its own rows' conditions, once on
-# a worktree of the commit before the step cap and once on HEAD. Run it with
-# make -j 2, so that no more than two ngspice runs share the machine.
+# The array and read benches run at tt and ss, power and standby at their
+# rows' conditions, once on a worktree of the commit before the step cap and
+# once on HEAD. Run it with make -j 2, so that no more than two ngspice runs
+# share the machine.
 STEP_OUT           := build/steprecord
 STEP_COMMIT.before ?= e248c73
 STEP_COMMIT.after  ?= HEAD
@@ -229,19 +230,16 @@ STEP.array_fast_tt       := array_fast --corner tt
 STEP.array_fast_ss       := array_fast --corner ss
 STEP.array_lp_tt         := array_lp --corner tt
 STEP.array_lp_ss         := array_lp --corner ss
-STEP.read_fast_tt        := read_fast --corner tt --at vdd=1.62 --at temp=0,70
-STEP.read_fast_ss        := read_fast --corner ss --at vdd=1.62 --at temp=0,70
-STEP.read_lp_tt          := read_lp --corner tt --at vdd=1.45 --at temp=0,70
-STEP.read_lp_ss          := read_lp --corner ss --at vdd=1.45 --at temp=0,70
 STEP.power_lp_tt_1v55    := power_lp --corner tt --at vdd=1.55
-STEP.power_lp_ss         := power_lp --corner ss
 STEP.standby_ff_1v98_70c := standby --corner ff --at vdd=1.98 --at temp=70
-STEP.standby_tt          := standby --corner tt
-STEP.standby_ss          := standby --corner ss
+STEP.read_fast_tt_70c    := read_fast --corner tt --at vdd=1.62 --at temp=70
+STEP.read_fast_ss_0c     := read_fast --corner ss --at vdd=1.62 --at temp=0
+STEP.read_lp_tt_70c      := read_lp --corner tt --at vdd=1.45 --at temp=70
+STEP.read_lp_ss_0c       := read_lp --corner ss --at vdd=1.45 --at temp=0
 
 # longest first
-STEP_NAMES := array_lp_ss array_lp_tt array_fast_ss array_fast_tt power_lp_ss power_lp_tt_1v55 \
-              standby_ss standby_tt standby_ff_1v98_70c read_lp_ss read_fast_ss read_lp_tt read_fast_tt
+STEP_NAMES := array_lp_ss array_lp_tt array_fast_ss array_fast_tt power_lp_tt_1v55 standby_ff_1v98_70c \
+              read_lp_ss_0c read_lp_tt_70c read_fast_ss_0c read_fast_tt_70c
 STEP_TREES := before after
 STEP_RUNS  := $(foreach name,$(STEP_NAMES),$(foreach tree,$(STEP_TREES),$(STEP_OUT)/$(tree)/$(name)/spec/values.csv))
 
