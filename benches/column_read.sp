@@ -128,7 +128,7 @@ xg15_14  0 rwl15 0 0  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.1885  as=0.1
 * Measurements
 * ------------------------------------------------------------------------
 .tran 0.05n 64n 0.2n
-.save v(rclk) v(rwl14) v(rwl15) v(dout) v(rbl) v(lat_en) v(pre_b)
+.save v(rwl14) v(rwl15) v(dout)
 
 * RWL at the column port to DOUT, a zero after a one and a one after a zero
 .meas tran zero_s  trig v(rwl15) val={vdd/2} td=24n rise=1  targ v(dout) val={vdd/2} td=24n fall=1
