@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/brulat.toml
 CONFIGS := $(CONFIG) signoff/column.toml
 GDS     := build/gds/brulat_column_edge.gds
-JOBS    ?= 6
+JOBS    ?= 7
 
 empty :=
 space := $(empty) $(empty)
@@ -62,6 +62,9 @@ layout: venv
 pytest: venv
 	$(PYTHON) -m pytest -q
 
+# JOBS is seven for the 8 cores of CI, because the model bench runs a second
+# ngspice job of its own. A macro run peaks at 2.5 GB, so eight at once stay
+# within the machine's 23 GB.
 # Every configuration runs whatever the verdict of the one before.
 signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=$$?; done; exit $$status
