@@ -10,10 +10,9 @@ Brulat power and read energy, low-power mode at 25 MHz
 * Run
 * ------------------------------------------------------------------------
 * cycles 0 to 31 read and write in turn, 32 to 40 only read
-* The largest step is a tenth of the 40 ns cycle. Without it ngspice
-* holds every step to the print step, and the edges are refined by the
-* error control in either case.
-.tran 0.25n 1661n 0 4n
+* The largest step is 1 ns. A 4 ns step lowered the read energy by 5 %
+* (doc/sim_step.rst).
+.tran 0.25n 1661n 0 1n
 .save i(vvdd) v(vdd)
 
 * ------------------------------------------------------------------------
