@@ -10,9 +10,9 @@ Brulat power and read energy, low-power mode at 25 MHz
 * Run
 * ------------------------------------------------------------------------
 * cycles 0 to 31 read and write in turn, 32 to 40 only read
-* The largest step is 1 ns. A 4 ns step lowered the read energy by 5 %
-* (doc/sim_step.rst).
-.tran 0.25n 1661n 0 1n
+* The largest step stays at the print step. A 4 ns or 1 ns step lowered
+* the read energy by 5 % or 1.2 % (doc/design_notes.rst).
+.tran 0.25n 1661n 0 0.25n
 .save i(vvdd) v(vdd)
 
 * ------------------------------------------------------------------------

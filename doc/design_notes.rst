@@ -193,3 +193,40 @@ rises, when WE or DIN moves. The energy of a zero adds the larger RBL of the
 15 schematic columns, and DOUT rises and falls have their own parameters from
 the output block run. The error is now 5.2% in low-power mode and 4.9% in
 fast mode (model bench at tt, block runs and transistor reads of one run).
+
+Simulation
+==========
+
+12 Largest transient step too long for the read and power benches
+-----------------------------------------------------------------
+
+The long benches were first given a largest step of a tenth of their clock
+cycle, 1 ns in fast mode and 4 ns in low-power mode, in place of the print
+step that ngspice takes by default. The array and standby figures held within
+1 ps or 0.5 %, but the read and power figures did not (make step-record,
+before at commit e248c73 and after at commit db7bb2a, schematic blocks with
+the extracted edge column). The following figures moved the most.
+
+================  ===================  ===============  =======  =======
+Bench             Condition            Figure           Before   After
+================  ===================  ===============  =======  =======
+power_lp, 4 ns    tt, 1.55 V           read_energy_pj   2.3487   2.2207
+power_lp, 4 ns    tt, 1.55 V           power_uw         73.675   73.168
+read_lp, 4 ns     ss, 1.45 V, 0 C      access_c3_ns     3.5364   3.588
+read_lp, 4 ns     ss, 1.45 V, 0 C      dout_hold_ns     3.1953   3.2345
+read_fast, 1 ns   ss, 1.62 V, 0 C      access_c6_ns     1.8227   1.8357
+read_fast, 1 ns   ss, 1.62 V, 0 C      dout_glitch_pct  0.62155  0.56817
+power_lp, 1 ns    tt, 1.55 V           read_energy_pj   2.3487   2.3202
+power_lp, 1 ns    tt, 1.55 V           power_uw         73.675   73.146
+================  ===================  ===============  =======  =======
+
+Cause: the cap was the only change between the runs. Where DOUT and the
+supply current settle over several nanoseconds, the error control lets the
+step grow up to the cap, which is coarse for crossings taken to 1 ps and for
+the charge integral.
+
+A second power_lp run at 1 ns (commit 9e1f6b1) still gave 1.2 % less read
+energy and 0.7 % less power, the last two rows above.
+
+Fix: the read and power benches keep their print step as the largest step.
+The figures of the fix are in doc/sim_step.rst.
