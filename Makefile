@@ -261,6 +261,7 @@ $(STEP_OUT)/%/commit.txt: | venv
 
 define step_run
 $(STEP_OUT)/$(1)/$(2)/spec/values.csv: $(STEP_OUT)/$(1)/commit.txt
+	git -C $(STEP_OUT)/$(1)/tree rev-parse --short HEAD > $(STEP_OUT)/$(1)/$(2).commit
 	cd $(STEP_OUT)/$(1)/tree && signoff sim $(CONFIG) $(STEP.$(2)) -j 1 \
 	    --out $(CURDIR)/$(STEP_OUT)/$(1)/$(2) > $(CURDIR)/$(STEP_OUT)/$(1)/$(2).log 2>&1
 endef

@@ -5,6 +5,7 @@
 
 import argparse
 import re
+import subprocess
 import sys
 import textwrap
 from dataclasses import dataclass, field
@@ -37,6 +38,7 @@ class RecordError(Exception):
 @dataclass
 class Run:
     name: str
+    commit: str
     bench: str
     corner: str
     condition: str
@@ -98,17 +100,35 @@ def read_tree(out, tree, names):
         log = out / tree / f"{name}.log"
         if not log.is_file():
             raise RecordError(f"{log}: missing, run make step-record")
+        made_at = out / tree / f"{name}.commit"
+        if not made_at.is_file():
+            raise RecordError(f"{made_at}: missing, run make step-record")
         found = summary_lines(log)
         if not found:
             raise RecordError(f"{log}: no figures printed")
         for bench, corner, condition, figures in found:
             folder = run_folder(out, tree, name, bench, corner, condition)
-            run = Run(name, bench, corner, condition)
+            run = Run(name, made_at.read_text().strip()[:7], bench, corner, condition)
             run.tran = tran_line(folder / "run.sp")
             run.figures = figures
             run.effort = effort(folder / "run.log")
             runs[(name, corner, condition)] = run
     return runs
+
+
+def same_decks(out, runs, final):
+    """An after run made at an older commit stands only if the deck, its
+    includes and the circuits differ from the final commit in comments
+    alone."""
+    for run in runs.values():
+        if final.startswith(run.commit):
+            continue
+        paths = [f"benches/{run.bench}.sp", "benches/macro.inc", "benches/dout.inc",
+                 "benches/stimulus", "benches/wireloads.inc", "ip"]
+        differs = subprocess.run(["git", "-C", str(out / "after" / "tree"), "diff", "--quiet",
+                                  "-I", r"^\*", run.commit, final, "--", *paths])
+        if differs.returncode != 0:
+            raise RecordError(f"{run.name}: its deck at {run.commit} differs from {final[:7]}")
 
 
 def commit(out, tree):
@@ -153,7 +173,7 @@ def compare(before, after):
         raise RecordError(f"runs on one side only: {missing}")
     figure_rows = [["Run", "Corner", "Condition", "Figure", "Before", "After",
                     "Change", "Allowed", "Result"]]
-    effort_rows = [["Run", "Corner", "Condition", "Largest step (ns)",
+    effort_rows = [["Run", "Corner", "Condition", "Commits", "Largest step (ns)",
                     "Time points", "Iterations", "Analysis time (s)"]]
     failures = []
     totals = {tree: 0.0 for tree in TREES}
@@ -174,6 +194,7 @@ def compare(before, after):
                                 f"{change:+.4g}", f"{limit:.3g}", verdict])
         effort_rows.append([
             old.name, old.corner, old.condition or "-",
+            f"{old.commit} to {new.commit}",
             f"{step_ns(old)} to {step_ns(new)}",
             f"{old.effort['timepoints']:.0f} to {new.effort['timepoints']:.0f}",
             f"{old.effort['iterations']:.0f} to {new.effort['iterations']:.0f}",
@@ -232,7 +253,9 @@ recorded in doc/design_notes.rst.
 =========
 
 Each run below was made once at commit {commits['before'][:7]}, before the
-step was capped, and once at commit {commits['after'][:7]}. The figures are
+step was capped, and once after it, at the commit that section 2 names. The
+decks of an older commit differ from those of commit {commits['after'][:7]} in
+comments alone. The figures are
 those that signoff sim printed, on the schematic blocks with column 15
 extracted from its drawn layout. A figure passes if it prints the same, or if
 it moves by no more than 1 ps (a time) or 0.5 % of its value, whichever is
@@ -243,10 +266,10 @@ for the corner's own supply and temperature. {verdict}
 2 Simulation effort
 ===================
 
-The time points, Newton iterations and analysis time of each run are
-ngspice's own, printed by ``rusage`` into run.log in the run's folder under
-{out}. The analysis time of all the runs fell from {totals['before']:.0f} s
-to {totals['after']:.0f} s, a saving of {saved:.0f} s
+The table below gives the commits of each pair of runs with ngspice's time
+points, Newton iterations and analysis time, which ``rusage`` prints into
+run.log in the run's folder under {out}. The analysis time of all the runs
+fell from {totals['before']:.0f} s to {totals['after']:.0f} s, a saving of {saved:.0f} s
 ({saved / totals['before'] * 100:.0f} %). Other simulations shared the
 machine during the record, so the times compare only roughly.
 
@@ -254,8 +277,9 @@ machine during the record, so the times compare only roughly.
 3 Runs
 ======
 
-The record was made by ``make -j 2 step-record`` on worktrees of commits
-{commits['before']} and {commits['after']}, with one
+The record was made by the step-record targets of the Makefile, two ngspice
+runs at a time, on worktrees of commit
+{commits['before']} and of the later commits up to {commits['after']}, with one
 thread for each ngspice run, and this text by ``make step-doc``. The runs
 are named in the Makefile ({', '.join(names)}).
 """)
@@ -291,6 +315,7 @@ def main(argv=None):
     try:
         commits = {tree: commit(args.out, tree) for tree in TREES}
         runs = {tree: read_tree(args.out, tree, args.names) for tree in TREES}
+        same_decks(args.out, runs["after"], commits["after"])
         figure_rows, effort_rows, failures, totals = compare(runs["before"],
                                                              runs["after"])
     except (RecordError, OSError, ValueError) as error:
