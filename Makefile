@@ -7,7 +7,7 @@ PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/brulat.toml
 CONFIGS := $(CONFIG) signoff/column.toml
 GDS     := build/gds/brulat_column_edge.gds
-JOBS    ?= 6
+JOBS    ?= 7
 
 empty :=
 space := $(empty) $(empty)
@@ -22,7 +22,7 @@ STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast r
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
         mismatch-1000 mismatch-summary plots crossings crossings-doc crossings-wire crossings-wire-doc \
         layout model model-params datasheet-runs datasheet-plots bist-flow bist-picture input-timing \
-        input-timing-doc input-timing-ra clean
+        input-timing-doc input-timing-ra step-record step-doc step-clean clean
 
 all: netlists
 
@@ -62,6 +62,9 @@ layout: venv
 pytest: venv
 	$(PYTHON) -m pytest -q
 
+# JOBS is seven for the 8 cores of CI, because the model bench runs a second
+# ngspice job of its own. A macro run peaks at 2.5 GB, so eight at once stay
+# within the machine's 23 GB.
 # Every configuration runs whatever the verdict of the one before.
 signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=$$?; done; exit $$status
@@ -219,6 +222,64 @@ input-timing-doc: venv
 # inputs' figures from the runs of input-timing.
 input-timing-ra: venv layout
 	$(PYTHON) scripts/input_timing_record.py --ra --cores $(TIMING_CORES)
+
+# ------------------------------------------------------------------------
+# Time step record of the long benches, outside CI
+# ------------------------------------------------------------------------
+# The array and read benches run at tt and ss, power and standby at their
+# rows' conditions, once on a worktree of the commit before the step cap and
+# once on HEAD. Run it with make -j 2, so that no more than two ngspice runs
+# share the machine.
+STEP_OUT           := build/steprecord
+STEP_COMMIT.before ?= e248c73
+STEP_COMMIT.after  ?= HEAD
+
+STEP.array_fast_tt       := array_fast --corner tt
+STEP.array_fast_ss       := array_fast --corner ss
+STEP.array_lp_tt         := array_lp --corner tt
+STEP.array_lp_ss         := array_lp --corner ss
+STEP.power_lp_tt_1v55    := power_lp --corner tt --at vdd=1.55
+STEP.standby_ff_1v98_70c := standby --corner ff --at vdd=1.98 --at temp=70
+STEP.read_fast_tt_70c    := read_fast --corner tt --at vdd=1.62 --at temp=70
+STEP.read_fast_ss_0c     := read_fast --corner ss --at vdd=1.62 --at temp=0
+STEP.read_lp_tt_70c      := read_lp --corner tt --at vdd=1.45 --at temp=70
+STEP.read_lp_ss_0c       := read_lp --corner ss --at vdd=1.45 --at temp=0
+
+# longest first
+STEP_NAMES := array_lp_ss array_lp_tt array_fast_ss array_fast_tt power_lp_tt_1v55 standby_ff_1v98_70c \
+              read_lp_ss_0c read_lp_tt_70c read_fast_ss_0c read_fast_tt_70c
+STEP_TREES := before after
+STEP_RUNS  := $(foreach name,$(STEP_NAMES),$(foreach tree,$(STEP_TREES),$(STEP_OUT)/$(tree)/$(name)/spec/values.csv))
+
+step-record: $(STEP_RUNS)
+
+# The two worktrees are made one after the other, because git locks its
+# worktree list.
+$(STEP_OUT)/after/commit.txt: | $(STEP_OUT)/before/commit.txt
+
+$(STEP_OUT)/%/commit.txt: | venv
+	@mkdir -p $(STEP_OUT)/$*
+	if [ -e $(STEP_OUT)/$*/tree ]; then git worktree remove --force $(STEP_OUT)/$*/tree; fi
+	git worktree add --detach $(STEP_OUT)/$*/tree $(STEP_COMMIT.$*)
+	cd $(STEP_OUT)/$*/tree && $(CURDIR)/$(PYTHON) layout/brulat_column_edge.py $(GDS)
+	git -C $(STEP_OUT)/$*/tree rev-parse HEAD > $@
+
+define step_run
+$(STEP_OUT)/$(1)/$(2)/spec/values.csv: $(STEP_OUT)/$(1)/commit.txt
+	git -C $(STEP_OUT)/$(1)/tree rev-parse --short HEAD > $(STEP_OUT)/$(1)/$(2).commit
+	cd $(STEP_OUT)/$(1)/tree && signoff sim $(CONFIG) $(STEP.$(2)) -j 1 \
+	    --out $(CURDIR)/$(STEP_OUT)/$(1)/$(2) > $(CURDIR)/$(STEP_OUT)/$(1)/$(2).log 2>&1
+endef
+$(foreach tree,$(STEP_TREES),$(foreach name,$(STEP_NAMES),$(eval $(call step_run,$(tree),$(name)))))
+
+step-doc: venv
+	$(PYTHON) scripts/step_record.py $(STEP_OUT) $(STEP_NAMES) --doc doc/sim_step.rst
+
+# The record's worktrees are removed once the table is written.
+step-clean:
+	for tree in $(STEP_TREES); do \
+	    if [ -e $(STEP_OUT)/$$tree/tree ]; then git worktree remove --force $(STEP_OUT)/$$tree/tree; fi; \
+	done
 
 clean:
 	rm -rf build

@@ -13,7 +13,10 @@ Brulat array, fast mode, checkerboard, same-address and RA window cycles at 100 
 * Run
 * ------------------------------------------------------------------------
 * 58 cycles; brulat.biterrors samples DOUT at 90 percent of each cycle
-.tran 0.1n 601n
+* The largest step is a tenth of the 10 ns cycle. Without it ngspice
+* holds every step to the print step, and the edges are refined by the
+* error control in either case.
+.tran 0.1n 601n 0 1n
 .include dout.inc
 .save v(vdd) v(rclk) v(wclk) v(xdut.xralatch.open) v(xdut.wwl1) v(xdut.rwl5) v(xdut.wwl5)
 

@@ -13,7 +13,10 @@ Brulat array, low-power mode, checkerboard, same-address and RA window cycles at
 * Run
 * ------------------------------------------------------------------------
 * 58 cycles from vdd_lp; brulat.biterrors samples DOUT at 90 percent of each cycle
-.tran 0.25n 2341n
+* The largest step is a tenth of the 40 ns cycle. Without it ngspice
+* holds every step to the print step, and the edges are refined by the
+* error control in either case.
+.tran 0.25n 2341n 0 4n
 .include dout.inc
 .save v(vdd) v(rclk) v(wclk) v(xdut.xralatch.open) v(xdut.wwl1) v(xdut.rwl5) v(xdut.wwl5)
 

@@ -12,8 +12,11 @@ Brulat standby current, clocks stopped low
 * Zeros are written into every word, then the clocks stop low with WE high
 * and DIN all ones, which opposes every stored bit so that both write
 * access devices of each cell leak.
-.tran 0.1n 581n
-.save i(vvdd) v(vdd)
+* The largest step is a tenth of the 10 ns cycle. Without it ngspice
+* holds every step to the print step, and the edges are refined by the
+* error control in either case.
+.tran 0.1n 581n 0 1n
+.save i(vvdd)
 
 * ------------------------------------------------------------------------
 * Measurements
