@@ -21,7 +21,7 @@ STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast r
 
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
         mismatch-1000 mismatch-summary plots crossings crossings-doc crossings-wire crossings-wire-doc \
-        layout model model-params datasheet-runs datasheet-plots bist-flow bist-picture input-timing \
+        layout model model-params model-hold datasheet-runs datasheet-plots bist-flow bist-picture input-timing \
         input-timing-doc clean
 
 all: netlists
@@ -127,20 +127,36 @@ plots: plots-venv layout
 # ------------------------------------------------------------------------
 MODEL_OUT     := build/model
 MODEL_CORNERS := tt ss ff fs sf
+MODEL_HELD    := $(foreach corner,$(MODEL_CORNERS),$(if $(wildcard model/params/$(corner)/brulat_params.svh),$(corner)))
 
 # The model against the transistors at the typical corner, as CI runs it
 model: venv layout
-	signoff sim $(CONFIG) model --corner tt --out $(MODEL_OUT)/compare
+	signoff sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_OUT)/compare
 
 # Parameter files of every corner from the block runs, committed under
-# model/params/CORNER so that the model reads any of them.
+# model/params/CORNER so that the model reads any of them. Each bench run
+# starts two ngspice runs, so one bench runs at a time.
 model-params: venv layout
-	signoff sim $(CONFIG) model_params --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 3 \
+	signoff sim $(CONFIG) model_params --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 1 \
 	    --out $(MODEL_OUT)/params
 	@for corner in $(MODEL_CORNERS); do \
 	    mkdir -p model/params/$$corner; \
 	    cp $(MODEL_OUT)/params/spec/model_params/$$corner/params/brulat_params.svh model/params/$$corner/; \
 	done
+
+# DOUT hold of the model against the transistors at every corner that has
+# parameters, outside CI. signoff's exit status is logged, and the record
+# writer decides whether each corner ran.
+model-hold: venv layout
+	@mkdir -p $(MODEL_OUT)/hold
+	@{ echo "date   $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	   echo "commit $$(git rev-parse HEAD)"; \
+	   echo "dirty  $$(git status --porcelain --untracked-files=no | wc -l)"; } > $(MODEL_OUT)/hold/run.txt
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_HELD)) -j 1 \
+	    --out $(MODEL_OUT)/hold > $(MODEL_OUT)/hold.log 2>&1 \
+	    || echo "signoff sim exit status $$?" | tee -a $(MODEL_OUT)/hold.log
+	$(PYTHON) scripts/model_bench.py record --folder $(MODEL_OUT)/hold --corners $(MODEL_HELD) \
+	    --doc doc/model_hold.rst
 
 # ------------------------------------------------------------------------
 # Datasheet curves, outside CI

@@ -20,6 +20,16 @@ NFET = "sky130_fd_pr__nfet_01v8"
 READ_GATE = f"{NFET}  w=0.65  l=0.15  ad=0.1885  as=0.1885  pd=1.88  ps=1.88"
 ACCESS_GATE = f"{NFET}  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42"
 
+# estimated wire loads in fF, as scripts/gen_netlists.py places them on the
+# macro; each scales by the corner's wire parameter
+BITLINE_FF = 12
+WORDLINE_FF = 9
+SPINE_FF = 12
+
+
+def wire(femtofarads):
+    return f"{{{femtofarads}f*wire}}"
+
 
 @dataclass(frozen=True)
 class Mode:
@@ -45,13 +55,13 @@ class Wave:
     def __init__(self, level=0):
         self.points = [(0.0, level)]
 
-    def set(self, time, level):
+    def set(self, time, level, edge=EDGE_NS):
         if level == self.points[-1][1]:
             return self
-        before = time - EDGE_NS / 2
+        before = time - edge / 2
         if before < self.points[-1][0]:
             raise ValueError(f"edge at {time} ns overlaps the previous one")
-        self.points += [(before, self.points[-1][1]), (time + EDGE_NS / 2, level)]
+        self.points += [(before, self.points[-1][1]), (time + edge / 2, level)]
         return self
 
     def pwl(self, high="{supply}"):
@@ -95,8 +105,15 @@ def control(lines, data, vectors):
 # and 5, so cycles 3 to 5 pay for one address bit each and cycles 4 to 6
 # read words 14, 15 and 14.
 # Clocks stop low after cycle 6 and the last cycle gives the leakage.
+#
+# Column I/O 15 is a probe on a supply of its own. Its RBL is set just after
+# each edge from cycle 3 on, zero, one, zero, one, so that its DOUT leaves
+# the old word as the real LAT_EN spine opens the latch on a settled RBL.
 
 CLOCK_CYCLES = 7
+PROBE = 15
+PROBE_ZEROS = (3, 5)
+PROBE_CYCLES = (3, 4, 5, 6)
 
 
 def clock_path_deck(header, netlist, mode):
@@ -118,22 +135,35 @@ def clock_path_deck(header, netlist, mode):
 
     # spines and column I/O loads; RBL is held high by its own source so
     # that no read current reaches the supply measured here
-    lines += ["cpre  pre_b   0  12f", "clat  lat_en  0  12f", "vrbl  rbl_tied  0  {supply}"]
+    lines += [f"c{net}  {net}  0  {wire(SPINE_FF)}" for net in ("pre_b", "rwl_en", "lat_en")]
+    lines.append("vrbl  rbl_tied  0  {supply}")
     for column in range(16):
+        if column == PROBE:
+            continue
         lines.append(f"xio{column}  rbl_tied pre_b lat_en dout{column} vdd 0 brulat_colio")
         lines.append(f"cdout{column}  dout{column}  0  10f")
 
+    # the probe, RBL driven hard through precharge
+    probe = Wave(1)
+    for cycle in PROBE_CYCLES:
+        probe.set(START_NS + cycle * period + 0.1, 0 if cycle in PROBE_ZEROS else 1)
+    lines += ["vprobe  vdd_probe  0  pwl(0 0 1n {supply})",
+              f"vrbl_probe  rbl_probe  0  pwl({probe.pwl()})",
+              f"xio{PROBE}  rbl_probe pre_b lat_en dout{PROBE} vdd_probe 0 brulat_colio",
+              f"cdout{PROBE}  dout{PROBE}  0  10f"]
+
     # word lines 14 and 15: wire and sixteen read-device gates
     for row in (14, 15):
-        lines.append(f"cwire{row}  rwl{row}  0  9f")
+        lines.append(f"cwire{row}  rwl{row}  0  {wire(WORDLINE_FF)}")
         lines += [f"xgate{row}_{column}  0 rwl{row} 0 0  {READ_GATE}" for column in range(16)]
 
     stop = START_NS + CLOCK_CYCLES * period + period
     lines += ["", f".tran {mode.step}n {stop:g}n",
-              ".save v(rclk) v(pre_b) v(rwl_en) v(rwl14) v(rwl15) v(xio15.lat_loc) i(vsupply)"]
+              f".save v(rclk) v(pre_b) v(rwl_en) v(rwl14) v(rwl15) v(lat_en) v(dout{PROBE}) i(vsupply) "
+              "i(vprobe)"]
     lines += control(["run"], "clock.dat",
-                     ["v(rclk)", "v(pre_b)", "v(rwl_en)", "v(rwl14)", "v(rwl15)",
-                      "v(xio15.lat_loc)", "i(vsupply)"])
+                     ["v(rclk)", "v(pre_b)", "v(rwl_en)", "v(rwl14)", "v(rwl15)", "v(lat_en)",
+                      f"v(dout{PROBE})", "i(vsupply)", "i(vprobe)"])
     return "\n".join(lines)
 
 
@@ -177,7 +207,7 @@ def rbl_cap_deck(header, netlist, mode):
     lines += source("lat", "lat_en", Wave(0).set(SINK_ON_NS - 1.0, 1))
     lines += ["", f"xcol   high high rbl_col {words} {words} pre_b lat_en dout_col vdd 0 brulat_column",
               f"xedge  high high rbl_edge {words} {words} pre_b lat_en dout_edge vdd 0 brulat_column_edge",
-              "cwire  rbl_col  0  12f", "cdcol  dout_col  0  10f", "cdedge  dout_edge  0  10f", ""]
+              f"cwire  rbl_col  0  {wire(BITLINE_FF)}", "cdcol  dout_col  0  10f", "cdedge  dout_edge  0  10f", ""]
     ramp = f"pwl(0 0 {SINK_ON_NS}n 0 {SINK_ON_NS + 0.01}n {SINK_UA}u)"
     lines += [f"isinkcol   rbl_col   0  {ramp}", f"isinkedge  rbl_edge  0  {ramp}", "",
               f".tran 0.02n {SINK_ON_NS + 8.0:g}n", ".save v(rbl_col) v(rbl_edge)"]
@@ -186,40 +216,62 @@ def rbl_cap_deck(header, netlist, mode):
 
 
 # ------------------------------------------------------------------------
-# Output stage: a real read of the drawn column through its latch
+# Output stage: reads of the drawn column through its latch
 # ------------------------------------------------------------------------
 # Word 15 is written to zeros and word 14 to ones through the write port,
-# then the column reads 15, 15, 14, 14, 15, 14, 15 with PRE_B, LAT_EN and
-# RWL timed as the clock path block measured them. The word line driver
-# is the decoder's, with the gates of the other fifteen columns.
+# and the columns then read OUTPUT_READS. A schematic column with its RBL
+# wire estimate reads beside the drawn one, because the drawn column's
+# extracted I/O is the slower and the schematic one the faster; the
+# schematic column has a supply of its own, so the energy is the drawn
+# column's alone. The word line driver is the decoder's, with the gates of
+# the other fourteen columns. PRE_B and LAT_EN come straight into the
+# columns' ports, so every time is taken at the spine. LAT_EN rises with
+# the spine's own edge, as the clock path block measured it.
+#
+# Up to LATE_CYCLES the latch opens once RBL has settled, which times the
+# latch from LAT_EN and gives the energy of a read. The cycles after it open
+# the latch before the word line, which times it from RBL at the trip.
 
-OUTPUT_READS = (15, 15, 14, 14, 15, 14, 15)
+OUTPUT_READS = (15, 15, 14, 14, 15, 14, 15, 14, 15)
+LATE_CYCLES = 7
+PRE_NS = 0.2             # PRE_B rises after the edge
+EARLY_LATCH_NS = 0.3     # LAT_EN rises after the edge in the early cycles
+WORD_SHARE = 0.2         # word line select, share of the half period
+LATE_SHARE = 0.6         # LAT_EN in the late cycles, share of the half period
 
 
-def output_deck(header, netlist, mode, timing):
-    period = mode.period
-    cycles = len(OUTPUT_READS)
+def output_times(mode, cycle):
+    """Edge, PRE_B, word line select and LAT_EN rise of one cycle, ns."""
+    rise = START_NS + cycle * mode.period
+    half = mode.period / 2
+    latch = rise + (LATE_SHARE * half if cycle < LATE_CYCLES else EARLY_LATCH_NS)
+    return rise, rise + PRE_NS, rise + WORD_SHARE * half, latch
+
+
+def output_deck(header, netlist, mode, latch_edge):
+    half = mode.period / 2
     pre = Wave(0)
     lat = Wave(0)
     rwl = {14: Wave(0), 15: Wave(0)}
     for cycle, word in enumerate(OUTPUT_READS):
-        rise = START_NS + cycle * period
-        fall = rise + period / 2
-        pre.set(rise + timing["t_clock"], 1)
-        lat.set(rise + timing["t_latch"], 1)
-        lat.set(fall + timing["t_clock"] * 0.5, 0)
-        rwl[word].set(rise + timing["t_clock"] + timing["t_p"], 1)
-        rwl[word].set(fall + timing["t_clock"] * 0.5, 0)
-        pre.set(fall + timing["t_clock"] + timing["t_p"], 0)
+        rise, pre_rise, select, latch = output_times(mode, cycle)
+        pre.set(pre_rise, 1)
+        lat.set(latch, 1, edge=latch_edge)
+        rwl[word].set(select, 1)
+        lat.set(rise + half, 0)
+        rwl[word].set(rise + half + 0.1, 0)
+        pre.set(rise + half + 0.6, 0)
 
     write = Wave(0).set(2.0, 1).set(4.0, 0)
     first = Wave(0).set(5.0, 1).set(7.0, 0)
     rows_r = [f"rwl{row}" if row in (14, 15) else "0" for row in range(16)]
     rows_w = ["wwl14" if row == 14 else "wwl15" if row == 15 else "0" for row in range(16)]
 
-    lines = title("read of the drawn column through its output latch", mode)
+    lines = title("reads of the drawn and a schematic column through their output latches", mode)
     lines += head(header, netlist, mode)
-    lines += ["vsupply  vdd  0  pwl(0 0 1n {supply})", "vdrive  vdrive  0  pwl(0 0 1n {supply})", ""]
+    lines += [f".include {ROOT}/ip/brulat_column.sp", ""]
+    lines += ["vsupply  vdd  0  pwl(0 0 1n {supply})", "vcolumn  vdd_col  0  pwl(0 0 1n {supply})",
+              "vdrive  vdrive  0  pwl(0 0 1n {supply})", ""]
     lines += source("pre", "pre_b", pre) + source("lat", "lat_en", lat)
     lines += source("wwl15", "wwl15", write) + source("wwl14", "wwl14", first)
     lines += source("wbl", "wbl", Wave(0).set(4.5, 1))
@@ -228,14 +280,16 @@ def output_deck(header, netlist, mode, timing):
         lines += source(f"sel{row}", f"sel{row}", rwl[row], high="{supply}")
         lines += [f"xinv{row}  sel{row} sel{row}_b vdrive 0 brulat_inv1",
                   f"xdrv{row}  sel{row}_b rwl{row} vdrive 0 brulat_inv4",
-                  f"cwire{row}  rwl{row}  0  9f"]
-        lines += [f"xgate{row}_{column}  0 rwl{row} 0 0  {READ_GATE}" for column in range(15)]
+                  f"cwire{row}  rwl{row}  0  {wire(WORDLINE_FF)}"]
+        lines += [f"xgate{row}_{column}  0 rwl{row} 0 0  {READ_GATE}" for column in range(14)]
     lines += ["", f"xedge  wbl wblb rbl {' '.join(rows_r)} {' '.join(rows_w)} pre_b lat_en dout vdd 0 "
-              "brulat_column_edge", "cdout  dout  0  10f", ""]
-    stop = START_NS + cycles * period
-    lines += [f".tran {mode.step}n {stop:g}n", ".save v(rbl) v(dout) v(rwl14) v(rwl15) v(xedge.xio_lat_loc) i(vsupply)"]
-    lines += control(["run"], "output.dat", ["v(rbl)", "v(dout)", "v(rwl14)", "v(rwl15)",
-                                              "v(xedge.xio_lat_loc)", "i(vsupply)"])
+              "brulat_column_edge", "cdout  dout  0  10f",
+              f"xcol  wbl wblb rbl_col {' '.join(rows_r)} {' '.join(rows_w)} pre_b lat_en dout_col vdd_col 0 "
+              "brulat_column", f"cwire  rbl_col  0  {wire(BITLINE_FF)}", "cdcol  dout_col  0  10f", ""]
+    stop = START_NS + len(OUTPUT_READS) * mode.period
+    saved = ["v(rbl)", "v(dout)", "v(rbl_col)", "v(dout_col)", "v(lat_en)", "i(vsupply)"]
+    lines += [f".tran {mode.step}n {stop:g}n", f".save {' '.join(saved)}"]
+    lines += control(["run"], "output.dat", saved)
     return "\n".join(lines)
 
 
@@ -267,9 +321,9 @@ def write_path_deck(header, netlist, mode):
     for column in range(16):
         lines.append(f"xwdrv{column}  din we wbl{column} wblb{column} vdd 0 brulat_wdrv")
         for line in ("wbl", "wblb"):
-            lines.append(f"c{line}{column}  {line}{column}  0  12f")
+            lines.append(f"c{line}{column}  {line}{column}  0  {wire(BITLINE_FF)}")
             lines += [f"xj{line}{column}_{row}  {line}{column} 0 0 0  {ACCESS_GATE}" for row in range(16)]
-    lines.append("cwire15  wwl15  0  9f")
+    lines += [f"cwire15  wwl15  0  {wire(WORDLINE_FF)}", f"cwen  xwdec.en_b  0  {wire(SPINE_FF)}"]
     lines += [f"xgate15_{index}  0 wwl15 0 0  {ACCESS_GATE}" for index in range(32)]
     stop = START_NS + WRITE_CYCLES * period + period
     lines += ["", f".tran {mode.step}n {stop:g}n", ".save v(wclk) v(wwl15) i(vsupply)"]

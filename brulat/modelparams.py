@@ -49,8 +49,8 @@ def cycle_energy(time, current, supply, mode, cycle):
 
 
 def clock_path(folder, mode, supply):
-    data = table(folder, "clock.dat", 8)
-    time, rclk, pre, enable, rwl14, rwl15, latch, current = data.values.T
+    data = table(folder, "clock.dat", 10)
+    time, rclk, pre, enable, rwl14, rwl15, latch, probe, current, probe_current = data.values.T
     half = supply / 2
     found = []
     for cycle, rwl in ((4, rwl14), (5, rwl15)):
@@ -60,18 +60,49 @@ def clock_path(folder, mode, supply):
         t_enable = blocks.must(blocks.crossing(time, enable, half, True, start, end), "RWL_EN rise",
                                data.path)
         t_rwl = blocks.must(blocks.crossing(time, rwl, half, True, start, end), "RWL rise", data.path)
-        t_latch = blocks.must(blocks.crossing(time, latch, half, True, start, end), "LAT_EN rise",
-                              data.path)
         found.append({"t_clock": (t_pre - start) / NS, "t_p": (t_enable - t_pre) / NS,
-                      "t_driver": (t_rwl - t_enable) / NS, "t_latch": (t_latch - start) / NS})
+                      "t_driver": (t_rwl - t_enable) / NS})
     timing = max(found, key=lambda item: item["t_clock"] + item["t_p"] + item["t_driver"])
 
-    held = np.mean([cycle_energy(time, current, supply, mode, cycle) for cycle in (1, 2)])
+    # LAT_EN at the spine, latest for access and earliest for hold
+    spine = []
+    for cycle in range(1, blocks.CLOCK_CYCLES):
+        start, end = edge(mode, cycle), edge(mode, cycle + 1)
+        t_pre = blocks.must(blocks.crossing(time, pre, half, True, start, end), "PRE_B rise", data.path)
+        t_latch = blocks.must(blocks.crossing(time, latch, half, True, start, end), "LAT_EN rise",
+                              data.path)
+        t_low = blocks.must(blocks.crossing(time, latch, 0.1 * supply, True, start, end),
+                            "LAT_EN rise", data.path)
+        t_high = blocks.must(blocks.crossing(time, latch, 0.9 * supply, True, start, end),
+                             "LAT_EN rise", data.path)
+        spine.append(((t_latch - t_pre) / NS, (t_latch - start) / NS, (t_high - t_low) / NS))
+    late = max(item[0] for item in spine)
+    earliest = min(item[1] for item in spine)
+    latch_edge = np.mean([item[2] for item in spine])
+
+    # the probe's DOUT leaving its old word on the real spine
+    leaves = []
+    for cycle in blocks.PROBE_CYCLES:
+        start, end = edge(mode, cycle), edge(mode, cycle + 1)
+        zero = cycle in blocks.PROBE_ZEROS
+        level = 0.9 * supply if zero else 0.1 * supply
+        t_leave = blocks.must(blocks.crossing(time, probe, level, not zero, start, end),
+                              "probe DOUT leaving its word", data.path)
+        leaves.append((t_leave - start) / NS)
+
+    # The probe's supply counts in the cycles where its RBL stays high. In
+    # the cycles where RA moves its DOUT moves too, so those take the main
+    # supply alone and the probe's clock share cancels in the difference.
+    total = current + probe_current
+    held = np.mean([cycle_energy(time, total, supply, mode, cycle) for cycle in (1, 2)])
+    held_main = np.mean([cycle_energy(time, current, supply, mode, cycle) for cycle in (1, 2)])
     moving = np.mean([cycle_energy(time, current, supply, mode, cycle) for cycle in (3, 4, 5)])
     stop = edge(mode, blocks.CLOCK_CYCLES)
-    leakage = blocks.mean_current_ua(time, current, stop + 0.3 * mode.period * NS,
+    leakage = blocks.mean_current_ua(time, total, stop + 0.3 * mode.period * NS,
                                      stop + mode.period * NS)
-    return timing | {"e_clock": held, "e_address": moving - held, "i_read_side": leakage}
+    return timing | {"t_latch": late, "t_latch_early": earliest, "t_latch_edge": latch_edge,
+                     "t_hold_spine": min(leaves), "e_clock": held, "e_address": moving - held_main,
+                     "i_read_side": leakage}
 
 
 def bitline(folder, supply):
@@ -105,30 +136,58 @@ def rbl_cap(folder, supply, trip):
 
 def output(folder, mode, supply, trip):
     data = table(folder, "output.dat", 7)
-    time, rbl, dout, rwl14, rwl15, latch, current = data.values.T
+    time, rbl_edge, dout_edge, rbl_column, dout_column, latch, current = data.values.T
     half = supply / 2
-    falls = []
-    for cycle in (4, 6):
-        start, end = edge(mode, cycle), edge(mode, cycle + 1)
-        t_trip = blocks.must(blocks.crossing(time, rbl, trip, False, start, end), "RBL trip", data.path)
-        t_dout = blocks.must(blocks.crossing(time, dout, half, False, t_trip, end), "DOUT fall",
-                             data.path)
-        falls.append((t_dout - t_trip) / NS)
-    opens = []
-    for cycle in (2, 5):
-        start, end = edge(mode, cycle), edge(mode, cycle + 1)
-        t_latch = blocks.must(blocks.crossing(time, latch, half, True, start, end), "LAT_EN rise",
-                              data.path)
-        t_leave = blocks.must(blocks.crossing(time, dout, 0.1 * supply, True, start, end),
-                              "DOUT leaving zero", data.path)
-        opens.append((t_leave - t_latch) / NS)
-    # reads 15, 15, 14, 14, 15, 14, 15: word 15 holds zeros, 14 ones
-    energy = [cycle_energy(time, current, supply, mode, cycle) for cycle in range(len(blocks.OUTPUT_READS))]
+    reads = blocks.OUTPUT_READS
+
+    outputs, opens, trips = [], [], []
+    for rbl, dout in ((rbl_edge, dout_edge), (rbl_column, dout_column)):
+        # late cycles that change DOUT: from LAT_EN to DOUT at half supply,
+        # and to DOUT leaving its old level by a tenth of the supply
+        for cycle in range(1, blocks.LATE_CYCLES):
+            if reads[cycle] == reads[cycle - 1]:
+                continue
+            start, end = edge(mode, cycle), edge(mode, cycle + 1)
+            zero = reads[cycle] == 15
+            t_latch = blocks.must(blocks.crossing(time, latch, half, True, start, end), "LAT_EN rise",
+                                  data.path)
+            if zero:
+                t_trip = blocks.must(blocks.crossing(time, rbl, trip, False, start, end), "RBL trip",
+                                     data.path)
+                if t_trip > t_latch:
+                    data.fail(f"cycle {cycle}: RBL reaches the trip after LAT_EN opens")
+            t_dout = blocks.must(blocks.crossing(time, dout, half, not zero, t_latch, end), "DOUT edge",
+                                 data.path)
+            level = 0.9 * supply if zero else 0.1 * supply
+            t_leave = blocks.must(blocks.crossing(time, dout, level, not zero, start, end),
+                                  "DOUT leaving its word", data.path)
+            outputs.append((t_dout - t_latch) / NS)
+            opens.append((t_leave - t_latch) / NS)
+
+        # early cycles that read a zero after a one: from RBL at the trip
+        for cycle in range(blocks.LATE_CYCLES, len(reads)):
+            if reads[cycle] != 15 or reads[cycle - 1] != 14:
+                continue
+            start, end = edge(mode, cycle), edge(mode, cycle + 1)
+            t_latch = blocks.must(blocks.crossing(time, latch, half, True, start, end), "LAT_EN rise",
+                                  data.path)
+            t_trip = blocks.must(blocks.crossing(time, rbl, trip, False, start, end), "RBL trip",
+                                 data.path)
+            if t_latch > t_trip:
+                data.fail(f"cycle {cycle}: LAT_EN opens after RBL reaches the trip")
+            t_dout = blocks.must(blocks.crossing(time, dout, half, False, t_trip, end), "DOUT fall",
+                                 data.path)
+            trips.append((t_dout - t_trip) / NS)
+    if not outputs or not trips:
+        data.fail("the read sequence has no cycle that changes DOUT")
+
+    # 15, 15, 14, 14, 15, 14, 15: word 15 holds zeros, 14 ones
+    energy = [cycle_energy(time, current, supply, mode, cycle) for cycle in range(blocks.LATE_CYCLES)]
     zero_after_zero, one_after_one = energy[1], energy[3]
     rise = np.mean([energy[2], energy[5]]) - one_after_one
     fall = np.mean([energy[4], energy[6]]) - zero_after_zero
-    return {"t_output": max(falls), "t_open": min(opens), "e_zero_edge": zero_after_zero - one_after_one,
-            "e_rise": rise, "e_fall": fall}
+    return {"t_out_latch": max(outputs), "t_out_bitline": max(trips), "t_open": min(opens),
+            "e_zero_edge": zero_after_zero - one_after_one, "e_rise": rise, "e_fall": fall}
 
 
 def write_path(folder, mode, supply):
@@ -179,7 +238,7 @@ def mode_parameters(folder, header, netlist, mode, supply, jobs=1):
     found |= rbl_cap(folder, supply, found["v_trip"])
     found |= write_path(folder, mode, supply)
     found |= leakage(folder)
-    blocks.simulate(folder, "output", blocks.output_deck(header, netlist, mode, found))
+    blocks.simulate(folder, "output", blocks.output_deck(header, netlist, mode, found["t_latch_edge"]))
     found |= output(folder, mode, supply, found["v_trip"])
 
     found["supply"] = supply
@@ -189,7 +248,11 @@ def mode_parameters(folder, header, netlist, mode, supply, jobs=1):
     extra = (found["c_rbl_column"] - found["c_rbl_edge"]) * supply ** 2 * 1e-3
     found["e_zero"] = found["e_zero_edge"] + 15 / 16 * extra
     found["t_bitline"] = found["c_rbl"] * (supply - found["v_trip"]) / found["i_read"]
-    found["t_hold"] = found["t_latch"] + found["t_open"]
+    # the shorter of the probe on the real spine and the sum of the spine
+    # and the output block, so that the hold is the fastest path seen
+    found["t_hold_sum"] = found["t_latch_early"] + found["t_open"]
+    found["t_hold"] = min(found["t_hold_spine"], found["t_hold_sum"])
+    found["t_wait"] = found["t_latch"] - (found["t_p"] + found["t_driver"] + found["t_bitline"])
     found["i_leak"] = found["i_read_side"] + found["i_write_side"] + 256 * found["i_cell"]
     return found
 
@@ -225,23 +288,25 @@ def input_rules(record=None):
 # ------------------------------------------------------------------------
 
 FIELDS = [
-    ("T_CLOCK",   "t_clock",   "ns  RCLK pin to PRE_B at the column I/Os"),
-    ("T_P",       "t_p",       "ns  PRE_B to RWL_EN, the non-overlap"),
-    ("T_DRIVER",  "t_driver",  "ns  RWL_EN to the word line at half supply"),
-    ("C_RBL",     "c_rbl",     "fF  RBL, the larger of the two column kinds"),
-    ("V_TRIP",    "v_trip",    "V   RBL level that flips the output latch"),
-    ("I_READ",    "i_read",    "uA  cell read current, averaged over the swing"),
-    ("T_OUTPUT",  "t_output",  "ns  latch trip to DOUT at half supply, 10 fF"),
-    ("T_HOLD",    "t_hold",    "ns  RCLK pin to DOUT leaving its old word"),
-    ("E_CLOCK",   "e_clock",   "pJ  read clocks and column I/O, one cycle"),
-    ("E_ADDRESS", "e_address", "pJ  each RA bit that changes"),
-    ("E_ZERO",    "e_zero",    "pJ  each stored zero read, RBL fall and recharge"),
-    ("E_RISE",    "e_rise",    "pJ  each DOUT bit that rises"),
-    ("E_FALL",    "e_fall",    "pJ  each DOUT bit that falls"),
-    ("E_WCLOCK",  "e_wclock",  "pJ  WCLK and write decoder, one cycle"),
-    ("E_WRITE",   "e_write",   "pJ  enabled write, drivers and word line"),
-    ("E_BITLINE", "e_bitline", "pJ  each write bitline that rises"),
-    ("I_LEAK",    "i_leak",    "uA  whole macro, clocks stopped"),
+    ("T_CLOCK",       "t_clock",       "ns  RCLK pin to PRE_B at the spine"),
+    ("T_P",           "t_p",           "ns  PRE_B to RWL_EN, the non-overlap"),
+    ("T_DRIVER",      "t_driver",      "ns  RWL_EN to the word line at half supply"),
+    ("C_RBL",         "c_rbl",         "fF  RBL, the larger of the two column kinds"),
+    ("V_TRIP",        "v_trip",        "V   RBL level that flips the output latch"),
+    ("I_READ",        "i_read",        "uA  cell read current, averaged over the swing"),
+    ("T_LATCH",       "t_latch",       "ns  PRE_B to LAT_EN, both at the spine"),
+    ("T_OUT_LATCH",   "t_out_latch",   "ns  LAT_EN at the spine to DOUT at half supply, 10 fF"),
+    ("T_OUT_BITLINE", "t_out_bitline", "ns  RBL at the trip to DOUT at half supply, latch open"),
+    ("T_HOLD",        "t_hold",        "ns  RCLK pin to DOUT leaving its old word, earliest"),
+    ("E_CLOCK",       "e_clock",       "pJ  read clocks and column I/O, one cycle"),
+    ("E_ADDRESS",     "e_address",     "pJ  each RA bit that changes"),
+    ("E_ZERO",        "e_zero",        "pJ  each stored zero read, RBL fall and recharge"),
+    ("E_RISE",        "e_rise",        "pJ  each DOUT bit that rises"),
+    ("E_FALL",        "e_fall",        "pJ  each DOUT bit that falls"),
+    ("E_WCLOCK",      "e_wclock",      "pJ  WCLK and write decoder, one cycle"),
+    ("E_WRITE",       "e_write",       "pJ  enabled write, drivers and word line"),
+    ("E_BITLINE",     "e_bitline",     "pJ  each write bitline that rises"),
+    ("I_LEAK",        "i_leak",        "uA  whole macro, clocks stopped"),
 ]
 
 
@@ -251,18 +316,18 @@ def parameter_file(corner, temperature, found, rules, origin, command):
              f"// Generated by {command}. Edit the generator, not this file.",
              f"// Block simulations at corner {corner}, {temperature:g} C; fast mode at "
              f"{found['fast']['supply']:.2f} V, low-power mode at {found['lp']['supply']:.2f} V.", ""]
-    lines.append(f'localparam string CORNER   = "{corner}";')
-    lines.append(f"localparam real   TEMP_C   = {temperature:.1f};")
+    lines.append(f'localparam string CORNER             = "{corner}";')
+    lines.append(f"localparam real   TEMP_C             = {temperature:.1f};")
     for suffix, key in (("FAST", "fast"), ("LP", "lp")):
         lines += ["", f"// {'fast' if key == 'fast' else 'low-power'} mode",
-                  f"localparam real VDD_{suffix:<12} = {found[key]['supply']:.4f};  // V"]
+                  f"localparam real VDD_{suffix:<16} = {found[key]['supply']:.4f};  // V"]
         for name, field, text in FIELDS:
             unit, words = text.split("  ", 1)
-            lines.append(f"localparam real {name + '_' + suffix:<16} = {found[key][field]:.6g};  "
+            lines.append(f"localparam real {name + '_' + suffix:<20} = {found[key][field]:.6g};  "
                          f"// {unit:<3} {words.strip()}")
     lines += ["", "// standby, clocks stopped at the fast-mode supply",
-              f"localparam real I_STANDBY_UA     = {found['fast']['i_leak']:.6g};", "",
+              f"localparam real I_STANDBY_UA         = {found['fast']['i_leak']:.6g};", "",
               f"// input timing rules, ns, from {origin}"]
     for name, value in rules.items():
-        lines.append(f"localparam real {name:<16} = {value:.4f};")
+        lines.append(f"localparam real {name:<20} = {value:.4f};")
     return "\n".join(lines) + "\n"

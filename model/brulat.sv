@@ -2,7 +2,7 @@
 // brulat.sv  real-number model of the Brulat SRAM macro
 // ------------------------------------------------------------------------
 // Its parameters come from block simulations at one corner, written by
-// scripts/model_params.py; -I model/params/CORNER picks the corner.
+// scripts/model_bench.py; -I model/params/CORNER picks the corner.
 
 `timescale 1ns / 1ps
 
@@ -22,31 +22,43 @@ module brulat (
     `include "brulat_params.svh"
 
     // --------------------------------------------------------------------
-    // Read access, a sum of stages
+    // Read access and output hold
     // --------------------------------------------------------------------
-    // RCLK to the read word line, the RBL fall from VDD to the latch trip
-    // at the read current, then the latch and the DOUT driver. Capacitance
-    // in fF times volts over current in uA gives ns.
+    // From PRE_B at the spine, two paths meet at the output latch: the word
+    // line and the RBL fall to the latch trip, and LAT_EN at the spine. The
+    // later one starts the latch and the DOUT driver. Capacitance in fF
+    // times volts over current in uA gives ns.
 
-    function automatic real word_line_ns(input logic fast);
-        return fast ? T_CLOCK_FAST + T_P_FAST + T_DRIVER_FAST
-                    : T_CLOCK_LP   + T_P_LP   + T_DRIVER_LP;
+    function automatic real clock_ns(input logic fast);
+        return fast ? T_CLOCK_FAST : T_CLOCK_LP;
     endfunction
 
-    function automatic real bitline_ns(input logic fast);
-        return fast ? C_RBL_FAST * (VDD_FAST - V_TRIP_FAST) / I_READ_FAST
-                    : C_RBL_LP   * (VDD_LP   - V_TRIP_LP)   / I_READ_LP;
+    function automatic real rbl_trip_ns(input logic fast);
+        return fast ? T_P_FAST + T_DRIVER_FAST + C_RBL_FAST * (VDD_FAST - V_TRIP_FAST) / I_READ_FAST
+                    : T_P_LP   + T_DRIVER_LP   + C_RBL_LP   * (VDD_LP   - V_TRIP_LP)   / I_READ_LP;
+    endfunction
+
+    function automatic real latch_ns(input logic fast);
+        return fast ? T_LATCH_FAST : T_LATCH_LP;
+    endfunction
+
+    function automatic logic rbl_sets(input logic fast);
+        return rbl_trip_ns(fast) > latch_ns(fast);
     endfunction
 
     function automatic real output_ns(input logic fast);
-        return fast ? T_OUTPUT_FAST : T_OUTPUT_LP;
+        if (rbl_sets(fast))
+            return fast ? T_OUT_BITLINE_FAST : T_OUT_BITLINE_LP;
+        return fast ? T_OUT_LATCH_FAST : T_OUT_LATCH_LP;
     endfunction
 
     function automatic real access_ns(input logic fast);
-        return word_line_ns(fast) + bitline_ns(fast) + output_ns(fast);
+        return clock_ns(fast) + (rbl_sets(fast) ? rbl_trip_ns(fast) : latch_ns(fast))
+             + output_ns(fast);
     endfunction
 
-    // DOUT keeps its old word until the latch opens on the precharged RBL
+    // The earliest LAT_EN and the faster DOUT edge, because DOUT keeps its
+    // old word until the latch opens on an RBL that has already settled.
     function automatic real hold_ns(input logic fast);
         return fast ? T_HOLD_FAST : T_HOLD_LP;
     endfunction
@@ -292,6 +304,8 @@ module brulat (
         $display("model access_lp_ns = %.4f", access_ns(1'b0));
         $display("model hold_fast_ns = %.4f", hold_ns(1'b1));
         $display("model hold_lp_ns = %.4f", hold_ns(1'b0));
+        $display("model access_fast_set_by = %s", rbl_sets(1'b1) ? "RBL" : "LAT_EN");
+        $display("model access_lp_set_by = %s", rbl_sets(1'b0) ? "RBL" : "LAT_EN");
         $display("model standby_ua = %.4f", I_STANDBY_UA);
     endtask
 

@@ -22,12 +22,16 @@ module tb_read;
     wire  [15:0] dout;
 
     logic [27:0] vectors [`CYCLES];
-    real         edge_time, last_change;
+    real         edge_time, first_change, last_change;
 
     brulat dut (.VDD(vdd), .VSS(vss), .RCLK(rclk), .RA(ra), .DOUT(dout), .WCLK(wclk), .WE(we),
                 .WA(wa), .DIN(din), .SPEED(speed));
 
-    always @(dout) last_change = $realtime;
+    always @(dout) begin
+        if (first_change < edge_time)
+            first_change = $realtime;
+        last_change = $realtime;
+    end
 
     task automatic launch(input int cycle);
         we  = !vectors[cycle][20];
@@ -41,6 +45,7 @@ module tb_read;
         #(START);
         for (int cycle = 0; cycle < `CYCLES; cycle++) begin
             edge_time = $realtime;
+            first_change = -1.0;
             last_change = edge_time;
             rclk = 1;
             #(LAUNCH);
@@ -53,6 +58,8 @@ module tb_read;
             #(PERIOD / 2);
             wclk = 0;
             $display("model cycle %0d access_ns = %.4f", cycle, last_change - edge_time);
+            if (first_change >= edge_time)
+                $display("model cycle %0d hold_ns = %.4f", cycle, first_change - edge_time);
         end
 
         // one more edge closes the energy of the last cycle

@@ -118,19 +118,24 @@ def test_leakage_is_read_once(tmp_path):
         params.leakage(tmp_path)
 
 
-def model_log(skip=None, extra=""):
+def model_log(skip=None, extra="", branches=True):
     lines = []
     for cycle in range(8):
         if cycle != skip:
             lines.append(f"model cycle {cycle} access_ns = {1.0 + cycle / 10:.4f}")
+            lines.append(f"model cycle {cycle} hold_ns = {0.8 + cycle / 100:.4f}")
             lines.append(f"model cycle {cycle} energy_pj = {2.0 + cycle:.5f}")
+    if branches:
+        lines += ["model access_fast_set_by = LAT_EN", "model access_lp_set_by = RBL"]
     return "\n".join(lines) + "\n" + extra
 
 
 def test_model_report_is_read_by_cycle():
-    access, energy = model_bench.parse_model(model_log(), "log")
+    access, hold, energy, set_by = model_bench.parse_model(model_log(), "log")
     assert max(access[cycle] for cycle in model_bench.ACCESS_CYCLES) == pytest.approx(1.6)
+    assert min(hold[cycle] for cycle in model_bench.ACCESS_CYCLES) == pytest.approx(0.83)
     assert energy[7] == pytest.approx(9.0)
+    assert set_by == {"fast": "LAT_EN", "lp": "RBL"}
 
 
 def test_model_report_with_a_missing_cycle_fails():
@@ -138,9 +143,106 @@ def test_model_report_with_a_missing_cycle_fails():
         model_bench.parse_model(model_log(skip=4), "log")
 
 
+def test_model_report_without_its_branch_fails():
+    with pytest.raises(DataError):
+        model_bench.parse_model(model_log(branches=False), "log")
+
+
+def test_model_report_with_a_garbled_figure_fails():
+    with pytest.raises(DataError):
+        model_bench.parse_model(model_log(extra="model cycle 9 hold_ns = x.y\n"), "log")
+
+
 def test_model_report_with_a_broken_rule_fails():
     with pytest.raises(DataError):
         model_bench.parse_model(model_log(extra="brulat model 3.000 ns: DOUT is X, RA is unknown\n"), "log")
+
+
+# ------------------------------------------------------------------------
+# Output latch from LAT_EN and from RBL
+# ------------------------------------------------------------------------
+
+def ramp(time, points):
+    times, levels = zip(*points)
+    return np.interp(time, times, levels)
+
+
+def output_table(folder, latch_to_dout=0.3, trip_to_dout=0.2, early_trip=False):
+    """A read sequence of the output block with known delays, every edge a
+    straight 40 ps ramp."""
+    mode = blocks.FAST
+    ns = 1e-9
+    trip = 0.9
+    rbl, dout, latch = [(0, SUPPLY)], [(0, SUPPLY)], [(0, 0)]
+    previous = None
+    for cycle, word in enumerate(blocks.OUTPUT_READS):
+        rise, _, select, opens = blocks.output_times(mode, cycle)
+        half = rise + mode.period / 2
+        zero = word == 15
+        t_trip = select + 0.3
+        if early_trip and cycle < blocks.LATE_CYCLES:
+            opens = t_trip - 0.1
+        latch += [(opens - 0.02, 0), (opens + 0.02, SUPPLY), (half - 0.02, SUPPLY), (half + 0.02, 0)]
+        if zero:
+            rbl += [(t_trip - 0.5, SUPPLY), (t_trip + 0.5, 0), (half + 0.5, 0), (half + 0.6, SUPPLY)]
+        if word != previous:
+            moment = max(opens + latch_to_dout, t_trip + trip_to_dout) if zero else opens + latch_to_dout
+            level = 0 if zero else SUPPLY
+            dout += [(moment - 0.02, SUPPLY - level), (moment + 0.02, level)]
+        previous = word
+    stop = blocks.START_NS + len(blocks.OUTPUT_READS) * mode.period
+    time = np.arange(0, stop, 0.005)
+    current = np.full_like(time, -1e-4)
+    # the schematic column leaves its word 10 ps before the drawn one
+    faster = [(moment - 0.01, level) for moment, level in dout]
+    write_table(folder / "output.dat",
+                ["time", "v(rbl)", "v(dout)", "v(rbl_col)", "v(dout_col)", "v(lat_en)", "i(vsupply)"],
+                [time * ns, ramp(time, rbl), ramp(time, dout), ramp(time, rbl), ramp(time, faster),
+                 ramp(time, latch), current])
+    return trip
+
+
+def test_output_times_both_paths(tmp_path):
+    trip = output_table(tmp_path)
+    found = params.output(tmp_path, blocks.FAST, SUPPLY, trip)
+    assert found["t_out_latch"] == pytest.approx(0.3, abs=0.005)
+    assert found["t_out_bitline"] == pytest.approx(0.2, abs=0.005)
+    # DOUT leaves its word by a tenth of the supply 16 ps before half supply
+    assert found["t_open"] == pytest.approx(0.274, abs=0.005)
+
+
+def test_output_with_the_latch_open_before_the_trip_fails(tmp_path):
+    trip = output_table(tmp_path, early_trip=True)
+    with pytest.raises(DataError):
+        params.output(tmp_path, blocks.FAST, SUPPLY, trip)
+
+
+# ------------------------------------------------------------------------
+# Block decks
+# ------------------------------------------------------------------------
+
+def block_decks():
+    yield blocks.clock_path_deck("h", "n", blocks.FAST)
+    yield blocks.rbl_cap_deck("h", "n", blocks.FAST)
+    yield blocks.output_deck("h", "n", blocks.FAST, 0.08)
+    yield blocks.write_path_deck("h", "n", blocks.FAST)
+
+
+def test_every_wire_estimate_scales_by_the_corner():
+    import gen_netlists
+    assert (blocks.BITLINE_FF, blocks.WORDLINE_FF, blocks.SPINE_FF) == \
+        (gen_netlists.BITLINE_FF, gen_netlists.WORDLINE_FF, gen_netlists.SPINE_FF)
+    for deck in block_decks():
+        for line in deck.splitlines():
+            words = line.split()
+            if line.startswith("c") and len(words) == 4 and words[3] != "10f":
+                assert words[3].endswith("f*wire}"), line
+
+
+def test_clock_path_times_lat_en_at_the_spine():
+    deck = blocks.clock_path_deck("h", "n", blocks.FAST)
+    assert "v(lat_en)" in deck and "lat_loc" not in deck
+    assert "crwl_en  rwl_en  0  {12f*wire}" in deck
 
 
 # ------------------------------------------------------------------------
@@ -205,3 +307,10 @@ def test_replace_once_needs_exactly_one():
         macrodeck.replace_once("a a", "a", "b", "text")
     with pytest.raises(DataError):
         macrodeck.replace_once("c", "a", "b", "text")
+
+
+def test_clock_path_probe_has_a_supply_of_its_own():
+    deck = blocks.clock_path_deck("h", "n", blocks.FAST)
+    probe = [line for line in deck.splitlines() if line.startswith(f"xio{blocks.PROBE} ")]
+    assert len(probe) == 1 and "rbl_probe" in probe[0] and "vdd_probe" in probe[0]
+    assert sum(line.startswith("xio") for line in deck.splitlines()) == 16
