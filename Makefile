@@ -148,15 +148,15 @@ model-params: venv layout
 # parameters, outside CI. signoff's exit status is logged, and the record
 # writer decides whether each corner ran.
 model-hold: venv layout
-	@mkdir -p $(MODEL_OUT)/hold
+	@mkdir -p $(MODEL_OUT)
 	@{ echo "date   $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	   echo "commit $$(git rev-parse HEAD)"; \
-	   echo "dirty  $$(git status --porcelain --untracked-files=no | wc -l)"; } > $(MODEL_OUT)/hold/run.txt
+	   echo "dirty  $$(git status --porcelain --untracked-files=no | wc -l)"; } > $(MODEL_OUT)/hold.run.txt
 	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_HELD)) -j 1 \
 	    --out $(MODEL_OUT)/hold > $(MODEL_OUT)/hold.log 2>&1 \
 	    || echo "signoff sim exit status $$?" | tee -a $(MODEL_OUT)/hold.log
 	$(PYTHON) scripts/model_bench.py record --folder $(MODEL_OUT)/hold --corners $(MODEL_HELD) \
-	    --doc doc/model_hold.rst
+	    --stamp $(MODEL_OUT)/hold.run.txt --doc doc/model_hold.rst
 
 # ------------------------------------------------------------------------
 # Datasheet curves, outside CI

@@ -259,7 +259,7 @@ def record_table(figures, mode):
 
 def command_record(args):
     figures = {corner: corner_figures(args.folder, corner) for corner in args.corners}
-    stamp = Path(args.folder) / "run.txt"
+    stamp = Path(args.stamp)
     if not stamp.exists():
         raise DataError(stamp, "no run stamp")
     run = dict(line.split(None, 1) for line in stamp.read_text().splitlines() if line.strip())
@@ -294,10 +294,11 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--folder", help="record: signoff sim output of the model bench")
     parser.add_argument("--corners", nargs="+", help="record: corners of that run")
+    parser.add_argument("--stamp", help="record: date and commit of that run")
     parser.add_argument("--doc", help="record: table to write")
     args = parser.parse_args(argv)
-    if args.command == "record" and not (args.folder and args.corners and args.doc):
-        parser.error("record needs --folder, --corners and --doc")
+    if args.command == "record" and not (args.folder and args.corners and args.stamp and args.doc):
+        parser.error("record needs --folder, --corners, --stamp and --doc")
     try:
         return {"params": command_params, "compare": command_compare,
                 "record": command_record}[args.command](args)
