@@ -193,3 +193,70 @@ rises, when WE or DIN moves. The energy of a zero adds the larger RBL of the
 15 schematic columns, and DOUT rises and falls have their own parameters from
 the output block run. The error is now 5.2% in low-power mode and 4.9% in
 fast mode (model bench at tt, block runs and transistor reads of one run).
+
+12 Model access on the latch's path, and its DOUT hold
+-------------------------------------------------------
+
+At every corner LAT_EN opens after RBL has reached the latch trip, so the
+read access is set by LAT_EN and not by the bitline. The first model added
+the RBL fall to an output term measured from the trip on a replayed LAT_EN,
+so that term held the wait for LAT_EN and the 3.4% and 0.4% agreement
+re-ran the transistors' own path. The replayed LAT_EN was timed after the
+column's two local inverters and driven into the column's LAT_EN port,
+which passed it through them again. DOUT hold was never compared, and at ff
+the model held DOUT for 0.815 ns against 0.787 ns on the transistors, which
+would hide a hold violation.
+
+Fix: the access is the clock path from RCLK to PRE_B at the spine, plus the
+later of the word line and RBL fall to the trip and of LAT_EN at the spine,
+plus the latch and DOUT driver into 10 fF timed from that later event. The
+clock path block times LAT_EN at the spine. The output block opens the latch
+once RBL has settled to time it from LAT_EN, and before the word line to
+time it from RBL at the trip, with the LAT_EN edge of the spine. Every block
+run scales its wire estimates by the corner's wire parameter, as the macro's
+wire loads do. The model prints which path sets each mode's access. The
+hold term is the earliest RCLK to DOUT leaving its old word, and the model
+bench compares it with the transistors (rows model_hold_error_fast_pct and
+model_hold_error_lp_pct).
+
+The hold term took three attempts, each with the model bench
+(``signoff sim signoff/brulat.toml model``), the first two on the working
+tree after commit e248c73 and the third at commit 37c0cbc, as the following
+table gives.
+
+=======  ==============================================  =========  ====================  ====================
+Attempt  Hold term                                       Corner     Fast, model / macro   Low power, model / macro
+=======  ==============================================  =========  ====================  ====================
+1        output block on the drawn column alone          tt         1.135 / 1.065 ns      2.141 / 2.095 ns
+2        drawn and schematic columns, faster of the two  tt         1.059 / 1.065 ns      2.061 / 2.095 ns
+2        drawn and schematic columns, faster of the two  ff         0.792 / 0.785 ns      1.510 / 1.510 ns
+3        also a probe column I/O on the real spine       all        see doc/model_hold.rst
+=======  ==============================================  =========  ====================  ====================
+
+In the first attempt the model held DOUT 70 ps too long in fast mode. The
+drawn column's extracted I/O is 60 to 75 ps slower than the 15 schematic
+ones, and a schematic bit leaves first on the transistors. The second
+attempt reads a schematic column beside the drawn one in the output block
+and takes the faster, but at ff it was still 7 ps long in fast mode. The
+spine edge is replayed there as a ramp, and the transistors' earliest bit
+moves by 8 to 14 ps from one read cycle to the next. The third attempt adds
+a probe to the clock path block: one of its 16 column I/Os, on a supply of
+its own, has its RBL driven to a zero or a one just after each edge, so its
+DOUT leaves the old word as the real spine opens the latch. The hold term
+is the shorter of the probe and the spine-plus-output-block sum, which gave
+0.783 ns at ff in fast mode against 0.785 ns on the transistors of the
+second attempt's run.
+
+The parameter files of commit 37c0cbc (``make model-params``) give the
+following wait of LAT_EN after the word line and RBL fall have reached the
+trip, so LAT_EN sets the access at every corner.
+
+======  ===============  ====================
+Corner  Fast mode (ps)   Low-power mode (ps)
+======  ===============  ====================
+tt      59               105
+ss      39               73
+ff      57               90
+fs      56               54
+sf      64               126
+======  ===============  ====================
