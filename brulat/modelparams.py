@@ -16,17 +16,23 @@ NS = 1e-9
 
 # Input timing rules of the model and the datasheet, ns. The setup figures
 # round up the bisection record (doc/input_timing.rst), which searched setup
-# at ss and hold at ff. Holds are set instead by the rows that bound them at
-# every corner: the read address latch closes within 0.065 ns of the RCLK
-# pin, and WWL falls under 0.4 V within 0.229 ns of the WCLK pin falling
-# (0.25 ns budget). The WCLK lead is the 0.2 ns that the same-address rows
+# at ss and hold at ff, RA in both directions. The RA hold is the 0.10 ns
+# that the ra_window rows move RA after the edge at every corner, and the
+# write hold is bounded by WWL falling under 0.4 V within 0.25 ns of the WCLK
+# pin at every corner. The WCLK lead is the 0.2 ns that the same-address rows
 # hold at every corner; the record found 0.95 ns at ff and more at ss.
-INPUT_RULES = {"T_RA_SETUP": 0.1, "T_RA_HOLD": 0.1, "T_W_SETUP": 0.0, "T_W_HOLD": 0.25,
+INPUT_RULES = {"T_RA_SETUP": 0.15, "T_RA_HOLD": 0.1, "T_W_SETUP": 0.0, "T_W_HOLD": 0.25,
                "T_WCLK_LEAD": 0.2}
-RECORD_FIGURES = {"T_RA_SETUP": ["ra_setup"], "T_RA_HOLD": ["ra_hold"],
+RECORD_FIGURES = {"T_RA_SETUP": ["ra_setup_rise", "ra_setup_fall"],
+                  "T_RA_HOLD": ["ra_hold_rise", "ra_hold_fall"],
                   "T_W_SETUP": ["wa_setup", "we_setup", "din_setup"],
                   "T_W_HOLD": ["wa_hold", "we_hold", "din_hold"]}
 INPUT_RECORD = blocks.ROOT / "doc" / "input_timing.csv"
+
+# The earliest DOUT bit of the macro moves 8 to 14 ps between read cycles of
+# the same corner, which one block run can't see, so the model's hold is
+# taken this much below the fastest block path to stay under the transistors.
+HOLD_GUARD_NS = 0.02
 
 
 # ------------------------------------------------------------------------
@@ -251,7 +257,7 @@ def mode_parameters(folder, header, netlist, mode, supply, jobs=1):
     # the shorter of the probe on the real spine and the sum of the spine
     # and the output block, so that the hold is the fastest path seen
     found["t_hold_sum"] = found["t_latch_early"] + found["t_open"]
-    found["t_hold"] = min(found["t_hold_spine"], found["t_hold_sum"])
+    found["t_hold"] = min(found["t_hold_spine"], found["t_hold_sum"]) - HOLD_GUARD_NS
     found["t_wait"] = found["t_latch"] - (found["t_p"] + found["t_driver"] + found["t_bitline"])
     found["i_leak"] = found["i_read_side"] + found["i_write_side"] + 256 * found["i_cell"]
     return found

@@ -11,8 +11,8 @@ set period          10.0
 # hold after RCLK rises, RA against RCLK rising, WA, WE and DIN set up to
 # WCLK rising and held past WCLK falling.
 set dout_valid      1.85
-set dout_hold       0.75
-set ra_setup        0.1
+set dout_hold       0.74
+set ra_setup        0.15
 set ra_hold         0.1
 set write_setup     0.0
 set write_hold      0.25
