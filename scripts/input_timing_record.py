@@ -101,7 +101,7 @@ def git(*words):
     return done.stdout.strip()
 
 
-def run_job(job, cores):
+def run_job(job, cores, commit, dirty):
     # The bench's python3 must be this one, and every job shares the same
     # ngspice slots.
     environment = dict(os.environ)
@@ -109,11 +109,14 @@ def run_job(job, cores):
                            + environment.get("PATH", ""))
     environment["INPUT_TIMING_SLOTS"] = str(ROOT / OUT / "slots")
     environment["INPUT_TIMING_CORES"] = str(cores)
+    begun = stamp()
     start = time.monotonic()
     with open(ROOT / OUT / f"{job.name}.log", "w") as stream:
         done = subprocess.run(job.command(), cwd=ROOT, stdout=stream,
                               stderr=subprocess.STDOUT, env=environment)
-    return done.returncode, time.monotonic() - start
+    return {"commit": commit, "dirty": dirty, "cores": cores,
+            "command": shlex.join(job.command()), "start": begun, "end": stamp(),
+            "seconds": round(time.monotonic() - start), "status": done.returncode}
 
 
 def stamp():
@@ -121,19 +124,19 @@ def stamp():
 
 
 def run_all(cores, jobs=JOBS, summary="run.json"):
+    """Run the jobs side by side and record each one under its name in the
+    summary, keeping the entries of jobs that were not run this time."""
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
-    info = {"commit": git("rev-parse", "--short", "HEAD"),
-            "dirty": len(git("status", "--porcelain",
-                             "--untracked-files=no").splitlines()),
-            "start": stamp(), "cores": cores,
-            "commands": [shlex.join(job.command()) for job in jobs]}
+    commit = git("rev-parse", "--short", "HEAD")
+    dirty = len(git("status", "--porcelain", "--untracked-files=no").splitlines())
+    path = ROOT / OUT / summary
+    info = json.loads(path.read_text()) if path.exists() else {"jobs": {}}
     with ThreadPoolExecutor(len(jobs)) as pool:
-        results = list(pool.map(lambda job: run_job(job, cores), jobs))
-    info["end"] = stamp()
-    info["jobs"] = {job.name: {"status": code, "seconds": round(seconds)}
-                    for job, (code, seconds) in zip(jobs, results)}
-    (ROOT / OUT / summary).write_text(json.dumps(info, indent=1) + "\n")
-    return all(code == 0 for code, _ in results)
+        results = list(pool.map(lambda job: run_job(job, cores, commit, dirty), jobs))
+    for job, result in zip(jobs, results):
+        info["jobs"][job.name] = result
+    path.write_text(json.dumps(info, indent=1) + "\n")
+    return all(result["status"] == 0 for result in results)
 
 
 # ------------------------------------------------------------------------
@@ -421,15 +424,18 @@ def main(argv=None):
                         help="write the record from the runs already in build/timing")
     parser.add_argument("--ra", action="store_true",
                         help="run only the RA jobs of both directions, then the record")
+    parser.add_argument("--mode", choices=sorted(MODE_TITLES),
+                        help="run only the jobs of this mode")
     args = parser.parse_args(argv)
     if args.cores < 1:
         parser.error("--cores must be at least 1")
 
     passed = True
-    if args.ra and not args.doc_only:
-        passed = run_all(args.cores, RA_JOBS, "run_ra.json")
-    elif not args.doc_only:
-        passed = run_all(args.cores)
+    jobs = RA_JOBS if args.ra else JOBS
+    if args.mode:
+        jobs = [job for job in jobs if job.mode == args.mode]
+    if not args.doc_only:
+        passed = run_all(args.cores, jobs, "run_ra.json" if args.ra else "run.json")
     write_record(rewrite=args.doc_only)
     if not passed:
         print("input_timing_record: a job failed, see build/timing/*.log",
