@@ -101,7 +101,7 @@ def git(*words):
     return done.stdout.strip()
 
 
-def run_job(job, cores):
+def run_job(job, cores, commit, dirty):
     # The bench's python3 must be this one, and every job shares the same
     # ngspice slots.
     environment = dict(os.environ)
@@ -109,11 +109,14 @@ def run_job(job, cores):
                            + environment.get("PATH", ""))
     environment["INPUT_TIMING_SLOTS"] = str(ROOT / OUT / "slots")
     environment["INPUT_TIMING_CORES"] = str(cores)
+    begun = stamp()
     start = time.monotonic()
     with open(ROOT / OUT / f"{job.name}.log", "w") as stream:
         done = subprocess.run(job.command(), cwd=ROOT, stdout=stream,
                               stderr=subprocess.STDOUT, env=environment)
-    return done.returncode, time.monotonic() - start
+    return {"commit": commit, "dirty": dirty, "cores": cores,
+            "command": shlex.join(job.command()), "start": begun, "end": stamp(),
+            "seconds": round(time.monotonic() - start), "status": done.returncode}
 
 
 def stamp():
@@ -121,47 +124,68 @@ def stamp():
 
 
 def run_all(cores, jobs=JOBS, summary="run.json"):
+    """Run the jobs side by side and record each one under its name in the
+    summary, keeping the entries of jobs that were not run this time."""
     (ROOT / OUT).mkdir(parents=True, exist_ok=True)
-    info = {"commit": git("rev-parse", "--short", "HEAD"),
-            "dirty": len(git("status", "--porcelain",
-                             "--untracked-files=no").splitlines()),
-            "start": stamp(), "cores": cores,
-            "commands": [shlex.join(job.command()) for job in jobs]}
+    commit = git("rev-parse", "--short", "HEAD")
+    dirty = len(git("status", "--porcelain", "--untracked-files=no").splitlines())
+    path = ROOT / OUT / summary
+    info = json.loads(path.read_text()) if path.exists() else {"jobs": {}}
     with ThreadPoolExecutor(len(jobs)) as pool:
-        results = list(pool.map(lambda job: run_job(job, cores), jobs))
-    info["end"] = stamp()
-    info["jobs"] = {job.name: {"status": code, "seconds": round(seconds)}
-                    for job, (code, seconds) in zip(jobs, results)}
-    (ROOT / OUT / summary).write_text(json.dumps(info, indent=1) + "\n")
-    return all(code == 0 for code, _ in results)
+        results = list(pool.map(lambda job: run_job(job, cores, commit, dirty), jobs))
+    for job, result in zip(jobs, results):
+        info["jobs"][job.name] = result
+    path.write_text(json.dumps(info, indent=1) + "\n")
+    return all(result["status"] == 0 for result in results)
 
 
 # ------------------------------------------------------------------------
 # Records
 # ------------------------------------------------------------------------
 
-def load(job):
-    found = sorted((ROOT / OUT / job.name / "spec" / job.bench).glob("*/input_timing.json"))
+def load(job, out=OUT):
+    found = sorted((ROOT / out / job.name / "spec" / job.bench).glob("*/input_timing.json"))
     if len(found) != 1:
         raise SystemExit(f"input_timing_record: {len(found)} records of "
-                         f"{job.bench} under {OUT / job.name}, expected one")
+                         f"{job.bench} under {out / job.name}, expected one")
     return json.loads(found[0].read_text())
+
+
+def load_summary(path, jobs):
+    """The run summary's entry of every job, each of which must have exited
+    cleanly."""
+    if not path.exists():
+        raise SystemExit(f"input_timing_record: no run summary {path}")
+    entries = json.loads(path.read_text())["jobs"]
+    for job in jobs:
+        if job.name not in entries:
+            raise SystemExit(f"input_timing_record: {path} has no entry of {job.name}")
+        if entries[job.name]["status"] != 0:
+            raise SystemExit(f"input_timing_record: {job.name} exited with "
+                             f"{entries[job.name]['status']}")
+    return entries
 
 
 def number(value):
     return "" if value is None else f"{value:.2f}"
 
 
-def result_text(item):
-    if item["outcome"] == "found":
-        return f"{item['last_pass_ns']:.2f} ns"
-    if item["outcome"] == "passes_range":
+def result_text(row):
+    if row["outcome"] == "found":
+        return f"{float(row['last_pass_ns']):.2f} ns"
+    if row["outcome"] == "passes_range":
         return "passes at the end of the range"
     return "fails at the safe end of the range"
 
 
-def rows_of(records, info):
-    """One row a figure and job, then the least WCLK lead of each mode."""
+def sort_rows(rows):
+    rows.sort(key=lambda row: (row["mode"] != "fast", ORDER.index(row["figure"]),
+                               row["corner"] != "ss"))
+    return rows
+
+
+def rows_of(records, entries):
+    """One row a figure and job."""
     rows = []
     for job, record in records:
         for item in record["figures"]:
@@ -175,9 +199,69 @@ def rows_of(records, info):
                          "first_fail_ns": number(item.get("first_fail_ns")),
                          "range_low_ns": number(item["low_ns"]),
                          "range_high_ns": number(item["high_ns"]),
-                         "commit": info["commit"], "date": info["end"],
-                         "item": item, "job": job})
-    rows.sort(key=lambda row: (row["mode"] != "fast", ORDER.index(row["figure"])))
+                         "commit": entries[job.name]["commit"],
+                         "date": entries[job.name]["end"]})
+    return sort_rows(rows)
+
+
+def is_ra(figure):
+    return figure.startswith("ra_")
+
+
+def write_figures_expected():
+    """(figure, mode, corner) of every write-input row of the setup and
+    hold jobs."""
+    return {(item.name, job.mode, job.corner) for job in JOBS
+            for item in TABLES[job.kind][1] if not is_ra(item.name)}
+
+
+OUTCOMES = ("found", "passes_range", "fails_safe_end")
+
+
+def earlier_rows(path):
+    """The write-input rows of a committed record, checked complete."""
+    if not path.exists():
+        raise SystemExit(f"input_timing_record: no earlier record {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# Generated by"):
+        raise SystemExit(f"input_timing_record: {path} does not open with its generator line")
+    table = list(csv.reader(lines[1:]))
+    if not table or table[0] != COLUMNS:
+        raise SystemExit(f"input_timing_record: {path} has columns "
+                         f"{table[0] if table else None}, expected {COLUMNS}")
+
+    rows = []
+    for number_, fields in enumerate(table[1:], start=3):
+        if len(fields) != len(COLUMNS):
+            raise SystemExit(f"input_timing_record: {path} line {number_} has "
+                             f"{len(fields)} fields")
+        row = dict(zip(COLUMNS, fields))
+        if row["figure"] not in FIGURES or row["mode"] not in MODE_TITLES \
+                or row["outcome"] not in OUTCOMES:
+            raise SystemExit(f"input_timing_record: {path} line {number_} is not understood")
+        try:
+            for column in ("vdd_v", "temp_c", "range_low_ns", "range_high_ns"):
+                float(row[column])
+            for column in ("value_ns", "last_pass_ns", "first_fail_ns"):
+                if row[column]:
+                    float(row[column])
+        except ValueError:
+            raise SystemExit(f"input_timing_record: {path} line {number_} has a "
+                             "value that is not a number") from None
+        if row["outcome"] == "found" and not row["last_pass_ns"]:
+            raise SystemExit(f"input_timing_record: {path} line {number_} is found "
+                             "with no last pass")
+        if not is_ra(row["figure"]):
+            rows.append(row)
+
+    keys = [(row["figure"], row["mode"], row["corner"]) for row in rows]
+    expected = write_figures_expected()
+    if len(keys) != len(set(keys)) or set(keys) != expected:
+        missing = sorted(expected - set(keys))
+        extra = sorted(set(keys) - expected)
+        raise SystemExit(f"input_timing_record: {path} write rows do not match the "
+                         f"setup and hold jobs (missing {missing}, unexpected "
+                         f"{extra}, {len(keys) - len(set(keys))} repeated)")
     return rows
 
 
@@ -194,10 +278,11 @@ def least_lead(rows, mode):
     return f"{float(worst['last_pass_ns']):.2f} ns ({worst['corner']})"
 
 
-def write_csv(rows):
-    with open(ROOT / CSV, "w", newline="") as stream:
-        stream.write("# Generated by scripts/input_timing_record.py from the runs "
-                     "under build/timing. Do not edit.\n")
+def write_csv(rows, path):
+    with open(path, "w", newline="") as stream:
+        stream.write("# Generated by scripts/input_timing_record.py from the RA runs "
+                     "under build/timing and the write-input rows of its earlier "
+                     "record. Do not edit.\n")
         writer = csv.writer(stream)
         writer.writerow(COLUMNS)
         for row in rows:
@@ -222,10 +307,17 @@ def ranges():
     return found
 
 
-def write_doc(rows, records, info, ra=None):
+def job_label(job):
+    return f"{MODE_TITLES[job.mode]} {job.corner}"
+
+
+def write_doc(rows, ra_records, entries, path, fresh=False):
     span = ranges()
-    lines = [".. Generated by scripts/input_timing_record.py from the runs under "
-             "build/timing. Do not edit.", "", title("Brulat input timing")]
+    write_rows = [row for row in rows if not is_ra(row["figure"])]
+    write_runs = sorted({(row["commit"], row["date"]) for row in write_rows})
+    lines = [".. Generated by scripts/input_timing_record.py from the RA runs under "
+             "build/timing and the write-input rows of its earlier record. "
+             "Do not edit.", "", title("Brulat input timing")]
 
     lines += ["The read address latch captures RA as RCLK rises, and the static "
               "write decoder passes WA, WE and DIN to the word line and bitlines "
@@ -234,23 +326,22 @@ def write_doc(rows, records, info, ra=None):
               "transistors with column 15 extracted from its drawn layout "
               "(capacitance only) and the other 15 columns from the schematic "
               "with estimated wire loads. No figure comes from the model.", "",
-              "Setup is taken at ss, 0 C and the low end of the mode's supply, "
-              "hold at ff, 70 C and the high end, and the WCLK lead at both. "
-              "Both modes run from the corner's supply, the low-power mode with "
-              "SPEED low. A positive setup is a time before the clock edge by "
-              "which the input must be stable, and a negative one means the "
-              "input may still change after the edge. A positive hold is a time "
-              "after the edge for which the input must stay, and a negative one "
-              "means it may change before the edge. Every figure is the last "
-              "passing value of a bisection, which ends with a failing value "
-              f"{RESOLUTION_NS * 1000:.0f} ps away.", ""]
-    if ra:
-        lines[-2] += (" RA is searched apart, with its bits rising and with them "
-                      "falling, for setup and for hold at both ss and ff, and "
-                      "those runs replace the RA figures of the setup and hold jobs.")
+              "RA setup and hold are taken with all four RA bits rising and with "
+              "them falling, each at both ss, 0 C and the low end of the mode's "
+              "supply and ff, 70 C and the high end. The write inputs' setup is "
+              "taken at the slow end, their hold at the fast end, and the WCLK "
+              "lead at both. Both modes run from the corner's supply, the "
+              "low-power mode with SPEED low. A positive setup is a time before "
+              "the clock edge by which the input must be stable, and a negative "
+              "one means the input may still change after the edge. A positive "
+              "hold is a time after the edge for which the input must stay, and "
+              "a negative one means it may change before the edge. Every figure "
+              "is the last passing value of a bisection, which ends with a "
+              f"failing value {RESOLUTION_NS * 1000:.0f} ps away.", ""]
 
     # figures
-    lines += [title("Figures", 1), "The figures of both modes are listed below. "
+    lines += [title("Figures", 1), "The figures of both modes are listed below "
+              "with the commit of the run that gave each. "
               "A range that holds no failure gives no figure, and the table "
               "says so. Such an input passes at the unsafe end of its range, so its "
               f"setup is no more than {span['setup'][0]:g} ns, its hold no more "
@@ -258,12 +349,12 @@ def write_doc(rows, records, info, ra=None):
               f"{span['lead'][1]:g} ns, and the true value lies outside the range "
               "searched.", ""]
     table = [["Figure", "Mode", "Against", "Corner", "Supply (V)", "Temp (C)",
-              "Result", "Last pass (ns)", "First fail (ns)"]]
+              "Result", "Last pass (ns)", "First fail (ns)", "Commit"]]
     for row in rows:
         table.append([FIGURES[row["figure"]][0], MODE_TITLES[row["mode"]],
                       row["against"], row["corner"], row["vdd_v"], row["temp_c"],
-                      result_text(row["item"]), row["last_pass_ns"],
-                      row["first_fail_ns"]])
+                      result_text(row), row["last_pass_ns"],
+                      row["first_fail_ns"], row["commit"]])
     lines += [rst_table(table)]
 
     lead_rows = [["Mode", "Least WCLK lead over ss and ff"]]
@@ -300,17 +391,19 @@ def write_doc(rows, records, info, ra=None):
 
     # method
     lines += [title("Method", 3),
-              "Each job simulates one deck a step. The deck writes words 0 and 1 with "
-              "0x0000 and 0xFFFF for the timed reads, then gives every input its own "
-              "cycle, so all the searches of a job advance together. Setup moves the "
-              "input from its previous value to the new one the stated time before the "
-              "edge, and hold moves it to the next cycle's value the stated time after "
-              "the edge, where the next cycle has WE low. A setup move comes later "
-              "than the normal launch and a hold move earlier, so every other input "
-              "of the move's cycle stays at its normal launch.", "",
-              *([f"The RA decks write words 0 and 15 instead, and move all four RA "
-                 "bits together from one word to the other, so each figure times "
-                 "every bit in one direction.", ""] if ra else []),
+              "Each job simulates one deck a step. The deck of a write-input job "
+              "writes words 0 and 1 with 0x0000 and 0xFFFF for the timed reads, "
+              "then gives every input its own cycle, so all the searches of a job "
+              "advance together. Setup moves the input from its previous value to "
+              "the new one the stated time before the edge, and hold moves it to "
+              "the next cycle's value the stated time after the edge, where the "
+              "next cycle has WE low. A setup move comes later than the normal "
+              "launch and a hold move earlier, so every other input of the move's "
+              "cycle stays at its normal launch.", "",
+              "The RA decks write words 0 and 15 instead, and move all four RA "
+              "bits together from one word to the other, so each figure times "
+              "every bit in one direction. One RA job searches setup and hold in "
+              "both directions at one corner.", "",
               "The first step of each job runs three decks side by side: every input "
               "at its normal launch (the reference, whose timed reads set the access "
               "bounds and must all pass), every input at the safe end of its range, "
@@ -325,88 +418,94 @@ def write_doc(rows, records, info, ra=None):
               "models, cells and extracted edge column.", ""]
 
     # runs
-    lines += [title("Runs", 4),
-              f"The record was made by ``make input-timing`` at commit {info['commit']}"
-              + (f" with {info['dirty']} tracked files changed" if info["dirty"] else "")
-              + f", from {info['start']} to {info['end']}, with at most "
-              f"{info['cores']} ngspice runs at once, each one thread and shared by "
-              "the four jobs.", ""]
-    if info.get("rewritten"):
-        lines[-2] += (" The text was written again from the same runs by "
-                      f"``make input-timing-doc`` at commit {info['rewritten']}.")
-    lines[-2] += " Each job ran the following command."
-    run_rows = [["Job", "Command", "Decks", "Wall time (min)", "Exit status"]]
-    for job, record in records:
-        state = info["jobs"][job.name]
-        run_rows.append([job.name.replace("_", " "), " ".join(job.command()),
-                         str(record["runs"]), f"{state['seconds'] / 60:.0f}",
-                         str(state["status"])])
-    lines += [rst_table(run_rows)]
+    earlier = " and ".join(f"commit {commit} (ended {date})" for commit, date in write_runs)
+    if fresh:
+        carried = ("The WA, WE, DIN and WCLK lead figures come from the run of "
+                   f"``make input-timing`` at {earlier}, whose RA figures are "
+                   "replaced by the runs below. Their search steps are in the "
+                   "job records under build/timing and are not repeated here.")
+    else:
+        carried = ("The WA, WE, DIN and WCLK lead figures come from the earlier run "
+                   f"of ``make input-timing`` at {earlier}, and are carried over "
+                   "from doc/input_timing.csv as that run recorded them. The read "
+                   "address latch has changed since, but the write path has not, "
+                   "so they were not run again. Their search steps and reference "
+                   "access times are given in the record of that commit and are "
+                   "not repeated here. The RA figures of that run were taken in "
+                   "one direction only and are replaced by the runs below.")
+    lines += [title("Runs", 4), carried, "",
+              "Each RA job is one signoff command, given below with the commit it "
+              "ran at, its times and the number of ngspice runs at once (each one "
+              "thread) shared by the jobs that ran together.", ""]
+    run_rows = [["Job", "Commit", "Start", "End", "Wall time (min)", "ngspice runs",
+                 "Decks", "Exit status"]]
+    command_rows = [["Job", "Command"]]
+    for job, record in ra_records:
+        entry = entries[job.name]
+        commit = entry["commit"] + (f" with {entry['dirty']} tracked files changed"
+                                    if entry.get("dirty") else "")
+        run_rows.append([job_label(job), commit, entry["start"], entry["end"],
+                         f"{entry['seconds'] / 60:.0f}", str(entry["cores"]),
+                         str(record["runs"]), str(entry["status"])])
+        command_rows.append([job_label(job), entry["command"]])
+    lines += [rst_table(run_rows), "The commands were the following.", "",
+              rst_table(command_rows)]
 
     access_rows = [["Job", "Cycle", "Reference access (ns)"]]
-    for job, record in records:
+    for job, record in ra_records:
         for cycle, access in sorted(record["reference_access_ns"].items(),
                                     key=lambda pair: int(pair[0])):
-            access_rows.append([job.name.replace("_", " "), cycle, f"{access:.3f}"])
-    lines += ["The reference runs gave the following access times of the timed reads.",
-              "", rst_table(access_rows)]
+            access_rows.append([job_label(job), cycle, f"{access:.3f}"])
+    lines += ["The RA reference runs gave the following access times of the "
+              "timed reads.", "", rst_table(access_rows)]
 
-    if ra:
-        ra_records, ra_info = ra
-        lines += [f"The RA record was made by ``make input-timing-ra`` at commit "
-                  f"{ra_info['commit']}"
-                  + (f" with {ra_info['dirty']} tracked files changed" if ra_info["dirty"] else "")
-                  + f", from {ra_info['start']} to {ra_info['end']}, with at most "
-                  f"{ra_info['cores']} ngspice runs at once. Each job ran the following "
-                  "command.", ""]
-        run_rows = [["Job", "Command", "Decks", "Wall time (min)", "Exit status"]]
-        access_rows = [["Job", "Cycle", "Reference access (ns)"]]
-        for job, record in ra_records:
-            state = ra_info["jobs"][job.name]
-            run_rows.append([job.name.replace("_", " "), " ".join(job.command()),
-                             str(record["runs"]), f"{state['seconds'] / 60:.0f}",
-                             str(state["status"])])
-            for cycle, access in sorted(record["reference_access_ns"].items(),
-                                        key=lambda pair: int(pair[0])):
-                access_rows.append([job.name.replace("_", " "), cycle, f"{access:.3f}"])
-        lines += [rst_table(run_rows), "The RA reference runs gave the following "
-                  "access times.", "", rst_table(access_rows)]
-
-        # every RA search, with each value tried and its verdict
-        search_rows = [["Job", "Figure", "Value (ns)", "Verdict"]]
-        for job, record in ra_records:
-            for item in record["figures"]:
-                for probe in item["runs"]:
-                    search_rows.append([job.name.replace("_", " "),
-                                        FIGURES[item["name"]][0],
-                                        f"{probe['value_ns']:+.2f}",
-                                        "pass" if probe["passed"] else "fail"])
-        lines += ["Every value that the RA searches tried is listed below in the "
-                  "order in which it was run.", "", rst_table(search_rows)]
-    (ROOT / DOC).write_text("\n".join(lines))
+    # every RA search, failures and range ends included
+    search_rows = [["Job", "Figure", "Outcome", "Value (ns)", "Verdict", "First fault"]]
+    for job, record in ra_records:
+        for item in record["figures"]:
+            if not item["runs"]:
+                raise SystemExit(f"input_timing_record: {job.name} {item['name']} "
+                                 "has no search steps")
+            for probe in item["runs"]:
+                fault = probe["faults"][0] if probe["faults"] else ""
+                if len(probe["faults"]) > 1:
+                    fault += f" (and {len(probe['faults']) - 1} more)"
+                search_rows.append([job_label(job), FIGURES[item["name"]][0],
+                                    item["outcome"].replace("_", " "),
+                                    f"{probe['value_ns']:+.2f}",
+                                    "pass" if probe["passed"] else "fail", fault])
+    lines += ["Every value that the RA searches tried is listed below in the "
+              "order in which it was run, the range ends first.", "",
+              rst_table(search_rows)]
+    path.write_text("\n".join(lines))
 
 
-def write_record(rewrite=False):
-    info = json.loads((ROOT / OUT / "run.json").read_text())
-    if rewrite:
-        commit = git("rev-parse", "--short", "HEAD")
-        dirty = len(git("status", "--porcelain", "--untracked-files=no").splitlines())
-        info["rewritten"] = commit + (f" with {dirty} tracked files changed" if dirty else "")
-    records = [(job, load(job)) for job in JOBS]
-    rows = rows_of(records, info)
+def write_record(out=OUT, doc=DOC, table=CSV, fresh=False):
+    """The record of the RA jobs in both directions and the write-input rows,
+    carried over from the committed table unless the setup and hold jobs
+    were just run."""
+    entries = load_summary(ROOT / out / "run_ra.json", RA_JOBS)
+    ra_records = [(job, load(job, out)) for job in RA_JOBS]
+    for job, record in ra_records:
+        if (record["mode"], record["corner"]) != (job.mode, job.corner) \
+                or abs(record["vdd"] - job.vdd) > 1e-9 or abs(record["temp"] - job.temp) > 1e-9:
+            raise SystemExit(f"input_timing_record: {job.name} record is of "
+                             f"{record['mode']} {record['corner']} {record['vdd']} V "
+                             f"{record['temp']} C")
+        names = sorted(item["name"] for item in record["figures"])
+        if names != sorted(item.name for item in TABLES["ra"][1]):
+            raise SystemExit(f"input_timing_record: {job.name} has figures {names}")
 
-    # the RA jobs, once run, give the RA figures of both directions
-    ra = None
-    ra_summary = ROOT / OUT / "run_ra.json"
-    if ra_summary.exists():
-        ra_info = json.loads(ra_summary.read_text())
-        ra_records = [(job, load(job)) for job in RA_JOBS]
-        rows = [row for row in rows if row["figure"] not in ("ra_setup", "ra_hold")]
-        rows += rows_of(ra_records, ra_info)
-        rows.sort(key=lambda row: (row["mode"] != "fast", ORDER.index(row["figure"])))
-        ra = (ra_records, ra_info)
-    write_csv(rows)
-    write_doc(rows, records, info, ra)
+    if fresh:
+        write_entries = load_summary(ROOT / out / "run.json", JOBS)
+        write_rows = [row for row in rows_of([(job, load(job, out)) for job in JOBS],
+                                             write_entries)
+                      if not is_ra(row["figure"])]
+    else:
+        write_rows = earlier_rows(ROOT / table)
+    rows = sort_rows(write_rows + rows_of(ra_records, entries))
+    write_csv(rows, ROOT / table)
+    write_doc(rows, ra_records, entries, ROOT / doc, fresh)
 
 
 # ------------------------------------------------------------------------
@@ -418,19 +517,22 @@ def main(argv=None):
     parser.add_argument("--cores", type=int, default=3,
                         help="ngspice runs at once over every job, each one thread")
     parser.add_argument("--doc-only", action="store_true",
-                        help="write the record from the runs already in build/timing")
+                        help="write the record from the RA runs already in build/timing")
     parser.add_argument("--ra", action="store_true",
                         help="run only the RA jobs of both directions, then the record")
+    parser.add_argument("--mode", choices=sorted(MODE_TITLES),
+                        help="run only the jobs of this mode")
     args = parser.parse_args(argv)
     if args.cores < 1:
         parser.error("--cores must be at least 1")
 
     passed = True
-    if args.ra and not args.doc_only:
-        passed = run_all(args.cores, RA_JOBS, "run_ra.json")
-    elif not args.doc_only:
-        passed = run_all(args.cores)
-    write_record(rewrite=args.doc_only)
+    jobs = RA_JOBS if args.ra else JOBS
+    if args.mode:
+        jobs = [job for job in jobs if job.mode == args.mode]
+    if not args.doc_only:
+        passed = run_all(args.cores, jobs, "run_ra.json" if args.ra else "run.json")
+    write_record(fresh=not args.ra and not args.doc_only)
     if not passed:
         print("input_timing_record: a job failed, see build/timing/*.log",
               file=sys.stderr)
