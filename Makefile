@@ -130,6 +130,7 @@ plots: plots-venv layout
 # ------------------------------------------------------------------------
 MODEL_OUT     := build/model
 MODEL_CORNERS := tt ss ff fs sf
+MODEL_JOBS    ?= 1
 MODEL_HELD    := $(foreach corner,$(MODEL_CORNERS),$(if $(wildcard model/params/$(corner)/brulat_params.svh),$(corner)))
 
 # The model against the transistors at the typical corner, as CI runs it
@@ -138,9 +139,9 @@ model: venv layout
 
 # Parameter files of every corner from the block runs, committed under
 # model/params/CORNER so that the model reads any of them. Each bench run
-# starts two ngspice runs, so one bench runs at a time.
+# starts two ngspice runs, so MODEL_JOBS = 1 runs one bench at a time.
 model-params: venv layout
-	signoff sim $(CONFIG) model_params --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j 1 \
+	signoff sim $(CONFIG) model_params --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j $(MODEL_JOBS) \
 	    --out $(MODEL_OUT)/params
 	@for corner in $(MODEL_CORNERS); do \
 	    mkdir -p model/params/$$corner; \
@@ -155,7 +156,7 @@ model-hold: venv layout
 	@{ echo "date   $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	   echo "commit $$(git rev-parse HEAD)"; \
 	   echo "dirty  $$(git status --porcelain --untracked-files=no | wc -l)"; } > $(MODEL_OUT)/hold.run.txt
-	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_HELD)) -j 1 \
+	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_HELD)) -j $(MODEL_JOBS) \
 	    --out $(MODEL_OUT)/hold > $(MODEL_OUT)/hold.log 2>&1 \
 	    || echo "signoff sim exit status $$?" | tee -a $(MODEL_OUT)/hold.log
 	$(PYTHON) scripts/model_bench.py record --folder $(MODEL_OUT)/hold --corners $(MODEL_HELD) \
@@ -234,8 +235,8 @@ input-timing: venv layout
 input-timing-doc: venv
 	$(PYTHON) scripts/input_timing_record.py --doc-only
 
-# RA alone in both directions at ss and ff; the record keeps the write
-# inputs' figures from the runs of input-timing.
+# RA alone in both directions at ss and ff; the record takes the write
+# inputs' figures from the committed doc/input_timing.csv.
 input-timing-ra: venv layout
 	$(PYTHON) scripts/input_timing_record.py --ra --cores $(TIMING_CORES)
 

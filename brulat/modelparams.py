@@ -273,9 +273,10 @@ def input_rules(record=None):
         rows = list(csv.DictReader(line for line in stream if not line.startswith("#")))
     for rule, figures in RECORD_FIGURES.items():
         found = [row for row in rows if row.get("figure") in figures]
-        if len(found) != 2 * len(figures):
-            raise DataError(record, f"{rule}: {len(found)} rows of {', '.join(figures)}, expected "
-                                    f"{2 * len(figures)}")
+        for figure in figures:
+            for mode in ("fast", "lp"):
+                if not any(row["figure"] == figure and row.get("mode") == mode for row in found):
+                    raise DataError(record, f"{rule}: no row of {figure} in mode {mode}")
         for row in found:
             # a figure that passed the whole range needs no more than its end
             needed = float(row["last_pass_ns"])

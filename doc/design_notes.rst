@@ -420,3 +420,29 @@ ff      57               90
 fs      56               54
 sf      64               126
 ======  ===============  ====================
+
+The record of the third attempt at every corner (``make model-hold`` at
+commit 86b8d4d, before the address latch of note 12 was merged) still held
+DOUT 4 ps too long at sf in fast mode, 0.908 ns against 0.904 ns, and
+between 2 and 131 ps short elsewhere. The difference lies within the 8 to
+14 ps by which the transistors' earliest bit moves between read cycles,
+which one block run can't see. The model's hold is therefore taken 20 ps
+below the fastest block path (HOLD_GUARD_NS in brulat/modelparams.py). The
+record made again after the merge is doc/model_hold.rst.
+
+15 A planted fault inside the timing block that no row caught
+-------------------------------------------------------------
+
+The circuit fault that moves the model was moved from the top level into
+the timing block that the model characterises. The first choice drew only
+the second of the two long delay stages after the T_p mux as a minimum
+inverter. With it, read_fast at tt, 1.62 V, 0 C on the transistor macro
+with the extracted edge column read every word right, with a DOUT excursion
+of 0.62% of VDD and access 1.434 ns, so no row caught it. LAT_EN still
+opened after the read zero had pulled RBL to the trip.
+
+Fix: the planted fault draws both long stages as minimum inverters. The
+same run then gave a DOUT excursion of 59.0% of VDD, which dout_glitch_fast
+(at most 10%) catches. Both runs were ``signoff sim signoff/brulat.toml
+read_fast --corner tt --at vdd=1.62 --at temp=0`` on a patched copy of
+commit fe8edf4.

@@ -276,8 +276,8 @@ def test_input_rules_hold_against_the_record(tmp_path):
 
 
 def test_input_rule_shorter_than_a_measured_setup_fails(tmp_path):
-    path = record(tmp_path / "record.csv", ("ra_setup,fast,RCLK rising,ss,1.62,0,found,0.04,0.04,",
-                                            "ra_setup,fast,RCLK rising,ss,1.62,0,found,0.24,0.24,"))
+    path = record(tmp_path / "record.csv", ("ra_setup_fall,fast,RCLK rising,ss,1.62,0,found,0.08,0.08,",
+                                            "ra_setup_fall,fast,RCLK rising,ss,1.62,0,found,0.24,0.24,"))
     with pytest.raises(DataError):
         params.input_rules(path)
 
