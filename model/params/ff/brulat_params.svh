@@ -9,53 +9,53 @@ localparam real   TEMP_C             = 70.0;
 
 // fast mode
 localparam real VDD_FAST             = 1.9800;  // V
-localparam real T_CLOCK_FAST         = 0.206364;  // ns  RCLK pin to PRE_B at the spine
-localparam real T_P_FAST             = 0.226989;  // ns  PRE_B to RWL_EN, the non-overlap
-localparam real T_DRIVER_FAST        = 0.10072;  // ns  RWL_EN to the word line at half supply
+localparam real T_CLOCK_FAST         = 0.201234;  // ns  RCLK pin to PRE_B at the spine
+localparam real T_P_FAST             = 0.227681;  // ns  PRE_B to RWL_EN, the non-overlap
+localparam real T_DRIVER_FAST        = 0.100402;  // ns  RWL_EN to the word line at half supply
 localparam real C_RBL_FAST           = 18.5738;  // fF  RBL, the larger of the two column kinds
 localparam real V_TRIP_FAST          = 0.885293;  // V   RBL level that flips the output latch
 localparam real I_READ_FAST          = 228.442;  // uA  cell read current, averaged over the swing
-localparam real T_LATCH_FAST         = 0.473393;  // ns  PRE_B to LAT_EN, both at the spine
-localparam real T_OUT_LATCH_FAST     = 0.217965;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
-localparam real T_OUT_BITLINE_FAST   = 0.210491;  // ns  RBL at the trip to DOUT at half supply, latch open
-localparam real T_HOLD_FAST          = 0.783343;  // ns  RCLK pin to DOUT leaving its old word, earliest
-localparam real E_CLOCK_FAST         = 2.07455;  // pJ  read clocks and column I/O, one cycle
-localparam real E_ADDRESS_FAST       = 0.164645;  // pJ  each RA bit that changes
-localparam real E_ZERO_FAST          = 0.0838046;  // pJ  each stored zero read, RBL fall and recharge
-localparam real E_RISE_FAST          = 0.0841246;  // pJ  each DOUT bit that rises
-localparam real E_FALL_FAST          = 0.0378783;  // pJ  each DOUT bit that falls
+localparam real T_LATCH_FAST         = 0.472328;  // ns  PRE_B to LAT_EN, both at the spine
+localparam real T_OUT_LATCH_FAST     = 0.217802;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
+localparam real T_OUT_BITLINE_FAST   = 0.210493;  // ns  RBL at the trip to DOUT at half supply, latch open
+localparam real T_HOLD_FAST          = 0.758413;  // ns  RCLK pin to DOUT leaving its old word, earliest
+localparam real E_CLOCK_FAST         = 2.14796;  // pJ  read clocks and column I/O, one cycle
+localparam real E_ADDRESS_FAST       = 0.11216;  // pJ  each RA bit that changes
+localparam real E_ZERO_FAST          = 0.0838108;  // pJ  each stored zero read, RBL fall and recharge
+localparam real E_RISE_FAST          = 0.084299;  // pJ  each DOUT bit that rises
+localparam real E_FALL_FAST          = 0.0379157;  // pJ  each DOUT bit that falls
 localparam real E_WCLOCK_FAST        = 0.262303;  // pJ  WCLK and write decoder, one cycle
 localparam real E_WRITE_FAST         = 0.318135;  // pJ  enabled write, drivers and word line
 localparam real E_BITLINE_FAST       = 0.0929174;  // pJ  each write bitline that rises
-localparam real I_LEAK_FAST          = 0.268426;  // uA  whole macro, clocks stopped
+localparam real I_LEAK_FAST          = 0.269422;  // uA  whole macro, clocks stopped
 
 // low-power mode
 localparam real VDD_LP               = 1.6500;  // V
-localparam real T_CLOCK_LP           = 0.260053;  // ns  RCLK pin to PRE_B at the spine
-localparam real T_P_LP               = 0.760991;  // ns  PRE_B to RWL_EN, the non-overlap
-localparam real T_DRIVER_LP          = 0.153082;  // ns  RWL_EN to the word line at half supply
+localparam real T_CLOCK_LP           = 0.257099;  // ns  RCLK pin to PRE_B at the spine
+localparam real T_P_LP               = 0.776747;  // ns  PRE_B to RWL_EN, the non-overlap
+localparam real T_DRIVER_LP          = 0.149038;  // ns  RWL_EN to the word line at half supply
 localparam real C_RBL_LP             = 18.6349;  // fF  RBL, the larger of the two column kinds
 localparam real V_TRIP_LP            = 0.771705;  // V   RBL level that flips the output latch
 localparam real I_READ_LP            = 151.366;  // uA  cell read current, averaged over the swing
-localparam real T_LATCH_LP           = 1.11205;  // ns  PRE_B to LAT_EN, both at the spine
-localparam real T_OUT_LATCH_LP       = 0.299956;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
-localparam real T_OUT_BITLINE_LP     = 0.297141;  // ns  RBL at the trip to DOUT at half supply, latch open
-localparam real T_HOLD_LP            = 1.48845;  // ns  RCLK pin to DOUT leaving its old word, earliest
-localparam real E_CLOCK_LP           = 1.47719;  // pJ  read clocks and column I/O, one cycle
-localparam real E_ADDRESS_LP         = 0.104366;  // pJ  each RA bit that changes
-localparam real E_ZERO_LP            = 0.0580414;  // pJ  each stored zero read, RBL fall and recharge
-localparam real E_RISE_LP            = 0.057452;  // pJ  each DOUT bit that rises
-localparam real E_FALL_LP            = 0.0257715;  // pJ  each DOUT bit that falls
+localparam real T_LATCH_LP           = 1.12647;  // ns  PRE_B to LAT_EN, both at the spine
+localparam real T_OUT_LATCH_LP       = 0.299378;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
+localparam real T_OUT_BITLINE_LP     = 0.297163;  // ns  RBL at the trip to DOUT at half supply, latch open
+localparam real T_HOLD_LP            = 1.46512;  // ns  RCLK pin to DOUT leaving its old word, earliest
+localparam real E_CLOCK_LP           = 1.5292;  // pJ  read clocks and column I/O, one cycle
+localparam real E_ADDRESS_LP         = 0.0769982;  // pJ  each RA bit that changes
+localparam real E_ZERO_LP            = 0.0581089;  // pJ  each stored zero read, RBL fall and recharge
+localparam real E_RISE_LP            = 0.0575487;  // pJ  each DOUT bit that rises
+localparam real E_FALL_LP            = 0.0257008;  // pJ  each DOUT bit that falls
 localparam real E_WCLOCK_LP          = 0.167395;  // pJ  WCLK and write decoder, one cycle
 localparam real E_WRITE_LP           = 0.236027;  // pJ  enabled write, drivers and word line
 localparam real E_BITLINE_LP         = 0.0634862;  // pJ  each write bitline that rises
-localparam real I_LEAK_LP            = 0.127103;  // uA  whole macro, clocks stopped
+localparam real I_LEAK_LP            = 0.126402;  // uA  whole macro, clocks stopped
 
 // standby, clocks stopped at the fast-mode supply
-localparam real I_STANDBY_UA         = 0.268426;
+localparam real I_STANDBY_UA         = 0.269422;
 
 // input timing rules, ns, from the datasheet, checked against doc/input_timing.csv
-localparam real T_RA_SETUP           = 0.1000;
+localparam real T_RA_SETUP           = 0.1500;
 localparam real T_RA_HOLD            = 0.1000;
 localparam real T_W_SETUP            = 0.0000;
 localparam real T_W_HOLD             = 0.2500;

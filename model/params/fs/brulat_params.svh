@@ -9,53 +9,53 @@ localparam real   TEMP_C             = 70.0;
 
 // fast mode
 localparam real VDD_FAST             = 1.6200;  // V
-localparam real T_CLOCK_FAST         = 0.321216;  // ns  RCLK pin to PRE_B at the spine
-localparam real T_P_FAST             = 0.380171;  // ns  PRE_B to RWL_EN, the non-overlap
-localparam real T_DRIVER_FAST        = 0.175471;  // ns  RWL_EN to the word line at half supply
+localparam real T_CLOCK_FAST         = 0.315775;  // ns  RCLK pin to PRE_B at the spine
+localparam real T_P_FAST             = 0.380204;  // ns  PRE_B to RWL_EN, the non-overlap
+localparam real T_DRIVER_FAST        = 0.17527;  // ns  RWL_EN to the word line at half supply
 localparam real C_RBL_FAST           = 23.196;  // fF  RBL, the larger of the two column kinds
 localparam real V_TRIP_FAST          = 0.838237;  // V   RBL level that flips the output latch
 localparam real I_READ_FAST          = 100.758;  // uA  cell read current, averaged over the swing
-localparam real T_LATCH_FAST         = 0.791258;  // ns  PRE_B to LAT_EN, both at the spine
-localparam real T_OUT_LATCH_FAST     = 0.389976;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
-localparam real T_OUT_BITLINE_FAST   = 0.386674;  // ns  RBL at the trip to DOUT at half supply, latch open
-localparam real T_HOLD_FAST          = 1.30719;  // ns  RCLK pin to DOUT leaving its old word, earliest
-localparam real E_CLOCK_FAST         = 1.3783;  // pJ  read clocks and column I/O, one cycle
-localparam real E_ADDRESS_FAST       = 0.0955624;  // pJ  each RA bit that changes
-localparam real E_ZERO_FAST          = 0.0686595;  // pJ  each stored zero read, RBL fall and recharge
-localparam real E_RISE_FAST          = 0.0557598;  // pJ  each DOUT bit that rises
-localparam real E_FALL_FAST          = 0.0245574;  // pJ  each DOUT bit that falls
+localparam real T_LATCH_FAST         = 0.786422;  // ns  PRE_B to LAT_EN, both at the spine
+localparam real T_OUT_LATCH_FAST     = 0.390372;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
+localparam real T_OUT_BITLINE_FAST   = 0.386672;  // ns  RBL at the trip to DOUT at half supply, latch open
+localparam real T_HOLD_FAST          = 1.28659;  // ns  RCLK pin to DOUT leaving its old word, earliest
+localparam real E_CLOCK_FAST         = 1.40011;  // pJ  read clocks and column I/O, one cycle
+localparam real E_ADDRESS_FAST       = 0.0955687;  // pJ  each RA bit that changes
+localparam real E_ZERO_FAST          = 0.0686593;  // pJ  each stored zero read, RBL fall and recharge
+localparam real E_RISE_FAST          = 0.055753;  // pJ  each DOUT bit that rises
+localparam real E_FALL_FAST          = 0.0245612;  // pJ  each DOUT bit that falls
 localparam real E_WCLOCK_FAST        = 0.176799;  // pJ  WCLK and write decoder, one cycle
 localparam real E_WRITE_FAST         = 0.200462;  // pJ  enabled write, drivers and word line
 localparam real E_BITLINE_FAST       = 0.0734931;  // pJ  each write bitline that rises
-localparam real I_LEAK_FAST          = 0.214575;  // uA  whole macro, clocks stopped
+localparam real I_LEAK_FAST          = 0.215773;  // uA  whole macro, clocks stopped
 
 // low-power mode
 localparam real VDD_LP               = 1.4500;  // V
-localparam real T_CLOCK_LP           = 0.391443;  // ns  RCLK pin to PRE_B at the spine
-localparam real T_P_LP               = 1.15721;  // ns  PRE_B to RWL_EN, the non-overlap
-localparam real T_DRIVER_LP          = 0.239127;  // ns  RWL_EN to the word line at half supply
+localparam real T_CLOCK_LP           = 0.391115;  // ns  RCLK pin to PRE_B at the spine
+localparam real T_P_LP               = 1.15291;  // ns  PRE_B to RWL_EN, the non-overlap
+localparam real T_DRIVER_LP          = 0.247245;  // ns  RWL_EN to the word line at half supply
 localparam real C_RBL_LP             = 23.2607;  // fF  RBL, the larger of the two column kinds
 localparam real V_TRIP_LP            = 0.77109;  // V   RBL level that flips the output latch
 localparam real I_READ_LP            = 70.4232;  // uA  cell read current, averaged over the swing
-localparam real T_LATCH_LP           = 1.67491;  // ns  PRE_B to LAT_EN, both at the spine
-localparam real T_OUT_LATCH_LP       = 0.506373;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
-localparam real T_OUT_BITLINE_LP     = 0.518673;  // ns  RBL at the trip to DOUT at half supply, latch open
-localparam real T_HOLD_LP            = 2.32566;  // ns  RCLK pin to DOUT leaving its old word, earliest
-localparam real E_CLOCK_LP           = 1.14503;  // pJ  read clocks and column I/O, one cycle
-localparam real E_ADDRESS_LP         = 0.0616271;  // pJ  each RA bit that changes
-localparam real E_ZERO_LP            = 0.0552043;  // pJ  each stored zero read, RBL fall and recharge
-localparam real E_RISE_LP            = 0.0445506;  // pJ  each DOUT bit that rises
-localparam real E_FALL_LP            = 0.0193409;  // pJ  each DOUT bit that falls
+localparam real T_LATCH_LP           = 1.67242;  // ns  PRE_B to LAT_EN, both at the spine
+localparam real T_OUT_LATCH_LP       = 0.507205;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
+localparam real T_OUT_BITLINE_LP     = 0.518672;  // ns  RBL at the trip to DOUT at half supply, latch open
+localparam real T_HOLD_LP            = 2.30238;  // ns  RCLK pin to DOUT leaving its old word, earliest
+localparam real E_CLOCK_LP           = 1.15668;  // pJ  read clocks and column I/O, one cycle
+localparam real E_ADDRESS_LP         = 0.0650907;  // pJ  each RA bit that changes
+localparam real E_ZERO_LP            = 0.0552044;  // pJ  each stored zero read, RBL fall and recharge
+localparam real E_RISE_LP            = 0.0445519;  // pJ  each DOUT bit that rises
+localparam real E_FALL_LP            = 0.0193424;  // pJ  each DOUT bit that falls
 localparam real E_WCLOCK_LP          = 0.141287;  // pJ  WCLK and write decoder, one cycle
 localparam real E_WRITE_LP           = 0.169451;  // pJ  enabled write, drivers and word line
 localparam real E_BITLINE_LP         = 0.0591176;  // pJ  each write bitline that rises
-localparam real I_LEAK_LP            = 0.101663;  // uA  whole macro, clocks stopped
+localparam real I_LEAK_LP            = 0.101174;  // uA  whole macro, clocks stopped
 
 // standby, clocks stopped at the fast-mode supply
-localparam real I_STANDBY_UA         = 0.214575;
+localparam real I_STANDBY_UA         = 0.215773;
 
 // input timing rules, ns, from the datasheet, checked against doc/input_timing.csv
-localparam real T_RA_SETUP           = 0.1000;
+localparam real T_RA_SETUP           = 0.1500;
 localparam real T_RA_HOLD            = 0.1000;
 localparam real T_W_SETUP            = 0.0000;
 localparam real T_W_HOLD             = 0.2500;

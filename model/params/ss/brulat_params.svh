@@ -9,53 +9,53 @@ localparam real   TEMP_C             = 0.0;
 
 // fast mode
 localparam real VDD_FAST             = 1.6200;  // V
-localparam real T_CLOCK_FAST         = 0.385077;  // ns  RCLK pin to PRE_B at the spine
-localparam real T_P_FAST             = 0.44217;  // ns  PRE_B to RWL_EN, the non-overlap
-localparam real T_DRIVER_FAST        = 0.225321;  // ns  RWL_EN to the word line at half supply
+localparam real T_CLOCK_FAST         = 0.378552;  // ns  RCLK pin to PRE_B at the spine
+localparam real T_P_FAST             = 0.440551;  // ns  PRE_B to RWL_EN, the non-overlap
+localparam real T_DRIVER_FAST        = 0.224605;  // ns  RWL_EN to the word line at half supply
 localparam real C_RBL_FAST           = 27.3981;  // fF  RBL, the larger of the two column kinds
 localparam real V_TRIP_FAST          = 0.723576;  // V   RBL level that flips the output latch
 localparam real I_READ_FAST          = 109.905;  // uA  cell read current, averaged over the swing
-localparam real T_LATCH_FAST         = 0.93001;  // ns  PRE_B to LAT_EN, both at the spine
+localparam real T_LATCH_FAST         = 0.940155;  // ns  PRE_B to LAT_EN, both at the spine
 localparam real T_OUT_LATCH_FAST     = 0.485885;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
 localparam real T_OUT_BITLINE_FAST   = 0.492492;  // ns  RBL at the trip to DOUT at half supply, latch open
-localparam real T_HOLD_FAST          = 1.5683;  // ns  RCLK pin to DOUT leaving its old word, earliest
-localparam real E_CLOCK_FAST         = 1.35873;  // pJ  read clocks and column I/O, one cycle
-localparam real E_ADDRESS_FAST       = 0.0876094;  // pJ  each RA bit that changes
+localparam real T_HOLD_FAST          = 1.54419;  // ns  RCLK pin to DOUT leaving its old word, earliest
+localparam real E_CLOCK_FAST         = 1.381;  // pJ  read clocks and column I/O, one cycle
+localparam real E_ADDRESS_FAST       = 0.0828447;  // pJ  each RA bit that changes
 localparam real E_ZERO_FAST          = 0.0775187;  // pJ  each stored zero read, RBL fall and recharge
 localparam real E_RISE_FAST          = 0.0542005;  // pJ  each DOUT bit that rises
 localparam real E_FALL_FAST          = 0.0241003;  // pJ  each DOUT bit that falls
 localparam real E_WCLOCK_FAST        = 0.184512;  // pJ  WCLK and write decoder, one cycle
 localparam real E_WRITE_FAST         = 0.224385;  // pJ  enabled write, drivers and word line
 localparam real E_BITLINE_FAST       = 0.0841439;  // pJ  each write bitline that rises
-localparam real I_LEAK_FAST          = 0.10441;  // uA  whole macro, clocks stopped
+localparam real I_LEAK_FAST          = 0.107636;  // uA  whole macro, clocks stopped
 
 // low-power mode
 localparam real VDD_LP               = 1.4500;  // V
-localparam real T_CLOCK_LP           = 0.502891;  // ns  RCLK pin to PRE_B at the spine
-localparam real T_P_LP               = 1.55047;  // ns  PRE_B to RWL_EN, the non-overlap
-localparam real T_DRIVER_LP          = 0.315067;  // ns  RWL_EN to the word line at half supply
+localparam real T_CLOCK_LP           = 0.498299;  // ns  RCLK pin to PRE_B at the spine
+localparam real T_P_LP               = 1.51234;  // ns  PRE_B to RWL_EN, the non-overlap
+localparam real T_DRIVER_LP          = 0.317282;  // ns  RWL_EN to the word line at half supply
 localparam real C_RBL_LP             = 27.4871;  // fF  RBL, the larger of the two column kinds
 localparam real V_TRIP_LP            = 0.649855;  // V   RBL level that flips the output latch
 localparam real I_READ_LP            = 77.0576;  // uA  cell read current, averaged over the swing
-localparam real T_LATCH_LP           = 2.22363;  // ns  PRE_B to LAT_EN, both at the spine
-localparam real T_OUT_LATCH_LP       = 0.682525;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
-localparam real T_OUT_BITLINE_LP     = 0.708009;  // ns  RBL at the trip to DOUT at half supply, latch open
-localparam real T_HOLD_LP            = 3.06431;  // ns  RCLK pin to DOUT leaving its old word, earliest
-localparam real E_CLOCK_LP           = 1.10871;  // pJ  read clocks and column I/O, one cycle
-localparam real E_ADDRESS_LP         = 0.0678012;  // pJ  each RA bit that changes
-localparam real E_ZERO_LP            = 0.0621142;  // pJ  each stored zero read, RBL fall and recharge
-localparam real E_RISE_LP            = 0.0432263;  // pJ  each DOUT bit that rises
-localparam real E_FALL_LP            = 0.0193448;  // pJ  each DOUT bit that falls
+localparam real T_LATCH_LP           = 2.20023;  // ns  PRE_B to LAT_EN, both at the spine
+localparam real T_OUT_LATCH_LP       = 0.681848;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
+localparam real T_OUT_BITLINE_LP     = 0.70801;  // ns  RBL at the trip to DOUT at half supply, latch open
+localparam real T_HOLD_LP            = 3.00175;  // ns  RCLK pin to DOUT leaving its old word, earliest
+localparam real E_CLOCK_LP           = 1.12808;  // pJ  read clocks and column I/O, one cycle
+localparam real E_ADDRESS_LP         = 0.0622874;  // pJ  each RA bit that changes
+localparam real E_ZERO_LP            = 0.0621923;  // pJ  each stored zero read, RBL fall and recharge
+localparam real E_RISE_LP            = 0.0432267;  // pJ  each DOUT bit that rises
+localparam real E_FALL_LP            = 0.0192646;  // pJ  each DOUT bit that falls
 localparam real E_WCLOCK_LP          = 0.147832;  // pJ  WCLK and write decoder, one cycle
 localparam real E_WRITE_LP           = 0.175802;  // pJ  enabled write, drivers and word line
 localparam real E_BITLINE_LP         = 0.0676544;  // pJ  each write bitline that rises
-localparam real I_LEAK_LP            = 0.030207;  // uA  whole macro, clocks stopped
+localparam real I_LEAK_LP            = 0.0303902;  // uA  whole macro, clocks stopped
 
 // standby, clocks stopped at the fast-mode supply
-localparam real I_STANDBY_UA         = 0.10441;
+localparam real I_STANDBY_UA         = 0.107636;
 
 // input timing rules, ns, from the datasheet, checked against doc/input_timing.csv
-localparam real T_RA_SETUP           = 0.1000;
+localparam real T_RA_SETUP           = 0.1500;
 localparam real T_RA_HOLD            = 0.1000;
 localparam real T_W_SETUP            = 0.0000;
 localparam real T_W_HOLD             = 0.2500;
