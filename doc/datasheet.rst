@@ -175,38 +175,47 @@ temperature).
 ------------------------
 
 The least setup and hold of each input were found by bisection to 10 ps on
-the transistor macro with the extracted column (``make input-timing``,
-record doc/input_timing.rst, run of commit b996735). Setup was searched at
-ss, 0 C and the low end of each mode's supply, hold at ff, 70 C and the high
-end, each input moved alone in a cycle of its own. A read passes when it
-returns the intended word within 5% of its normal access, a write when the
-target word takes its data and the other word keeps its own. A negative
-figure means that the input may still change after the edge (setup) or
-before it (hold). The search ran from -1 to +1 ns, and an input that passed
-over the whole range is given as at most -1 ns.
+the transistor macro with the extracted column (``make input-timing``, record
+doc/input_timing.rst). RA was searched with its four bits rising and with
+them falling, at ss, 0 C and the low end of each mode's supply and at ff,
+70 C and the high end (``make input-timing-ra``, fast mode at commit 5dcc75c
+and low-power mode at commit 92911b2, both with the address latch of this
+release). The write inputs were searched at commit b996735, setup at ss and
+hold at ff, each moved alone in a cycle of its own, and the address latch
+change does not touch their path. A read passes when it returns the intended
+word within 5% of its normal access, a write when the target word takes its
+data and the other word keeps its own. A negative figure means that the
+input may still change after the edge (setup) or before it (hold). The
+search ran from -1 to +1 ns, and an input that passed over the whole range
+is given as at most -1 ns. The table gives the worse corner of each.
 
-==============  ============  ==============  ===============  =====================
-Input           Against       Fast mode (ns)  Low power (ns)   Corner
-==============  ============  ==============  ===============  =====================
-RA setup        RCLK rising   0.04            0.06             ss, 0 C, low supply
-RA hold         RCLK rising   -0.17           -0.23            ff, 70 C, high supply
-WA setup        WCLK rising   at most -1      at most -1       ss, 0 C, low supply
-WE setup        WCLK rising   at most -1      at most -1       ss, 0 C, low supply
-DIN setup       WCLK rising   at most -1      at most -1       ss, 0 C, low supply
-WA hold         WCLK falling  -0.57           -0.80            ff, 70 C, high supply
-WE hold         WCLK falling  at most -1      at most -1       ff, 70 C, high supply
-DIN hold        WCLK falling  -0.01           -0.02            ff, 70 C, high supply
-WCLK lead       RCLK falling  0.95            1.37             ff, 70 C, high supply
-==============  ============  ==============  ===============  =====================
+=================  ============  ==============  ===============  =====================
+Input              Against       Fast mode (ns)  Low power (ns)   Worse corner
+=================  ============  ==============  ===============  =====================
+RA setup, rising   RCLK rising   0.09            0.11             ss, 0 C, low supply
+RA setup, falling  RCLK rising   0.08            0.13             ss, 0 C, low supply
+RA hold, rising    RCLK rising   -0.04           -0.06            ff, 70 C, high supply
+RA hold, falling   RCLK rising   -0.01           0.00             ff, 70 C, high supply
+WA setup           WCLK rising   at most -1      at most -1       ss, 0 C, low supply
+WE setup           WCLK rising   at most -1      at most -1       ss, 0 C, low supply
+DIN setup          WCLK rising   at most -1      at most -1       ss, 0 C, low supply
+WA hold            WCLK falling  -0.57           -0.80            ff, 70 C, high supply
+WE hold            WCLK falling  at most -1      at most -1       ff, 70 C, high supply
+DIN hold           WCLK falling  -0.01           -0.02            ff, 70 C, high supply
+WCLK lead          RCLK falling  0.95            1.37             ff, 70 C, high supply
+=================  ============  ==============  ===============  =====================
 
-The holds were searched at ff alone, while the write word line falls last at
-ss. The sign-off rows bound both hold paths at every corner instead: the read
-address latch closes at most 0.065 ns after the RCLK pin rises, and WWL falls
-under 0.4 V at most 0.229 ns after the WCLK pin falls (run of commit d65ca8d,
-rows hold_latch and hold_wwl). The limits of section 5.4 take the larger of
-the record and these bounds. The WCLK lead was found only at ss and ff, so
-the limit stays at the 0.2 ns that the same-address rows test at every
-corner.
+The sign-off rows bound both hold paths at every corner: the read address
+latch is closed (OPEN under 0.3 V and CLOSE within 0.3 V of VDD) at most
+LATCH_CLOSE ns after the RCLK pin rises, and WWL falls under 0.4 V at most
+WWL_OFF ns after the WCLK pin falls (rows hold_latch and hold_wwl, RUN_NAME).
+The rows ra_window_fast and ra_window_lp read six words a mode at every
+corner with every RA bit moving both ways 0.15 ns before and 0.10 ns after
+RCLK rises, and every read returns its word. The limits of section 5.4 take
+the worse direction of RA, rounded up, and the write limits take the
+larger of the record and the word-line bound. The WCLK lead was found only
+at ss and ff, so the limit stays at the 0.2 ns that the same-address rows
+test at every corner.
 
 5.4 Timing summary
 ------------------
@@ -222,7 +231,7 @@ Symbol     Parameter                                            Fast mode    Low
 =========  ===================================================  ===========  ===========  ====
 t_acc      RCLK rising to DOUT valid, at most                   1.85         3.53         ns
 t_oh       RCLK rising to DOUT leaving its old word, at least   0.75         1.50         ns
-t_su(RA)   RA setup to RCLK rising, at least                    0.10         0.10         ns
+t_su(RA)   RA setup to RCLK rising, at least                    0.15         0.15         ns
 t_h(RA)    RA hold after RCLK rising, at least                  0.10         0.10         ns
 t_su(W)    WA, WE, DIN setup to WCLK rising, at least           0            0            ns
 t_h(W)     WA, WE, DIN hold after WCLK falling, at least        0.25         0.25         ns
@@ -317,20 +326,34 @@ follows.
 =======
 
 model/brulat.sv is a real-number SystemVerilog model with the macro's pins.
-Its read access is the sum of its stages, each with parameters from block
-simulations at one corner:
+Its read access follows the circuit's path. From PRE_B at the spine two
+paths meet at the output latch, the word line with the RBL fall to the
+latch trip and LAT_EN at the spine, and the later one starts the latch and
+the DOUT driver:
 
-   t_acc = t_clock + T_p + t_driver + C_RBL (VDD - V_trip) / I_read + t_output
+   t_acc = t_clock + max(T_p + t_driver + C_RBL (VDD - V_trip) / I_read, T_latch) + t_out
 
-where t_clock runs from the RCLK pin to PRE_B at the column I/Os, T_p is the
+where t_clock runs from the RCLK pin to PRE_B at the spine, T_p is the
 non-overlap to RWL_EN, t_driver the read word line at half supply, C_RBL the
 larger read bitline of the schematic and the drawn column, V_trip the RBL
 level that flips the output latch, I_read the cell's read current averaged
-over that swing, and t_output the latch and DOUT driver into 10 fF. The
-model drives the bits that change to X from the output hold time to the
-access time. A broken input rule (setup or hold, SPEED moving while RCLK is
-high, VDD outside the mode's range) drives DOUT to X and prints the reason.
-Energy is summed per event with the parameters of section 6.
+over that swing, T_latch the time from PRE_B to LAT_EN, both at the spine,
+and t_out the latch and DOUT driver into 10 fF, timed from LAT_EN at the
+spine or from RBL at the trip, whichever sets the access. Each term comes
+from its own block run at the corner, with the wire estimates scaled by the
+corner's wire factor. The model prints which path sets the access of each
+mode. LAT_EN sets it at every corner in both modes, 48 to 143 ps after RBL
+has reached the trip (parameter files of ``make model-params``).
+
+The output hold is the faster of two block paths: a probe column I/O on the
+real spine, and LAT_EN at the spine plus the output block. It is taken
+20 ps lower than that, because the transistors' earliest DOUT bit moves by
+8 to 14 ps from one read cycle to the next, so the model never shows a
+longer hold than the transistors. The model drives the bits that change to
+X from the output hold time to the access time. A broken input rule (setup
+or hold, SPEED moving while RCLK is high, VDD outside the mode's range)
+drives DOUT to X and prints the reason. Energy is summed per event with the
+parameters of section 6.
 
 ``make model-params`` writes one parameter file a corner under
 model/params/, and ``-I model/params/CORNER`` selects it. The model bench of
@@ -338,37 +361,32 @@ sign-off runs the block simulations at tt, the read benches' cycles on the
 model in Icarus and on the transistor macro with the extracted column, and
 compares them.
 
-The model bench of the run below gives the following figures at tt, with
-the blocks and the transistor macro (extracted edge column) simulated in
-the same run (``signoff sim signoff/brulat.toml model --corner tt`` at
-commit 49f3472). The access is the latest of the read cycles that change
-every DOUT bit, and the energy is the mean of the six read-only cycles of
-the read sequence.
+The model bench of RUN_NAME gives the following figures at tt, with the
+blocks and the transistor macro (extracted edge column) simulated in the
+same run. The access is the latest of the read cycles that change every
+DOUT bit, the hold the earliest, and the energy the mean of the six
+read-only cycles of the read sequence.
 
-=====================================  ============  ============  =======  ======
-Figure                                 Model         Transistors   Error    Limit
-=====================================  ============  ============  =======  ======
-Read access, fast mode, 1.80 V         1.268 ns      1.226 ns      3.4%     15%
-Read access, low-power mode, 1.55 V    2.368 ns      2.377 ns      0.4%     15%
-Energy per read, fast mode, 1.80 V     3.284 pJ      3.452 pJ      4.9%
-Energy per read, low power, 1.55 V     2.453 pJ      2.587 pJ      5.2%     15%
-=====================================  ============  ============  =======  ======
+MODEL_TABLE
 
-The model's stages at tt are the following, from the same block runs.
+The model's DOUT hold was compared with the transistors at every corner
+that has parameters (``make model-hold``, record doc/model_hold.rst). It
+gives the following differences, model less transistors, where a negative
+figure is the safe side.
 
-=====================================  ============  ============
-Stage                                  Fast, 1.80 V  Low, 1.55 V
-=====================================  ============  ============
-t_clock                                0.270 ns      0.350 ns
-T_p                                    0.288 ns      1.019 ns
-t_driver                               0.138 ns      0.202 ns
-C_RBL (VDD - V_trip) / I_read          0.131 ns      0.166 ns
-t_output                               0.440 ns      0.633 ns
-C_RBL, schematic column                22.1 fF       22.1 fF
-C_RBL, drawn column                    17.0 fF       17.0 fF
-V_trip                                 0.808 V       0.707 V
-I_read                                 167 uA        112 uA
-=====================================  ============  ============
+======  ==================  ==================  ==================  ==================
+Corner  Fast, model (ns)    Fast, less macro    Low power, model    Low power, less
+                            (ns)                (ns)                macro (ns)
+======  ==================  ==================  ==================  ==================
+tt      1.026               -0.029              2.026               -0.076
+ss      1.544               -0.037              3.002               -0.155
+ff      0.758               -0.031              1.465               -0.041
+fs      1.287               -0.038              2.302               -0.037
+sf      0.873               -0.025              1.841               -0.049
+======  ==================  ==================  ==================  ==================
+
+The record ran at commit 0503659 with each corner's own supplies, the model
+taking its parameters from its own block runs in the same run.
 
 9 Self-test controller
 ======================

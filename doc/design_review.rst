@@ -9,7 +9,9 @@ The plan was read against the specification by reviewers who had no part in
 it. Each finding below was worked as a concrete case by hand calculation,
 then fixed in the plan or the circuit. No limit of the specification was
 eased. The second part holds two cases found in a later reading of the plan,
-each checked by simulation of the macro.
+each checked by simulation of the macro. Sections 4 and 5 hold the findings
+on the first circuit and on the signed-off macro, each with the run that
+covers it.
 
 2 Findings on the plan
 ======================
@@ -204,3 +206,110 @@ the run that covers it.
        signoff's post steps and the layout script run from it.
      - .ci/run on a clean clone with an empty HOME, which passed at commit
        dba0ec5
+
+5 Findings on the signed-off macro
+==================================
+
+The signed-off macro with its extracted edge column, model, self-test
+controller and datasheet was read as a whole, and its clean-clone sign-off
+run was repeated. The table gives each case with its fix and the run that
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6
+     - Fast mode at ss, 1.62 V, 0 C and at ff, 1.98 V, 70 C: with RA
+       arriving 0.10 ns before RCLK rises (the datasheet's setup) from the
+       complement of its new value, no falling bit was captured, so every
+       read returned word 15. On the ra_capture block bench a falling bit
+       needed 0.400 ns of setup at ss, 1.62 V and 0.575 ns at ss, 1.45 V,
+       against 0.050 and 0.075 ns for a rising bit. A falling D charged the
+       latch store through three PMOS in series, and RCLK cut that pull-up
+       one gate before OPEN cut the NMOS. The setup search had moved bits
+       0 to 1 only and the hold search 1 to 0 only, and the hold rows timed
+       OPEN at half swing, where its NMOS still conducts.
+     - high
+     - Each latch bit pulls up through two PMOS in series (D and CLOSE,
+       2.10 um at L = 0.18 um, about 2.5 times the NMOS), and CLOSE comes
+       from a skewed inverter with a 5.04 um PMOS, so one clock gate cuts
+       both halves. On the block bench neither direction needs more than
+       0.125 ns of setup at either end of either supply, and the latch is
+       closed, OPEN under 0.3 V and CLOSE within 0.3 V of VDD, within
+       0.197 ns of RCLK. The hold_latch rows use that definition. The
+       input-timing record searches both directions of every RA bit at ss
+       and ff in both modes (doc/input_timing.rst), and the datasheet, the
+       model's input rules and the controller's constraints take an RA
+       setup of 0.15 ns and a hold of 0.10 ns.
+     - ra_window_fast and ra_window_lp at every corner (six reads a mode
+       with every RA bit moving both ways 0.15 ns before and 0.10 ns after
+       RCLK rises), hold_latch_fast and hold_latch_lp, and the input-timing
+       record
+   * - R7
+     - At ss, 0 C, 1.62 V with the wire at the slow end of the kit's
+       interconnect spread, fast-mode access was 1.901 ns and low-power
+       access 3.642 ns (doc/crossings_wire.rst), against the 1.85 and
+       3.53 ns that the datasheet gave as limits over the whole operating
+       range. The corners' res and cap settings select only the kit's
+       resistor and capacitor devices, and the estimated wire loads were
+       fixed capacitors, so every CI corner ran typical wire.
+     - medium
+     - The locked corners carry a wire scale (1.40 at ss, 0.75 at ff, 1.00
+       at tt, fs and sf). Every estimated wire capacitor of the macro, its
+       block benches and the column's own bench is written as a multiple of
+       it, so slow transistors meet slow wire and fast meet fast. The drawn
+       column is still extracted at Magic's typical interconnect, and the
+       datasheet says so beside its figures.
+     - every CI bench, through its corner
+   * - R8
+     - LAT_EN opens after RBL has reached the latch trip at every corner,
+       so LAT_EN sets the access. The model added the RBL fall to an output
+       term measured from the trip with the real LAT_EN replayed, so that
+       term absorbed the wait, and the 3.4% and 0.4% agreement re-ran the
+       circuit's own path. Its LAT_EN was timed after the column's two local
+       inverters and replayed through them again. DOUT hold was never
+       compared, and at ff the model held 0.815 ns against 0.787 ns on the
+       transistors.
+     - medium
+     - Access is the clock path to PRE_B at the spine, plus the later of
+       the word line and RBL fall to the trip and of LAT_EN at the spine,
+       plus the latch and DOUT driver timed from that later event, each from
+       its own block run at the corner, and the model prints which path
+       sets it. The hold is the faster of a probe column I/O on the real
+       spine and the spine-plus-output sum, taken 20 ps lower for the
+       transistors' cycle-to-cycle spread. The planted fault that moves the
+       model lies in the timing block (the output latch's delay stages).
+     - model_access_fast, model_access_lp, model_hold_error_fast_pct and
+       model_hold_error_lp_pct at tt, the record of doc/model_hold.rst at
+       every corner, and the fault timing_latch_delay_short
+   * - R9
+     - benches/column_read.sp opened LAT_EN 0.4 ns before RWL and pulsed it
+       during precharge to set DOUT high before each read. In the macro
+       LAT_EN stays low through precharge and opens after the word line, so
+       the column row timed a path the macro lacks and the droop row read a
+       DOUT already at its answer. A zero read after a zero, the case of R1,
+       was never tried on the drawn column.
+     - medium
+     - The column bench is clocked by the timing block, address latch and
+       read decoder themselves, with the other fifteen columns' loads on the
+       spines and the word line, and no preset. It reads a zero after a one,
+       a zero after a zero, a one after a zero and a one after a one. The
+       rows judge the slower of the two changing reads against the column's
+       0.8 ns share (column_read), the DOUT rise during a zero after a zero
+       (column_zero) and the DOUT droop during a one after a one
+       (column_one), each at most 160 mV.
+     - column_read, column_zero and column_one in signoff/column.toml at
+       ss, tt and ff
+   * - R10
+     - README said that one commit followed the CI run of 62a9ab9, where
+       three did, the last changing how the model bench builds its decks.
+       The datasheet credited its figures to several other commits.
+     - low
+     - RUN_FIX
+     - README and the datasheet

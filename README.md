@@ -189,7 +189,7 @@ each block.
 | Half cell and bit cell | A cross-coupled latch, bistable by design. It powers up in either state and every bench writes it before reading it |
 | Column I/O | Precharge switch, a clocked output latch and inverters. The latch loop is closed only while LAT_EN is low and holds either level |
 | Timing block | An open chain of inverters and gates from RCLK, with no loop |
-| Read address latch | Four clocked latches like the output latch, and a NOR clock gate |
+| Read address latch | Four clocked latches like the output latch, a NOR clock gate and the inverter that makes CLOSE |
 | Read decoder, write decoder | Static NAND and NOR gates and inverting drivers, with no loop |
 | Write driver | Static NAND gates from DIN and WE |
 
@@ -217,6 +217,10 @@ The drawn layout gives the following sizes.
 | Column height outside the 16 cells (I/O, well edge) | 10.885 um, 27% of the column |
 
 Magic extracts capacitance only, at the PDK's typical interconnect values.
+The corners' wire factor (1.40 at ss, 0.75 at ff, 1.00 elsewhere) scales the
+estimated wire loads of the other columns, word lines and spines, but not the
+drawn column's extraction, which stays at typical interconnect in every
+corner.
 The extraction (`signoff extract signoff/column.toml brulat_column_edge`)
 holds 98.0 fF of wiring, of which the main nets carry the following.
 
@@ -249,14 +253,14 @@ notes, entry 10).
 | rtl/ | the self-test controller in SystemVerilog |
 | flow/ | the stock OpenROAD flow's configuration and constraints of the controller |
 | benches/ | ngspice decks, one for each transistor row; stimulus/ and wireloads.inc are typed out by scripts |
-| benches/blocks/ | block benches run by hand (cell leakage, read clock path, write hold) |
+| benches/blocks/ | block benches run by hand (cell leakage, read clock path, write hold, read address capture in both directions) |
 | benches/bist/ | the controller's Icarus testbenches |
 | benches/crossings.toml | the two corners with swapped passives, for the crossing runs outside CI |
 | brulat/ | measurement package: bit errors, access time and DOUT hold, butterfly SNM, write margin, mismatch statistics, the model's block runs and input timing |
 | scripts/ | netlist and stimulus writers, the model bench, the controller's benches and flow, the crossing, mismatch and input timing runs, and the datasheet plots |
 | tests/ | pytest tests of the package, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the macro and column configurations, the copy of the locked limits, and the pending list |
-| doc/ | datasheet, design review, design notes, range crossings, input timing, 1,000-sample mismatch record, plots and layout pictures |
+| doc/ | datasheet, design review, design notes, range crossings, input timing, model hold by corner, transient step record, 1,000-sample mismatch record, plots and layout pictures |
 | requirements.txt, requirements-plots.txt | pinned Python packages for build/venv, and matplotlib for the plots |
 
 ## 6 Sign-off and tests
@@ -279,7 +283,7 @@ bash .ci/run
 
 The test command that CI runs is `make test`. It checks that the generated
 netlists and stimulus equal what the scripts type out, runs the Python tests,
-draws the edge column, runs `signoff run -j 6` on signoff/brulat.toml and on
+draws the edge column, runs `signoff run -j 7` on signoff/brulat.toml and on
 signoff/column.toml, and prints signoff/pending. .ci/run first installs make,
 git and python3-venv and makes the pinned environment in build/venv.
 Working runs of one bench at one corner use
@@ -293,6 +297,7 @@ a copy of the project and that its run must catch.
 | Write driver gates take DIN and its complement the wrong way round | tests/faults/wdrv_polarity_slip.patch | function_fast_typical |
 | WBL and WBLB exchanged at the shared contacts of rows 8 and 9 of the drawn column | tests/faults/column_wbl_swap.patch | lvs of signoff/column.toml |
 | The timing block's SPEED input tied to VDD at the top level, so low-power mode runs on the fast mode's chain | tests/faults/timing_speed_tied.patch | model_access_lp |
+| The two long delay stages before the output latch's LAT_EN drawn as minimum inverters, inside the timing block that the model characterises | tests/faults/timing_latch_delay_short.patch | dout_glitch_fast |
 | The controller takes the first failing address one pipeline stage early | tests/faults/bist_fail_addr_early.patch | bist_bench |
 
 The self-test bench's own faulty models (a stuck bit, a coupling fault
@@ -307,7 +312,10 @@ Several records run outside CI, each with its result committed.
 | `make crossings` | each block's shortest bench at the corners of the supply and temperature ranges that the sign-off corners do not hold (doc/crossings.rst) |
 | `make crossings-wire` | the read benches with every wire capacitor scaled by the kit's interconnect spread, against slow and fast transistors (doc/crossings_wire.rst) |
 | `make input-timing` | setup, hold and WCLK lead of every input by bisection (doc/input_timing.rst) |
+| `make input-timing-ra` | RA setup and hold with its bits rising and falling, both modes, ss and ff (doc/input_timing.rst) |
 | `make model-params` | the model's parameter files of the five corners (model/params/) |
+| `make model-hold` | the model's DOUT hold against the transistors at every corner (doc/model_hold.rst) |
+| `make step-record`, `make step-doc` | the long benches before and after their transient step cap (doc/sim_step.rst) |
 | `make datasheet-runs`, `make datasheet-plots` | the runs behind the datasheet's curves, and the curves |
 | `make bist-flow`, `make bist-picture` | the controller through the stock flow, and its picture |
 | `make plots` | the mismatch histogram and the layout pictures |
