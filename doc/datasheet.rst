@@ -15,7 +15,11 @@ transistor macro with its edge column extracted from the drawn layout, from
 the schematic cell, or from the real-number model. The transistor macro runs
 column 15 from its drawn layout, extracted by Magic with capacitance only,
 and the other 15 columns and the periphery from their schematics with
-estimated wire loads.
+estimated wire loads. Each corner scales every estimated wire load by its
+own wire factor (1.40 at ss, 0.75 at ff and 1.00 at tt, fs and sf, from the
+kit's interconnect spread), so slow transistors meet slow wire and fast meet
+fast. The drawn column's extraction stays at Magic's typical interconnect in
+every corner.
 
 1 Features
 ==========

@@ -442,7 +442,9 @@ of 0.62% of VDD and access 1.434 ns, so no row caught it. LAT_EN still
 opened after the read zero had pulled RBL to the trip.
 
 Fix: the planted fault draws both long stages as minimum inverters. The
-same run then gave a DOUT excursion of 59.0% of VDD, which dout_glitch_fast
-(at most 10%) catches. Both runs were ``signoff sim signoff/brulat.toml
+same run then gave a DOUT excursion of 59.0% of VDD, which the project row
+dout_glitch_fast_typical (tt, 1.62 V, 0 C, at most 10%) catches with one
+deck. Aimed first at dout_glitch_fast, the fault ran that row's ten decks on
+one worker in the CI run of commit 0912e9f, for more than 30 minutes. Both runs were ``signoff sim signoff/brulat.toml
 read_fast --corner tt --at vdd=1.62 --at temp=0`` on a patched copy of
 commit fe8edf4.

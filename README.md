@@ -297,7 +297,7 @@ a copy of the project and that its run must catch.
 | Write driver gates take DIN and its complement the wrong way round | tests/faults/wdrv_polarity_slip.patch | function_fast_typical |
 | WBL and WBLB exchanged at the shared contacts of rows 8 and 9 of the drawn column | tests/faults/column_wbl_swap.patch | lvs of signoff/column.toml |
 | The timing block's SPEED input tied to VDD at the top level, so low-power mode runs on the fast mode's chain | tests/faults/timing_speed_tied.patch | model_access_lp |
-| The two long delay stages before the output latch's LAT_EN drawn as minimum inverters, inside the timing block that the model characterises | tests/faults/timing_latch_delay_short.patch | dout_glitch_fast |
+| The two long delay stages before the output latch's LAT_EN drawn as minimum inverters, inside the timing block that the model characterises | tests/faults/timing_latch_delay_short.patch | dout_glitch_fast_typical |
 | The controller takes the first failing address one pipeline stage early | tests/faults/bist_fail_addr_early.patch | bist_bench |
 
 The self-test bench's own faulty models (a stuck bit, a coupling fault
