@@ -28,7 +28,7 @@ every corner.
 - A read returns the word from before the same cycle's write, also at the same
   address.
 - Fast-mode read access 1.85 ns at most (ss, 0 C, 1.62 V), low-power read
-  access 3.53 ns at most (ss, 0 C, 1.45 V).
+  access 3.61 ns at most (ss, 0 C, 1.45 V), both with the slow wire.
 - 73.7 uW at 25 MHz and 1.55 V with writes and reads of random data, 0.19 uA
   standby at ff, 1.98 V and 70 C.
 - Cell area 12.28 um² a bit in the drawn column.
@@ -139,34 +139,35 @@ long WCLK may rise before RCLK falls.
 The read access is the last DOUT bit's last crossing of VDD/2 after RCLK
 rises, in reads that change every bit. The output hold is the first time any
 DOUT bit moves 10% of VDD from its old word. The following table gives both
-at each corner at the low end of each supply, from the transistor macro with
-the extracted column, in the sign-off run of commit d65ca8d on a clean clone
-(signoff run of signoff/brulat.toml, rows access_fast and access_lp, each at
-0 and 70 C).
+at each corner at the low end of each supply, with the corner's own wire
+factor, from the transistor macro with the extracted column in the clean-clone CI run of commit 6fb7170 (``bash .ci/run``, 2026-12-25) (rows
+access_fast and access_lp, each at 0 and 70 C).
 
 ======  ==========  ================  ===============  ================  ===============
 Corner  Temp (C)    Fast access (ns)  Fast hold (ns)   Low-power access  Low-power hold
                     1.62 V            1.62 V           1.45 V (ns)       1.45 V (ns)
 ======  ==========  ================  ===============  ================  ===============
-tt      0           1.497             1.305            2.905             2.588
-tt      70          1.495             1.317            2.736             2.375
-ss      0           1.850             1.602            3.529             3.136
-ss      70          1.810             1.562            3.268             2.902
-ff      0           1.244             1.080            2.339             2.101
-ff      70          1.282             1.085            2.266             2.013
-fs      0           1.504             1.288            2.820             2.517
-fs      70          1.543             1.327            2.741             2.358
-sf      0           1.593             1.358            3.211             2.876
-sf      70          1.512             1.332            2.861             2.501
+tt      0           1.501             1.306            2.878             2.595
+tt      70          1.501             1.297            2.729             2.434
+ss      0           1.847             1.581            3.603             3.157
+ss      70          1.826             1.576            3.315             2.986
+ff      0           1.232             1.068            2.314             2.038
+ff      70          1.239             1.095            2.265             2.015
+fs      0           1.495             1.285            2.795             2.464
+fs      70          1.534             1.325            2.738             2.339
+sf      0           1.586             1.373            3.147             2.848
+sf      70          1.508             1.334            2.872             2.478
 ======  ==========  ================  ===============  ================  ===============
 
-The output hold is shortest at the top of each supply range. The range
-crossings (doc/crossings.rst, transistor macro with the extracted column)
-give 0.757 ns in fast mode at ff, 0 C, 1.98 V and 1.529 ns in low-power mode
-at ff, 0 C, 1.65 V. With every wire capacitor at the low end of the kit's
-interconnect spread (doc/crossings_wire.rst) they fall to 0.755 ns (ff,
-0 C, 1.98 V) and 1.508 ns (ff, 70 C, 1.65 V), and with the wire at the high
-end the access at ss, 0 C rises to 1.901 ns and 3.642 ns.
+The ss rows run with the wire at the slow end of the kit's spread (1.40),
+and the ff rows with it at the fast end (0.75). The output hold is shortest
+at the top of each supply range. At ff with the fast wire it is 0.742 ns in
+fast mode at 1.98 V, 0 C and 1.506 ns in low-power mode at 1.65 V, 70 C,
+the two points where the range crossings (doc/crossings.rst, run before the
+address latch change) found the least hold (``signoff sim
+signoff/brulat.toml read_fast --corner ff --at vdd=1.98 --at temp=0`` and
+``read_lp --corner ff --at vdd=1.65 --at temp=70`` on the circuit of commit
+270df9d, which the later commits leave unchanged).
 
 Access against supply at three corners is shown below (make datasheet-runs,
 transistor macro with the extracted column, each corner at its own
@@ -211,8 +212,8 @@ WCLK lead          RCLK falling  0.95            1.37             ff, 70 C, high
 
 The sign-off rows bound both hold paths at every corner: the read address
 latch is closed (OPEN under 0.3 V and CLOSE within 0.3 V of VDD) at most
-LATCH_CLOSE ns after the RCLK pin rises, and WWL falls under 0.4 V at most
-WWL_OFF ns after the WCLK pin falls (rows hold_latch and hold_wwl, RUN_NAME).
+0.186 ns after the RCLK pin rises, and WWL falls under 0.4 V at most
+0.249 ns after the WCLK pin falls (rows hold_latch and hold_wwl, the clean-clone CI run of commit 6fb7170 (``bash .ci/run``, 2026-12-25)).
 The rows ra_window_fast and ra_window_lp read six words a mode at every
 corner with every RA bit moving both ways 0.15 ns before and 0.10 ns after
 RCLK rises, and every read returns its word. The limits of section 5.4 take
@@ -224,8 +225,10 @@ test at every corner.
 5.4 Timing summary
 ------------------
 
-The following limits hold over the whole operating range, from the figures
-of sections 5.2 and 5.3.
+The following limits come from the figures of sections 5.2 and 5.3. They
+cover the five corners with their own wire factors at both ends of each
+supply and of the temperature range, access at the low end of the supply and
+output hold at the top.
 
 The model checks the same input limits and drives DOUT to X when one is
 broken.
@@ -233,8 +236,8 @@ broken.
 =========  ===================================================  ===========  ===========  ====
 Symbol     Parameter                                            Fast mode    Low power    Unit
 =========  ===================================================  ===========  ===========  ====
-t_acc      RCLK rising to DOUT valid, at most                   1.85         3.53         ns
-t_oh       RCLK rising to DOUT leaving its old word, at least   0.75         1.50         ns
+t_acc      RCLK rising to DOUT valid, at most                   1.85         3.61         ns
+t_oh       RCLK rising to DOUT leaving its old word, at least   0.74         1.50         ns
 t_su(RA)   RA setup to RCLK rising, at least                    0.15         0.15         ns
 t_h(RA)    RA hold after RCLK rising, at least                  0.10         0.10         ns
 t_su(W)    WA, WE, DIN setup to WCLK rising, at least           0            0            ns
@@ -243,50 +246,53 @@ t_lead     WCLK rising before RCLK falling, at most             0.2          0.2
 =========  ===================================================  ===========  ===========  ====
 
 WA, WE and DIN must stay stable while WCLK is high. The access limits are
-the worst of section 5.2 at the typical interconnect, and the output holds
-the least of the crossings with the low wire, rounded down. The specification's limits on read access are 4 ns in fast
-mode and 15 ns in low-power mode.
+the worst of section 5.2, rounded up, and the output holds the least at ff
+with the fast wire at the top of each supply, rounded down. The
+specification's limits on read access are 4 ns in fast mode and 15 ns in
+low-power mode.
 
 6 Power
 =======
 
 The specification's power figures come from the transistor macro with the
-extracted column in the sign-off run of commit d65ca8d.
+extracted column in the clean-clone CI run of commit 6fb7170 (``bash .ci/run``, 2026-12-25).
 
 =======================================================  ================  ========  ======================
 Figure                                                   Condition         Result    Limit
 =======================================================  ================  ========  ======================
-Average power, writes and reads of random data, 25 MHz   tt, 1.55 V        73.7 uW   100 uW
-Energy per read cycle, WE low                            tt, 1.55 V        2.35 pJ   1 pJ (stretch, missed)
-Standby current, clocks stopped low                      ff, 1.98 V, 70 C  0.191 uA  5 uA
+Average power, writes and reads of random data, 25 MHz   tt, 1.55 V        74.2 uW   100 uW
+Energy per read cycle, WE low                            tt, 1.55 V        2.36 pJ   1 pJ (stretch, missed)
+Standby current, clocks stopped low                      ff, 1.98 V, 70 C  0.190 uA  5 uA
 =======================================================  ================  ========  ======================
 
 The model takes its energy parameters from block runs at each corner
-(section 8). At tt they give the following energies per event.
+(section 8). At tt they give the following energies per event (model/params
+of commit ee6a5d8, ``make model-params``).
 
 ===========================================  ==================  =====================
 Event                                        Fast, 1.80 V (pJ)   Low power, 1.55 V (pJ)
 ===========================================  ==================  =====================
-Read clocks and column I/O, every cycle      1.641               1.234
-WCLK and write decoder, every cycle          0.199               0.147
-Each RA bit that changes                     0.100               0.080
+Read clocks and column I/O, every cycle      1.717               1.298
+WCLK and write decoder, every cycle          0.220               0.161
+Each RA bit that changes                     0.102               0.063
 Each stored zero read (RBL fall, recharge)   0.080               0.059
 Each DOUT bit that rises, 10 fF              0.068               0.050
 Each DOUT bit that falls, 10 fF              0.030               0.022
-Enabled write (drivers, word line)           0.246               0.178
+Enabled write (drivers, word line)           0.266               0.196
 Each write bitline that rises                0.087               0.064
 ===========================================  ==================  =====================
 
 A cycle that neither writes nor changes DOUT or RA, reading a word of ones,
-therefore costs the two clock terms, 1.84 pJ in fast mode and 1.38 pJ in
+therefore costs the two clock terms, 1.94 pJ in fast mode and 1.46 pJ in
 low-power mode, with leakage added. The model's block runs give a leakage of
-0.100 uA at tt and 1.80 V. Its
-estimate at ff, 1.98 V and 70 C is 0.266 uA, 39% above the standby bench's
-0.191 uA on the transistor macro, so the datasheet quotes the transistor
-figure.
+0.104 uA at tt and 1.80 V. Its estimate at ff, 1.98 V and 70 C is 0.269 uA,
+42% above the standby bench's 0.190 uA on the transistor macro, so the
+datasheet quotes the transistor figure.
 
 An average read of random data at 25 MHz and 1.55 V costs the parts below,
-summed by the model from those parameters.
+summed by the model. The plot was drawn from the parameter files before the
+address latch and wire changes of this release and was not drawn again, so
+its parts differ from the table above by up to 0.06 pJ.
 
 .. image:: energy_read.png
    :alt: Energy of an average read by block at tt in both modes
@@ -365,13 +371,40 @@ sign-off runs the block simulations at tt, the read benches' cycles on the
 model in Icarus and on the transistor macro with the extracted column, and
 compares them.
 
-The model bench of RUN_NAME gives the following figures at tt, with the
+The model bench of the clean-clone CI run of commit 6fb7170 (``bash .ci/run``, 2026-12-25) gives the following figures at tt, with the
 blocks and the transistor macro (extracted edge column) simulated in the
 same run. The access is the latest of the read cycles that change every
 DOUT bit, the hold the earliest, and the energy the mean of the six
 read-only cycles of the read sequence.
 
-MODEL_TABLE
+=====================================  ============  ============  =======  ======
+Figure                                 Model         Transistors   Error    Limit
+=====================================  ============  ============  =======  ======
+Read access, fast mode, 1.80 V         1.204 ns      1.211 ns      0.6%     15%
+Read access, low-power mode, 1.55 V    2.266 ns      2.368 ns      4.3%     15%
+DOUT hold, fast mode, 1.80 V           1.026 ns      1.055 ns      2.7%     15%
+DOUT hold, low-power mode, 1.55 V      2.026 ns      2.102 ns      3.6%     15%
+Energy per read, fast mode, 1.80 V     3.379 pJ      3.475 pJ      2.7%
+Energy per read, low power, 1.55 V     2.521 pJ      2.602 pJ      3.1%     15%
+=====================================  ============  ============  =======  ======
+
+The model's stages at tt are the following, from the same block runs.
+
+=====================================  ============  ============
+Stage                                  Fast, 1.80 V  Low, 1.55 V
+=====================================  ============  ============
+t_clock                                0.265 ns      0.344 ns
+T_p                                    0.296 ns      1.026 ns
+t_driver                               0.144 ns      0.199 ns
+C_RBL (VDD - V_trip) / I_read          0.131 ns      0.166 ns
+T_latch                                0.632 ns      1.492 ns
+LAT_EN after RBL at the trip           0.061 ns      0.101 ns
+t_out, from LAT_EN                     0.307 ns      0.430 ns
+C_RBL, schematic column                22.1 fF       22.1 fF
+C_RBL, drawn column                    17.0 fF       17.0 fF
+V_trip                                 0.808 V       0.707 V
+I_read                                 167 uA        112 uA
+=====================================  ============  ============
 
 The model's DOUT hold was compared with the transistors at every corner
 that has parameters (``make model-hold``, record doc/model_hold.rst). It
@@ -445,9 +478,8 @@ unknown until reset finds no unknown output after reset.
 The kit's stock OpenROAD flow places and routes it on sky130hd at 100 MHz
 (scripts/bist_flow.sh), timed at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty with a 5% derate. Its port budgets are those of
-section 5.4. It gives the following figures (``signoff sim
-signoff/brulat.toml bist_flow --corner tt`` on the RTL and constraints of
-this release, 192 s of flow).
+section 5.4. It gives the following figures (bench bist_flow of the
+clean-clone CI run of commit 6fb7170, 156 s of flow).
 
 =====================================  ============
 Figure                                 Value
@@ -469,7 +501,9 @@ Core area                              7,888 um²
 =========
 
 Column 15 is drawn by a klayout.db script and passes DRC in KLayout and
-Magic and LVS in netgen (signoff/column.toml). The drawn layout gives the
+Magic and LVS in netgen (signoff/column.toml). Magic extracts it with
+capacitance only at the PDK's typical interconnect, in every corner, while
+the corners' wire factor scales only the estimated wire loads. The drawn layout gives the
 following sizes.
 
 =====================================  ============================

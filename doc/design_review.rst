@@ -311,5 +311,9 @@ covers it.
        three did, the last changing how the model bench builds its decks.
        The datasheet credited its figures to several other commits.
      - low
-     - RUN_FIX
+     - One clean-clone run of ``bash .ci/run`` at commit 6fb7170 gives
+       every CI figure of README and the datasheet. The one commit after it
+       changes only those documents and this review, and lists the missed
+       stretch energy row in signoff/pending. Every other figure
+       names its own make target and commit.
      - README and the datasheet

@@ -45,81 +45,92 @@ is its datasheet, doc/datasheet.rst.
 ## 2 Results
 
 The figures below come from `bash .ci/run` on a clean clone of commit
-dba0ec5 on 2026-12-24, with an empty HOME, which ran `signoff run -j 6` on
-signoff/brulat.toml and then on signoff/column.toml. A later run of
-`bash .ci/run` on a clean clone of commit 62a9ab9, with the model, the
-self-test controller and its flow, gave every one of these figures again to
-the digit. Its last lines were SIGNOFF PASS for both configurations, with
-the spec group of signoff/brulat.toml passing 29 of 29 items in 3,048 s and
-its three planted faults caught in 698 s. That run took 63 minutes of wall
-time (20:00 to 21:03 UTC), over the 30 minutes that the specification aims
-at. The one commit after it adds the patch package to the packages that
-.ci/run installs.
+6fb7170 on 2026-12-25, with an empty HOME, which ran `signoff run -j 7` on
+signoff/brulat.toml and then on signoff/column.toml. Its last lines were SIGNOFF PASS for
+both configurations, with the spec group of signoff/brulat.toml passing 34
+of 34 items in 2,170 s and its four planted faults caught in 458 s.
+The commit after it changes only README.md, doc/datasheet.rst and
+doc/design_review.rst, to give these figures, and adds the missed stretch energy row to signoff/pending, which that run printed
+empty.
 Each is the worst over the corners and mismatch samples that its row names.
 Every macro bench runs column 15 from its drawn layout, extracted by Magic
-with capacitance only, and the other 15 columns from the schematic with
-estimated wire loads. Such a figure is marked "extracted column" below. The
-cell rows run the schematic cell. The address latch and write word-line
-figures are taken in the same full-array runs, on paths of schematic blocks
-that do not pass through the column. The model and self-test rows are
-given further below.
+with capacitance only at typical interconnect, and the other 15 columns from
+the schematic with estimated wire loads scaled by the corner's wire factor
+(1.40 at ss, 0.75 at ff, 1.00 at tt, fs and sf). Such a figure is marked
+"extracted column" below. The cell rows run the schematic cell. The address
+latch and write word-line figures are taken in the same full-array runs, on
+paths of schematic blocks that do not pass through the column.
 
 | Figure | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
 | Bit errors, fast mode, 752 bits | 0 | 0 | every corner | extracted column |
 | Bit errors, low-power mode, 752 bits | 0 | 0 | every corner | extracted column |
 | Same-address read of old data, both modes | 0 | 0 | every corner | extracted column |
-| Read access, fast mode, 1.62 V | 4 ns (stretch 2.5 ns) | 1.850 ns | ss, 0 C, 1.62 V | extracted column |
-| Read access, low-power mode, 1.45 V | 15 ns | 3.529 ns | ss, 0 C, 1.45 V | extracted column |
-| DOUT excursion in repeated same-data reads, fast mode (project row) | 10% of VDD | 0.68% | ff, 0 C, 1.62 V | extracted column |
-| DOUT excursion in repeated same-data reads, low-power mode (project row) | 10% of VDD | 0.72% | sf, 70 C, 1.45 V | extracted column |
-| Average power, low-power mode, 25 MHz, 1.55 V | 100 uW | 73.7 uW | tt | extracted column |
-| Energy per read, low-power mode, 1.55 V | stretch 1 pJ | 2.35 pJ (stretch missed) | tt | extracted column |
-| Standby current, clocks stopped | 5 uA | 0.191 uA | ff, 1.98 V, 70 C | extracted column |
+| Reads with every RA bit moving both ways 0.15 ns before and 0.10 ns after RCLK, both modes (project rows ra_window_fast, ra_window_lp) | 0 | 0 of 96 bits a mode | every corner | extracted column |
+| Read access, fast mode, 1.62 V | 4 ns (stretch 2.5 ns) | 1.847 ns | ss, 0 C, 1.62 V | extracted column |
+| Read access, low-power mode, 1.45 V | 15 ns | 3.603 ns | ss, 0 C, 1.45 V | extracted column |
+| DOUT excursion in repeated same-data reads, fast mode (project row) | 10% of VDD | 0.71% | ff, 0 C, 1.62 V | extracted column |
+| DOUT excursion in repeated same-data reads, low-power mode (project row) | 10% of VDD | 0.71% | sf, 70 C, 1.45 V | extracted column |
+| Average power, low-power mode, 25 MHz, 1.55 V | 100 uW | 74.2 uW | tt | extracted column |
+| Energy per read, low-power mode, 1.55 V | stretch 1 pJ | 2.36 pJ (stretch missed) | tt | extracted column |
+| Standby current, clocks stopped | 5 uA | 0.190 uA | ff, 1.98 V, 70 C | extracted column |
 | Hold SNM, 1.45 V, 50 samples a corner | at least 250 mV | 423.8 mV | sf, 1.45 V, mismatch sample 18 | schematic cell |
 | Write margin, sf, 1.45 V, 50 samples | at least 150 mV | 531.6 mV | sf, 0 C, mismatch sample 1 | schematic cell |
 | Write margin, fs, 1.45 V, 50 samples (project row) | at least 150 mV | 270.6 mV | fs, 0 C, mismatch sample 1 | schematic cell |
-| RCLK pin to address latch closed | 0.25 ns | 0.065 ns | fs, low-power mode | schematic blocks in the array |
-| WCLK pin falling to WWL under 0.4 V | 0.25 ns | 0.229 ns | ss, low-power mode | schematic blocks in the array |
-| RWL off to WWL on, same word, WCLK 0.2 ns early | at least 0 ns | 0.208 ns | ff, fast mode | extracted column |
+| RCLK pin to address latch closed, OPEN under 0.3 V and CLOSE within 0.3 V of VDD | 0.25 ns | 0.186 ns | ss, low-power mode | schematic blocks in the array |
+| WCLK pin falling to WWL under 0.4 V | 0.25 ns | 0.2485 ns | ss, low-power mode | schematic blocks in the array |
+| RWL off to WWL on, same word, WCLK 0.2 ns early | at least 0 ns | 0.194 ns | ff, fast mode | extracted column |
+
+The word-line hold in low-power mode at ss is the thinnest margin, 1.5 ps
+under its 0.25 ns budget. It was 0.229 ns before the corners' wire factor,
+and the slow wire of ss adds the rest.
 
 The drawn column has its own configuration, signoff/column.toml, whose last
-line in the same CI run was SIGNOFF PASS. It gives the following figures on
-the extracted column alone.
+line in the same CI run was SIGNOFF PASS. It drives the extracted column
+from the timing block, address latch and read decoder as the macro does,
+with the other fifteen columns' loads on the spines, and gives the
+following figures.
 
 | Check or figure | Limit | Result |
 |---|---|---|
 | DRC, KLayout deck and Magic's full rules | no violation | no violation |
 | LVS, Magic and netgen | match | 149 devices and 40 ports match |
 | Extracted wiring | | 98.0 fF |
-| RWL to DOUT, zero from word 15 (column's share of the fast access) | 0.8 ns | 0.662 ns at ss, 1.62 V, 0 C (tt 1.80 V: 0.435 ns, ff 1.98 V: 0.314 ns) |
-| DOUT droop while a one is read | 160 mV | 0.0012 mV |
+| RWL to DOUT, the slower of a zero after a one and a one after a zero (column's share of the fast access) | 0.8 ns | 0.768 ns at ss, 1.62 V, 0 C (tt 1.80 V: 0.499 ns, ff 1.98 V: 0.366 ns) |
+| DOUT rise while a zero is read after a zero | 160 mV | 5.34 mV (ff; tt 5.33 mV, ss 3.91 mV) |
+| DOUT droop while a one is read after a one | 160 mV | 14.04 mV (ff; tt 11.65 mV, ss 9.04 mV) |
 
-The model and self-test rows came later than the first run. The figures
-below are those of the clean-clone run of commit 62a9ab9, and the same as
-`signoff sim signoff/brulat.toml model bist_sim bist_reset bist_flow
---corner tt` gave before it. The flow's port budgets come from the datasheet
-(section 5.4 of doc/datasheet.rst). The model's figures compare it
-with the transistor macro, extracted column included, in the same run.
+The model, self-test and controller rows of the same run are the following.
+The flow's port budgets come from the datasheet (section 5.4 of
+doc/datasheet.rst). The model's figures compare it with the transistor
+macro, extracted column included, in the same run. LAT_EN, not the bitline,
+sets the access in both modes, and the model prints so.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| Model read access against the transistors, fast mode, tt, 1.80 V | 15% | 3.4% (1.268 ns against 1.226 ns) | model and extracted column |
-| Model read access against the transistors, low-power mode, tt, 1.55 V | 15% | 0.4% (2.368 ns against 2.377 ns) | model and extracted column |
-| Model energy per read against the transistors, low-power mode (project row) | 15% | 5.2% (2.453 pJ against 2.587 pJ) | model and extracted column |
+| Model read access against the transistors, fast mode, tt, 1.80 V | 15% | 0.6% (1.204 ns against 1.211 ns) | model and extracted column |
+| Model read access against the transistors, low-power mode, tt, 1.55 V | 15% | 4.3% (2.266 ns against 2.368 ns) | model and extracted column |
+| Model DOUT hold against the transistors, fast mode, tt (project row) | 15% | 2.7% (1.026 ns against 1.055 ns) | model and extracted column |
+| Model DOUT hold against the transistors, low-power mode, tt (project row) | 15% | 3.6% (2.026 ns against 2.102 ns) | model and extracted column |
+| Model energy per read against the transistors, low-power mode (project row) | 15% | 3.1% (2.521 pJ against 2.602 pJ) | model and extracted column |
 | Self-test bench around the model, wrong verdicts | 0 | 0 of 8 cases | Icarus |
 | Outputs unknown after reset | 0 | 0 | Icarus |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 2.598 ns (slow corner) | routed controller |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.162 ns (fast corner) | routed controller |
 | Detailed-route violations | 0 | 0 | routed controller |
 
+The model's DOUT hold stays under the transistors' at every corner in both
+modes, by 25 to 155 ps (doc/model_hold.rst, `make model-hold` at commit
+0503659).
+
 The 1,000-sample record of the cell (doc/mismatch.rst) repeats the 50-sample
 least values above and lowers the least write margin at fs, 0 C to
 245.6 mV, 5.25 sigma above the 150 mV limit. The range crossings
-(doc/crossings.rst) meet every bound in all 76 cases.
+(doc/crossings.rst) met every bound in all 76 cases, on the circuit before
+the address latch change, and were not run again.
 
-The same run notes that an operating point of the write-margin bench converged
-only through ngspice's fallback. An earlier sign-off run (commit ec69eb6)
+The write-margin bench notes that an operating point converged only through
+ngspice's fallback. An earlier sign-off run (commit ec69eb6)
 found 14 such runs of 200 (two sweeps each), all at sf. One of them (sf,
 0 C, mismatch sample 14, side A) was run again in pieces and its sweep read
 point by point: Q is at 1.247 V on the last step before the flip (WBL
@@ -130,18 +141,35 @@ below QB, so the margin, read at the first step where Q falls below QB, is
 the flip point to within one 1 mV step: 726.1 mV on that side. The other 13
 runs were not run again, and the runs of this CI run were not counted.
 
-The whole of `bash .ci/run` took 52 minutes of wall time (3,134 s), over
-the 30 minutes that the specification aims at. The sign-off rows of
-signoff/brulat.toml took 2,546 s, the planted write-driver fault 550 s, and
-signoff/column.toml under a minute. Two other ngspice runs shared the
-machine's eight cores for the first 31 minutes. The full-array benches cost
-the following at the typical corner in that run (ngspice 45 with KLU, one
-thread).
+The whole of `bash .ci/run` took 44.8 minutes of wall time (2,685 s, 03:57
+to 04:42 UTC), over the 30 minutes that the specification aims at, with
+nothing else running on the machine's eight cores. The spec group of
+signoff/brulat.toml took 2,170 s on seven workers, its faults 458 s and
+signoff/column.toml under a minute. The spec group is bound by its total
+work: the transient analyses of its array, read, power and standby runs add
+up to 11,363 s of one core, besides 300 mismatch sweeps and the model's
+block runs, so seven workers can't finish it in much under half an hour.
+Against the run before these repairs (3,048 s for the spec group, 698 s for
+the faults, 63 minutes in all) the step caps, the seventh worker and faults
+aimed at one-deck rows saved about 18 minutes, while the array benches gained
+six cycles each for the RA window rows. An earlier clean-clone run of commit
+0912e9f, with the LAT_EN fault aimed at the ten-deck row dout_glitch_fast,
+passed the same spec group with the same figures and was stopped during its
+faults, whose one worker ran those ten decks in turn.
+
+The long benches cap ngspice's internal step where the circuit allows it
+(1 ns in the fast-mode array and standby benches, 4 ns in the low-power
+array bench); the read and power benches keep their print step, because a
+larger cap moved their figures (doc/sim_step.rst, `make step-record`, where
+every figure of the capped benches stays within 1 ps or 0.5% and bit errors
+stay zero). The full-array and power benches cost the following at the
+typical corner in the CI run above (ngspice 45 with KLU, one thread).
 
 | Bench | Simulated time | Time points | Transient analysis time reported by ngspice |
 |---|---|---|---|
-| array_fast | 541 ns | 8,593 | 818 s |
-| array_lp | 2,101 ns | 12,647 | 1,101 s |
+| array_fast | 601 ns | 6,081 | 664 s |
+| array_lp | 2,341 ns | 7,017 | 799 s |
+| power_lp | 1,661 ns | 9,676 | 608 s |
 
 ## 3 Pins and operation
 
@@ -170,13 +198,14 @@ DOUT keeps the previous word for a while after RCLK rises and then changes
 once to the new word, which is valid by the access time. Reading the same
 word again moves DOUT by under 1% of VDD. The following times from RCLK
 rising are the least hold and the greatest access over the sign-off corners
-at the low end of each supply (CI run above), and the least hold at the
-fastest crossing (doc/crossings.rst), all with the extracted column.
+at the low end of each supply (CI run above), and the least hold at ff with
+the fast wire at the top of each supply (datasheet section 5.2), all with the
+extracted column.
 
-| Mode | DOUT holds the old word for at least | At the fastest crossing | New word valid by |
+| Mode | DOUT holds the old word for at least | At the top of the supply, ff | New word valid by |
 |---|---|---|---|
-| Fast, 1.62 V | 1.080 ns (ff, 0 C) | 0.757 ns (ff, 0 C, 1.98 V) | 1.850 ns (ss, 0 C) |
-| Low power, 1.45 V | 2.013 ns (ff, 70 C) | 1.529 ns (ff, 0 C, 1.65 V) | 3.529 ns (ss, 0 C) |
+| Fast, 1.62 V | 1.068 ns (ff, 0 C) | 0.742 ns (ff, 0 C, 1.98 V) | 1.847 ns (ss, 0 C) |
+| Low power, 1.45 V | 2.015 ns (ff, 70 C) | 1.506 ns (ff, 70 C, 1.65 V) | 3.603 ns (ss, 0 C) |
 
 A hold is the first time any DOUT bit moves 10% of VDD from its old level.
 
