@@ -29,7 +29,7 @@ every corner.
   address.
 - Fast-mode read access 1.85 ns at most (ss, 0 C, 1.62 V), low-power read
   access 3.61 ns at most (ss, 0 C, 1.45 V), both with the slow wire.
-- 73.7 uW at 25 MHz and 1.55 V with writes and reads of random data, 0.19 uA
+- 74.2 uW at 25 MHz and 1.55 V with writes and reads of random data, 0.19 uA
   standby at ff, 1.98 V and 70 C.
 - Cell area 12.28 um² a bit in the drawn column.
 - A real-number SystemVerilog model (model/brulat.sv) and a self-test

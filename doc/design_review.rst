@@ -312,8 +312,8 @@ covers it.
        The datasheet credited its figures to several other commits.
      - low
      - One clean-clone run of ``bash .ci/run`` at commit 6fb7170 gives
-       every CI figure of README and the datasheet. The one commit after it
-       changes only those documents and this review, and lists the missed
+       every CI figure of README and the datasheet. The two commits after
+       it change only those documents and this review, and list the missed
        stretch energy row in signoff/pending. Every other figure
        names its own make target and commit.
      - README and the datasheet

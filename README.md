@@ -49,8 +49,8 @@ The figures below come from `bash .ci/run` on a clean clone of commit
 signoff/brulat.toml and then on signoff/column.toml. Its last lines were SIGNOFF PASS for
 both configurations, with the spec group of signoff/brulat.toml passing 34
 of 34 items in 2,170 s and its four planted faults caught in 458 s.
-The commit after it changes only README.md, doc/datasheet.rst and
-doc/design_review.rst, to give these figures, and adds the missed stretch energy row to signoff/pending, which that run printed
+The two commits after it change only README.md, doc/datasheet.rst and
+doc/design_review.rst, to give these figures, and add the missed stretch energy row to signoff/pending, which that run printed
 empty.
 Each is the worst over the corners and mismatch samples that its row names.
 Every macro bench runs column 15 from its drawn layout, extracted by Magic
