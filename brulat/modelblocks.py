@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from brulat.spicedata import DataError
+from brulat.wirecap import BITLINE_FF, SPINE_FF, WORDLINE_FF, wire
 
 ROOT = Path(__file__).resolve().parent.parent
 EDGE_NS = 0.1
@@ -19,17 +20,6 @@ START_NS = 10.0
 NFET = "sky130_fd_pr__nfet_01v8"
 READ_GATE = f"{NFET}  w=0.65  l=0.15  ad=0.1885  as=0.1885  pd=1.88  ps=1.88"
 ACCESS_GATE = f"{NFET}  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42"
-
-# estimated wire loads in fF, as scripts/gen_netlists.py places them on the
-# macro; each scales by the corner's wire parameter
-BITLINE_FF = 12
-WORDLINE_FF = 9
-SPINE_FF = 12
-
-
-def wire(femtofarads):
-    return f"{{{femtofarads}f*wire}}"
-
 
 @dataclass(frozen=True)
 class Mode:

@@ -275,8 +275,18 @@ def check_scale(scale):
                                  f"not {scale!r}")
 
 
-# An estimated load written against the corner's wire parameter; the scale
-# given here takes that parameter's place.
+# Estimated wire loads of the schematic columns, word lines and spines, fF
+BITLINE_FF = 12
+WORDLINE_FF = 9
+SPINE_FF = 12
+
+
+def wire(femtofarads):
+    """An estimated load written against the corner's wire parameter."""
+    return f"{{{femtofarads}f*wire}}"
+
+
+# The scale given to scale_line takes the corner's wire parameter's place.
 CORNER_WIRE = re.compile(r"\{(.+)\*wire\}")
 
 

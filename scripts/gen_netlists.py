@@ -4,16 +4,16 @@
 # ------------------------------------------------------------------------
 
 import argparse
+import sys
 from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from brulat.wirecap import BITLINE_FF, SPINE_FF, WORDLINE_FF, wire  # noqa: E402
 
 WORDS = 16
 BITS = 16
 EDGE = BITS - 1
-
-# estimated wire loads, fF
-BITLINE_FF = 12
-WORDLINE_FF = 9
-SPINE_FF = 12
 
 
 def banner(name, description, generator="scripts/gen_netlists.py"):
@@ -67,19 +67,19 @@ def wire_loads():
         if bit == EDGE:
             continue
         for net in ("rbl", "wbl", "wblb"):
-            lines.append(f"cw_{net}{bit:<2d} xdut.{net}{bit} 0 {{{BITLINE_FF}f*wire}}")
+            lines.append(f"cw_{net}{bit:<2d} xdut.{net}{bit} 0 {wire(BITLINE_FF)}")
 
     lines += ["", "* word lines",
               "* Each estimate spans all 16 columns. The edge column's own share of it is",
               "* also in its extraction, so that share is counted twice."]
     for row in range(WORDS):
         for net in ("rwl", "wwl"):
-            lines.append(f"cw_{net}{row:<2d} xdut.{net}{row} 0 {{{WORDLINE_FF}f*wire}}")
+            lines.append(f"cw_{net}{row:<2d} xdut.{net}{row} 0 {wire(WORDLINE_FF)}")
 
     lines += ["", "* clock spines"]
     for net in ("pre_b", "lat_en", "rwl_en"):
-        lines.append(f"cw_{net} xdut.{net} 0 {{{SPINE_FF}f*wire}}")
-    lines.append(f"cw_wen xdut.xwdec.en_b 0 {{{SPINE_FF}f*wire}}")
+        lines.append(f"cw_{net} xdut.{net} 0 {wire(SPINE_FF)}")
+    lines.append(f"cw_wen xdut.xwdec.en_b 0 {wire(SPINE_FF)}")
     return lines
 
 
