@@ -7,7 +7,9 @@ PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/brulat.toml
 CONFIGS := $(CONFIG) signoff/column.toml
 GDS     := build/gds/brulat_column_edge.gds
-JOBS    ?= 7
+CORES   := $(shell nproc)
+MEMORY  := $(shell awk '/MemTotal/ {print int($$2 / 3200000)}' /proc/meminfo)
+JOBS    ?= $(shell echo $$(( $(CORES) < $(MEMORY) ? $(CORES) : $(MEMORY) )))
 
 empty :=
 space := $(empty) $(empty)
@@ -62,9 +64,9 @@ layout: venv
 pytest: venv
 	$(PYTHON) -m pytest -q
 
-# JOBS is seven for the 8 cores of CI, because the model bench runs a second
-# ngspice job of its own. A macro run peaks at 2.5 GB, so eight at once stay
-# within the machine's 23 GB.
+# JOBS is one worker a core, as many as 3.2 GB each allows. A macro run
+# peaks at 2.5 GB, and the rest leaves room for the second ngspice job that
+# the model bench runs of its own.
 # Every configuration runs whatever the verdict of the one before.
 signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run -j $(JOBS) $$config || status=$$?; done; exit $$status

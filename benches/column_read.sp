@@ -47,9 +47,9 @@ rra1     ra1_src    ra1     1k
 * ------------------------------------------------------------------------
 * Read clock path of the macro
 * ------------------------------------------------------------------------
-xtiming   rclk speed rclk_d pre_b rwl_en lat_en vdd 0  brulat_timing
+xtiming   rclk speed rclk_d pre_b rwl_en_b lat_en vdd 0  brulat_timing
 xralatch  ra0 ra1 ra1 ra1 rclk rclk_d a0 a1 a2 a3 ab0 ab1 ab2 ab3 vdd 0  brulat_ralatch
-xrdec     a0 a1 a2 a3 ab0 ab1 ab2 ab3 rwl_en
+xrdec     a0 a1 a2 a3 ab0 ab1 ab2 ab3 rwl_en_b
 +         rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 +         vdd 0  brulat_rdec
 
@@ -72,7 +72,11 @@ cdout  dout  0  10f
 * devices load word lines 14 and 15. Wires are the macro's estimates.
 cw_pre_b   pre_b   0  {12f*wire}
 cw_lat_en  lat_en  0  {12f*wire}
-cw_rwl_en  rwl_en  0  {12f*wire}
+cw_rwl_en  rwl_en_b  0  {12f*wire}
+cw_high0   xrdec.high0  0  {3f*wire}
+cw_high1   xrdec.high1  0  {3f*wire}
+cw_high2   xrdec.high2  0  {3f*wire}
+cw_high3   xrdec.high3  0  {3f*wire}
 cw_rwl14   rwl14   0  {9f*wire}
 cw_rwl15   rwl15   0  {9f*wire}
 

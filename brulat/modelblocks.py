@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from brulat.spicedata import DataError
-from brulat.wirecap import BITLINE_FF, SPINE_FF, WORDLINE_FF, wire
+from brulat.wirecap import BITLINE_FF, GROUP_FF, SPINE_FF, WORDLINE_FF, wire
 
 ROOT = Path(__file__).resolve().parent.parent
 EDGE_NS = 0.1
@@ -118,14 +118,15 @@ def clock_path_deck(header, netlist, mode):
         address.set(START_NS + cycle * period + 0.5, word & 1)
     lines += source("ra0", "ra0", address)
     lines += [f"vra{bit}  ra{bit}  0  {{supply}}" for bit in (1, 2, 3)]
-    lines += ["", "xtiming   rclk speed rclk_d pre_b rwl_en lat_en vdd 0 brulat_timing",
+    lines += ["", "xtiming   rclk speed rclk_d pre_b rwl_en_b lat_en vdd 0 brulat_timing",
               "xralatch  ra0 ra1 ra2 ra3 rclk rclk_d a0 a1 a2 a3 ab0 ab1 ab2 ab3 vdd 0 brulat_ralatch",
-              "xrdec     a0 a1 a2 a3 ab0 ab1 ab2 ab3 rwl_en " + " ".join(f"rwl{row}" for row in range(16))
+              "xrdec     a0 a1 a2 a3 ab0 ab1 ab2 ab3 rwl_en_b " + " ".join(f"rwl{row}" for row in range(16))
               + " vdd 0 brulat_rdec", ""]
 
     # spines and column I/O loads; RBL is held high by its own source so
     # that no read current reaches the supply measured here
-    lines += [f"c{net}  {net}  0  {wire(SPINE_FF)}" for net in ("pre_b", "rwl_en", "lat_en")]
+    lines += [f"c{net}  {net}  0  {wire(SPINE_FF)}" for net in ("pre_b", "rwl_en_b", "lat_en")]
+    lines += [f"chigh{group}  xrdec.high{group}  0  {wire(GROUP_FF)}" for group in range(4)]
     lines.append("vrbl  rbl_tied  0  {supply}")
     for column in range(16):
         if column == PROBE:
@@ -149,10 +150,10 @@ def clock_path_deck(header, netlist, mode):
 
     stop = START_NS + CLOCK_CYCLES * period + period
     lines += ["", f".tran {mode.step}n {stop:g}n",
-              f".save v(rclk) v(pre_b) v(rwl_en) v(rwl14) v(rwl15) v(lat_en) v(dout{PROBE}) i(vsupply) "
+              f".save v(rclk) v(pre_b) v(rwl_en_b) v(rwl14) v(rwl15) v(lat_en) v(dout{PROBE}) i(vsupply) "
               "i(vprobe)"]
     lines += control(["run"], "clock.dat",
-                     ["v(rclk)", "v(pre_b)", "v(rwl_en)", "v(rwl14)", "v(rwl15)", "v(lat_en)",
+                     ["v(rclk)", "v(pre_b)", "v(rwl_en_b)", "v(rwl14)", "v(rwl15)", "v(lat_en)",
                       f"v(dout{PROBE})", "i(vsupply)", "i(vprobe)"])
     return "\n".join(lines)
 

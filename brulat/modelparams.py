@@ -63,7 +63,7 @@ def clock_path(folder, mode, supply):
         start = edge(mode, cycle)
         end = edge(mode, cycle + 1)
         t_pre = blocks.must(blocks.crossing(time, pre, half, True, start, end), "PRE_B rise", data.path)
-        t_enable = blocks.must(blocks.crossing(time, enable, half, True, start, end), "RWL_EN rise",
+        t_enable = blocks.must(blocks.crossing(time, enable, half, False, start, end), "RWL_EN_B fall",
                                data.path)
         t_rwl = blocks.must(blocks.crossing(time, rwl, half, True, start, end), "RWL rise", data.path)
         found.append({"t_clock": (t_pre - start) / NS, "t_p": (t_enable - t_pre) / NS,

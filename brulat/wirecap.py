@@ -279,6 +279,7 @@ def check_scale(scale):
 BITLINE_FF = 12
 WORDLINE_FF = 9
 SPINE_FF = 12
+GROUP_FF = 3           # a gated predecode line along four rows
 
 
 def wire(femtofarads):

@@ -19,7 +19,7 @@ xn  y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.45  ad=0.122  as=0.122 
 * Timing block
 * ------------------------------------------------------------------------
 
-.subckt brulat_timing rclk speed rclk_d pre_b rwl_en lat_en vdd vss
+.subckt brulat_timing rclk speed rclk_d pre_b rwl_en_b lat_en vdd vss
 
 * clock and mode inputs
 xin     rclk     rclk_b   vdd  vss  brulat_inv2
@@ -54,18 +54,26 @@ xdly2   dly1     tl_b     vdd  vss  brulat_timing_long
 xdly3   tl_b     rclk_d   vdd  vss  brulat_inv2
 
 * PRE_B = RCLK or RCLK(T_p)
+* The spine carries only the 16 precharge gates and its wire, so a small
+* driver sets the edge the non-overlap needs and little more.
 xpre1   rclk_b   tp_b     pre_or   vdd  vss  brulat_nand2
-xpre2   pre_or   pre_n    vdd  vss  brulat_inv2
-xpre3   pre_n    pre_b    vdd  vss  brulat_inv8
+xpre2   pre_or   pre_n    vdd  vss  brulat_inv1
+xpre3   pre_n    pre_b    vdd  vss  brulat_inv2
 
-* RWL_EN = RCLK and RCLK(T_p)
-xrwl1   rclk_b   tp_b     rwl_and  vdd  vss  brulat_nor2
-xrwl2   rwl_and  rwl_n    vdd  vss  brulat_inv2
-xrwl3   rwl_n    rwl_en   vdd  vss  brulat_inv8
+* RWL_EN_B = not (RCLK and RCLK(T_p))
+* Active low into the read predecoder, which gates it with the upper
+* address pair, so it drives four gates and not the 16 row gates.
+xrwl1   rclk_b   tp_b     rwl_and   vdd  vss  brulat_nor2
+xrwl2   rwl_and  rwl_en_b vdd  vss  brulat_inv4
 
 * LAT_EN = RCLK and RCLK(T_l)
-xlat1   rclk_b   tl_b     lat_and  vdd  vss  brulat_nor2
+* The latch's NMOS now takes the spine itself. Two inverters on T_l alone
+* give back the delay of the column's own LAT_EN buffers, so the latch
+* still opens on a settled RBL, and its closing stays on RCLK.
+xlatd1  tl_b     tl_d     vdd  vss  brulat_inv1
+xlatd2  tl_d     tl_late  vdd  vss  brulat_inv1
+xlat1   rclk_b   tl_late  lat_and  vdd  vss  brulat_nor2
 xlat2   lat_and  lat_n    vdd  vss  brulat_inv2
-xlat3   lat_n    lat_en   vdd  vss  brulat_inv8
+xlat3   lat_n    lat_en   vdd  vss  brulat_inv4
 
 .ends

@@ -9,7 +9,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from brulat.wirecap import BITLINE_FF, SPINE_FF, WORDLINE_FF, wire  # noqa: E402
+from brulat.wirecap import BITLINE_FF, GROUP_FF, SPINE_FF, WORDLINE_FF, wire  # noqa: E402
 
 WORDS = 16
 BITS = 16
@@ -39,9 +39,9 @@ def macro():
               f"+ {buses('din', BITS)}", "+ speed vdd vss", ""]
 
     lines += ["* read clock path",
-              "xtiming rclk speed rclk_d pre_b rwl_en lat_en vdd vss brulat_timing",
+              "xtiming rclk speed rclk_d pre_b rwl_en_b lat_en vdd vss brulat_timing",
               "xralatch ra0 ra1 ra2 ra3 rclk rclk_d a0 a1 a2 a3 ab0 ab1 ab2 ab3 vdd vss brulat_ralatch",
-              f"xrdec a0 a1 a2 a3 ab0 ab1 ab2 ab3 rwl_en {buses('rwl')} vdd vss brulat_rdec", ""]
+              f"xrdec a0 a1 a2 a3 ab0 ab1 ab2 ab3 rwl_en_b {buses('rwl')} vdd vss brulat_rdec", ""]
 
     lines += ["* write path", f"xwdec wa0 wa1 wa2 wa3 we wclk {buses('wwl')} vdd vss brulat_wdec"]
     lines += [f"xwdrv{bit:<2d} din{bit} we wbl{bit} wblb{bit} vdd vss brulat_wdrv" for bit in range(BITS)]
@@ -77,8 +77,10 @@ def wire_loads():
             lines.append(f"cw_{net}{row:<2d} xdut.{net}{row} 0 {wire(WORDLINE_FF)}")
 
     lines += ["", "* clock spines"]
-    for net in ("pre_b", "lat_en", "rwl_en"):
+    for net in ("pre_b", "lat_en", "rwl_en_b"):
         lines.append(f"cw_{net} xdut.{net} 0 {wire(SPINE_FF)}")
+    for group in range(4):
+        lines.append(f"cw_high{group} xdut.xrdec.high{group} 0 {wire(GROUP_FF)}")
     lines.append(f"cw_wen xdut.xwdec.en_b 0 {wire(SPINE_FF)}")
     return lines
 

@@ -242,7 +242,7 @@ def test_every_wire_estimate_scales_by_the_corner():
 def test_clock_path_times_lat_en_at_the_spine():
     deck = blocks.clock_path_deck("h", "n", blocks.FAST)
     assert "v(lat_en)" in deck and "lat_loc" not in deck
-    assert "crwl_en  rwl_en  0  {12f*wire}" in deck
+    assert "crwl_en_b  rwl_en_b  0  {12f*wire}" in deck
 
 
 # ------------------------------------------------------------------------

@@ -172,9 +172,10 @@ def test_every_capacitor_scaled():
 def test_project_wire_loads():
     scaled = wirecap.scale_capacitors(
         (ROOT / "benches" / "wireloads.inc").read_text(), 1.0)
-    # 45 bitlines at 12 fF, 32 word lines at 9 fF, 4 spines at 12 fF
-    assert scaled.count == 81
-    assert scaled.farads == pytest.approx((45 * 12 + 32 * 9 + 4 * 12) * 1e-15)
+    # 45 bitlines at 12 fF, 32 word lines at 9 fF, 4 spines at 12 fF and
+    # 4 gated predecode lines at 3 fF
+    assert scaled.count == 85
+    assert scaled.farads == pytest.approx((45 * 12 + 32 * 9 + 4 * 12 + 4 * 3) * 1e-15)
 
 
 def test_corner_wire_replaced_by_scale():

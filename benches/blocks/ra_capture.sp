@@ -15,9 +15,9 @@ RA capture: read address latch against RA of both directions near RCLK
 * ------------------------------------------------------------------------
 * Read clock path
 * ------------------------------------------------------------------------
-xtiming   rclk  speed  rclk_d  pre_b  rwl_en  lat_en  vdd  0  brulat_timing
+xtiming   rclk  speed  rclk_d  pre_b  rwl_en_b  lat_en  vdd  0  brulat_timing
 xralatch  ra0 ra1 ra2 ra3  rclk  rclk_d  a0 a1 a2 a3  ab0 ab1 ab2 ab3  vdd  0  brulat_ralatch
-xrdec     a0 a1 a2 a3  ab0 ab1 ab2 ab3  rwl_en
+xrdec     a0 a1 a2 a3  ab0 ab1 ab2 ab3  rwl_en_b
 +         rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 +         vdd  0  brulat_rdec
 
@@ -27,42 +27,31 @@ xrdec     a0 a1 a2 a3  ab0 ab1 ab2 ab3  rwl_en
 * spine wires
 cpre     pre_b   0  {12f*wire}
 clat     lat_en  0  {12f*wire}
-crwlen   rwl_en  0  {12f*wire}
+crwlen   rwl_en_b  0  {12f*wire}
 
-* first local buffer of each column I/O
-xpreload0   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload1   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload2   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload3   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload4   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload5   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload6   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload7   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload8   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload9   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload10  pre_b   pre_local  vdd  0  brulat_inv1
-xpreload11  pre_b   pre_local  vdd  0  brulat_inv1
-xpreload12  pre_b   pre_local  vdd  0  brulat_inv1
-xpreload13  pre_b   pre_local  vdd  0  brulat_inv1
-xpreload14  pre_b   pre_local  vdd  0  brulat_inv1
-xpreload15  pre_b   pre_local  vdd  0  brulat_inv1
+* column I/Os on the spines, RBL held high
+xioload0   vdd  pre_b  lat_en  dout_load0   vdd  0  brulat_colio
+xioload1   vdd  pre_b  lat_en  dout_load1   vdd  0  brulat_colio
+xioload2   vdd  pre_b  lat_en  dout_load2   vdd  0  brulat_colio
+xioload3   vdd  pre_b  lat_en  dout_load3   vdd  0  brulat_colio
+xioload4   vdd  pre_b  lat_en  dout_load4   vdd  0  brulat_colio
+xioload5   vdd  pre_b  lat_en  dout_load5   vdd  0  brulat_colio
+xioload6   vdd  pre_b  lat_en  dout_load6   vdd  0  brulat_colio
+xioload7   vdd  pre_b  lat_en  dout_load7   vdd  0  brulat_colio
+xioload8   vdd  pre_b  lat_en  dout_load8   vdd  0  brulat_colio
+xioload9   vdd  pre_b  lat_en  dout_load9   vdd  0  brulat_colio
+xioload10  vdd  pre_b  lat_en  dout_load10  vdd  0  brulat_colio
+xioload11  vdd  pre_b  lat_en  dout_load11  vdd  0  brulat_colio
+xioload12  vdd  pre_b  lat_en  dout_load12  vdd  0  brulat_colio
+xioload13  vdd  pre_b  lat_en  dout_load13  vdd  0  brulat_colio
+xioload14  vdd  pre_b  lat_en  dout_load14  vdd  0  brulat_colio
+xioload15  vdd  pre_b  lat_en  dout_load15  vdd  0  brulat_colio
 
-xlatload0   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload1   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload2   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload3   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload4   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload5   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload6   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload7   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload8   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload9   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload10  lat_en  lat_local  vdd  0  brulat_inv1
-xlatload11  lat_en  lat_local  vdd  0  brulat_inv1
-xlatload12  lat_en  lat_local  vdd  0  brulat_inv1
-xlatload13  lat_en  lat_local  vdd  0  brulat_inv1
-xlatload14  lat_en  lat_local  vdd  0  brulat_inv1
-xlatload15  lat_en  lat_local  vdd  0  brulat_inv1
+* gated predecode lines along four rows
+chigh0   xrdec.high0  0  {3f*wire}
+chigh1   xrdec.high1  0  {3f*wire}
+chigh2   xrdec.high2  0  {3f*wire}
+chigh3   xrdec.high3  0  {3f*wire}
 
 * word-line wires
 cwire0   rwl0   0  {9f*wire}

@@ -43,9 +43,9 @@ rra3     word10_src  ra3    1k
 * ------------------------------------------------------------------------
 * Read clock path
 * ------------------------------------------------------------------------
-xtiming   rclk  speed  rclk_d  pre_b  rwl_en  lat_en  vdd  0  brulat_timing
+xtiming   rclk  speed  rclk_d  pre_b  rwl_en_b  lat_en  vdd  0  brulat_timing
 xralatch  ra0 ra1 ra2 ra3  rclk  rclk_d  a0 a1 a2 a3  ab0 ab1 ab2 ab3  vdd  0  brulat_ralatch
-xrdec     a0 a1 a2 a3  ab0 ab1 ab2 ab3  rwl_en
+xrdec     a0 a1 a2 a3  ab0 ab1 ab2 ab3  rwl_en_b
 +         rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 +         vdd  0  brulat_rdec
 
@@ -55,42 +55,31 @@ xrdec     a0 a1 a2 a3  ab0 ab1 ab2 ab3  rwl_en
 * spine wires
 cpre     pre_b   0  {12f*wire}
 clat     lat_en  0  {12f*wire}
-crwlen   rwl_en  0  {12f*wire}
+crwlen   rwl_en_b  0  {12f*wire}
 
-* first local buffer of each column I/O
-xpreload0   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload1   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload2   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload3   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload4   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload5   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload6   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload7   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload8   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload9   pre_b   pre_local  vdd  0  brulat_inv1
-xpreload10  pre_b   pre_local  vdd  0  brulat_inv1
-xpreload11  pre_b   pre_local  vdd  0  brulat_inv1
-xpreload12  pre_b   pre_local  vdd  0  brulat_inv1
-xpreload13  pre_b   pre_local  vdd  0  brulat_inv1
-xpreload14  pre_b   pre_local  vdd  0  brulat_inv1
-xpreload15  pre_b   pre_local  vdd  0  brulat_inv1
+* column I/Os on the spines, RBL held high
+xioload0   vdd  pre_b  lat_en  dout_load0   vdd  0  brulat_colio
+xioload1   vdd  pre_b  lat_en  dout_load1   vdd  0  brulat_colio
+xioload2   vdd  pre_b  lat_en  dout_load2   vdd  0  brulat_colio
+xioload3   vdd  pre_b  lat_en  dout_load3   vdd  0  brulat_colio
+xioload4   vdd  pre_b  lat_en  dout_load4   vdd  0  brulat_colio
+xioload5   vdd  pre_b  lat_en  dout_load5   vdd  0  brulat_colio
+xioload6   vdd  pre_b  lat_en  dout_load6   vdd  0  brulat_colio
+xioload7   vdd  pre_b  lat_en  dout_load7   vdd  0  brulat_colio
+xioload8   vdd  pre_b  lat_en  dout_load8   vdd  0  brulat_colio
+xioload9   vdd  pre_b  lat_en  dout_load9   vdd  0  brulat_colio
+xioload10  vdd  pre_b  lat_en  dout_load10  vdd  0  brulat_colio
+xioload11  vdd  pre_b  lat_en  dout_load11  vdd  0  brulat_colio
+xioload12  vdd  pre_b  lat_en  dout_load12  vdd  0  brulat_colio
+xioload13  vdd  pre_b  lat_en  dout_load13  vdd  0  brulat_colio
+xioload14  vdd  pre_b  lat_en  dout_load14  vdd  0  brulat_colio
+xioload15  vdd  pre_b  lat_en  dout_load15  vdd  0  brulat_colio
 
-xlatload0   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload1   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload2   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload3   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload4   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload5   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload6   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload7   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload8   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload9   lat_en  lat_local  vdd  0  brulat_inv1
-xlatload10  lat_en  lat_local  vdd  0  brulat_inv1
-xlatload11  lat_en  lat_local  vdd  0  brulat_inv1
-xlatload12  lat_en  lat_local  vdd  0  brulat_inv1
-xlatload13  lat_en  lat_local  vdd  0  brulat_inv1
-xlatload14  lat_en  lat_local  vdd  0  brulat_inv1
-xlatload15  lat_en  lat_local  vdd  0  brulat_inv1
+* gated predecode lines along four rows
+chigh0   xrdec.high0  0  {3f*wire}
+chigh1   xrdec.high1  0  {3f*wire}
+chigh2   xrdec.high2  0  {3f*wire}
+chigh3   xrdec.high3  0  {3f*wire}
 
 * word-line wires
 cwire0   rwl0   0  {9f*wire}
@@ -151,11 +140,11 @@ xread10_15 0  rwl10 0  0  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.189  as=
 * Measurements
 * ------------------------------------------------------------------------
 .tran 0.1n 165n
-.save v(rclk) v(rclk_d) v(pre_b) v(rwl_en) v(lat_en) v(rwl5) v(rwl10) v(xralatch.open)
+.save v(rclk) v(rclk_d) v(pre_b) v(rwl_en_b) v(lat_en) v(rwl5) v(rwl10) v(xralatch.open)
 
 * fast mode, cycle at 25 ns reading word 5
 .meas tran pre_rise_fast_s     trig v(rclk)    val={vdd/2}       td=24n   rise=1  targ v(pre_b)         val={vdd/2}       td=24n   rise=1
-.meas tran tp_fast_s           trig v(pre_b)   val={vdd/2}       td=24n   rise=1  targ v(rwl_en)        val={vdd/2}       td=24n   rise=1
+.meas tran tp_fast_s           trig v(pre_b)   val={vdd/2}       td=24n   rise=1  targ v(rwl_en_b)        val={vdd/2}       td=24n   fall=1
 .meas tran th_fast_s           trig v(pre_b)   val={vdd/2}       td=24n   rise=1  targ v(lat_en)        val={vdd/2}       td=24n   rise=1
 .meas tran rwl_rise_fast_s     trig v(rclk)    val={vdd/2}       td=24n   rise=1  targ v(rwl5)          val={vdd/2}       td=24n   rise=1
 .meas tran gap_rise_fast_s     trig v(pre_b)   val={vdd/2}       td=24n   rise=1  targ v(rwl5)          val={vdd/2}       td=24n   rise=1
@@ -163,7 +152,7 @@ xread10_15 0  rwl10 0  0  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.189  as=
 .meas tran pin_close_fast_s    trig v(rclk)    val={vdd/2}       td=24n   rise=1  targ v(rclk)          val={0.8*vdd}     td=24n   rise=1
 
 .meas tran rwl_fall_fast_s     trig v(rclk)    val={vdd/2}       td=29n   fall=1  targ v(rwl5)          val={vdd/2}       td=29n   fall=1
-.meas tran rwl_en_fall_fast_s  trig v(rclk)    val={vdd/2}       td=29n   fall=1  targ v(rwl_en)        val={vdd/2}       td=29n   fall=1
+.meas tran rwl_en_fall_fast_s  trig v(rclk)    val={vdd/2}       td=29n   fall=1  targ v(rwl_en_b)        val={vdd/2}       td=29n   rise=1
 .meas tran lat_en_fall_fast_s  trig v(rclk)    val={vdd/2}       td=29n   fall=1  targ v(lat_en)        val={vdd/2}       td=29n   fall=1
 .meas tran pre_fall_fast_s     trig v(rclk)    val={vdd/2}       td=29n   fall=1  targ v(pre_b)         val={vdd/2}       td=29n   fall=1
 .meas tran gap_fall_fast_s     trig v(rwl5)    val={vdd/2}       td=29n   fall=1  targ v(pre_b)         val={vdd/2}       td=29n   fall=1
@@ -177,7 +166,7 @@ xread10_15 0  rwl10 0  0  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.189  as=
 
 * low-power mode, cycle at 140 ns reading word 5
 .meas tran pre_rise_low_s      trig v(rclk)    val={vdd_lp/2}    td=139n  rise=1  targ v(pre_b)         val={vdd_lp/2}    td=139n  rise=1
-.meas tran tp_low_s            trig v(pre_b)   val={vdd_lp/2}    td=139n  rise=1  targ v(rwl_en)        val={vdd_lp/2}    td=139n  rise=1
+.meas tran tp_low_s            trig v(pre_b)   val={vdd_lp/2}    td=139n  rise=1  targ v(rwl_en_b)        val={vdd_lp/2}    td=139n  fall=1
 .meas tran th_low_s            trig v(pre_b)   val={vdd_lp/2}    td=139n  rise=1  targ v(lat_en)        val={vdd_lp/2}    td=139n  rise=1
 .meas tran rwl_rise_low_s      trig v(rclk)    val={vdd_lp/2}    td=139n  rise=1  targ v(rwl5)          val={vdd_lp/2}    td=139n  rise=1
 .meas tran gap_rise_low_s      trig v(pre_b)   val={vdd_lp/2}    td=139n  rise=1  targ v(rwl5)          val={vdd_lp/2}    td=139n  rise=1
@@ -185,7 +174,7 @@ xread10_15 0  rwl10 0  0  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.189  as=
 .meas tran pin_close_low_s     trig v(rclk)    val={vdd_lp/2}    td=139n  rise=1  targ v(rclk)          val={0.8*vdd_lp}  td=139n  rise=1
 
 .meas tran rwl_fall_low_s      trig v(rclk)    val={vdd_lp/2}    td=159n  fall=1  targ v(rwl5)          val={vdd_lp/2}    td=159n  fall=1
-.meas tran rwl_en_fall_low_s   trig v(rclk)    val={vdd_lp/2}    td=159n  fall=1  targ v(rwl_en)        val={vdd_lp/2}    td=159n  fall=1
+.meas tran rwl_en_fall_low_s   trig v(rclk)    val={vdd_lp/2}    td=159n  fall=1  targ v(rwl_en_b)        val={vdd_lp/2}    td=159n  rise=1
 .meas tran lat_en_fall_low_s   trig v(rclk)    val={vdd_lp/2}    td=159n  fall=1  targ v(lat_en)        val={vdd_lp/2}    td=159n  fall=1
 .meas tran pre_fall_low_s      trig v(rclk)    val={vdd_lp/2}    td=159n  fall=1  targ v(pre_b)         val={vdd_lp/2}    td=159n  fall=1
 .meas tran gap_fall_low_s      trig v(rwl5)    val={vdd_lp/2}    td=159n  fall=1  targ v(pre_b)         val={vdd_lp/2}    td=159n  fall=1
