@@ -74,6 +74,16 @@ def via(cell, x, y):
     box(cell, "met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
 
+def diff_contacts(cell, x, edge, width):
+    """licons centred across a diffusion of the given width below edge, with their li; top first."""
+    count = int((width - 0.29) / 0.35 + 1e-6) + 1
+    rows = [edge - width / 2 + 0.175 * (count - 1) - 0.35 * index for index in range(count)]
+    for y in rows:
+        square(cell, "licon", x, y, 0.17)
+    box(cell, "li", x - 0.085, rows[-1] - 0.165, x + 0.085, rows[0] + 0.165)
+    return rows
+
+
 def via_stack(cell, x, y):
     """mcon and via on an li line, up to met2."""
     square(cell, "mcon", x, y, 0.17)
@@ -201,81 +211,106 @@ track(cell, "met2", RBL, 0.0, HEIGHT, 0.14)
 # ------------------------------------------------------------------------
 # Two rows below the cells. The upper row holds the precharge device and the
 # output latch, its PMOS under a well that joins the cells' own. The lower
-# row holds the PRE_B and LAT_EN buffers, the DOUT driver and the feedback
-# inverter. Gates run vertically here and the row rails are met1.
+# row holds the LAT_EN inverter, the DOUT driver and the feedback inverter.
+# Gates run vertically here and the row rails are met1. PRE_B and LAT_EN
+# are labelled on the gates they drive.
 io = layout.create_cell("brulat_colio")
+
+# device widths, um
+PRECHARGE_W            = 0.42          # xpch
+INPUT_W                = 1.26          # xpi1, xpi2
+STACK_N_W              = 0.84          # xni1, xni2
+KEEPER_W               = 0.42          # xpf1, xpf2, xnf1, xnf2
+INV_N_W, INV_P_W       = 0.42, 0.84    # xlat, xfb
+DRIVER_N_W, DRIVER_P_W = 0.84, 1.68    # xdrv, drawn as two fingers
+
+# Rows and tiers top down. The input stack's diffusion starts where its well
+# stays 0.34 from the NMOS of row 0, and the other PMOS share its lower edge.
+P_TOP     = -0.67
+P_BOTTOM  = P_TOP - max(PRECHARGE_W, INPUT_W, KEEPER_W)
+UPPER     = P_BOTTOM - 0.33
+MIDDLE    = UPPER - 0.43
+LOWER     = MIDDLE - 0.50
+N_TOP     = LOWER - 0.30
+N_BOTTOM  = N_TOP - max(STACK_N_W, KEEPER_W)
+NF1_HEAD  = N_TOP - KEEPER_W - 0.29
+RAIL      = N_BOTTOM - 0.42
+N2_TOP    = RAIL - 0.30
+N2_BOTTOM = N2_TOP - max(INV_N_W, DRIVER_N_W / 2)
+TIER      = N2_BOTTOM - 0.275
+P2_TOP    = TIER - 0.32
+P2_BOTTOM = P2_TOP - max(INV_P_W, DRIVER_P_W / 2)
+VDD2      = P2_BOTTOM + 0.245
+
+# held's column and the precharge gate, at the least spacing from RBL's
+# contact to keep the drain junction on RBL small
+HELD     = 3.235
+PRE_GATE = RBL + 0.23
 
 # rails: VSS strap under the cells, upper VDD, shared VSS, lower VDD
 run(io, "met1", -0.45, 0.09, 6.485)
 run(io, "met1", -0.85, 0.50, 6.485)
 box(io, "met1", 6.165, -1.28, 6.485, -0.72)
-run(io, "met1", -4.75, 0.09, 6.00)
-run(io, "met1", -10.25, 0.09, 6.485)
+run(io, "met1", RAIL, 0.09, 6.00)
+run(io, "met1", VDD2, 0.09, 6.485)
 # The right VSS track ends at the strap, which frees its place below for the
 # return of VDD to the lower row.
 for x in (VSS_LEFT, VSS_MID, VSS_RIGHT):
     via(io, x, -0.45)
     track(io, "met2", x, -0.45, 0.0)
-for x, y in ((VDD, -0.85), (VSS_RIGHT, -1.15), (VSS_RIGHT, -10.25), (VSS_LEFT, -4.75)):
+for x, y in ((VDD, -0.85), (VSS_RIGHT, -1.15), (VSS_RIGHT, VDD2), (VSS_LEFT, RAIL)):
     via(io, x, y)
 track(io, "met2", VDD, -0.85, 0.0)
-track(io, "met2", VSS_LEFT, -4.75, 0.0)
-track(io, "met2", VSS_RIGHT, -10.25, -1.15)
+track(io, "met2", VSS_LEFT, RAIL, 0.0)
+track(io, "met2", VSS_RIGHT, VDD2, -1.15)
 
 # --- upper row: PMOS precharge and latch ---
-# P: rbl | pre_loc | vdd | rbl | pi | lat_b | held | lat_loc | pf | back | vdd
-# N:              vss | back | nf | lat_b | held | lat_loc | ni | rbl | vss
-# The precharge device stays 0.84 wide to keep its drain junction off RBL.
-# The input stack steps out to 1.26 at the shared VDD contact, up to where
-# its well stays 0.34 from the NMOS of row 0.
-box(io, "diff", 0.83, -1.84, 3.09, -1.00)             # precharge, 0.84 wide
-box(io, "diff", 1.775, -1.93, 3.09, -0.67)            # input stack, 1.26 wide
-box(io, "diff", 3.09, -1.84, 4.73, -1.42)             # keeper, 0.42 wide
-box(io, "diff", 1.79, -3.91, 3.425, -3.49)            # keeper, 0.42 wide
-box(io, "diff", 3.425, -4.33, 4.71, -3.49)            # 0.84 wide
-box(io, "nwell", 0.60, -2.12, 4.94, -0.49)
+# P: rbl | pre_b | vdd | rbl | pi | lat_b | held | lat_en | pf | back | vdd
+# N:              vss | back | nf | lat_b | held | lat_en | ni | rbl | vss
+box(io, "diff", 0.83, P_BOTTOM, 1.92, P_BOTTOM + PRECHARGE_W)
+box(io, "diff", 1.63, P_BOTTOM, 3.09, P_BOTTOM + INPUT_W)
+box(io, "diff", 3.09, P_BOTTOM, 4.73, P_BOTTOM + KEEPER_W)
+box(io, "diff", 1.79, N_TOP - KEEPER_W, 3.425, N_TOP)
+box(io, "diff", 3.425, N_TOP - STACK_N_W, 4.71, N_TOP)
+box(io, "nwell", 0.60, P_BOTTOM - 0.19, 4.94, -0.49)
 box(io, "nwell", 2.56, -0.50, 4.94, 0.0)
-box(io, "psdm", 0.0, -2.065, 4.94, -0.33)
-box(io, "nsdm", 1.665, -4.455, 4.835, -3.365)
+box(io, "psdm", 0.0, P_BOTTOM - 0.135, 4.94, -0.33)
+box(io, "nsdm", 1.665, N_BOTTOM - 0.125, 4.835, N_TOP + 0.125)
 
 # gates: PMOS 0.18 long, NMOS 0.15; tiers of heads between the rows
-UPPER, MIDDLE, LOWER = -2.26, -2.69, -3.19
-box(io, "poly", 1.33, UPPER, 1.51, -0.87)             # pre_loc, precharge
-box(io, "poly", 2.06, UPPER, 2.24, -0.54)             # rbl, pi1
-box(io, "poly", 2.66, LOWER, 2.84, -0.54)             # lat_b, pi2
-box(io, "poly", 3.66, LOWER, 3.84, -1.29)             # lat_loc, pf2
-box(io, "poly", 4.26, UPPER, 4.44, -1.29)             # back, pf1
-box(io, "poly", 2.075, -4.04, 2.225, LOWER)           # back, nf1
-box(io, "poly", 2.675, -4.04, 2.825, LOWER)           # lat_b, nf2
-box(io, "poly", 3.675, -4.46, 3.825, LOWER)           # lat_loc, ni2
-box(io, "poly", 4.275, -4.46, 4.425, LOWER)           # rbl, ni1
-for x in (1.42, 2.15, 4.35):
+box(io, "poly", PRE_GATE - 0.09, UPPER, PRE_GATE + 0.09, P_BOTTOM + PRECHARGE_W + 0.13)   # pre_b, precharge
+box(io, "poly", 2.06, UPPER, 2.24, P_TOP + 0.13)                                          # rbl, pi1
+box(io, "poly", 2.66, LOWER, 2.84, P_TOP + 0.13)                                          # lat_b, pi2
+box(io, "poly", 3.66, LOWER, 3.84, P_BOTTOM + KEEPER_W + 0.13)                            # lat_en, pf2
+box(io, "poly", 4.26, UPPER, 4.44, P_BOTTOM + KEEPER_W + 0.13)                            # back, pf1
+box(io, "poly", 2.075, NF1_HEAD, 2.225, N_TOP + 0.13)                                      # back, nf1
+box(io, "poly", 2.675, N_TOP - KEEPER_W - 0.13, 2.825, LOWER)                             # lat_b, nf2
+box(io, "poly", 3.675, N_TOP - STACK_N_W - 0.13, 3.825, LOWER)                            # lat_en, ni2
+box(io, "poly", 4.275, N_TOP - STACK_N_W - 0.13, 4.425, LOWER)                            # rbl, ni1
+for x in (PRE_GATE, 2.15, 4.35):
     contact(io, x, UPPER, "m1", poly=True)
-for x in (2.15, 2.75, 3.75, 4.35):
+for x in (2.75, 3.75, 4.35):
     contact(io, x, LOWER, "m1", poly=True)
-box(io, "npc", 1.965, LOWER - 0.185, 4.535, LOWER + 0.185)
+box(io, "npc", 2.565, LOWER - 0.185, 4.535, LOWER + 0.185)
+contact(io, 2.15, NF1_HEAD, "m1", poly=True)
 
 # diffusion contacts
-for y in (-1.245, -1.595):
-    square(io, "licon", RBL, y, 0.17)
-    square(io, "licon", 1.775, y, 0.17)
-for x in (3.235, 4.585):
-    square(io, "licon", x, -1.63, 0.17)
-for x in (1.935, 3.235):
-    square(io, "licon", x, -3.70, 0.17)
-for y in (-4.085, -3.735):
-    square(io, "licon", 4.565, y, 0.17)
-box(io, "li", 0.89, -1.76, 1.06, -1.08)
-box(io, "li", 1.69, -1.76, 1.86, -0.765)
-box(io, "li", 4.50, -1.795, 4.67, -0.765)
-box(io, "li", 3.15, -3.865, 3.32, -1.465)              # held
-box(io, "li", 1.85, -4.835, 2.02, -3.535)
-box(io, "li", 4.48, -4.835, 4.65, -3.57)
-via_stack(io, RBL, -1.42)
-for x in (1.775, 4.585):
+rbl_drain = diff_contacts(io, RBL, P_BOTTOM + PRECHARGE_W, PRECHARGE_W)
+held_p = diff_contacts(io, HELD, P_BOTTOM + KEEPER_W, KEEPER_W)
+diff_contacts(io, HELD, N_TOP, KEEPER_W)
+for x, rows in ((1.775, diff_contacts(io, 1.775, P_TOP, INPUT_W)),
+                (4.585, diff_contacts(io, 4.585, P_BOTTOM + KEEPER_W, KEEPER_W))):
+    box(io, "li", x - 0.085, rows[0], x + 0.085, -0.765)
     square(io, "mcon", x, -0.85, 0.17)
-for x in (1.935, 4.565):
-    square(io, "mcon", x, -4.75, 0.17)
+# The left source steps out in li to leave room for the head of nf1 below.
+rows = diff_contacts(io, 1.935, N_TOP, KEEPER_W)
+box(io, "li", 1.52, rows[-1] - 0.165, 2.02, rows[-1] + 0.165)
+box(io, "li", 1.52, RAIL - 0.085, 1.69, rows[-1])
+square(io, "mcon", 1.605, RAIL, 0.17)
+rows = diff_contacts(io, 4.565, N_TOP, STACK_N_W)
+box(io, "li", 4.48, RAIL - 0.085, 4.65, rows[-1])
+square(io, "mcon", 4.565, RAIL, 0.17)
+via_stack(io, RBL, rbl_drain[0])
 
 # rbl in met1 to the gates of pi1 and ni1
 via(io, RBL, MIDDLE)
@@ -284,87 +319,77 @@ box(io, "met1", 0.815, MIDDLE - 0.13, 4.495, MIDDLE + 0.13)
 box(io, "met1", 2.005, MIDDLE, 2.295, UPPER + 0.115)
 box(io, "met1", 4.205, LOWER - 0.115, 4.495, MIDDLE)
 
-# held down to the lower row
-via_stack(io, 3.235, LOWER)
+# Held runs in li from both drains down to a poly bar under the VSS rail,
+# which joins the gates of the feedback inverter and both driver fingers.
+# No metal and no via on held keeps the latch node light.
+box(io, "li", HELD - 0.085, RAIL, HELD + 0.085, held_p[0])
+contact(io, HELD, RAIL, "li", poly=True)
 
-# ptaps of the rows between the wells
+# ptaps of the rows on the shared VSS rail
 for x in (0.70, 5.75):
-    box(io, "tap", x - 0.125, -4.955, x + 0.125, -4.545)
-    box(io, "psdm", x - 0.25, -5.08, x + 0.25, -4.42)
-    contact(io, x, -4.75, "m1")
+    box(io, "tap", x - 0.125, RAIL - 0.205, x + 0.125, RAIL + 0.205)
+    box(io, "psdm", x - 0.25, RAIL - 0.33, x + 0.25, RAIL + 0.33)
+    contact(io, x, RAIL, "m1")
 
-# --- lower row: buffers, driver and feedback inverter ---
-# A: pre_n | pre_b | s | pre_n | pre_loc      (PRE_B buffers)
-# D: lat_b | lat_en | s | held | dout         (LAT_EN buffer, DOUT driver)
-# E: lat_loc | lat_b | s | held | back        (LAT_EN buffer, feedback)
-TOP_N, BOTTOM_N, TOP_P, BOTTOM_P = -6.12, -6.54, -8.20, -9.04
-for x0, x1 in ((0.305, 1.995), (2.305, 3.995), (4.305, 5.995)):
-    box(io, "diff", x0, BOTTOM_N, x1, TOP_N)
-    box(io, "diff", x0, BOTTOM_P, x1, TOP_P)
-# DOUT driver 0.84 and 1.68 wide, stepped 0.25 before its gate
-box(io, "diff", 3.155, BOTTOM_N, 3.995, -5.70)
-box(io, "diff", 3.155, -9.88, 3.995, TOP_P)
-box(io, "nsdm", 0.18, -6.665, 6.12, -5.575)
-box(io, "psdm", 0.18, -9.165, 6.12, -8.075)
-box(io, "psdm", 3.03, -10.005, 4.12, -9.165)
-box(io, "nwell", 0.125, -10.555, 6.175, -8.02)
+# --- lower row: LAT_EN inverter, DOUT driver and feedback inverter ---
+# lat_b | lat_en | s | held | dout | held | s | held | back
+# Diffusions hang from the row's upper edges and each contact takes the
+# narrower of its two devices.
+contacts = [HELD + 0.70 * step for step in (-2, -1, 0, 1, 2)]
+gates = [x + 0.35 for x in contacts[:-1]]
+devices = [(INV_N_W, INV_P_W), (DRIVER_N_W / 2, DRIVER_P_W / 2),
+           (DRIVER_N_W / 2, DRIVER_P_W / 2), (INV_N_W, INV_P_W)]
+for (n_width, p_width), left, right in zip(devices, contacts, contacts[1:]):
+    box(io, "diff", left - 0.145, N2_TOP - n_width, right + 0.145, N2_TOP)
+    box(io, "diff", left - 0.145, P2_TOP - p_width, right + 0.145, P2_TOP)
+box(io, "nsdm", contacts[0] - 0.27, N2_BOTTOM - 0.125, contacts[-1] + 0.27, N2_TOP + 0.125)
+box(io, "psdm", contacts[0] - 0.27, P2_BOTTOM - 0.125, contacts[-1] + 0.27, P2_TOP + 0.125)
+box(io, "nwell", 0.70, P2_BOTTOM - 0.18, 5.77, P2_TOP + 0.18)
 
-TIERS = {"1": -6.85, "2": -7.35, "3": -7.85}
-GATES = {0.80: ("3", -5.99, -9.17), 1.50: ("1", -5.99, -9.17), 2.80: ("3", -5.99, -9.17),
-         3.50: ("2", -5.57, -10.01), 4.80: ("1", -5.99, -9.17), 5.50: ("2", -5.99, -9.17)}
-for x, (tier, top, bottom) in GATES.items():
-    box(io, "poly", x - 0.075, BOTTOM_N - 0.075, x + 0.075, top)
-    box(io, "poly", x - 0.09, bottom, x + 0.09, BOTTOM_N - 0.075)
-    contact(io, x, TIERS[tier], "li" if x == 1.50 else "m1", poly=True, li_across=False)
+# sources to both rails, drains joined across the gap
+widths = [devices[0]] + [min(a, b) for a, b in zip(devices, devices[1:])] + [devices[-1]]
+for index, (x, (n_width, p_width)) in enumerate(zip(contacts, widths)):
+    n_rows = diff_contacts(io, x, N2_TOP, n_width)
+    p_rows = diff_contacts(io, x, P2_TOP, p_width)
+    if index % 2:
+        box(io, "li", x - 0.085, n_rows[-1], x + 0.085, RAIL + 0.085)
+        box(io, "li", x - 0.085, VDD2 - 0.085, x + 0.085, p_rows[0])
+        square(io, "mcon", x, RAIL, 0.17)
+        square(io, "mcon", x, VDD2, 0.17)
+    else:
+        box(io, "li", x - 0.085, p_rows[0], x + 0.085, n_rows[-1])
 
-# drains joined across the gap, sources to the rails
-for x in (0.45, 1.85, 2.45, 3.85, 4.45, 5.85):
-    square(io, "licon", x, -6.33, 0.17)
-    for y in (-8.445, -8.795):
-        square(io, "licon", x, y, 0.17)
-    box(io, "li", x - 0.085, -8.96, x + 0.085, -6.165)
-for y in (-5.91, -9.145, -9.495):
-    square(io, "licon", 3.85, y, 0.17)
-box(io, "li", 3.765, -9.66, 3.935, -5.745)
-for x in (1.15, 3.15, 5.15):
-    square(io, "licon", x, -6.33, 0.17)
-    for y in (-8.445, -8.795):
-        square(io, "licon", x, y, 0.17)
-    box(io, "li", x - 0.085, -6.495, x + 0.085, -4.665)
-    box(io, "li", x - 0.085, -10.335, x + 0.085, -8.28)
-    square(io, "mcon", x, -4.75, 0.17)
-    square(io, "mcon", x, -10.25, 0.17)
+# gates, the three of held rising to the bar
+for index, x in enumerate(gates):
+    head = N2_TOP + 0.13 if index == 0 else RAIL
+    box(io, "poly", x - 0.075, N2_BOTTOM - 0.075, x + 0.075, head)
+    box(io, "poly", x - 0.09, P2_BOTTOM - 0.13, x + 0.09, N2_BOTTOM - 0.075)
+box(io, "poly", gates[1] - 0.075, RAIL - 0.135, gates[-1] + 0.075, RAIL + 0.075)
+contact(io, gates[0], TIER, "m1", poly=True, li_across=False)
+contact(io, contacts[2], TIER, "m1only")
 
-# ntaps of the lower well under its rail
-for x in (1.15, 5.15):
-    box(io, "tap", x - 0.205, -10.375, x + 0.205, -10.125)
-    box(io, "nsdm", x - 0.33, -10.50, x + 0.33, -10.00)
-    square(io, "licon", x, -10.25, 0.17)
-    box(io, "li", x - 0.205, -10.335, x + 0.205, -10.165)
+# ntaps of the lower well on its rail
+for x in (1.15, 5.32):
+    box(io, "tap", x - 0.205, VDD2 - 0.125, x + 0.205, VDD2 + 0.125)
+    box(io, "nsdm", x - 0.33, VDD2 - 0.25, x + 0.33, VDD2 + 0.25)
+    square(io, "licon", x, VDD2, 0.17)
+    box(io, "li", x - 0.205, VDD2 - 0.085, x + 0.205, VDD2 + 0.085)
+    square(io, "mcon", x, VDD2, 0.17)
 
-# links in the gap: pre_n in li, lat_b and held in met1
-box(io, "li", 0.365, TIERS["1"] - 0.085, 1.585, TIERS["1"] + 0.085)
-via_stack(io, 1.85, TIERS["1"])
-via_stack(io, 2.45, TIERS["1"])
-box(io, "met1", 2.29, TIERS["1"] - 0.13, 4.945, TIERS["1"] + 0.13)
-box(io, "met1", 3.355, TIERS["2"] - 0.115, 5.645, TIERS["2"] + 0.115)
-via(io, 4.0, TIERS["2"])
-contact(io, 3.85, TIERS["3"], "m1only")
-via_stack(io, 4.45, TIERS["3"])
-via_stack(io, 5.85, TIERS["3"])
-
-# met2 between the rows, jogged so that no two cross
-wire(io, "met2", [(1.85, TIERS["1"]), (1.85, -5.15), (1.42, -5.15), (1.42, UPPER)])          # pre_loc
-wire(io, "met2", [(2.45, TIERS["1"]), (2.45, -5.15), (2.75, -5.15), (2.75, LOWER)])          # lat_b
-wire(io, "met2", [(4.00, TIERS["2"]), (4.00, -5.60), (3.235, -5.60), (3.235, LOWER)])        # held
-wire(io, "met2", [(4.45, TIERS["3"]), (4.45, -5.15), (3.75, -5.15), (3.75, LOWER)])          # lat_loc
-wire(io, "met2", [(5.85, TIERS["3"]), (5.85, -5.15), (4.95, -5.15), (4.95, MIDDLE),
-                  (2.15, MIDDLE), (2.15, LOWER)])                                             # back
-wire(io, "met2", [(4.35, MIDDLE), (4.35, UPPER)])
-for x in (1.42, 4.35):
-    via(io, x, UPPER)
-for x in (2.15, 2.75, 3.75):
-    via(io, x, LOWER)
+# met2 up to the latch: lat_b and lat_en to its shared gates, back to the
+# keeper gates. Back rises right of the latch and reaches nf1 in met1 under
+# its diffusion, so that it never crosses RBL.
+LAT_B_Y = N2_TOP - INV_N_W / 2
+BACK_X  = 5.05
+via_stack(io, contacts[0], LAT_B_Y)
+via(io, gates[0], TIER)
+via_stack(io, contacts[-1], TIER)
+wire(io, "met2", [(contacts[0], LAT_B_Y), (2.75, LAT_B_Y), (2.75, LOWER)], 0.14)                    # lat_b
+wire(io, "met2", [(gates[0], TIER), (3.75, TIER), (3.75, LOWER)], 0.14)                               # lat_en
+wire(io, "met2", [(contacts[-1], TIER), (BACK_X, TIER), (BACK_X, UPPER), (4.35, UPPER)], 0.14)       # back
+box(io, "met1", 1.99, NF1_HEAD - 0.13, BACK_X + 0.16, NF1_HEAD + 0.13)
+for x, y in ((4.35, UPPER), (BACK_X, NF1_HEAD), (2.75, LOWER), (3.75, LOWER)):
+    via(io, x, y)
 
 # ------------------------------------------------------------------------
 # Column: cells flipped in pairs above the I/O
@@ -388,9 +413,9 @@ for row in range(WORDS):
 ports = {"wbl": WBL, "wblb": WBLB, "rbl": RBL, "vdd": VDD, "vss": VSS_LEFT}
 for name, x in ports.items():
     label(top, "met2", name, x, WORDS * HEIGHT / 2 + 0.3)
-label(top, "met1", "pre_b", 0.80, TIERS["3"])
-label(top, "met1", "lat_en", 2.80, TIERS["3"])
-label(top, "met1", "dout", 3.85, TIERS["3"])
+label(top, "met1", "pre_b", PRE_GATE, UPPER)
+label(top, "met1", "lat_en", gates[0], TIER)
+label(top, "met1", "dout", contacts[2], TIER)
 
 OUT.parent.mkdir(parents=True, exist_ok=True)
 layout.write(str(OUT))
