@@ -448,3 +448,58 @@ deck. Aimed first at dout_glitch_fast, the fault ran that row's ten decks on
 one worker in the CI run of commit 0912e9f, for more than 30 minutes. Both runs were ``signoff sim signoff/brulat.toml
 read_fast --corner tt --at vdd=1.62 --at temp=0`` on a patched copy of
 commit fe8edf4.
+
+Drawn column I/O
+================
+
+16 Drawn column behind the directly driven spines
+-------------------------------------------------
+
+Commit 65b33a2 took the two PRE_B buffers and the second LAT_EN buffer out
+of brulat_colio and narrowed the precharge device to 0.42 um. The drawn
+column then failed LVS, with 106 NMOS and 43 PMOS in the layout against 103
+and 40 in the schematic (``signoff extract signoff/column.toml
+brulat_column_edge``).
+
+Cause: layout/brulat_column_edge.py still drew the six inverters of the old
+lower row and the 0.84 um precharge device.
+
+Fix: the lower row holds the LAT_EN inverter, the DOUT driver as two fingers
+and the feedback inverter on one diffusion, so the three gates on held sit
+side by side. Held runs in li from the latch drains down to a poly bar under
+the VSS rail that joins those gates, with no metal and no via on the node.
+PRE_B and LAT_EN are labelled on the gates they drive, and back reaches the
+keeper NMOS in met1 below the latch instead of over RBL's met1. The column
+is 6.60 by 37.175 um, 3.47 um shorter than before, with 7.415 um outside
+the 16 cells. The widths of the I/O devices are constants at the head of
+the script's I/O section.
+
+The extraction of each layout (``signoff extract signoff/column.toml
+brulat_column_edge``, capacitance only, typical interconnect) gives the
+following wiring, at commit a4fbe1c before the change and at commit d8a7f9e
+after it. LAT_EN now runs up to the latch gates, where it used to end at a
+local buffer.
+
+==========  ==============  ==============
+Net         a4fbe1c         d8a7f9e
+==========  ==============  ==============
+RBL         8.63 fF         8.36 fF
+WBL         6.27 fF         6.27 fF
+WBLB        5.52 fF         5.52 fF
+held        2.75 fF         1.25 fF
+PRE_B       0.46 fF         0.27 fF
+LAT_EN      0.47 fF         1.39 fF
+All wiring  98.0 fF         92.3 fF
+==========  ==============  ==============
+
+The run ``signoff run -j 2 signoff/column.toml`` at commit d8a7f9e passed
+DRC, LVS (143 devices and 40 ports) and the planted bitline swap, and gave
+the following column_read figures on the extracted column.
+
+======  ================  ================  ==========  ===========
+Corner  Zero after a one  One after a zero  Zero rise   One droop
+======  ================  ================  ==========  ===========
+tt      0.488 ns          0.355 ns          2.19 mV     4.60 mV
+ss      0.760 ns          0.530 ns          1.57 mV     5.26 mV
+ff      0.353 ns          0.266 ns          2.59 mV     4.55 mV
+======  ================  ================  ==========  ===========
