@@ -19,6 +19,7 @@ RAMP_NS = 2.0            # supply ramp from 0 V
 EDGE_NS = 0.1            # 10 to 90 percent is about 80 ps
 SOURCE_OHM = "1k"
 POWER_SEED = 2026
+POWER_FAST_SEED = 2027
 
 
 @dataclass
@@ -176,15 +177,15 @@ def capture_plan():
     return Plan("ra_capture", 10.0, "vdd", 1, steps)
 
 
-def power_plan():
+def power_plan(name, period, speed, seed):
     # every cycle reads, every odd one writes, then read-only cycles with WE low
-    draw = random.Random(POWER_SEED)
+    draw = random.Random(seed)
     steps = []
     for cycle in range(32):
         write = draw.randrange(16) if cycle % 2 else None
         steps.append(Step(draw.randrange(16), write, draw.randrange(MASK + 1)))
     steps += [Step(draw.randrange(16)) for _ in range(9)]
-    return Plan("power_lp", 40.0, "vdd", 0, steps)
+    return Plan(name, period, "vdd", speed, steps)
 
 
 def standby_plan():
@@ -200,8 +201,9 @@ def main():
     root = parser.parse_args().root
 
     plans = [array_plan("array_fast", 10.0, "vdd", 1), array_plan("array_lp", 40.0, "vdd_lp", 0),
-             read_plan("read_fast", 10.0, 1), read_plan("read_lp", 40.0, 0), power_plan(), standby_plan(),
-             capture_plan()]
+             read_plan("read_fast", 10.0, 1), read_plan("read_lp", 40.0, 0),
+             power_plan("power_lp", 40.0, 0, POWER_SEED), power_plan("power_fast", 10.0, 1, POWER_FAST_SEED),
+             standby_plan(), capture_plan()]
     folder = root / "benches" / "stimulus"
     folder.mkdir(parents=True, exist_ok=True)
     for plan in plans:

@@ -1,0 +1,33 @@
+Brulat power and read energy, fast mode at 100 MHz
+
+* ------------------------------------------------------------------------
+* Macro, loads and pins
+* ------------------------------------------------------------------------
+.include macro.inc
+.include stimulus/power_fast.inc
+
+* ------------------------------------------------------------------------
+* Run
+* ------------------------------------------------------------------------
+* cycles 0 to 31 read and write in turn, 32 to 40 only read
+* The largest step stays at the print step, as in the fast-mode read bench.
+.tran 0.1n 431n 0 0.1n
+.save i(vvdd) v(vdd)
+
+* ------------------------------------------------------------------------
+* Measurements
+* ------------------------------------------------------------------------
+.control
+run
+rusage tranpoints traniter trantime
+
+* Read energy starts one cycle after the last write, so that the restore
+* of the write bitlines when WE falls is not counted as a read.
+let supply = v(vdd)[length(v(vdd))-1]
+meas tran supply_avg avg i(vvdd) from=20n to=340n
+meas tran read_charge integ i(vvdd) from=350n to=430n
+let power_uw = -supply_avg*supply*1e6
+let read_energy_pj = -read_charge*supply/8*1e12
+print power_uw read_energy_pj
+.endc
+.end
