@@ -16,13 +16,13 @@ comma := ,
 # signoff's post steps call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-GENERATED := ip/brulat.sp ip/brulat_column.sp ip/brulat_column_edge.sp benches/wireloads.inc
+GENERATED := ip/brulat.sp ip/brulat_column.sp ip/brulat_column_edge.sp benches/wireloads.inc benches/brulat_split.inc
 STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast read_lp power_lp power_fast standby ra_capture)
 
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
         mismatch-1000 mismatch-summary plots crossings crossings-doc crossings-wire crossings-wire-doc \
         layout model model-params model-hold datasheet-runs datasheet-plots bist-flow bist-picture input-timing \
-        input-timing-doc input-timing-ra step-record step-doc step-clean clean
+        input-timing-doc input-timing-ra step-record step-doc step-clean energy-split energy-doc clean
 
 all: netlists
 
@@ -297,6 +297,34 @@ step-clean:
 	for tree in $(STEP_TREES); do \
 	    if [ -e $(STEP_OUT)/$$tree/tree ]; then git worktree remove --force $(STEP_OUT)/$$tree/tree; fi; \
 	done
+
+# ------------------------------------------------------------------------
+# Read energy of each block, outside CI
+# ------------------------------------------------------------------------
+# ENERGY_FLAGS takes --schematic while the drawn column does not match its
+# schematic. ENERGY_RUNS may add the folders of earlier runs, so that one
+# table holds them side by side. The stamp is taken before the run, and
+# signoff's exit status is logged for the table writer to judge.
+ENERGY_OUT   := build/energy/split
+ENERGY_LABEL ?= $(shell git rev-parse --short HEAD)
+ENERGY_FLAGS ?=
+ENERGY_RUNS  ?= $(ENERGY_OUT)
+ENERGY_SIM   := signoff sim $(CONFIG) energy_split --corner tt --at vdd=1.55 -j 1 $(ENERGY_FLAGS) --out $(ENERGY_OUT)
+
+energy-split: venv layout
+	@mkdir -p $(dir $(ENERGY_OUT))
+	@{ echo "label   $(ENERGY_LABEL)"; \
+	   echo "commit  $$(git rev-parse HEAD)"; \
+	   echo "changed $$(git status --porcelain --untracked-files=no | cut -c4- | tr '\n' ' ')"; \
+	   echo "command $(ENERGY_SIM)"; } > $(ENERGY_OUT).run.txt
+	$(ENERGY_SIM) > $(ENERGY_OUT).log 2>&1 || echo "signoff sim exit status $$?" | tee -a $(ENERGY_OUT).log
+	@mkdir -p $(ENERGY_OUT)
+	mv $(ENERGY_OUT).run.txt $(ENERGY_OUT)/run.txt
+	mv $(ENERGY_OUT).log $(ENERGY_OUT)/signoff.log
+	$(PYTHON) scripts/energy_record.py $(ENERGY_RUNS) --doc doc/energy_split.rst
+
+energy-doc: venv
+	$(PYTHON) scripts/energy_record.py $(ENERGY_RUNS) --doc doc/energy_split.rst
 
 clean:
 	rm -rf build

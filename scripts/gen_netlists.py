@@ -33,24 +33,40 @@ def column(name):
     return lines
 
 
-def macro():
-    lines = banner("brulat.sp", "16 by 16 8T SRAM macro, top level")
-    lines += [".subckt brulat rclk ra0 ra1 ra2 ra3", f"+ {buses('dout', BITS)}", "+ wclk we wa0 wa1 wa2 wa3",
-              f"+ {buses('din', BITS)}", "+ speed vdd vss", ""]
+# Supply pin of each block in the split-supply variant. Internal net names
+# are those of the macro, so that the wire loads apply unchanged.
+SPLIT_SUPPLIES = {"timing": "vdd_timing", "ralatch": "vdd_ralatch", "rdec": "vdd_rdec",
+                  "wdec": "vdd_wdec", "wdrv": "vdd_wdrv", "column": "vdd_column"}
+
+
+def macro(split=False):
+    def supply(block):
+        return SPLIT_SUPPLIES[block] if split else "vdd"
+
+    if split:
+        lines = banner("brulat_split.inc", "the macro with one supply pin a block")
+        lines += ["* Same instances and nets as ip/brulat.sp, for the energy of each block.", ""]
+        name, supplies = "brulat_split", " ".join(SPLIT_SUPPLIES.values())
+    else:
+        lines = banner("brulat.sp", "16 by 16 8T SRAM macro, top level")
+        name, supplies = "brulat", "vdd"
+    lines += [f".subckt {name} rclk ra0 ra1 ra2 ra3", f"+ {buses('dout', BITS)}", "+ wclk we wa0 wa1 wa2 wa3",
+              f"+ {buses('din', BITS)}", f"+ speed {supplies} vss", ""]
 
     lines += ["* read clock path",
-              "xtiming rclk speed rclk_d pre_b rwl_en lat_en vdd vss brulat_timing",
-              "xralatch ra0 ra1 ra2 ra3 rclk rclk_d a0 a1 a2 a3 ab0 ab1 ab2 ab3 vdd vss brulat_ralatch",
-              f"xrdec a0 a1 a2 a3 ab0 ab1 ab2 ab3 rwl_en {buses('rwl')} vdd vss brulat_rdec", ""]
+              f"xtiming rclk speed rclk_d pre_b rwl_en lat_en {supply('timing')} vss brulat_timing",
+              f"xralatch ra0 ra1 ra2 ra3 rclk rclk_d a0 a1 a2 a3 ab0 ab1 ab2 ab3 {supply('ralatch')} vss "
+              "brulat_ralatch",
+              f"xrdec a0 a1 a2 a3 ab0 ab1 ab2 ab3 rwl_en {buses('rwl')} {supply('rdec')} vss brulat_rdec", ""]
 
-    lines += ["* write path", f"xwdec wa0 wa1 wa2 wa3 we wclk {buses('wwl')} vdd vss brulat_wdec"]
-    lines += [f"xwdrv{bit:<2d} din{bit} we wbl{bit} wblb{bit} vdd vss brulat_wdrv" for bit in range(BITS)]
+    lines += ["* write path", f"xwdec wa0 wa1 wa2 wa3 we wclk {buses('wwl')} {supply('wdec')} vss brulat_wdec"]
+    lines += [f"xwdrv{bit:<2d} din{bit} we wbl{bit} wblb{bit} {supply('wdrv')} vss brulat_wdrv" for bit in range(BITS)]
 
     lines += ["", "* columns, bit 15 at the far end of the word lines is the drawn one"]
     for bit in range(BITS):
         kind = "brulat_column_edge" if bit == EDGE else "brulat_column"
         lines.append(f"xcol{bit:<2d} wbl{bit} wblb{bit} rbl{bit} {buses('rwl')} {buses('wwl')} "
-                     f"pre_b lat_en dout{bit} vdd vss {kind}")
+                     f"pre_b lat_en dout{bit} {supply('column')} vss {kind}")
     lines += ["", ".ends"]
     return lines
 
@@ -92,6 +108,7 @@ def main():
         "ip/brulat_column.sp": column("brulat_column"),
         "ip/brulat_column_edge.sp": column("brulat_column_edge"),
         "ip/brulat.sp": macro(),
+        "benches/brulat_split.inc": macro(split=True),
         "benches/wireloads.inc": wire_loads(),
     }
     for path, lines in outputs.items():
