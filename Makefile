@@ -309,7 +309,7 @@ ENERGY_OUT   := build/energy/split
 ENERGY_LABEL ?= $(shell git rev-parse --short HEAD)
 ENERGY_FLAGS ?=
 ENERGY_RUNS  ?= $(ENERGY_OUT)
-ENERGY_SIM   := signoff sim $(CONFIG) energy_split --corner tt --at vdd=1.55 -j 1 $(ENERGY_FLAGS) --out $(ENERGY_OUT)
+ENERGY_SIM   := $(strip signoff sim $(CONFIG) energy_split --corner tt --at vdd=1.55 -j 1 $(ENERGY_FLAGS) --out $(ENERGY_OUT))
 
 energy-split: venv layout
 	@mkdir -p $(dir $(ENERGY_OUT))
