@@ -74,6 +74,6 @@ xlatd1  tl_b     tl_d     vdd  vss  brulat_inv1
 xlatd2  tl_d     tl_late  vdd  vss  brulat_inv1
 xlat1   rclk_b   tl_late  lat_and  vdd  vss  brulat_nor2
 xlat2   lat_and  lat_n    vdd  vss  brulat_inv2
-xlat3   lat_n    lat_en   vdd  vss  brulat_inv4
+xlat3   lat_n    lat_en   vdd  vss  brulat_inv8
 
 .ends
