@@ -6,9 +6,9 @@ import sys
 
 import numpy as np
 
-from brulat.biterrors import Outputs
-from brulat.sequence import BITS
-from brulat.spicedata import DataError, cycle_parser, figure, run
+from brulat.biterrors import Outputs, check_reads, describe
+from brulat.sequence import BITS, read_sequence
+from brulat.spicedata import DataError, cycle_parser, figure, note, run
 
 PROGRAM = "brulat.access"
 
@@ -146,6 +146,9 @@ def body(argv):
     parser.add_argument("--same", type=int, nargs="+", default=[],
                         help="cycles that read the word DOUT already holds, "
                              "whose glitch is taken")
+    parser.add_argument("--check-reads", action="store_true",
+                        help="count the wrong bits of the read benches' "
+                             "sequence, sampled at 90%% of each cycle")
     args = parser.parse_args(argv)
 
     if (args.vdd <= 0 or args.period <= 0
@@ -169,6 +172,15 @@ def body(argv):
 
     glitch = [cycle_glitch(outputs, args.vdd, edge(cycle), period)
               for cycle in dict.fromkeys(args.same)]
+
+    if args.check_reads:
+        checks = check_reads(outputs, args.vdd, args.start, args.period,
+                             cycles=read_sequence())
+        wrong = [check for check in checks if not check.right]
+        for check in wrong:
+            note(PROGRAM, describe(check))
+        figure("read_errors", len(wrong))
+        figure("read_bits_checked", len(checks))
 
     figure("access_ns", max(access.values()) * 1e9)
     for cycle, seconds in access.items():

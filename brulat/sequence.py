@@ -108,5 +108,27 @@ def array_sequence():
     return main_sequence() + same_address_sequence() + window_sequence()
 
 
+# ------------------------------------------------------------------------
+# Read benches
+# ------------------------------------------------------------------------
+# Word 15 holds zeros and word 14 ones, written in cycles 0 and 1. Cycles 5
+# and 7 read again the word that DOUT holds, the others change every bit.
+READ_WORDS = (15, 14, 15, 14, 15, 15, 14, 14)
+READ_WRITES = {0: (15, 0x0000), 1: (14, MASK)}
+
+
+def read_sequence():
+    """The read benches' cycles; the first two read words not yet written."""
+    written = {}
+    cycles = []
+    for index, word in enumerate(READ_WORDS):
+        expect = written.get(word)
+        write, data = READ_WRITES.get(index, (None, 0))
+        cycles.append(Cycle(index, word if expect is not None else None, expect, write, data))
+        if write is not None:
+            written[write] = data
+    return cycles
+
+
 def checked_bits(cycles):
     return sum(BITS for cycle in cycles if cycle.read is not None)

@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from brulat.sequence import BITS, LAUNCH_NS, MASK, WCLK_LEAD_NS, array_sequence  # noqa: E402
+from brulat.sequence import (BITS, LAUNCH_NS, MASK, READ_WORDS, READ_WRITES,  # noqa: E402
+                             WCLK_LEAD_NS, array_sequence)
 
 START_NS = 20.0          # first RCLK rising edge
 RAMP_NS = 2.0            # supply ramp from 0 V
@@ -143,12 +144,9 @@ def array_plan(name, period, supply, speed):
 
 
 def read_plan(name, period, speed):
-    # word 15 holds zeros and word 14 ones; cycles 5 and 7 read again the
-    # word that DOUT holds, the others change every bit
-    reads = [15, 14, 15, 14, 15, 15, 14, 14]
-    steps = [Step(word) for word in reads]
-    steps[0].write, steps[0].data = 15, 0x0000
-    steps[1].write, steps[1].data = 14, MASK
+    steps = [Step(word) for word in READ_WORDS]
+    for cycle, (word, data) in READ_WRITES.items():
+        steps[cycle].write, steps[cycle].data = word, data
     return Plan(name, period, "vdd", speed, steps)
 
 

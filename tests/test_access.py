@@ -229,3 +229,75 @@ def test_file_ending_inside_cycle_fails(tmp_path):
     assert result.returncode != 0
     assert "not the cycle from 60 to 70 ns" in result.stderr
     assert result.stdout == ""
+
+
+# ------------------------------------------------------------------------
+# Words read
+# ------------------------------------------------------------------------
+
+def words_waves(wrong_bit=None, wrong_cycle=None):
+    """DOUT settling 1 ns after each edge to the word the read benches expect.
+
+    Cycles 0 and 1 read words not yet written, shown here as ones. A wrong
+    bit is the complement of its expected level in one cycle.
+    """
+    levels = {0: 0xFFFF, 1: 0xFFFF, 2: 0x0000, 3: 0xFFFF, 4: 0x0000, 5: 0x0000, 6: 0xFFFF, 7: 0xFFFF}
+    waves = []
+    for bit in range(BITS):
+        points = [(0.0, VDD)]
+        level = VDD
+        for cycle in range(8):
+            value = (levels[cycle] >> bit) & 1
+            if bit == wrong_bit and cycle == wrong_cycle:
+                value ^= 1
+            target = VDD if value else 0.0
+            if target != level:
+                points += ramp(START + cycle * PERIOD + 1.0, level, target)
+                level = target
+        points.append((START + 8 * PERIOD + 1.0, level))
+        waves.append(points)
+    return waves
+
+
+def run_words(path):
+    return call(main, [path, "--vdd", VDD, "--start", START, "--period", PERIOD,
+                       "--cycles", 3, 4, 6, "--same", 5, 7, "--check-reads"])
+
+
+def test_right_words_count_no_error(tmp_path):
+    path = tmp_path / "dout.dat"
+    write_waves(path, words_waves(), START + 8 * PERIOD + 1.0)
+    result = run_words(path)
+    assert result.returncode == 0
+    found = figures(result.stdout)
+    assert found["read_errors"] == 0
+    assert found["read_bits_checked"] == 6 * BITS
+
+
+@pytest.mark.parametrize("bit", [0, 7, 15])
+def test_one_wrong_bit_is_counted(tmp_path, bit):
+    cycle = 7
+    path = tmp_path / "dout.dat"
+    write_waves(path, words_waves(bit, cycle), START + 8 * PERIOD + 1.0)
+    result = run_words(path)
+    assert figures(result.stdout)["read_errors"] == 1
+    assert f"cycle {cycle} word" in result.stderr and f"bit {bit} " in result.stderr
+
+
+def test_wrong_bit_that_stops_a_change_fails(tmp_path):
+    path = tmp_path / "dout.dat"
+    write_waves(path, words_waves(0, 2), START + 8 * PERIOD + 1.0)
+    assert run_words(path).returncode != 0
+
+
+def test_unwritten_words_are_not_checked(tmp_path):
+    path = tmp_path / "dout.dat"
+    write_waves(path, words_waves(3, 0), START + 8 * PERIOD + 1.0)
+    assert figures(run_words(path).stdout)["read_errors"] == 0
+
+
+def test_inverted_words_are_all_wrong(tmp_path):
+    path = tmp_path / "dout.dat"
+    waves = [[(time, VDD - volts) for time, volts in wave] for wave in words_waves()]
+    write_waves(path, waves, START + 8 * PERIOD + 1.0)
+    assert figures(run_words(path).stdout)["read_errors"] == 6 * BITS
