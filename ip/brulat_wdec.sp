@@ -9,18 +9,20 @@
 + vdd vss
 
 * ------------------------------------------------------------------------
-* Address and enable buffers
+* Enable and address buffers
 * ------------------------------------------------------------------------
-xa0n  wa0   a0n   vdd  vss  brulat_inv1
-xa0t  a0n   a0t   vdd  vss  brulat_inv1
-xa1n  wa1   a1n   vdd  vss  brulat_inv1
-xa1t  a1n   a1t   vdd  vss  brulat_inv1
-xa2n  wa2   a2n   vdd  vss  brulat_inv1
-xa2t  a2n   a2t   vdd  vss  brulat_inv1
-xa3n  wa3   a3n   vdd  vss  brulat_inv1
-xa3t  a3n   a3t   vdd  vss  brulat_inv1
+* WA enters through a NOR with wen, which sits on the supply side of the
+* PMOS stack, so that a moving WA charges no node while WE is low.
 xwen  we    wen   vdd  vss  brulat_inv1
 xwet  wen   wet   vdd  vss  brulat_inv1
+xa0n  wen   wa0   a0n  vdd  vss  brulat_wdec_nor
+xa0t  a0n   a0t   vdd  vss  brulat_inv1
+xa1n  wen   wa1   a1n  vdd  vss  brulat_wdec_nor
+xa1t  a1n   a1t   vdd  vss  brulat_inv1
+xa2n  wen   wa2   a2n  vdd  vss  brulat_wdec_nor
+xa2t  a2n   a2t   vdd  vss  brulat_inv1
+xa3n  wen   wa3   a3n  vdd  vss  brulat_wdec_nor
+xa3t  a3n   a3t   vdd  vss  brulat_inv1
 
 * ------------------------------------------------------------------------
 * Predecode, low pair WA1 WA0
@@ -52,9 +54,11 @@ xhi3   hi3n  hi3  vdd  vss  brulat_inv2
 * WWL rises only after the delayed copy of WCLK is high too, so a write never
 * reaches a cell that the read of the same cycle is still sensing. WWL falls
 * from the undelayed WCLK, two stages after the pin.
-xhold1  wclk   hold1  vdd  vss  brulat_wdec_slow
-xhold2  hold1  hold2  vdd  vss  brulat_wdec_slow
-xen     wclk   hold2  en_b  vdd  vss  brulat_wdec_enable
+* The first hold-off stage also takes WE, so with WE low hold2 stays low and
+* en_b stays high whatever WCLK does.
+xhold1  wclk   wet    hold1  vdd  vss  brulat_wdec_slow_nand
+xhold2  hold1  hold2  vdd    vss  brulat_wdec_slow
+xen     wclk   hold2  en_b   vdd  vss  brulat_wdec_enable
 
 * ------------------------------------------------------------------------
 * Row select and word-line drivers, row = 4 WA3:WA2 + WA1:WA0
@@ -104,13 +108,33 @@ xn  y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.122  as=0.122 
 .ends
 
 * ------------------------------------------------------------------------
+* Address gate, NOR with the enable on the supply side of the PMOS stack
+* ------------------------------------------------------------------------
+.subckt brulat_wdec_nor a b y vdd vss
+xpa  n1  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ as in brulat_inv1, so a high WA leaks no more in standby
+xpb  y   b  n1   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ as xpa; the rise has half a cycle and the hold-off
+xna  y   a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum width
+xnb  y   b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ minimum width
+.ends
+
+* ------------------------------------------------------------------------
+* Hold-off stage gated by WE, long channel on the WCLK side
+* ------------------------------------------------------------------------
+.subckt brulat_wdec_slow_nand clk en y vdd vss
+xpc  y   clk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.50  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ as in brulat_wdec_slow, same WCLK load and delay
+xpe  y   en   vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.18  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ only holds y high while WE is low
+xne  y   en   n1   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ short and wide, adds little to the stage delay
+xnc  n1  clk  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.50  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ long channel sets the stage delay
+.ends
+
+* ------------------------------------------------------------------------
 * Enable NAND, skewed for a fast rise from WCLK
 * ------------------------------------------------------------------------
 .subckt brulat_wdec_enable wclk hold en_b vdd vss
 xpw  en_b  wclk  vdd  vdd  sky130_fd_pr__pfet_01v8  w=24.0  l=0.18  ad=6.960  as=6.960  pd=48.58 ps=48.58  $ 110 fF up in 0.12 ns at ss 1.45 V, the WWL hold edge
-xph  en_b  hold  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.00  l=0.18  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ follows WCLK, never the first to switch
-xnw  en_b  wclk  n1   vss  sky130_fd_pr__nfet_01v8  w=6.00  l=0.15  ad=1.740  as=1.740  pd=12.58 ps=12.58  $ stack of two, sets the WWL rise
-xnh  n1    hold  vss  vss  sky130_fd_pr__nfet_01v8  w=6.00  l=0.15  ad=1.740  as=1.740  pd=12.58 ps=12.58  $ stack of two, sets the WWL rise
+xph  en_b  hold  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.00  l=0.18  ad=0.290  as=0.290  pd=2.58  ps=2.58   $ holds en_b high while WE is low, never the first to switch in a write
+xnw  en_b  wclk  n1   vss  sky130_fd_pr__nfet_01v8  w=3.00  l=0.15  ad=0.870  as=0.870  pd=6.58  ps=6.58   $ half of xnh, so WCLK carries less and xpw fights less on the hold edge
+xnh  n1    hold  vss  vss  sky130_fd_pr__nfet_01v8  w=6.00  l=0.15  ad=1.740  as=1.740  pd=12.58 ps=12.58  $ sets the WWL rise with xnw
 .ends
 
 * ------------------------------------------------------------------------
