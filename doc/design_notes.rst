@@ -448,3 +448,91 @@ deck. Aimed first at dout_glitch_fast, the fault ran that row's ten decks on
 one worker in the CI run of commit 0912e9f, for more than 30 minutes. Both runs were ``signoff sim signoff/brulat.toml
 read_fast --corner tt --at vdd=1.62 --at temp=0`` on a patched copy of
 commit fe8edf4.
+
+Write path
+==========
+
+16 Write path switching while WE is low
+---------------------------------------
+
+In a read-only cycle with WE low, the write decoder still passed every WCLK
+edge to its enable spine en_b. The enable NAND's 24 um PMOS recharged en_b,
+the gates of the sixteen word-line drivers and the spine wire in every
+cycle, and both hold-off stages switched with it. A moving WA switched the
+address buffers and predecoders, and a moving DIN switched the din_n
+inverter of every write driver. The power_lp bench gave 1.978 pJ per read at
+tt, 1.55 V.
+
+Cause: WE entered the decoder only at the high-pair predecoder, whose NAND3
+gates then hold every row select high. That keeps the word lines low, but
+leaves en_b, the hold-off stages, the address buffers and the DIN inverters
+free to follow their inputs. En_b with its wire carries about 120 fF, close
+to 0.3 pJ a cycle at 1.55 V, which is what the read energy lost below. The
+model's parameter file for tt charged half of it (E_WCLOCK_LP, 0.161 pJ),
+because the model's write block run ends each cycle on the WCLK falling
+edge, so one of its two idle cycles misses the recharge of en_b.
+
+Fix: WE now gates each write input at its first stage, as the following
+table gives. The bitline NANDs and the word-line drivers are unchanged.
+
+=====  =============================================  ================================
+Input  First stage                                    While WE is low
+=====  =============================================  ================================
+WCLK   hold1, a NAND of WCLK and WE                   hold1 high, hold2 low, en_b high
+WA     NOR of WE inverted and WA, then an inverter    a0n to a3n low, row selects high
+DIN    din_n, a NOR of WE inverted and DIN            din_n low, WBL and WBLB high
+=====  =============================================  ================================
+
+The hold1 NAND keeps the long-channel WCLK devices of the inverter stage it
+replaces, so WCLK sees the same load there. The WE device of each gate sits
+next to the node that the moving input would otherwise charge: the WE NMOS
+on the output side of the hold1 stack, and the inverted-WE PMOS on the
+supply side of each NOR's stack. The NOR PMOS are 0.84 um, as in the
+inverters they replace, so the standby leakage stays where it was. What
+still moves is capacitive coupling from the pins' own edges, such as the
+bump on en_b from the gate of the 24 um PMOS, and that charge returns to the
+supply on the opposite edge. The stack node of the enable NAND is charged
+once, through the WCLK NMOS, in the first cycle with WE low after a write.
+
+The WCLK device of the enable NAND's stack (xnw) is now 3 um instead of
+6 um. WCLK then carries less gate, and xpw fights less current while en_b
+rises, so the hold edge is 8 ps faster on the write_hold bench. The weaker
+en_b fall and the stacked hold1 stage lengthen the hold-off by 0.17 ns at
+ss, 1.45 V, which widens the same-address gap.
+
+Two cuts failed on the way, both run on working trees after commit 65b33a2
+that were not committed. The first gated WA with a NAND of WE and WA. It
+worked, but the standby bench rose from 0.156 to 0.160 uA at ff, because
+with every WA bit high at the end of that bench each NAND had two PMOS off
+where the inverter had one. The second replaced the NAND with the NOR but
+took a0t from the NOR output, which is the complement of WA. The array_lp
+run at ss then wrote the wrong rows, with 560 bit errors of 752. The NOR now
+drives a0n, and an inverter drives a0t.
+
+The figures before and after the change are given below. Each run was
+``signoff sim signoff/brulat.toml BENCH --corner C --schematic -j 1``, with
+``--at vdd=1.55`` for power_lp and ``--at vdd=1.45`` for write_hold, so every
+block ran from its schematic, because the drawn column does not yet follow
+the column I/O of commit 65b33a2. The runs before the change are at commit
+65b33a2, and the runs after it on the circuit of commit f481f29.
+
+==========  ================  ==============  ======  ======
+Bench       Corner            Figure          Before  After
+==========  ================  ==============  ======  ======
+power_lp    tt, 1.55 V        read_energy_pj  1.978   1.679
+power_lp    tt, 1.55 V        power_uw        64.11   63.53
+array_lp    ss, 1.45 V, 0 C   wwl_off_ns      0.2469  0.2352
+array_lp    ss, 1.45 V, 0 C   same_gap_ns     1.071   1.236
+array_fast  tt, 1.80 V, 25 C  wwl_off_ns      0.1297  0.1272
+array_fast  tt, 1.80 V, 25 C  same_gap_ns     0.300   0.389
+array_fast  ff, 1.98 V, 70 C  wwl_off_ns      0.0953  0.0953
+array_fast  ff, 1.98 V, 70 C  same_gap_ns     0.161   0.228
+write_hold  ss, 1.45 V, 0 C   hold_edge_ns    0.2412  0.2330
+write_hold  ss, 1.45 V, 0 C   hold_off_ns     2.225   2.390
+standby     ff, 1.98 V, 70 C  idd_ua          0.1558  0.1558
+==========  ================  ==============  ======  ======
+
+Every array run, and array_lp at fs and sf after the change, read 0 wrong
+bits of 752, 0 in the same-address reads and 0 of 96 in the RA window. The
+model's parameter files (model/params) still hold E_WCLOCK and E_WRITE of
+the earlier decoder, because make model-params was not run again.
