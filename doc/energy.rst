@@ -64,8 +64,8 @@ clocks carry no more than their own loads.
 The energy split bench (benches/energy_split.sp, ``make energy-split``) runs
 the macro with one supply a block on the power_lp stimulus. doc/energy_split.rst
 gives each run with its commit. The following table compares the macro
-before the rework (the column I/O of commit a4fbe1c) with the macro of each
-attempt of section 3.
+before the rework with the macro after its last attempt (section 3) and
+with the floor of section 1.
 
 =====================================  ===========  ===========  ===========
 Block                                  Before (pJ)  After (pJ)   Floor (pJ)
