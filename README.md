@@ -232,9 +232,11 @@ writes build/gds/brulat_column_edge.gds (`make layout`). The 8T cell is drawn
 once and placed 16 times, flipped in pairs so that neighbouring rows share
 their supply contacts on one edge and their bitline contacts on the other.
 The two half cells are mirror images about the cell's centre line, because
-the hold margin rests on their match. The column I/O (precharge, output
-latch, PRE_B and LAT_EN buffers, DOUT driver) is placed in two rows below the
-cells on the same pitch. The other 15 columns are still schematic.
+the hold margin rests on their match. The column I/O (precharge device,
+output latch, the one local LAT_EN inverter, DOUT driver) is placed in two
+rows below the cells on the same pitch. The PRE_B and LAT_EN spines reach
+the gates of the precharge device and the latch directly. The other 15
+columns are still schematic.
 
 The drawn layout gives the following sizes.
 
@@ -242,8 +244,8 @@ The drawn layout gives the following sizes.
 |---|---|
 | Cell pitch | 6.60 x 1.86 um |
 | Area per bit | 12.28 um² |
-| Column, 16 cells and I/O | 6.60 x 40.645 um, 268.26 um² |
-| Column height outside the 16 cells (I/O, well edge) | 10.885 um, 27% of the column |
+| Column, 16 cells and I/O | 6.60 x 37.175 um, 245.36 um² |
+| Column height outside the 16 cells (I/O, well edge) | 7.415 um, 20% of the column |
 
 Magic extracts capacitance only, at the PDK's typical interconnect values.
 The corners' wire factor (1.40 at ss, 0.75 at ff, 1.00 elsewhere) scales the
@@ -251,22 +253,25 @@ estimated wire loads of the other columns, word lines and spines, but not the
 drawn column's extraction, which stays at typical interconnect in every
 corner.
 The extraction (`signoff extract signoff/column.toml brulat_column_edge`)
-holds 98.0 fF of wiring, of which the main nets carry the following.
+holds 92.3 fF of wiring, of which the main nets carry the following.
 
 | Net | Extracted | Estimate for a schematic column |
 |---|---|---|
-| RBL | 8.63 fF | 12 fF |
+| RBL | 8.36 fF | 12 fF |
 | WBL | 6.27 fF | 12 fF |
 | WBLB | 5.52 fF | 12 fF |
 | RWL, one row, this column's share | 1.75 fF | 9 fF for all 16 columns |
 | WWL, one row, this column's share | 2.05 fF | 9 fF for all 16 columns |
-| Output latch node | 2.75 fF | none |
+| Output latch node | 1.25 fF | none |
+| PRE_B, this column's share | 0.27 fF | 12 fF for all 16 columns |
+| LAT_EN, this column's share | 1.39 fF | 12 fF for all 16 columns |
 
 The drawn bitlines are lighter than the estimate, which stays on the 15
 schematic columns. The word-line estimates cover all 16 columns and stay as
 they were, so the edge column's share of each word line is counted twice.
 Only the output latch node was found short of drive once drawn (design
-notes, entry 10).
+notes, entry 10). The redrawn I/O runs it in li and poly, with no metal
+(entry 16).
 
 ![Drawn edge column](doc/column_layout.png)
 
@@ -282,14 +287,15 @@ notes, entry 10).
 | rtl/ | the self-test controller in SystemVerilog |
 | flow/ | the stock OpenROAD flow's configuration and constraints of the controller |
 | benches/ | ngspice decks, one for each transistor row; stimulus/ and wireloads.inc are typed out by scripts |
-| benches/blocks/ | block benches run by hand (cell leakage, read clock path, write hold, read address capture in both directions) |
+| benches/blocks/ | block benches run by hand (cell leakage, read clock path, write hold, read address capture in both directions, gate charge of the minimum devices) |
+| benches/energy_split.sp, benches/brulat_split.inc | the read energy of each block, on the macro with one supply a block, typed out by scripts/gen_netlists.py |
 | benches/bist/ | the controller's Icarus testbenches |
 | benches/crossings.toml | the two corners with swapped passives, for the crossing runs outside CI |
 | brulat/ | measurement package: bit errors, access time and DOUT hold, butterfly SNM, write margin, mismatch statistics, the model's block runs and input timing |
 | scripts/ | netlist and stimulus writers, the model bench, the controller's benches and flow, the crossing, mismatch and input timing runs, and the datasheet plots |
 | tests/ | pytest tests of the package, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the macro and column configurations, the copy of the locked limits, and the pending list |
-| doc/ | datasheet, design review, design notes, range crossings, input timing, model hold by corner, transient step record, 1,000-sample mismatch record, plots and layout pictures |
+| doc/ | datasheet, design review, design notes, read energy and its split by block, range crossings, input timing, model hold by corner, transient step record, 1,000-sample mismatch record, plots and layout pictures |
 | requirements.txt, requirements-plots.txt | pinned Python packages for build/venv, and matplotlib for the plots |
 
 ## 6 Sign-off and tests
@@ -312,8 +318,9 @@ bash .ci/run
 
 The test command that CI runs is `make test`. It checks that the generated
 netlists and stimulus equal what the scripts type out, runs the Python tests,
-draws the edge column, runs `signoff run -j 7` on signoff/brulat.toml and on
-signoff/column.toml, and prints signoff/pending. .ci/run first installs make,
+draws the edge column, runs `signoff run -j JOBS` on signoff/brulat.toml and
+on signoff/column.toml, and prints signoff/pending. JOBS is the number of
+cores, or fewer where memory holds less than 3.2 GB a worker. .ci/run first installs make,
 git and python3-venv and makes the pinned environment in build/venv.
 Working runs of one bench at one corner use
 `signoff sim signoff/brulat.toml BENCH --corner tt`.
@@ -323,7 +330,7 @@ a copy of the project and that its run must catch.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Write driver gates take DIN and its complement the wrong way round | tests/faults/wdrv_polarity_slip.patch | function_fast_typical |
+| Write driver gates take DIN and its complement the wrong way round | tests/faults/wdrv_polarity_slip.patch | read_data_fast_typical |
 | WBL and WBLB exchanged at the shared contacts of rows 8 and 9 of the drawn column | tests/faults/column_wbl_swap.patch | lvs of signoff/column.toml |
 | The timing block's SPEED input tied to VDD at the top level, so low-power mode runs on the fast mode's chain | tests/faults/timing_speed_tied.patch | model_access_lp |
 | The two long delay stages before the output latch's LAT_EN drawn as minimum inverters, inside the timing block that the model characterises | tests/faults/timing_latch_delay_short.patch | dout_glitch_fast_typical |
@@ -342,6 +349,7 @@ Several records run outside CI, each with its result committed.
 | `make crossings-wire` | the read benches with every wire capacitor scaled by the kit's interconnect spread, against slow and fast transistors (doc/crossings_wire.rst) |
 | `make input-timing` | setup, hold and WCLK lead of every input by bisection (doc/input_timing.rst) |
 | `make input-timing-ra` | RA setup and hold with its bits rising and falling, both modes, ss and ff (doc/input_timing.rst) |
+| `make energy-split`, `make energy-doc` | the read energy of each block at tt, 1.55 V (doc/energy_split.rst, summed up in doc/energy.rst) |
 | `make model-params` | the model's parameter files of the five corners (model/params/) |
 | `make model-hold` | the model's DOUT hold against the transistors at every corner (doc/model_hold.rst) |
 | `make step-record`, `make step-doc` | the long benches before and after their transient step cap (doc/sim_step.rst) |
