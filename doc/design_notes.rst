@@ -533,6 +533,22 @@ standby     ff, 1.98 V, 70 C  idd_ua          0.1558  0.1558
 ==========  ================  ==============  ======  ======
 
 Every array run, and array_lp at fs and sf after the change, read 0 wrong
-bits of 752, 0 in the same-address reads and 0 of 96 in the RA window. The
-model's parameter files (model/params) still hold E_WCLOCK and E_WRITE of
-the earlier decoder, because make model-params was not run again.
+bits of 752, 0 in the same-address reads and 0 of 96 in the RA window.
+
+The model bench (``signoff sim signoff/brulat.toml model --corner tt
+--schematic -j 1``) on the circuits of the same two commits gave the
+following energies per read over the read-only cycles of the read sequence.
+
+=========  ============  ============  ============  ===========  ===========  ===========
+Mode       Model before  Macro before  Error before  Model after  Macro after  Error after
+=========  ============  ============  ============  ===========  ===========  ===========
+Fast       2.768 pJ      2.946 pJ      6.0%          2.500 pJ     2.609 pJ     4.2%
+Low power  2.068 pJ      2.195 pJ      5.8%          1.877 pJ     1.962 pJ     4.3%
+=========  ============  ============  ============  ===========  ===========  ===========
+
+In that run the write block gives E_WCLOCK of -0.048 pJ in fast mode and
+-0.031 pJ in low-power mode, against 0.220 and 0.161 pJ before. The same
+cycle window now counts the coupling charge of the WCLK rise without that
+of the fall, which the supply takes back. The model's parameter files
+(model/params) still hold E_WCLOCK and E_WRITE of the earlier decoder,
+because make model-params was not run again.
