@@ -161,13 +161,13 @@ sf      70          1.508             1.334            2.872             2.478
 
 The ss rows run with the wire at the slow end of the kit's spread (1.40),
 and the ff rows with it at the fast end (0.75). The output hold is shortest
-at the top of each supply range. At ff with the fast wire it is 0.742 ns in
-fast mode at 1.98 V, 0 C and 1.506 ns in low-power mode at 1.65 V, 70 C,
+at the top of each supply range. At ff with the fast wire it is 0.754 ns in
+fast mode at 1.98 V, 0 C and 1.503 ns in low-power mode at 1.65 V, 70 C,
 the two points where the range crossings (doc/crossings.rst, run before the
 address latch change) found the least hold (``signoff sim
 signoff/brulat.toml read_fast --corner ff --at vdd=1.98 --at temp=0`` and
-``read_lp --corner ff --at vdd=1.65 --at temp=70`` on the circuit of commit
-270df9d, which the later commits leave unchanged).
+``read_lp --corner ff --at vdd=1.65 --at temp=70`` at commit 03d8f56, whose
+read path the later commits leave unchanged).
 
 Access against supply at three corners is shown below (make datasheet-runs,
 transistor macro with the extracted column, each corner at its own
@@ -511,8 +511,8 @@ Item                                   Value
 =====================================  ============================
 Cell pitch                             6.60 x 1.86 um
 Area per bit                           12.28 um²
-Column, 16 cells and I/O               6.60 x 40.645 um, 268.26 um²
-Extracted RBL wiring                   8.63 fF
+Column, 16 cells and I/O               6.60 x 37.175 um, 245.36 um²
+Extracted RBL wiring                   8.36 fF
 =====================================  ============================
 
 .. image:: column_layout.png
