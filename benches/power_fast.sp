@@ -21,8 +21,8 @@ Brulat power and read energy, fast mode at 100 MHz
 run
 rusage tranpoints traniter trantime
 
-* Read energy starts one cycle after the last write, so that the restore
-* of the write bitlines when WE falls is not counted as a read.
+* Read energy starts one cycle after the last write, so that the WE edge
+* that ends it is not counted as a read.
 let supply = v(vdd)[length(v(vdd))-1]
 meas tran supply_avg avg i(vvdd) from=20n to=340n
 meas tran read_charge integ i(vvdd) from=350n to=430n

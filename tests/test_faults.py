@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------
-# test_faults.py  bad data files fail every command
+# test_faults.py  bad data files fail, planted faults apply
 # ------------------------------------------------------------------------
 
 import importlib
@@ -197,3 +197,22 @@ def test_wrong_header_width(tmp_path, command):
     assert result.returncode != 0
     assert result.stdout == ""
     assert "header names 2 columns" in result.stderr
+
+
+# ------------------------------------------------------------------------
+# Planted faults
+# ------------------------------------------------------------------------
+
+FAULTS = sorted((ROOT / "tests" / "faults").glob("*.patch"))
+
+
+def test_faults_are_planted():
+    assert FAULTS
+
+
+@pytest.mark.parametrize("patch", FAULTS, ids=[path.stem for path in FAULTS])
+def test_fault_applies_and_says_so(patch):
+    assert patch.read_text().startswith("Deliberate test bug")
+    result = subprocess.run(["git", "apply", "--check", str(patch)], cwd=ROOT,
+                            capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
