@@ -287,9 +287,11 @@ def output_deck(header, netlist, mode, latch_edge):
 # ------------------------------------------------------------------------
 # Write path: decoder, word lines and the sixteen drivers
 # ------------------------------------------------------------------------
-# WCLK is the complement of a 50% RCLK. Cycles 0 and 1 run with WE low,
-# WE rises in cycle 2, cycles 3 and 4 write word 15 with unchanged data,
-# and 5 to 7 flip every DIN bit; the clock then stops low for the leakage.
+# WCLK is the complement of a 50% RCLK. Cycles 0 and 1 run with WE low and
+# DIN moving, which the closed driver latches keep from every bitline. WE
+# rises in cycle 2, cycles 3 and 4 write word 15 with unchanged data, so no
+# bitline moves, and 5 to 7 flip every DIN bit, so each raises 16 bitlines.
+# The clock then stops low for the leakage.
 
 WRITE_CYCLES = 8
 
@@ -299,8 +301,8 @@ def write_path_deck(header, netlist, mode):
     wclk = clock(WRITE_CYCLES, period, offset=period / 2)
     enable = Wave(0).set(START_NS + 2 * period + 0.5, 1)
     data = Wave(0)
-    for cycle in range(5, WRITE_CYCLES):
-        data.set(START_NS + cycle * period + 0.5, cycle % 2)
+    for cycle, level in ((0, 1), (1, 0), (5, 1), (6, 0), (7, 1)):
+        data.set(START_NS + cycle * period + 0.5, level)
 
     lines = title("write decoder, word lines and write drivers", mode)
     lines += head(header, netlist, mode)

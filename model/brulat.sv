@@ -70,7 +70,9 @@ module brulat (
     // and recharge for each stored zero and one output edge for each DOUT
     // bit that changes, an enabled write its decoder, drivers and word
     // line. Each RA bit that moves costs its decode, and each write bitline
-    // that rises its charge; both are paid when the input moves.
+    // that rises its charge; both are paid when the input moves. The write
+    // drivers hold their bitlines while WE is low, so a bitline rises only
+    // when its bit's data changes while WE is high.
 
     function automatic real supply(input logic fast);
         return fast ? VDD_FAST : VDD_LP;
@@ -117,7 +119,7 @@ module brulat (
     initial begin
         DOUT         = 'x;
         last_address = 4'd0;
-        bitlines     = '1;
+        bitlines     = 'x;
         broken       = 0;
         rclk_rise    = -1.0e9;
         wclk_rise    = -1.0e9;
@@ -208,9 +210,16 @@ module brulat (
         else if ($realtime - wclk_fall < T_W_HOLD)
             write_fault("a write input changed inside its hold time after WCLK fell");
 
+    // write driver latches, transparent while WE is high; the power-up
+    // state is unknown, so the first write pays for every bitline it raises
     always @(WE or DIN) begin
         logic [31:0] next;
-        next = (WE === 1'b0) ? '1 : {DIN, ~DIN};
+        if (WE === 1'b1)
+            next = {DIN, ~DIN};
+        else if (WE === 1'b0)
+            next = bitlines;
+        else
+            next = bitlines ^ ((bitlines ^ {DIN, ~DIN}) & 32'bx);
         cycle_energy += bitline_pj(SPEED, changed(next & ~bitlines));
         bitlines = next;
     end

@@ -107,6 +107,46 @@ def test_rbl_capacitance_needs_a_precharged_line(tmp_path):
 
 
 # ------------------------------------------------------------------------
+# Write path
+# ------------------------------------------------------------------------
+
+def write_table_of(folder, idle_pj, write_pj, bitline_pj, leakage_ua):
+    """Supply current that is constant within each cycle of the write block."""
+    mode = blocks.FAST
+    ns = 1e-9
+    period = mode.period * ns
+    start = blocks.START_NS * ns
+    stop = start + (blocks.WRITE_CYCLES + 1) * period
+    time = np.arange(0, stop, 0.01 * ns)
+    cycle = np.floor((time - start) / period).astype(int)
+    energy = np.where(cycle >= 3, idle_pj + write_pj, idle_pj)
+    energy = np.where(cycle >= 5, energy + 16 * bitline_pj, energy)
+    current = -energy * 1e-12 / (SUPPLY * period)
+    current = np.where(cycle >= blocks.WRITE_CYCLES, -leakage_ua * 1e-6, current)
+    flat = np.zeros_like(time)
+    write_table(folder / "write.dat", ["time", "v(wclk)", "v(wwl15)", "i(vsupply)"],
+                [time, flat, flat, current])
+
+
+def test_write_path_splits_clock_write_and_bitline(tmp_path):
+    write_table_of(tmp_path, 0.2, 0.25, 0.08, 0.05)
+    found = params.write_path(tmp_path, blocks.FAST, SUPPLY)
+    assert found["e_wclock"] == pytest.approx(0.2, rel=2e-3)
+    assert found["e_write"] == pytest.approx(0.25, rel=2e-3)
+    assert found["e_bitline"] == pytest.approx(0.08, rel=2e-3)
+    assert found["i_write_side"] == pytest.approx(0.05, rel=2e-3)
+
+
+def test_write_path_moves_din_only_in_idle_and_flip_cycles():
+    deck = blocks.write_path_deck("h", "n", blocks.FAST)
+    din = next(line for line in deck.splitlines() if line.startswith("vdin "))
+    edges = [float(word[:-1]) for word in din.split("pwl(")[1].rstrip(")").split()[0::2]]
+    centres = sorted({round(edges[index] + blocks.EDGE_NS / 2, 3) for index in range(1, len(edges), 2)})
+    moved = [int((centre - blocks.START_NS) // blocks.FAST.period) for centre in centres]
+    assert moved == [0, 1, 5, 6, 7]
+
+
+# ------------------------------------------------------------------------
 # Cell leakage and the model's own report
 # ------------------------------------------------------------------------
 
