@@ -287,22 +287,27 @@ def output_deck(header, netlist, mode, latch_edge):
 # ------------------------------------------------------------------------
 # Write path: decoder, word lines and the sixteen drivers
 # ------------------------------------------------------------------------
-# WCLK is the complement of a 50% RCLK. Cycles 0 and 1 run with WE low and
-# DIN moving, which the closed driver latches keep from every bitline. WE
-# rises in cycle 2, cycles 3 and 4 write word 15 with unchanged data, so no
-# bitline moves, and 5 to 7 flip every DIN bit, so each raises 16 bitlines.
-# The clock then stops low for the leakage.
+# WCLK is the complement of a 50% RCLK, so a cycle holds a WCLK fall and a
+# rise, except cycle 0, whose WCLK starts low. Cycles 1 and 2 run with WE
+# low and DIN rising and falling, which the closed driver latches keep from
+# every bitline. WE rises in cycle 3, cycles 4 and 5 write word 15 with
+# unchanged data, so no bitline moves, and 6 to 8 flip every DIN bit, so
+# each raises 16 bitlines. The clock then stops low for the leakage.
 
-WRITE_CYCLES = 8
+WRITE_CYCLES = 9
+IDLE_CYCLES = (1, 2)
+SAME_CYCLES = (4, 5)
+FLIP_CYCLES = (6, 7, 8)
 
 
 def write_path_deck(header, netlist, mode):
     period = mode.period
     wclk = clock(WRITE_CYCLES, period, offset=period / 2)
-    enable = Wave(0).set(START_NS + 2 * period + 0.5, 1)
+    enable = Wave(0).set(START_NS + 3 * period + 0.5, 1)
     data = Wave(0)
-    for cycle, level in ((0, 1), (1, 0), (5, 1), (6, 0), (7, 1)):
-        data.set(START_NS + cycle * period + 0.5, level)
+    moves = list(IDLE_CYCLES) + list(FLIP_CYCLES)
+    for index, cycle in enumerate(moves):
+        data.set(START_NS + cycle * period + 0.5, 1 - index % 2)
 
     lines = title("write decoder, word lines and write drivers", mode)
     lines += head(header, netlist, mode)
@@ -391,8 +396,11 @@ def energy_pj(time, current, supply, begin, end):
     inside = (time >= begin) & (time <= end)
     if inside.sum() < 3:
         raise DataError("energy", f"fewer than three points in {begin:g} to {end:g} s")
-    power = -current[inside] * supply
-    return float(np.trapezoid(power, time[inside]) * 1e12)
+    # The window's ends fall inside clock edges, so the integral is read at
+    # the ends themselves instead of at the nearest points within.
+    power = -current * supply
+    total = np.concatenate(([0.0], np.cumsum((power[1:] + power[:-1]) / 2 * np.diff(time))))
+    return float((np.interp(end, time, total) - np.interp(begin, time, total)) * 1e12)
 
 
 def mean_current_ua(time, current, begin, end):

@@ -200,9 +200,9 @@ def write_path(folder, mode, supply):
     data = table(folder, "write.dat", 4)
     time, wclk, wwl, current = data.values.T
     energy = [cycle_energy(time, current, supply, mode, cycle) for cycle in range(blocks.WRITE_CYCLES)]
-    idle = np.mean(energy[0:2])
-    write = np.mean(energy[3:5])
-    flips = np.mean(energy[5:8])
+    idle = np.mean([energy[cycle] for cycle in blocks.IDLE_CYCLES])
+    write = np.mean([energy[cycle] for cycle in blocks.SAME_CYCLES])
+    flips = np.mean([energy[cycle] for cycle in blocks.FLIP_CYCLES])
     stop = edge(mode, blocks.WRITE_CYCLES)
     leakage = blocks.mean_current_ua(time, current, stop + 0.3 * mode.period * NS,
                                      stop + mode.period * NS)

@@ -37,6 +37,12 @@ def test_energy_of_a_known_current():
     assert blocks.mean_current_ua(time, current, 0, 4e-9) == pytest.approx(1000.0)
 
 
+def test_energy_window_ends_between_points():
+    time = np.linspace(0, 4e-9, 5)
+    current = np.full_like(time, -1e-3)
+    assert blocks.energy_pj(time, current, 1.0, 0.5e-9, 3.5e-9) == pytest.approx(3.0)
+
+
 def test_energy_needs_points():
     time = np.linspace(0, 10e-9, 11)
     with pytest.raises(DataError):
@@ -119,8 +125,8 @@ def write_table_of(folder, idle_pj, write_pj, bitline_pj, leakage_ua):
     stop = start + (blocks.WRITE_CYCLES + 1) * period
     time = np.arange(0, stop, 0.01 * ns)
     cycle = np.floor((time - start) / period).astype(int)
-    energy = np.where(cycle >= 3, idle_pj + write_pj, idle_pj)
-    energy = np.where(cycle >= 5, energy + 16 * bitline_pj, energy)
+    energy = np.where(cycle >= blocks.SAME_CYCLES[0], idle_pj + write_pj, idle_pj)
+    energy = np.where(cycle >= blocks.FLIP_CYCLES[0], energy + 16 * bitline_pj, energy)
     current = -energy * 1e-12 / (SUPPLY * period)
     current = np.where(cycle >= blocks.WRITE_CYCLES, -leakage_ua * 1e-6, current)
     flat = np.zeros_like(time)
@@ -143,7 +149,9 @@ def test_write_path_moves_din_only_in_idle_and_flip_cycles():
     edges = [float(word[:-1]) for word in din.split("pwl(")[1].rstrip(")").split()[0::2]]
     centres = sorted({round(edges[index] + blocks.EDGE_NS / 2, 3) for index in range(1, len(edges), 2)})
     moved = [int((centre - blocks.START_NS) // blocks.FAST.period) for centre in centres]
-    assert moved == [0, 1, 5, 6, 7]
+    assert moved == [*blocks.IDLE_CYCLES, *blocks.FLIP_CYCLES]
+    enable = next(line for line in deck.splitlines() if line.startswith("vwe "))
+    assert enable.count("{supply}") == 1
 
 
 # ------------------------------------------------------------------------
