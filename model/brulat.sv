@@ -211,7 +211,7 @@ module brulat (
             write_fault("a write input changed inside its hold time after WCLK fell");
 
     // write driver latches, transparent while WE is high; the power-up
-    // state is unknown, so the first write pays for every bitline it raises
+    // state is unknown, so the first write pays for each bitline it may raise
     always @(WE or DIN) begin
         logic [31:0] next;
         if (WE === 1'b1)

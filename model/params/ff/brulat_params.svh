@@ -9,50 +9,50 @@ localparam real   TEMP_C             = 70.0;
 
 // fast mode
 localparam real VDD_FAST             = 1.9800;  // V
-localparam real T_CLOCK_FAST         = 0.201234;  // ns  RCLK pin to PRE_B at the spine
-localparam real T_P_FAST             = 0.227681;  // ns  PRE_B to RWL_EN, the non-overlap
-localparam real T_DRIVER_FAST        = 0.100402;  // ns  RWL_EN to the word line at half supply
-localparam real C_RBL_FAST           = 18.5738;  // fF  RBL, the larger of the two column kinds
+localparam real T_CLOCK_FAST         = 0.193927;  // ns  RCLK pin to PRE_B at the spine
+localparam real T_P_FAST             = 0.198036;  // ns  PRE_B to RWL_EN, the non-overlap
+localparam real T_DRIVER_FAST        = 0.169407;  // ns  RWL_EN to the word line at half supply
+localparam real C_RBL_FAST           = 18.3844;  // fF  RBL, the larger of the two column kinds
 localparam real V_TRIP_FAST          = 0.885293;  // V   RBL level that flips the output latch
 localparam real I_READ_FAST          = 228.442;  // uA  cell read current, averaged over the swing
-localparam real T_LATCH_FAST         = 0.472328;  // ns  PRE_B to LAT_EN, both at the spine
-localparam real T_OUT_LATCH_FAST     = 0.217802;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
-localparam real T_OUT_BITLINE_FAST   = 0.210493;  // ns  RBL at the trip to DOUT at half supply, latch open
-localparam real T_HOLD_FAST          = 0.758413;  // ns  RCLK pin to DOUT leaving its old word, earliest
-localparam real E_CLOCK_FAST         = 2.14796;  // pJ  read clocks and column I/O, one cycle
-localparam real E_ADDRESS_FAST       = 0.11216;  // pJ  each RA bit that changes
-localparam real E_ZERO_FAST          = 0.0838108;  // pJ  each stored zero read, RBL fall and recharge
-localparam real E_RISE_FAST          = 0.084299;  // pJ  each DOUT bit that rises
-localparam real E_FALL_FAST          = 0.0379157;  // pJ  each DOUT bit that falls
-localparam real E_WCLOCK_FAST        = 0.262303;  // pJ  WCLK and write decoder, one cycle
-localparam real E_WRITE_FAST         = 0.318135;  // pJ  enabled write, drivers and word line
-localparam real E_BITLINE_FAST       = 0.0929174;  // pJ  each write bitline that rises
-localparam real I_LEAK_FAST          = 0.269422;  // uA  whole macro, clocks stopped
+localparam real T_LATCH_FAST         = 0.549741;  // ns  PRE_B to LAT_EN, both at the spine
+localparam real T_OUT_LATCH_FAST     = 0.190264;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
+localparam real T_OUT_BITLINE_FAST   = 0.187699;  // ns  RBL at the trip to DOUT at half supply, latch open
+localparam real T_HOLD_FAST          = 0.7674;  // ns  RCLK pin to DOUT leaving its old word, earliest
+localparam real E_CLOCK_FAST         = 1.4125;  // pJ  read clocks and column I/O, one cycle
+localparam real E_ADDRESS_FAST       = 0.122128;  // pJ  each RA bit that changes
+localparam real E_ZERO_FAST          = 0.0806915;  // pJ  each stored zero read, RBL fall and recharge
+localparam real E_RISE_FAST          = 0.0765179;  // pJ  each DOUT bit that rises
+localparam real E_FALL_FAST          = 0.0349727;  // pJ  each DOUT bit that falls
+localparam real E_WCLOCK_FAST        = 0.0125223;  // pJ  WCLK and write decoder, one cycle
+localparam real E_WRITE_FAST         = 0.5937;  // pJ  enabled write, drivers and word line
+localparam real E_BITLINE_FAST       = 0.0955188;  // pJ  each write bitline that rises
+localparam real I_LEAK_FAST          = 0.227151;  // uA  whole macro, clocks stopped
 
 // low-power mode
 localparam real VDD_LP               = 1.6500;  // V
-localparam real T_CLOCK_LP           = 0.257099;  // ns  RCLK pin to PRE_B at the spine
-localparam real T_P_LP               = 0.776747;  // ns  PRE_B to RWL_EN, the non-overlap
-localparam real T_DRIVER_LP          = 0.149038;  // ns  RWL_EN to the word line at half supply
-localparam real C_RBL_LP             = 18.6349;  // fF  RBL, the larger of the two column kinds
+localparam real T_CLOCK_LP           = 0.246583;  // ns  RCLK pin to PRE_B at the spine
+localparam real T_P_LP               = 0.730115;  // ns  PRE_B to RWL_EN, the non-overlap
+localparam real T_DRIVER_LP          = 0.259312;  // ns  RWL_EN to the word line at half supply
+localparam real C_RBL_LP             = 18.4358;  // fF  RBL, the larger of the two column kinds
 localparam real V_TRIP_LP            = 0.771705;  // V   RBL level that flips the output latch
 localparam real I_READ_LP            = 151.366;  // uA  cell read current, averaged over the swing
-localparam real T_LATCH_LP           = 1.12647;  // ns  PRE_B to LAT_EN, both at the spine
-localparam real T_OUT_LATCH_LP       = 0.299378;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
-localparam real T_OUT_BITLINE_LP     = 0.297163;  // ns  RBL at the trip to DOUT at half supply, latch open
-localparam real T_HOLD_LP            = 1.46512;  // ns  RCLK pin to DOUT leaving its old word, earliest
-localparam real E_CLOCK_LP           = 1.5292;  // pJ  read clocks and column I/O, one cycle
-localparam real E_ADDRESS_LP         = 0.0769982;  // pJ  each RA bit that changes
-localparam real E_ZERO_LP            = 0.0581089;  // pJ  each stored zero read, RBL fall and recharge
-localparam real E_RISE_LP            = 0.0575487;  // pJ  each DOUT bit that rises
-localparam real E_FALL_LP            = 0.0257008;  // pJ  each DOUT bit that falls
-localparam real E_WCLOCK_LP          = 0.167395;  // pJ  WCLK and write decoder, one cycle
-localparam real E_WRITE_LP           = 0.236027;  // pJ  enabled write, drivers and word line
-localparam real E_BITLINE_LP         = 0.0634862;  // pJ  each write bitline that rises
-localparam real I_LEAK_LP            = 0.126402;  // uA  whole macro, clocks stopped
+localparam real T_LATCH_LP           = 1.19671;  // ns  PRE_B to LAT_EN, both at the spine
+localparam real T_OUT_LATCH_LP       = 0.256139;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
+localparam real T_OUT_BITLINE_LP     = 0.268674;  // ns  RBL at the trip to DOUT at half supply, latch open
+localparam real T_HOLD_LP            = 1.45591;  // ns  RCLK pin to DOUT leaving its old word, earliest
+localparam real E_CLOCK_LP           = 0.98601;  // pJ  read clocks and column I/O, one cycle
+localparam real E_ADDRESS_LP         = 0.0824166;  // pJ  each RA bit that changes
+localparam real E_ZERO_LP            = 0.0567556;  // pJ  each stored zero read, RBL fall and recharge
+localparam real E_RISE_LP            = 0.0521683;  // pJ  each DOUT bit that rises
+localparam real E_FALL_LP            = 0.0223285;  // pJ  each DOUT bit that falls
+localparam real E_WCLOCK_LP          = 0.0106392;  // pJ  WCLK and write decoder, one cycle
+localparam real E_WRITE_LP           = 0.40109;  // pJ  enabled write, drivers and word line
+localparam real E_BITLINE_LP         = 0.0650827;  // pJ  each write bitline that rises
+localparam real I_LEAK_LP            = 0.0968113;  // uA  whole macro, clocks stopped
 
 // standby, clocks stopped at the fast-mode supply
-localparam real I_STANDBY_UA         = 0.269422;
+localparam real I_STANDBY_UA         = 0.227151;
 
 // input timing rules, ns, from the datasheet, checked against doc/input_timing.csv
 localparam real T_RA_SETUP           = 0.1500;

@@ -9,50 +9,50 @@ localparam real   TEMP_C             = 70.0;
 
 // fast mode
 localparam real VDD_FAST             = 1.6200;  // V
-localparam real T_CLOCK_FAST         = 0.315775;  // ns  RCLK pin to PRE_B at the spine
-localparam real T_P_FAST             = 0.380204;  // ns  PRE_B to RWL_EN, the non-overlap
-localparam real T_DRIVER_FAST        = 0.17527;  // ns  RWL_EN to the word line at half supply
-localparam real C_RBL_FAST           = 23.196;  // fF  RBL, the larger of the two column kinds
+localparam real T_CLOCK_FAST         = 0.317596;  // ns  RCLK pin to PRE_B at the spine
+localparam real T_P_FAST             = 0.322034;  // ns  PRE_B to RWL_EN, the non-overlap
+localparam real T_DRIVER_FAST        = 0.290095;  // ns  RWL_EN to the word line at half supply
+localparam real C_RBL_FAST           = 23.0012;  // fF  RBL, the larger of the two column kinds
 localparam real V_TRIP_FAST          = 0.838237;  // V   RBL level that flips the output latch
 localparam real I_READ_FAST          = 100.758;  // uA  cell read current, averaged over the swing
-localparam real T_LATCH_FAST         = 0.786422;  // ns  PRE_B to LAT_EN, both at the spine
-localparam real T_OUT_LATCH_FAST     = 0.390372;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
-localparam real T_OUT_BITLINE_FAST   = 0.386672;  // ns  RBL at the trip to DOUT at half supply, latch open
-localparam real T_HOLD_FAST          = 1.28659;  // ns  RCLK pin to DOUT leaving its old word, earliest
-localparam real E_CLOCK_FAST         = 1.40011;  // pJ  read clocks and column I/O, one cycle
-localparam real E_ADDRESS_FAST       = 0.0955687;  // pJ  each RA bit that changes
-localparam real E_ZERO_FAST          = 0.0686593;  // pJ  each stored zero read, RBL fall and recharge
-localparam real E_RISE_FAST          = 0.055753;  // pJ  each DOUT bit that rises
-localparam real E_FALL_FAST          = 0.0245612;  // pJ  each DOUT bit that falls
-localparam real E_WCLOCK_FAST        = 0.176799;  // pJ  WCLK and write decoder, one cycle
-localparam real E_WRITE_FAST         = 0.200462;  // pJ  enabled write, drivers and word line
-localparam real E_BITLINE_FAST       = 0.0734931;  // pJ  each write bitline that rises
-localparam real I_LEAK_FAST          = 0.215773;  // uA  whole macro, clocks stopped
+localparam real T_LATCH_FAST         = 0.881366;  // ns  PRE_B to LAT_EN, both at the spine
+localparam real T_OUT_LATCH_FAST     = 0.357573;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
+localparam real T_OUT_BITLINE_FAST   = 0.367157;  // ns  RBL at the trip to DOUT at half supply, latch open
+localparam real T_HOLD_FAST          = 1.29104;  // ns  RCLK pin to DOUT leaving its old word, earliest
+localparam real E_CLOCK_FAST         = 0.920158;  // pJ  read clocks and column I/O, one cycle
+localparam real E_ADDRESS_FAST       = 0.0815839;  // pJ  each RA bit that changes
+localparam real E_ZERO_FAST          = 0.0670647;  // pJ  each stored zero read, RBL fall and recharge
+localparam real E_RISE_FAST          = 0.0512133;  // pJ  each DOUT bit that rises
+localparam real E_FALL_FAST          = 0.0220403;  // pJ  each DOUT bit that falls
+localparam real E_WCLOCK_FAST        = 0.00168939;  // pJ  WCLK and write decoder, one cycle
+localparam real E_WRITE_FAST         = 0.3988;  // pJ  enabled write, drivers and word line
+localparam real E_BITLINE_FAST       = 0.0742664;  // pJ  each write bitline that rises
+localparam real I_LEAK_FAST          = 0.143907;  // uA  whole macro, clocks stopped
 
 // low-power mode
 localparam real VDD_LP               = 1.4500;  // V
-localparam real T_CLOCK_LP           = 0.391115;  // ns  RCLK pin to PRE_B at the spine
-localparam real T_P_LP               = 1.15291;  // ns  PRE_B to RWL_EN, the non-overlap
-localparam real T_DRIVER_LP          = 0.247245;  // ns  RWL_EN to the word line at half supply
-localparam real C_RBL_LP             = 23.2607;  // fF  RBL, the larger of the two column kinds
+localparam real T_CLOCK_LP           = 0.397709;  // ns  RCLK pin to PRE_B at the spine
+localparam real T_P_LP               = 1.0751;  // ns  PRE_B to RWL_EN, the non-overlap
+localparam real T_DRIVER_LP          = 0.372957;  // ns  RWL_EN to the word line at half supply
+localparam real C_RBL_LP             = 23.0595;  // fF  RBL, the larger of the two column kinds
 localparam real V_TRIP_LP            = 0.77109;  // V   RBL level that flips the output latch
-localparam real I_READ_LP            = 70.4232;  // uA  cell read current, averaged over the swing
-localparam real T_LATCH_LP           = 1.67242;  // ns  PRE_B to LAT_EN, both at the spine
-localparam real T_OUT_LATCH_LP       = 0.507205;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
-localparam real T_OUT_BITLINE_LP     = 0.518672;  // ns  RBL at the trip to DOUT at half supply, latch open
-localparam real T_HOLD_LP            = 2.30238;  // ns  RCLK pin to DOUT leaving its old word, earliest
-localparam real E_CLOCK_LP           = 1.15668;  // pJ  read clocks and column I/O, one cycle
-localparam real E_ADDRESS_LP         = 0.0650907;  // pJ  each RA bit that changes
-localparam real E_ZERO_LP            = 0.0552044;  // pJ  each stored zero read, RBL fall and recharge
-localparam real E_RISE_LP            = 0.0445519;  // pJ  each DOUT bit that rises
-localparam real E_FALL_LP            = 0.0193424;  // pJ  each DOUT bit that falls
-localparam real E_WCLOCK_LP          = 0.141287;  // pJ  WCLK and write decoder, one cycle
-localparam real E_WRITE_LP           = 0.169451;  // pJ  enabled write, drivers and word line
-localparam real E_BITLINE_LP         = 0.0591176;  // pJ  each write bitline that rises
-localparam real I_LEAK_LP            = 0.101174;  // uA  whole macro, clocks stopped
+localparam real I_READ_LP            = 70.4231;  // uA  cell read current, averaged over the swing
+localparam real T_LATCH_LP           = 1.82718;  // ns  PRE_B to LAT_EN, both at the spine
+localparam real T_OUT_LATCH_LP       = 0.465687;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
+localparam real T_OUT_BITLINE_LP     = 0.487382;  // ns  RBL at the trip to DOUT at half supply, latch open
+localparam real T_HOLD_LP            = 2.31585;  // ns  RCLK pin to DOUT leaving its old word, earliest
+localparam real E_CLOCK_LP           = 0.768258;  // pJ  read clocks and column I/O, one cycle
+localparam real E_ADDRESS_LP         = 0.0651741;  // pJ  each RA bit that changes
+localparam real E_ZERO_LP            = 0.0539574;  // pJ  each stored zero read, RBL fall and recharge
+localparam real E_RISE_LP            = 0.0410568;  // pJ  each DOUT bit that rises
+localparam real E_FALL_LP            = 0.017378;  // pJ  each DOUT bit that falls
+localparam real E_WCLOCK_LP          = 0.00199677;  // pJ  WCLK and write decoder, one cycle
+localparam real E_WRITE_LP           = 0.315278;  // pJ  enabled write, drivers and word line
+localparam real E_BITLINE_LP         = 0.059425;  // pJ  each write bitline that rises
+localparam real I_LEAK_LP            = 0.0692676;  // uA  whole macro, clocks stopped
 
 // standby, clocks stopped at the fast-mode supply
-localparam real I_STANDBY_UA         = 0.215773;
+localparam real I_STANDBY_UA         = 0.143907;
 
 // input timing rules, ns, from the datasheet, checked against doc/input_timing.csv
 localparam real T_RA_SETUP           = 0.1500;

@@ -9,50 +9,50 @@ localparam real   TEMP_C             = 0.0;
 
 // fast mode
 localparam real VDD_FAST             = 1.9800;  // V
-localparam real T_CLOCK_FAST         = 0.231963;  // ns  RCLK pin to PRE_B at the spine
-localparam real T_P_FAST             = 0.247801;  // ns  PRE_B to RWL_EN, the non-overlap
-localparam real T_DRIVER_FAST        = 0.1221;  // ns  RWL_EN to the word line at half supply
-localparam real C_RBL_FAST           = 20.9964;  // fF  RBL, the larger of the two column kinds
+localparam real T_CLOCK_FAST         = 0.23932;  // ns  RCLK pin to PRE_B at the spine
+localparam real T_P_FAST             = 0.197927;  // ns  PRE_B to RWL_EN, the non-overlap
+localparam real T_DRIVER_FAST        = 0.209601;  // ns  RWL_EN to the word line at half supply
+localparam real C_RBL_FAST           = 20.7759;  // fF  RBL, the larger of the two column kinds
 localparam real V_TRIP_FAST          = 0.785204;  // V   RBL level that flips the output latch
 localparam real I_READ_FAST          = 242.541;  // uA  cell read current, averaged over the swing
-localparam real T_LATCH_FAST         = 0.536544;  // ns  PRE_B to LAT_EN, both at the spine
-localparam real T_OUT_LATCH_FAST     = 0.253088;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
-localparam real T_OUT_BITLINE_FAST   = 0.256228;  // ns  RBL at the trip to DOUT at half supply, latch open
-localparam real T_HOLD_FAST          = 0.872669;  // ns  RCLK pin to DOUT leaving its old word, earliest
-localparam real E_CLOCK_FAST         = 2.02778;  // pJ  read clocks and column I/O, one cycle
-localparam real E_ADDRESS_FAST       = 0.14399;  // pJ  each RA bit that changes
-localparam real E_ZERO_FAST          = 0.0905837;  // pJ  each stored zero read, RBL fall and recharge
-localparam real E_RISE_FAST          = 0.0802837;  // pJ  each DOUT bit that rises
-localparam real E_FALL_FAST          = 0.0364514;  // pJ  each DOUT bit that falls
-localparam real E_WCLOCK_FAST        = 0.270815;  // pJ  WCLK and write decoder, one cycle
-localparam real E_WRITE_FAST         = 0.323244;  // pJ  enabled write, drivers and word line
-localparam real E_BITLINE_FAST       = 0.0995194;  // pJ  each write bitline that rises
-localparam real I_LEAK_FAST          = 0.0837535;  // uA  whole macro, clocks stopped
+localparam real T_LATCH_FAST         = 0.597678;  // ns  PRE_B to LAT_EN, both at the spine
+localparam real T_OUT_LATCH_FAST     = 0.225709;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
+localparam real T_OUT_BITLINE_FAST   = 0.227942;  // ns  RBL at the trip to DOUT at half supply, latch open
+localparam real T_HOLD_FAST          = 0.886049;  // ns  RCLK pin to DOUT leaving its old word, earliest
+localparam real E_CLOCK_FAST         = 1.36196;  // pJ  read clocks and column I/O, one cycle
+localparam real E_ADDRESS_FAST       = 0.122964;  // pJ  each RA bit that changes
+localparam real E_ZERO_FAST          = 0.0889574;  // pJ  each stored zero read, RBL fall and recharge
+localparam real E_RISE_FAST          = 0.0737109;  // pJ  each DOUT bit that rises
+localparam real E_FALL_FAST          = 0.0325033;  // pJ  each DOUT bit that falls
+localparam real E_WCLOCK_FAST        = 0.00969112;  // pJ  WCLK and write decoder, one cycle
+localparam real E_WRITE_FAST         = 0.602947;  // pJ  enabled write, drivers and word line
+localparam real E_BITLINE_FAST       = 0.102347;  // pJ  each write bitline that rises
+localparam real I_LEAK_FAST          = 0.0322512;  // uA  whole macro, clocks stopped
 
 // low-power mode
 localparam real VDD_LP               = 1.6500;  // V
-localparam real T_CLOCK_LP           = 0.318054;  // ns  RCLK pin to PRE_B at the spine
-localparam real T_P_LP               = 0.939429;  // ns  PRE_B to RWL_EN, the non-overlap
-localparam real T_DRIVER_LP          = 0.180522;  // ns  RWL_EN to the word line at half supply
-localparam real C_RBL_LP             = 21.0246;  // fF  RBL, the larger of the two column kinds
+localparam real T_CLOCK_LP           = 0.331398;  // ns  RCLK pin to PRE_B at the spine
+localparam real T_P_LP               = 0.901123;  // ns  PRE_B to RWL_EN, the non-overlap
+localparam real T_DRIVER_LP          = 0.325511;  // ns  RWL_EN to the word line at half supply
+localparam real C_RBL_LP             = 20.7949;  // fF  RBL, the larger of the two column kinds
 localparam real V_TRIP_LP            = 0.655315;  // V   RBL level that flips the output latch
 localparam real I_READ_LP            = 161.036;  // uA  cell read current, averaged over the swing
-localparam real T_LATCH_LP           = 1.39293;  // ns  PRE_B to LAT_EN, both at the spine
-localparam real T_OUT_LATCH_LP       = 0.379655;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
-localparam real T_OUT_BITLINE_LP     = 0.41003;  // ns  RBL at the trip to DOUT at half supply, latch open
-localparam real T_HOLD_LP            = 1.84147;  // ns  RCLK pin to DOUT leaving its old word, earliest
-localparam real E_CLOCK_LP           = 1.42386;  // pJ  read clocks and column I/O, one cycle
-localparam real E_ADDRESS_LP         = 0.0887234;  // pJ  each RA bit that changes
-localparam real E_ZERO_LP            = 0.0624253;  // pJ  each stored zero read, RBL fall and recharge
-localparam real E_RISE_LP            = 0.055606;  // pJ  each DOUT bit that rises
-localparam real E_FALL_LP            = 0.0245135;  // pJ  each DOUT bit that falls
-localparam real E_WCLOCK_LP          = 0.187953;  // pJ  WCLK and write decoder, one cycle
-localparam real E_WRITE_LP           = 0.218049;  // pJ  enabled write, drivers and word line
-localparam real E_BITLINE_LP         = 0.0695188;  // pJ  each write bitline that rises
-localparam real I_LEAK_LP            = 0.0251265;  // uA  whole macro, clocks stopped
+localparam real T_LATCH_LP           = 1.51062;  // ns  PRE_B to LAT_EN, both at the spine
+localparam real T_OUT_LATCH_LP       = 0.340167;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
+localparam real T_OUT_BITLINE_LP     = 0.35545;  // ns  RBL at the trip to DOUT at half supply, latch open
+localparam real T_HOLD_LP            = 1.81414;  // ns  RCLK pin to DOUT leaving its old word, earliest
+localparam real E_CLOCK_LP           = 0.966315;  // pJ  read clocks and column I/O, one cycle
+localparam real E_ADDRESS_LP         = 0.0794413;  // pJ  each RA bit that changes
+localparam real E_ZERO_LP            = 0.0614612;  // pJ  each stored zero read, RBL fall and recharge
+localparam real E_RISE_LP            = 0.0510067;  // pJ  each DOUT bit that rises
+localparam real E_FALL_LP            = 0.0216129;  // pJ  each DOUT bit that falls
+localparam real E_WCLOCK_LP          = 0.0070024;  // pJ  WCLK and write decoder, one cycle
+localparam real E_WRITE_LP           = 0.410853;  // pJ  enabled write, drivers and word line
+localparam real E_BITLINE_LP         = 0.0706231;  // pJ  each write bitline that rises
+localparam real I_LEAK_LP            = 0.0130609;  // uA  whole macro, clocks stopped
 
 // standby, clocks stopped at the fast-mode supply
-localparam real I_STANDBY_UA         = 0.0837535;
+localparam real I_STANDBY_UA         = 0.0322512;
 
 // input timing rules, ns, from the datasheet, checked against doc/input_timing.csv
 localparam real T_RA_SETUP           = 0.1500;

@@ -9,50 +9,50 @@ localparam real   TEMP_C             = 0.0;
 
 // fast mode
 localparam real VDD_FAST             = 1.6200;  // V
-localparam real T_CLOCK_FAST         = 0.378552;  // ns  RCLK pin to PRE_B at the spine
-localparam real T_P_FAST             = 0.440551;  // ns  PRE_B to RWL_EN, the non-overlap
-localparam real T_DRIVER_FAST        = 0.224605;  // ns  RWL_EN to the word line at half supply
-localparam real C_RBL_FAST           = 27.3981;  // fF  RBL, the larger of the two column kinds
+localparam real T_CLOCK_FAST         = 0.42399;  // ns  RCLK pin to PRE_B at the spine
+localparam real T_P_FAST             = 0.328496;  // ns  PRE_B to RWL_EN, the non-overlap
+localparam real T_DRIVER_FAST        = 0.393993;  // ns  RWL_EN to the word line at half supply
+localparam real C_RBL_FAST           = 27.1724;  // fF  RBL, the larger of the two column kinds
 localparam real V_TRIP_FAST          = 0.723576;  // V   RBL level that flips the output latch
 localparam real I_READ_FAST          = 109.905;  // uA  cell read current, averaged over the swing
-localparam real T_LATCH_FAST         = 0.940155;  // ns  PRE_B to LAT_EN, both at the spine
-localparam real T_OUT_LATCH_FAST     = 0.485885;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
-localparam real T_OUT_BITLINE_FAST   = 0.492492;  // ns  RBL at the trip to DOUT at half supply, latch open
-localparam real T_HOLD_FAST          = 1.54419;  // ns  RCLK pin to DOUT leaving its old word, earliest
-localparam real E_CLOCK_FAST         = 1.381;  // pJ  read clocks and column I/O, one cycle
-localparam real E_ADDRESS_FAST       = 0.0828447;  // pJ  each RA bit that changes
-localparam real E_ZERO_FAST          = 0.0775187;  // pJ  each stored zero read, RBL fall and recharge
-localparam real E_RISE_FAST          = 0.0542005;  // pJ  each DOUT bit that rises
-localparam real E_FALL_FAST          = 0.0241003;  // pJ  each DOUT bit that falls
-localparam real E_WCLOCK_FAST        = 0.184512;  // pJ  WCLK and write decoder, one cycle
-localparam real E_WRITE_FAST         = 0.224385;  // pJ  enabled write, drivers and word line
-localparam real E_BITLINE_FAST       = 0.0841439;  // pJ  each write bitline that rises
-localparam real I_LEAK_FAST          = 0.107636;  // uA  whole macro, clocks stopped
+localparam real T_LATCH_FAST         = 1.00766;  // ns  PRE_B to LAT_EN, both at the spine
+localparam real T_OUT_LATCH_FAST     = 0.452772;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
+localparam real T_OUT_BITLINE_FAST   = 0.459978;  // ns  RBL at the trip to DOUT at half supply, latch open
+localparam real T_HOLD_FAST          = 1.54575;  // ns  RCLK pin to DOUT leaving its old word, earliest
+localparam real E_CLOCK_FAST         = 0.934189;  // pJ  read clocks and column I/O, one cycle
+localparam real E_ADDRESS_FAST       = 0.0770578;  // pJ  each RA bit that changes
+localparam real E_ZERO_FAST          = 0.0761194;  // pJ  each stored zero read, RBL fall and recharge
+localparam real E_RISE_FAST          = 0.0500995;  // pJ  each DOUT bit that rises
+localparam real E_FALL_FAST          = 0.0211984;  // pJ  each DOUT bit that falls
+localparam real E_WCLOCK_FAST        = 0.000916519;  // pJ  WCLK and write decoder, one cycle
+localparam real E_WRITE_FAST         = 0.417665;  // pJ  enabled write, drivers and word line
+localparam real E_BITLINE_FAST       = 0.0846048;  // pJ  each write bitline that rises
+localparam real I_LEAK_FAST          = 0.0329688;  // uA  whole macro, clocks stopped
 
 // low-power mode
 localparam real VDD_LP               = 1.4500;  // V
-localparam real T_CLOCK_LP           = 0.498299;  // ns  RCLK pin to PRE_B at the spine
-localparam real T_P_LP               = 1.51234;  // ns  PRE_B to RWL_EN, the non-overlap
-localparam real T_DRIVER_LP          = 0.317282;  // ns  RWL_EN to the word line at half supply
-localparam real C_RBL_LP             = 27.4871;  // fF  RBL, the larger of the two column kinds
+localparam real T_CLOCK_LP           = 0.570038;  // ns  RCLK pin to PRE_B at the spine
+localparam real T_P_LP               = 1.34715;  // ns  PRE_B to RWL_EN, the non-overlap
+localparam real T_DRIVER_LP          = 0.565267;  // ns  RWL_EN to the word line at half supply
+localparam real C_RBL_LP             = 27.258;  // fF  RBL, the larger of the two column kinds
 localparam real V_TRIP_LP            = 0.649855;  // V   RBL level that flips the output latch
 localparam real I_READ_LP            = 77.0576;  // uA  cell read current, averaged over the swing
-localparam real T_LATCH_LP           = 2.20023;  // ns  PRE_B to LAT_EN, both at the spine
-localparam real T_OUT_LATCH_LP       = 0.681848;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
-localparam real T_OUT_BITLINE_LP     = 0.70801;  // ns  RBL at the trip to DOUT at half supply, latch open
-localparam real T_HOLD_LP            = 3.00175;  // ns  RCLK pin to DOUT leaving its old word, earliest
-localparam real E_CLOCK_LP           = 1.12808;  // pJ  read clocks and column I/O, one cycle
-localparam real E_ADDRESS_LP         = 0.0622874;  // pJ  each RA bit that changes
-localparam real E_ZERO_LP            = 0.0621923;  // pJ  each stored zero read, RBL fall and recharge
-localparam real E_RISE_LP            = 0.0432267;  // pJ  each DOUT bit that rises
-localparam real E_FALL_LP            = 0.0192646;  // pJ  each DOUT bit that falls
-localparam real E_WCLOCK_LP          = 0.147832;  // pJ  WCLK and write decoder, one cycle
-localparam real E_WRITE_LP           = 0.175802;  // pJ  enabled write, drivers and word line
-localparam real E_BITLINE_LP         = 0.0676544;  // pJ  each write bitline that rises
-localparam real I_LEAK_LP            = 0.0303902;  // uA  whole macro, clocks stopped
+localparam real T_LATCH_LP           = 2.31801;  // ns  PRE_B to LAT_EN, both at the spine
+localparam real T_OUT_LATCH_LP       = 0.634077;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
+localparam real T_OUT_BITLINE_LP     = 0.658542;  // ns  RBL at the trip to DOUT at half supply, latch open
+localparam real T_HOLD_LP            = 3.03714;  // ns  RCLK pin to DOUT leaving its old word, earliest
+localparam real E_CLOCK_LP           = 0.771286;  // pJ  read clocks and column I/O, one cycle
+localparam real E_ADDRESS_LP         = 0.0599241;  // pJ  each RA bit that changes
+localparam real E_ZERO_LP            = 0.060946;  // pJ  each stored zero read, RBL fall and recharge
+localparam real E_RISE_LP            = 0.0397328;  // pJ  each DOUT bit that rises
+localparam real E_FALL_LP            = 0.0167929;  // pJ  each DOUT bit that falls
+localparam real E_WCLOCK_LP          = 0.000853073;  // pJ  WCLK and write decoder, one cycle
+localparam real E_WRITE_LP           = 0.328807;  // pJ  enabled write, drivers and word line
+localparam real E_BITLINE_LP         = 0.0675398;  // pJ  each write bitline that rises
+localparam real I_LEAK_LP            = 0.0128389;  // uA  whole macro, clocks stopped
 
 // standby, clocks stopped at the fast-mode supply
-localparam real I_STANDBY_UA         = 0.107636;
+localparam real I_STANDBY_UA         = 0.0329688;
 
 // input timing rules, ns, from the datasheet, checked against doc/input_timing.csv
 localparam real T_RA_SETUP           = 0.1500;

@@ -9,50 +9,50 @@ localparam real   TEMP_C             = 25.0;
 
 // fast mode
 localparam real VDD_FAST             = 1.8000;  // V
-localparam real T_CLOCK_FAST         = 0.264894;  // ns  RCLK pin to PRE_B at the spine
-localparam real T_P_FAST             = 0.295781;  // ns  PRE_B to RWL_EN, the non-overlap
-localparam real T_DRIVER_FAST        = 0.14362;  // ns  RWL_EN to the word line at half supply
-localparam real C_RBL_FAST           = 22.0795;  // fF  RBL, the larger of the two column kinds
+localparam real T_CLOCK_FAST         = 0.269878;  // ns  RCLK pin to PRE_B at the spine
+localparam real T_P_FAST             = 0.242362;  // ns  PRE_B to RWL_EN, the non-overlap
+localparam real T_DRIVER_FAST        = 0.2413;  // ns  RWL_EN to the word line at half supply
+localparam real C_RBL_FAST           = 21.8698;  // fF  RBL, the larger of the two column kinds
 localparam real V_TRIP_FAST          = 0.807601;  // V   RBL level that flips the output latch
 localparam real I_READ_FAST          = 167.219;  // uA  cell read current, averaged over the swing
-localparam real T_LATCH_FAST         = 0.631899;  // ns  PRE_B to LAT_EN, both at the spine
-localparam real T_OUT_LATCH_FAST     = 0.306939;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
-localparam real T_OUT_BITLINE_FAST   = 0.308366;  // ns  RBL at the trip to DOUT at half supply, latch open
-localparam real T_HOLD_FAST          = 1.02617;  // ns  RCLK pin to DOUT leaving its old word, earliest
-localparam real E_CLOCK_FAST         = 1.71695;  // pJ  read clocks and column I/O, one cycle
-localparam real E_ADDRESS_FAST       = 0.101795;  // pJ  each RA bit that changes
-localparam real E_ZERO_FAST          = 0.0795939;  // pJ  each stored zero read, RBL fall and recharge
-localparam real E_RISE_FAST          = 0.0678762;  // pJ  each DOUT bit that rises
-localparam real E_FALL_FAST          = 0.0299833;  // pJ  each DOUT bit that falls
-localparam real E_WCLOCK_FAST        = 0.220045;  // pJ  WCLK and write decoder, one cycle
-localparam real E_WRITE_FAST         = 0.265513;  // pJ  enabled write, drivers and word line
-localparam real E_BITLINE_FAST       = 0.0865368;  // pJ  each write bitline that rises
-localparam real I_LEAK_FAST          = 0.104244;  // uA  whole macro, clocks stopped
+localparam real T_LATCH_FAST         = 0.706435;  // ns  PRE_B to LAT_EN, both at the spine
+localparam real T_OUT_LATCH_FAST     = 0.274881;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
+localparam real T_OUT_BITLINE_FAST   = 0.281561;  // ns  RBL at the trip to DOUT at half supply, latch open
+localparam real T_HOLD_FAST          = 1.03261;  // ns  RCLK pin to DOUT leaving its old word, earliest
+localparam real E_CLOCK_FAST         = 1.12985;  // pJ  read clocks and column I/O, one cycle
+localparam real E_ADDRESS_FAST       = 0.0972627;  // pJ  each RA bit that changes
+localparam real E_ZERO_FAST          = 0.0780221;  // pJ  each stored zero read, RBL fall and recharge
+localparam real E_RISE_FAST          = 0.0622589;  // pJ  each DOUT bit that rises
+localparam real E_FALL_FAST          = 0.0268077;  // pJ  each DOUT bit that falls
+localparam real E_WCLOCK_FAST        = 0.00936292;  // pJ  WCLK and write decoder, one cycle
+localparam real E_WRITE_FAST         = 0.491394;  // pJ  enabled write, drivers and word line
+localparam real E_BITLINE_FAST       = 0.0882352;  // pJ  each write bitline that rises
+localparam real I_LEAK_FAST          = 0.0469306;  // uA  whole macro, clocks stopped
 
 // low-power mode
 localparam real VDD_LP               = 1.5500;  // V
-localparam real T_CLOCK_LP           = 0.343871;  // ns  RCLK pin to PRE_B at the spine
-localparam real T_P_LP               = 1.02615;  // ns  PRE_B to RWL_EN, the non-overlap
-localparam real T_DRIVER_LP          = 0.199064;  // ns  RWL_EN to the word line at half supply
-localparam real C_RBL_LP             = 22.1358;  // fF  RBL, the larger of the two column kinds
+localparam real T_CLOCK_LP           = 0.353759;  // ns  RCLK pin to PRE_B at the spine
+localparam real T_P_LP               = 0.94464;  // ns  PRE_B to RWL_EN, the non-overlap
+localparam real T_DRIVER_LP          = 0.344548;  // ns  RWL_EN to the word line at half supply
+localparam real C_RBL_LP             = 21.9192;  // fF  RBL, the larger of the two column kinds
 localparam real V_TRIP_LP            = 0.707386;  // V   RBL level that flips the output latch
 localparam real I_READ_LP            = 112.341;  // uA  cell read current, averaged over the swing
-localparam real T_LATCH_LP           = 1.49215;  // ns  PRE_B to LAT_EN, both at the spine
-localparam real T_OUT_LATCH_LP       = 0.430324;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
-localparam real T_OUT_BITLINE_LP     = 0.441142;  // ns  RBL at the trip to DOUT at half supply, latch open
-localparam real T_HOLD_LP            = 2.02623;  // ns  RCLK pin to DOUT leaving its old word, earliest
-localparam real E_CLOCK_LP           = 1.29841;  // pJ  read clocks and column I/O, one cycle
-localparam real E_ADDRESS_LP         = 0.0625109;  // pJ  each RA bit that changes
-localparam real E_ZERO_LP            = 0.0590364;  // pJ  each stored zero read, RBL fall and recharge
-localparam real E_RISE_LP            = 0.0501446;  // pJ  each DOUT bit that rises
-localparam real E_FALL_LP            = 0.0218883;  // pJ  each DOUT bit that falls
-localparam real E_WCLOCK_LP          = 0.160629;  // pJ  WCLK and write decoder, one cycle
-localparam real E_WRITE_LP           = 0.195572;  // pJ  enabled write, drivers and word line
-localparam real E_BITLINE_LP         = 0.0644539;  // pJ  each write bitline that rises
-localparam real I_LEAK_LP            = 0.0302811;  // uA  whole macro, clocks stopped
+localparam real T_LATCH_LP           = 1.60632;  // ns  PRE_B to LAT_EN, both at the spine
+localparam real T_OUT_LATCH_LP       = 0.385464;  // ns  LAT_EN at the spine to DOUT at half supply, 10 fF
+localparam real T_OUT_BITLINE_LP     = 0.406346;  // ns  RBL at the trip to DOUT at half supply, latch open
+localparam real T_HOLD_LP            = 2.02757;  // ns  RCLK pin to DOUT leaving its old word, earliest
+localparam real E_CLOCK_LP           = 0.860014;  // pJ  read clocks and column I/O, one cycle
+localparam real E_ADDRESS_LP         = 0.0711215;  // pJ  each RA bit that changes
+localparam real E_ZERO_LP            = 0.0577649;  // pJ  each stored zero read, RBL fall and recharge
+localparam real E_RISE_LP            = 0.0461483;  // pJ  each DOUT bit that rises
+localparam real E_FALL_LP            = 0.0193742;  // pJ  each DOUT bit that falls
+localparam real E_WCLOCK_LP          = 0.00737422;  // pJ  WCLK and write decoder, one cycle
+localparam real E_WRITE_LP           = 0.356646;  // pJ  enabled write, drivers and word line
+localparam real E_BITLINE_LP         = 0.0649376;  // pJ  each write bitline that rises
+localparam real I_LEAK_LP            = 0.0197857;  // uA  whole macro, clocks stopped
 
 // standby, clocks stopped at the fast-mode supply
-localparam real I_STANDBY_UA         = 0.104244;
+localparam real I_STANDBY_UA         = 0.0469306;
 
 // input timing rules, ns, from the datasheet, checked against doc/input_timing.csv
 localparam real T_RA_SETUP           = 0.1500;
