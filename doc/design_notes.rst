@@ -641,3 +641,170 @@ Every array run, and array_lp at fs and sf after the change, read 0 wrong
 bits of 752, 0 in the same-address reads and 0 of 96 in the RA window. The
 model's parameter files (model/params) still hold E_WCLOCK and E_WRITE of
 the earlier decoder, because make model-params was not run again.
+
+Write power
+===========
+
+20 Write bitlines recharged in every write
+-----------------------------------------
+
+The power_fast bench, which writes random data in every other cycle, gave
+330.1 uW at tt, 1.80 V and 100 MHz against the 300 uW of the project row
+power_fast.
+
+Cause: the write driver pulled one bitline of every bit low while WE was
+high and returned both high when WE fell (WBL = NAND(WE, not DIN), WBLB =
+NAND(WE, DIN)). Every write therefore recharged 16 bitlines of about 18 fF
+(12 fF of wire estimate and 16 access drains), about 1.4 pJ at 1.80 V
+whatever the data, and every WE edge switched the gates of both NANDs in
+the 16 drivers. A write reaches every column of its row, and the cells of
+the other rows have their word line low, so no cell needs the bitlines high
+between writes.
+
+Fix: each driver holds DIN in a latch that is transparent while WE is high,
+and drives WBL and WBLB from the latch's two nodes through inverters. The
+bitlines keep the last data written while WE is low, so a write charges the
+bitline of a bit only when its data changed, and a cycle with WE low still
+moves no write node. The stages are given in the following table.
+
+=================  ==============================================  =============================================
+Stage              Devices                                         Reason
+=================  ==============================================  =============================================
+Latch input        clocked inverter, 0.84 um PMOS and 0.42 um      enables on the supply side, so a DIN that
+                   NMOS stacks                                     moves while WE is low reaches inner nodes only
+Keeper             clocked inverter, 0.84 um PMOS and 0.84 um      holds the latch as WE falls while DIN moves
+                   NMOS stacks                                     on the same edge
+Bitline inverters  1.68 um PMOS, 1.20 um NMOS                      PMOS as one PMOS of the former NAND, NMOS
+                                                                   holds the low bitline below the former stack
+=================  ==============================================  =============================================
+
+DIN may change 0.5 ns after WCLK falls, on the same edge as WE. The WE pin
+cuts the input's NMOS and turns on the keeper's PMOS directly, and we_n
+follows one stage later. A latch that took the new DIN would move its
+bitlines only after the word line is off, which is harmless, and the same
+DIN edge with WE still high is what the din_hold record already bounds.
+The block bench write_driver (benches/blocks/write_driver.sp) moves DIN
+against the written data on the edge where WE falls. The latch kept the
+written data at every corner, with WBL moving 7.7 mV at most (ff), so the
+idle bitlines do not move either. The bench's bump_mv is the most that
+the low bitline rises while the word line opens on a cell holding the
+other value, and the single 1.20 um NMOS keeps it below the former stack's,
+as the following figures give. The runs were ``signoff sim signoff/brulat.toml
+write_driver --corner C -j 1`` (with ``--at vdd=1.45`` where given), at
+commit bc58ad9 after the change and on a copy of commit 0dd7163 with the
+bench added before it. Every figure is from the schematic driver and cell.
+
+=================  ================  ================  ==============  ===============
+Corner             bump_mv before    bump_mv after     race_fall_mv    idle_charge_fc
+=================  ================  ================  ==============  ===============
+tt, 1.80 V, 25 C                     86.3              4.9             0.05
+ss, 1.62 V, 0 C                      64.5              3.3             0.08
+ff, 1.98 V, 70 C   115.5             106.6             7.7             0.15
+fs, 1.62 V, 70 C   80.3              75.5              4.4             0.16
+sf, 1.98 V, 0 C                      92.4              5.4             0.04
+ss, 1.45 V, 0 C                      54.7              3.4             0.07
+fs, 1.45 V, 70 C   67.2              63.5              3.8             0.15
+=================  ================  ================  ==============  ===============
+
+The idle charge is what the driver and cell draw over eight DIN edges with
+WE low, 1.43 fC at ff and 1.01 fC at fs before the change. The race figure
+is the most that a high WBL falls after the edge, and the bench gives the
+same for a low WBL rising (race_rise_mv, at most 1.1 mV after the change).
+The former driver raised the low bitline in full as WE fell, 1980 mV at ff.
+
+The macro runs before and after the change are given below. Each was
+``signoff sim signoff/brulat.toml BENCH --corner C -j 1`` with ``--at
+vdd=1.80`` for power_fast, ``--at vdd=1.55`` for power_lp and ``--at
+vdd=1.98 --at temp=70`` for standby, with column 15 extracted and the other
+blocks from their schematics. The runs before are at commit 0dd7163 and the
+runs after on the circuit of commit bc58ad9.
+
+==========  ================  ==============  ======  ======
+Bench       Corner            Figure          Before  After
+==========  ================  ==============  ======  ======
+power_fast  tt, 1.80 V        power_uw        330.1   267.7
+power_fast  tt, 1.80 V        read_energy_pj  1.908   1.908
+power_lp    tt, 1.55 V        power_uw        61.29   49.47
+power_lp    tt, 1.55 V        read_energy_pj  1.611   1.611
+standby     ff, 1.98 V, 70 C  idd_ua          0.1565  0.1446
+==========  ================  ==============  ======  ======
+
+The standby bench stops with WE high and DIN all ones, where the former
+NAND left a 2.0 um NMOS and two 1.68 um PMOS off in each driver and the
+inverters leave one 1.20 um NMOS and one 1.68 um PMOS.
+
+After the change the array runs read 0 wrong bits of 752, 0 in the
+same-address reads and 0 of 96 in the RA window, with the hold and gap
+figures below.
+
+==========  ================  ==========  ===========
+Bench       Corner            wwl_off_ns  same_gap_ns
+==========  ================  ==========  ===========
+array_fast  tt, 1.80 V, 25 C  0.1292      0.399
+array_fast  ff, 1.98 V, 70 C  0.0974      0.242
+array_lp    ss, 1.45 V, 0 C   0.2390      1.222
+array_lp    fs, 1.45 V, 70 C  0.1699      0.654
+array_lp    sf, 1.65 V, 0 C   0.1635      0.721
+==========  ================  ==========  ===========
+
+The write_hold bench at ss, 1.45 V, which holds the decoder alone, gave a
+hold edge of 0.2330 ns and a hold-off of 2.390 ns, as in note 19. The
+read_fast bench at tt, 1.62 V, 0 C read 0 wrong bits of 96, and with the
+planted fault tests/faults/wdrv_polarity_slip.patch, which now exchanges the
+inputs of the two bitline inverters, it read 96 wrong bits of 96
+(row read_data_fast_typical, on a patched copy of commit bc58ad9).
+
+The model charged 16 bitline rises each time WE fell after a write (note
+11). It now holds the bitlines while WE is low and charges a rise only for
+a bit whose data changes while WE is high. The driver latch powers up in
+either state, so the model starts with unknown bitlines and its first write
+pays for every bitline that it may raise. The write block run moves DIN
+in its cycles with WE low, so E_WCLOCK holds what a moving DIN costs there.
+
+21 Negative WCLK energy in the write block run
+----------------------------------------------
+
+The model bench at tt at commit 7e9352a gave E_WCLOCK of -0.040 pJ in fast
+mode and -0.025 pJ in low-power mode. The same bench at commit 0dd7163,
+before the driver change, gave -0.048 pJ and -0.031 pJ, so the error came
+with the WCLK gating of note 19, after which no run of the block wrote the
+parameter files.
+
+Cause: the idle cycles were cycles 0 and 1. WCLK starts low, so cycle 0
+held a WCLK rise, whose coupling returns charge to the supply, without the
+WCLK fall that takes it back. With WCLK gated by WE nothing else switches in
+those cycles, so that half pair set the figure. The energy of a window was
+also summed from the first to the last time point inside it, while the
+cycles' ends fall inside clock edges. In the write block run of the model
+bench at commit 7e9352a the steps lost at the ends took 0.02 pJ from
+cycle 1.
+
+Fix: the block run holds WE low for cycles 0 to 2 and takes cycles 1 and 2,
+each with a whole WCLK pair and one DIN edge, and every block energy is
+read from the running integral at the window's ends. E_WCLOCK is now
+0.0094 pJ in fast mode and 0.0074 pJ in low-power mode (model bench at tt
+at commit 905310e). The integral at the window's ends also moved the other
+energies of the block runs and of the transistor reads, as the following
+table gives.
+
+==================================  ===========  ===========  ===========
+Figure, model bench at tt           0dd7163      7e9352a      905310e
+==================================  ===========  ===========  ===========
+E_BITLINE, fast mode                0.0869 pJ    0.0882 pJ    0.0882 pJ
+E_WRITE, fast mode                  0.529 pJ     0.519 pJ     0.491 pJ
+Model energy per read, low power    1.853 pJ     1.685 pJ     1.716 pJ
+Macro energy per read, low power    1.911 pJ     1.750 pJ     1.763 pJ
+read_energy_error_lp_pct            3.07         3.73         2.66
+==================================  ===========  ===========  ===========
+
+Each run in the table was ``signoff sim signoff/brulat.toml model
+--corner tt -j 1``, the one at commit 0dd7163 on a copy of that commit. The
+energy per read is the mean of the read-only cycles 2 to 7 of the read_lp
+sequence. Cycle 2 holds the WE fall that follows the sequence's writes, so
+the driver change took the restore of note 11 out of both the model's and
+the transistors' figure, about 0.16 pJ of the mean.
+
+The parameter files of the five corners (model/params) were written again
+by ``make model-params`` at commit 905310e, which also brings their timing
+fields to the circuit of notes 18 and 19. Their E_WCLOCK lies between
+0.0009 and 0.0125 pJ over the corners and modes.
