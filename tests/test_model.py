@@ -37,6 +37,12 @@ def test_energy_of_a_known_current():
     assert blocks.mean_current_ua(time, current, 0, 4e-9) == pytest.approx(1000.0)
 
 
+def test_energy_window_ends_between_points():
+    time = np.linspace(0, 4e-9, 5)
+    current = np.full_like(time, -1e-3)
+    assert blocks.energy_pj(time, current, 1.0, 0.5e-9, 3.5e-9) == pytest.approx(3.0)
+
+
 def test_energy_needs_points():
     time = np.linspace(0, 10e-9, 11)
     with pytest.raises(DataError):
@@ -104,6 +110,48 @@ def test_rbl_capacitance_needs_a_precharged_line(tmp_path):
     write_table(tmp_path / "rblcap.dat", ["time", "v(rbl_col)", "v(rbl_edge)"], [time, low, low])
     with pytest.raises(DataError):
         params.rbl_cap(tmp_path, SUPPLY, 0.9)
+
+
+# ------------------------------------------------------------------------
+# Write path
+# ------------------------------------------------------------------------
+
+def write_table_of(folder, idle_pj, write_pj, bitline_pj, leakage_ua):
+    """Supply current that is constant within each cycle of the write block."""
+    mode = blocks.FAST
+    ns = 1e-9
+    period = mode.period * ns
+    start = blocks.START_NS * ns
+    stop = start + (blocks.WRITE_CYCLES + 1) * period
+    time = np.arange(0, stop, 0.01 * ns)
+    cycle = np.floor((time - start) / period).astype(int)
+    energy = np.where(cycle >= blocks.SAME_CYCLES[0], idle_pj + write_pj, idle_pj)
+    energy = np.where(cycle >= blocks.FLIP_CYCLES[0], energy + 16 * bitline_pj, energy)
+    current = -energy * 1e-12 / (SUPPLY * period)
+    current = np.where(cycle >= blocks.WRITE_CYCLES, -leakage_ua * 1e-6, current)
+    flat = np.zeros_like(time)
+    write_table(folder / "write.dat", ["time", "v(wclk)", "v(wwl15)", "i(vsupply)"],
+                [time, flat, flat, current])
+
+
+def test_write_path_splits_clock_write_and_bitline(tmp_path):
+    write_table_of(tmp_path, 0.2, 0.25, 0.08, 0.05)
+    found = params.write_path(tmp_path, blocks.FAST, SUPPLY)
+    assert found["e_wclock"] == pytest.approx(0.2, rel=2e-3)
+    assert found["e_write"] == pytest.approx(0.25, rel=2e-3)
+    assert found["e_bitline"] == pytest.approx(0.08, rel=2e-3)
+    assert found["i_write_side"] == pytest.approx(0.05, rel=2e-3)
+
+
+def test_write_path_moves_din_only_in_idle_and_flip_cycles():
+    deck = blocks.write_path_deck("h", "n", blocks.FAST)
+    din = next(line for line in deck.splitlines() if line.startswith("vdin "))
+    edges = [float(word[:-1]) for word in din.split("pwl(")[1].rstrip(")").split()[0::2]]
+    centres = sorted({round(edges[index] + blocks.EDGE_NS / 2, 3) for index in range(1, len(edges), 2)})
+    moved = [int((centre - blocks.START_NS) // blocks.FAST.period) for centre in centres]
+    assert moved == [*blocks.IDLE_CYCLES, *blocks.FLIP_CYCLES]
+    enable = next(line for line in deck.splitlines() if line.startswith("vwe "))
+    assert enable.count("{supply}") == 1
 
 
 # ------------------------------------------------------------------------
