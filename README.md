@@ -220,7 +220,7 @@ each block.
 | Timing block | An open chain of inverters and gates from RCLK, with no loop |
 | Read address latch | Four clocked latches like the output latch, a NOR clock gate and the inverter that makes CLOSE |
 | Read decoder, write decoder | Static NAND and NOR gates and inverting drivers, with no loop |
-| Write driver | Static NAND gates from DIN and WE |
+| Write driver | A data latch, transparent while WE is high and closed otherwise, which powers up in either state and is written before any read, and two static bitline inverters |
 
 No block draws a bias current or holds a reference, so nothing has to start
 up. The supply ramps from 0 V in every macro bench with the clocks low.
