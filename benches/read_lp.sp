@@ -11,8 +11,9 @@ Brulat read access, low-power mode at 25 MHz
 * ------------------------------------------------------------------------
 * word 15 holds zeros and word 14 ones; cycles 3, 4 and 6 change every
 * bit of DOUT, and cycles 5 and 7 read the same word again
-* The largest step stays at the print step. A longer one moved access,
-* DOUT hold and glitch by more than 1 ps or 0.5 % (doc/design_notes.rst).
-.tran 0.25n 341n 0 0.25n
+* The largest step is 0.05 ns. At the 0.25 ns print step the long-channel
+* edges of the low-power delay chain moved access and hold by up to 0.2 ns
+* from one circuit change to the next (doc/design_notes.rst, entry 22).
+.tran 0.25n 341n 0 0.05n
 .include dout.inc
 .end

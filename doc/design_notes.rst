@@ -822,3 +822,45 @@ The parameter files of the five corners (model/params) were written again
 by ``make model-params`` at commit 905310e, which also brings their timing
 fields to the circuit of notes 18 and 19. Their E_WCLOCK lies between
 0.0009 and 0.0125 pJ over the corners and modes.
+
+Simulation accuracy
+===================
+
+22 Low-power read figures moved by a circuit change that they do not see
+-------------------------------------------------------------------------
+
+After the write path change of entry 19, the low-power read access at tt,
+1.55 V went from 2.437 to 2.550 ns and its DOUT hold from 2.071 to 2.169 ns
+(read_lp, ``signoff sim signoff/brulat.toml read_lp --corner tt --at
+vdd=1.55 --at temp=25``, at commits 41a09dc and 0dd7163), although no read
+node touches the write decoder or driver, and the model's low-power access
+error rose from 3.7 to 8.0%.
+
+Cause: read_lp kept its largest step at the 0.25 ns print step (entry 13).
+The long-channel stages of the low-power delay chain have edges of several
+hundred ps, and at that step their timing followed where the time points of
+unrelated edges happened to fall. With inner nodes saved, RWL_EN_B fell
+between 1.316 and 1.421 ns after RCLK in four identical read cycles of one
+run. The same two decks run again with a largest step of 0.05 ns gave the
+following times of DOUT bit 0 crossing half supply in cycle 4, in ns.
+
+==============  ============  ============  ============
+Circuit         0.25 ns step  0.10 ns step  0.05 ns step
+==============  ============  ============  ============
+41a09dc         2.419         2.328         2.289
+0dd7163         2.501         2.344         2.287
+==============  ============  ============  ============
+
+At 0.05 ns the two circuits agree within 2 ps and the four cycles within
+11 ps. The fast-mode read deck, run again at tt, 1.62 V, 0 C with a 0.02 ns
+step against its 0.1 ns, moved access by 3 ps (1.548 against 1.551 ns) and
+DOUT hold by 20 ps (1.317 against 1.297 ns, the 0.1 ns figure the shorter).
+The decks were the run decks of signoff sim with a changed .tran line and
+inner nodes saved, run by hand.
+
+Fix: read_lp takes a largest step of 0.05 ns, which costs about four times
+the time points (7,000 against 1,900). Its figures at the 0.25 ns step, in
+the CI runs and records before this entry, read access up to 0.2 ns long
+and DOUT hold long by as much, which is the unsafe side for hold. The model
+bench's own low-power reads keep their 0.1 ns step, within about 50 ps of
+the finer one.
