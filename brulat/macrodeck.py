@@ -29,10 +29,12 @@ def macro_text(wireloads):
     return replace_once(macro, ".include wireloads.inc", f".include {wireloads}", path)
 
 
-def read_deck(title, header, netlist, wireloads, name, supply, period, step, supply_current=False):
+def read_deck(title, header, netlist, wireloads, name, supply, period, step, supply_current=False,
+              largest=None):
     """A read bench's cycles on the macro, its DOUT written to dout.dat and,
     when asked, the supply current to supply.dat. The stimulus runs from the
-    named supply parameter."""
+    named supply parameter. largest caps the internal step below the print
+    step where it is given."""
     stimulus = (ROOT / "benches" / "stimulus" / f"{name}.inc").read_text()
     if supply != "vdd":
         stimulus = stimulus.replace("{vdd}", "{" + supply + "}")
@@ -43,7 +45,7 @@ def read_deck(title, header, netlist, wireloads, name, supply, period, step, sup
         title, "",
         f".include {header}", f".include {netlist}", macro_text(wireloads),
         stimulus, "",
-        f".tran {step:g}n {stop:g}n",
+        f".tran {step:g}n {stop:g}n" + (f" 0 {largest:g}n" if largest else ""),
         f".save {saves}", "",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
         *writes, ".endc", ".end", ""])

@@ -362,3 +362,12 @@ def test_clock_path_probe_has_a_supply_of_its_own():
     probe = [line for line in deck.splitlines() if line.startswith(f"xio{blocks.PROBE} ")]
     assert len(probe) == 1 and "rbl_probe" in probe[0] and "vdd_probe" in probe[0]
     assert sum(line.startswith("xio") for line in deck.splitlines()) == 16
+
+
+def test_read_deck_caps_its_step_only_when_asked():
+    from brulat import macrodeck
+    plain = macrodeck.read_deck("t", "h", "n", "w", "read_lp", "vdd_lp", 40.0, 0.25)
+    capped = macrodeck.read_deck("t", "h", "n", "w", "read_lp", "vdd_lp", 40.0, 0.25, largest=0.05)
+    tran = [line for line in plain.splitlines() if line.startswith(".tran")]
+    assert len(tran) == 1 and len(tran[0].split()) == 3
+    assert [line for line in capped.splitlines() if line.startswith(".tran")] == [tran[0] + " 0 0.05n"]
