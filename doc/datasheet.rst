@@ -267,32 +267,31 @@ Standby current, clocks stopped low                      ff, 1.98 V, 70 C  0.190
 
 The model takes its energy parameters from block runs at each corner
 (section 8). At tt they give the following energies per event (model/params
-of commit ee6a5d8, ``make model-params``).
+of commit 1e8b737, ``make model-params``).
 
 ===========================================  ==================  =====================
 Event                                        Fast, 1.80 V (pJ)   Low power, 1.55 V (pJ)
 ===========================================  ==================  =====================
-Read clocks and column I/O, every cycle      1.717               1.298
-WCLK and write decoder, every cycle          0.220               0.161
-Each RA bit that changes                     0.102               0.063
-Each stored zero read (RBL fall, recharge)   0.080               0.059
-Each DOUT bit that rises, 10 fF              0.068               0.050
-Each DOUT bit that falls, 10 fF              0.030               0.022
-Enabled write (drivers, word line)           0.266               0.196
-Each write bitline that rises                0.087               0.064
+Read clocks and column I/O, every cycle      1.130               0.860
+WCLK and write decoder, every cycle, WE low  0.009               0.007
+Each RA bit that changes                     0.097               0.071
+Each stored zero read (RBL fall, recharge)   0.078               0.058
+Each DOUT bit that rises, 10 fF              0.062               0.046
+Each DOUT bit that falls, 10 fF              0.027               0.019
+Enabled write (latches, decoder, word line)  0.491               0.357
+Each write bitline that rises                0.088               0.065
 ===========================================  ==================  =====================
 
-A cycle that neither writes nor changes DOUT or RA, reading a word of ones,
-therefore costs the two clock terms, 1.94 pJ in fast mode and 1.46 pJ in
-low-power mode, with leakage added. The model's block runs give a leakage of
-0.104 uA at tt and 1.80 V. Its estimate at ff, 1.98 V and 70 C is 0.269 uA,
-42% above the standby bench's 0.190 uA on the transistor macro, so the
-datasheet quotes the transistor figure.
+The write drivers latch DIN while WE is high and keep their bitlines while
+WE is low, so a write charges only the bitline of each bit whose data
+changed, and a cycle with WE low moves no write node. A cycle that neither
+writes nor changes DOUT or RA, reading a word of ones, therefore costs
+1.14 pJ in fast mode and 0.87 pJ in low-power mode, with leakage added.
 
-An average read of random data at 25 MHz and 1.55 V costs the parts below,
-summed by the model. The plot was drawn from the parameter files before the
-address latch and wire changes of this release and was not drawn again, so
-its parts differ from the table above by up to 0.06 pJ.
+An average read of random data costs the parts below, summed by the model
+from the same parameter file. doc/energy.rst gives the energy of each block
+measured on the transistor macro, before and after the clocking was
+reworked, and the least energy that this architecture allows.
 
 .. image:: energy_read.png
    :alt: Energy of an average read by block at tt in both modes
