@@ -183,11 +183,14 @@ The least setup and hold of each input were found by bisection to 10 ps on
 the transistor macro with the extracted column (``make input-timing``, record
 doc/input_timing.rst). RA was searched with its four bits rising and with
 them falling, at ss, 0 C and the low end of each mode's supply and at ff,
-70 C and the high end (``make input-timing-ra``, fast mode at commit 5dcc75c
-and low-power mode at commit 92911b2, both with the address latch of this
-release). The write inputs were searched at commit b996735, setup at ss and
-hold at ff, each moved alone in a cycle of its own, and the address latch
-change does not touch their path. A read passes when it returns the intended
+70 C and the high end (``make input-timing-ra`` at commit fda5a02, with the
+read clocks of this release). The write inputs were searched at commit
+b996735, setup at ss and hold at ff, each moved alone in a cycle of its own.
+The write decoder and drivers have changed since (WE gates WCLK, WA and DIN
+at their first stage, and each driver latches DIN while WE is high), and the
+write inputs were not searched again. Their figures below are those of the
+earlier write path, and the sign-off rows that launch WA, WE and DIN 0.5 ns
+after the edge and bound the word line's fall hold for the present one. A read passes when it returns the intended
 word within 5% of its normal access, a write when the target word takes its
 data and the other word keeps its own. A negative figure means that the
 input may still change after the edge (setup) or before it (hold). The
@@ -198,9 +201,9 @@ is given as at most -1 ns. The table gives the worse corner of each.
 Input              Against       Fast mode (ns)  Low power (ns)   Worse corner
 =================  ============  ==============  ===============  =====================
 RA setup, rising   RCLK rising   0.09            0.11             ss, 0 C, low supply
-RA setup, falling  RCLK rising   0.08            0.13             ss, 0 C, low supply
-RA hold, rising    RCLK rising   -0.04           -0.06            ff, 70 C, high supply
-RA hold, falling   RCLK rising   -0.01           0.00             ff, 70 C, high supply
+RA setup, falling  RCLK rising   0.08            0.12             ss, 0 C, low supply
+RA hold, rising    RCLK rising   -0.04           0.03             ff, 70 C, high supply
+RA hold, falling   RCLK rising   -0.01           -0.02            ff, 70 C, high supply
 WA setup           WCLK rising   at most -1      at most -1       ss, 0 C, low supply
 WE setup           WCLK rising   at most -1      at most -1       ss, 0 C, low supply
 DIN setup          WCLK rising   at most -1      at most -1       ss, 0 C, low supply
@@ -236,8 +239,8 @@ broken.
 =========  ===================================================  ===========  ===========  ====
 Symbol     Parameter                                            Fast mode    Low power    Unit
 =========  ===================================================  ===========  ===========  ====
-t_acc      RCLK rising to DOUT valid, at most                   1.85         3.61         ns
-t_oh       RCLK rising to DOUT leaving its old word, at least   0.74         1.50         ns
+t_acc      RCLK rising to DOUT valid, at most                   2.0          3.61         ns
+t_oh       RCLK rising to DOUT leaving its old word, at least   0.74         1.45         ns
 t_su(RA)   RA setup to RCLK rising, at least                    0.15         0.15         ns
 t_h(RA)    RA hold after RCLK rising, at least                  0.10         0.10         ns
 t_su(W)    WA, WE, DIN setup to WCLK rising, at least           0            0            ns
@@ -247,9 +250,11 @@ t_lead     WCLK rising before RCLK falling, at most             0.2          0.2
 
 WA, WE and DIN must stay stable while WCLK is high. The access limits are
 the worst of section 5.2, rounded up, and the output holds the least at ff
-with the fast wire at the top of each supply, rounded down. The
-specification's limits on read access are 4 ns in fast mode and 15 ns in
-low-power mode.
+with the fast wire at the top of each supply, rounded down. The project
+rows access_fast_datasheet, access_lp_datasheet, dout_hold_fast and
+dout_hold_lp hold the transistor macro to t_acc and t_oh in every sign-off
+run. The specification's limits on read access are 4 ns in fast mode and
+15 ns in low-power mode.
 
 6 Power
 =======
@@ -414,15 +419,16 @@ figure is the safe side.
 Corner  Fast, model (ns)    Fast, less macro    Low power, model    Low power, less
                             (ns)                (ns)                macro (ns)
 ======  ==================  ==================  ==================  ==================
-tt      1.026               -0.029              2.026               -0.076
-ss      1.544               -0.037              3.002               -0.155
-ff      0.758               -0.031              1.465               -0.041
-fs      1.287               -0.038              2.302               -0.037
-sf      0.873               -0.025              1.841               -0.049
+tt      1.033               -0.046              2.028               -0.024
+ss      1.546               -0.053              3.037               -0.052
+ff      0.767               -0.018              1.456               -0.041
+fs      1.291               -0.017              2.316               -0.017
+sf      0.886               -0.008              1.814               -0.069
 ======  ==================  ==================  ==================  ==================
 
-The record ran at commit 0503659 with each corner's own supplies, the model
-taking its parameters from its own block runs in the same run.
+The record ran at commit 523b875 with each corner's own supplies, the model
+taking its parameters from its own block runs in the same run, and the
+low-power transistor reads at a 0.05 ns largest step.
 
 9 Self-test controller
 ======================
