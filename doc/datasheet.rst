@@ -27,9 +27,11 @@ every corner.
 - 256 bits as 16 words of 16 bits, one read and one write in every cycle.
 - A read returns the word from before the same cycle's write, also at the same
   address.
-- Fast-mode read access 1.85 ns at most (ss, 0 C, 1.62 V), low-power read
-  access 3.61 ns at most (ss, 0 C, 1.45 V), both with the slow wire.
-- 74.2 uW at 25 MHz and 1.55 V with writes and reads of random data, 0.19 uA
+- Fast-mode read access 2.0 ns at most (1.95 ns at ss, 0 C, 1.62 V),
+  low-power read access 3.61 ns at most (3.53 ns at ss, 0 C, 1.45 V), both
+  with the slow wire.
+- 49.5 uW at 25 MHz and 1.55 V and 268 uW at 100 MHz and 1.80 V with writes
+  and reads of random data, 1.61 pJ per read in low-power mode, 0.145 uA
   standby at ff, 1.98 V and 70 C.
 - Cell area 12.28 um² a bit in the drawn column.
 - A real-number SystemVerilog model (model/brulat.sv) and a self-test
@@ -140,34 +142,32 @@ The read access is the last DOUT bit's last crossing of VDD/2 after RCLK
 rises, in reads that change every bit. The output hold is the first time any
 DOUT bit moves 10% of VDD from its old word. The following table gives both
 at each corner at the low end of each supply, with the corner's own wire
-factor, from the transistor macro with the extracted column in the clean-clone CI run of commit 6fb7170 (``bash .ci/run``, 2026-12-25) (rows
+factor, from the transistor macro with the extracted column in the clean-clone CI run of commit d720491 (``bash .ci/run``, 2026-12-25) (rows
 access_fast and access_lp, each at 0 and 70 C).
 
 ======  ==========  ================  ===============  ================  ===============
 Corner  Temp (C)    Fast access (ns)  Fast hold (ns)   Low-power access  Low-power hold
                     1.62 V            1.62 V           1.45 V (ns)       1.45 V (ns)
 ======  ==========  ================  ===============  ================  ===============
-tt      0           1.501             1.306            2.878             2.595
-tt      70          1.501             1.297            2.729             2.434
-ss      0           1.847             1.581            3.603             3.157
-ss      70          1.826             1.576            3.315             2.986
-ff      0           1.232             1.068            2.314             2.038
-ff      70          1.239             1.095            2.265             2.015
-fs      0           1.495             1.285            2.795             2.464
-fs      70          1.534             1.325            2.738             2.339
-sf      0           1.586             1.373            3.147             2.848
-sf      70          1.508             1.334            2.872             2.478
+tt      0           1.578             1.318            2.835             2.506
+tt      70          1.541             1.318            2.650             2.360
+ss      0           1.953             1.599            3.529             3.089
+ss      70          1.918             1.584            3.281             2.889
+ff      0           1.281             1.090            2.290             2.041
+ff      70          1.297             1.098            2.172             1.953
+fs      0           1.555             1.278            2.735             2.384
+fs      70          1.592             1.308            2.650             2.333
+sf      0           1.649             1.388            3.129             2.797
+sf      70          1.557             1.349            2.772             2.493
 ======  ==========  ================  ===============  ================  ===============
 
 The ss rows run with the wire at the slow end of the kit's spread (1.40),
 and the ff rows with it at the fast end (0.75). The output hold is shortest
-at the top of each supply range. At ff with the fast wire it is 0.754 ns in
-fast mode at 1.98 V, 0 C and 1.503 ns in low-power mode at 1.65 V, 70 C,
-the two points where the range crossings (doc/crossings.rst, run before the
-address latch change) found the least hold (``signoff sim
-signoff/brulat.toml read_fast --corner ff --at vdd=1.98 --at temp=0`` and
-``read_lp --corner ff --at vdd=1.65 --at temp=70`` at commit 03d8f56, whose
-read path the later commits leave unchanged).
+at the top of each supply range. At ff with the fast wire it is at least
+0.754 ns in fast mode (1.98 V, 0 C) and 1.481 ns in low-power mode (1.65 V,
+0 C), rows dout_hold_fast and dout_hold_lp of the same run at both
+temperatures. The low-power figures come from read_lp at a largest step of
+0.05 ns (design notes, entry 22).
 
 Access against supply at three corners is shown below (make datasheet-runs,
 transistor macro with the extracted column, each corner at its own
@@ -215,8 +215,8 @@ WCLK lead          RCLK falling  0.95            1.37             ff, 70 C, high
 
 The sign-off rows bound both hold paths at every corner: the read address
 latch is closed (OPEN under 0.3 V and CLOSE within 0.3 V of VDD) at most
-0.186 ns after the RCLK pin rises, and WWL falls under 0.4 V at most
-0.249 ns after the WCLK pin falls (rows hold_latch and hold_wwl, the clean-clone CI run of commit 6fb7170 (``bash .ci/run``, 2026-12-25)).
+0.187 ns after the RCLK pin rises, and WWL falls under 0.4 V at most
+0.239 ns after the WCLK pin falls (rows hold_latch and hold_wwl, the clean-clone CI run of commit d720491 (``bash .ci/run``, 2026-12-25)).
 The rows ra_window_fast and ra_window_lp read six words a mode at every
 corner with every RA bit moving both ways 0.15 ns before and 0.10 ns after
 RCLK rises, and every read returns its word. The limits of section 5.4 take
@@ -260,14 +260,16 @@ run. The specification's limits on read access are 4 ns in fast mode and
 =======
 
 The specification's power figures come from the transistor macro with the
-extracted column in the clean-clone CI run of commit 6fb7170 (``bash .ci/run``, 2026-12-25).
+extracted column in the clean-clone CI run of commit d720491 (``bash .ci/run``, 2026-12-25).
 
 =======================================================  ================  ========  ======================
 Figure                                                   Condition         Result    Limit
 =======================================================  ================  ========  ======================
-Average power, writes and reads of random data, 25 MHz   tt, 1.55 V        74.2 uW   100 uW
-Energy per read cycle, WE low                            tt, 1.55 V        2.36 pJ   1 pJ (stretch, missed)
-Standby current, clocks stopped low                      ff, 1.98 V, 70 C  0.190 uA  5 uA
+Average power, writes and reads of random data, 25 MHz   tt, 1.55 V        49.5 uW   100 uW
+Energy per read cycle, WE low                            tt, 1.55 V        1.61 pJ   1 pJ (stretch, missed)
+Average power, writes and reads of random data, 100 MHz  tt, 1.80 V        268 uW    300 uW (project row)
+Energy per read cycle, WE low, fast mode                 tt, 1.80 V        1.91 pJ
+Standby current, clocks stopped low                      ff, 1.98 V, 70 C  0.145 uA  5 uA
 =======================================================  ================  ========  ======================
 
 The model takes its energy parameters from block runs at each corner
@@ -356,8 +358,8 @@ and t_out the latch and DOUT driver into 10 fF, timed from LAT_EN at the
 spine or from RBL at the trip, whichever sets the access. Each term comes
 from its own block run at the corner, with the wire estimates scaled by the
 corner's wire factor. The model prints which path sets the access of each
-mode. LAT_EN sets it at every corner in both modes, 48 to 143 ps after RBL
-has reached the trip (parameter files of ``make model-params``).
+mode. LAT_EN sets it at every corner in both modes, 64 to 157 ps after RBL
+has reached the trip (``make model-hold`` at commit 523b875).
 
 The output hold is the faster of two block paths: a probe column I/O on the
 real spine, and LAT_EN at the spine plus the output block. It is taken
@@ -375,7 +377,7 @@ sign-off runs the block simulations at tt, the read benches' cycles on the
 model in Icarus and on the transistor macro with the extracted column, and
 compares them.
 
-The model bench of the clean-clone CI run of commit 6fb7170 (``bash .ci/run``, 2026-12-25) gives the following figures at tt, with the
+The model bench of the clean-clone CI run of commit d720491 (``bash .ci/run``, 2026-12-25) gives the following figures at tt, with the
 blocks and the transistor macro (extracted edge column) simulated in the
 same run. The access is the latest of the read cycles that change every
 DOUT bit, the hold the earliest, and the energy the mean of the six
@@ -384,12 +386,12 @@ read-only cycles of the read sequence.
 =====================================  ============  ============  =======  ======
 Figure                                 Model         Transistors   Error    Limit
 =====================================  ============  ============  =======  ======
-Read access, fast mode, 1.80 V         1.204 ns      1.211 ns      0.6%     15%
-Read access, low-power mode, 1.55 V    2.266 ns      2.368 ns      4.3%     15%
-DOUT hold, fast mode, 1.80 V           1.026 ns      1.055 ns      2.7%     15%
-DOUT hold, low-power mode, 1.55 V      2.026 ns      2.102 ns      3.6%     15%
-Energy per read, fast mode, 1.80 V     3.379 pJ      3.475 pJ      2.7%
-Energy per read, low power, 1.55 V     2.521 pJ      2.602 pJ      3.1%     15%
+Read access, fast mode, 1.80 V         1.252 ns      1.269 ns      1.3%     15%
+Read access, low-power mode, 1.55 V    2.346 ns      2.316 ns      1.3%     15%
+DOUT hold, fast mode, 1.80 V           1.033 ns      1.079 ns      4.2%     15%
+DOUT hold, low-power mode, 1.55 V      2.028 ns      2.052 ns      1.2%     15%
+Energy per read, fast mode, 1.80 V     2.288 pJ      2.343 pJ      2.3%
+Energy per read, low power, 1.55 V     1.716 pJ      1.751 pJ      2.0%     15%
 =====================================  ============  ============  =======  ======
 
 The model's stages at tt are the following, from the same block runs.
@@ -397,15 +399,15 @@ The model's stages at tt are the following, from the same block runs.
 =====================================  ============  ============
 Stage                                  Fast, 1.80 V  Low, 1.55 V
 =====================================  ============  ============
-t_clock                                0.265 ns      0.344 ns
-T_p                                    0.296 ns      1.026 ns
-t_driver                               0.144 ns      0.199 ns
-C_RBL (VDD - V_trip) / I_read          0.131 ns      0.166 ns
-T_latch                                0.632 ns      1.492 ns
-LAT_EN after RBL at the trip           0.061 ns      0.101 ns
-t_out, from LAT_EN                     0.307 ns      0.430 ns
-C_RBL, schematic column                22.1 fF       22.1 fF
-C_RBL, drawn column                    17.0 fF       17.0 fF
+t_clock                                0.270 ns      0.354 ns
+T_p                                    0.242 ns      0.945 ns
+t_driver                               0.241 ns      0.345 ns
+C_RBL (VDD - V_trip) / I_read          0.130 ns      0.164 ns
+T_latch                                0.706 ns      1.606 ns
+LAT_EN after RBL at the trip           0.093 ns      0.153 ns
+t_out, from LAT_EN                     0.275 ns      0.385 ns
+C_RBL, schematic column                21.9 fF       21.9 fF
+C_RBL, drawn column                    16.4 fF       16.4 fF
 V_trip                                 0.808 V       0.707 V
 I_read                                 167 uA        112 uA
 =====================================  ============  ============
@@ -484,7 +486,7 @@ The kit's stock OpenROAD flow places and routes it on sky130hd at 100 MHz
 (scripts/bist_flow.sh), timed at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty with a 5% derate. Its port budgets are those of
 section 5.4. It gives the following figures (bench bist_flow of the
-clean-clone CI run of commit 6fb7170, 156 s of flow).
+clean-clone CI run of commit d720491, 139 s of flow).
 
 =====================================  ============
 Figure                                 Value

@@ -45,13 +45,12 @@ is its datasheet, doc/datasheet.rst.
 ## 2 Results
 
 The figures below come from `bash .ci/run` on a clean clone of commit
-6fb7170 on 2026-12-25, with an empty HOME, which ran `signoff run -j 7` on
-signoff/brulat.toml and then on signoff/column.toml. Its last lines were SIGNOFF PASS for
-both configurations, with the spec group of signoff/brulat.toml passing 34
-of 34 items in 2,170 s and its four planted faults caught in 458 s.
-The two commits after it change only README.md, doc/datasheet.rst and
-doc/design_review.rst, to give these figures, and add the missed stretch energy row to signoff/pending, which that run printed
-empty.
+d720491 on 2026-12-25, with an empty HOME, which ran `signoff run -j 7` on
+signoff/brulat.toml and then on signoff/column.toml. Its last lines were
+SIGNOFF PASS for both configurations, with the spec group of
+signoff/brulat.toml passing 42 of 42 items in 2,071 s and its four planted
+faults caught in 401 s. The commits after it change only README.md,
+doc/datasheet.rst and doc/design_review.rst, to give these figures.
 Each is the worst over the corners and mismatch samples that its row names.
 Every macro bench runs column 15 from its drawn layout, extracted by Magic
 with capacitance only at typical interconnect, and the other 15 columns from
@@ -67,23 +66,32 @@ paths of schematic blocks that do not pass through the column.
 | Bit errors, low-power mode, 752 bits | 0 | 0 | every corner | extracted column |
 | Same-address read of old data, both modes | 0 | 0 | every corner | extracted column |
 | Reads with every RA bit moving both ways 0.15 ns before and 0.10 ns after RCLK, both modes (project rows ra_window_fast, ra_window_lp) | 0 | 0 of 96 bits a mode | every corner | extracted column |
-| Read access, fast mode, 1.62 V | 4 ns (stretch 2.5 ns) | 1.847 ns | ss, 0 C, 1.62 V | extracted column |
-| Read access, low-power mode, 1.45 V | 15 ns | 3.603 ns | ss, 0 C, 1.45 V | extracted column |
-| DOUT excursion in repeated same-data reads, fast mode (project row) | 10% of VDD | 0.71% | ff, 0 C, 1.62 V | extracted column |
-| DOUT excursion in repeated same-data reads, low-power mode (project row) | 10% of VDD | 0.71% | sf, 70 C, 1.45 V | extracted column |
-| Average power, low-power mode, 25 MHz, 1.55 V | 100 uW | 74.2 uW | tt | extracted column |
-| Energy per read, low-power mode, 1.55 V | stretch 1 pJ | 2.36 pJ (stretch missed) | tt | extracted column |
-| Standby current, clocks stopped | 5 uA | 0.190 uA | ff, 1.98 V, 70 C | extracted column |
+| Words read back by the read benches, both modes (project rows read_data_fast, read_data_lp) | 0 | 0 of 96 bits a run | every corner, 0 and 70 C | extracted column |
+| Read access, fast mode, 1.62 V | 4 ns (stretch 2.5 ns; datasheet 2.0 ns) | 1.953 ns | ss, 0 C, 1.62 V | extracted column |
+| Read access, low-power mode, 1.45 V | 15 ns (datasheet 3.61 ns) | 3.529 ns | ss, 0 C, 1.45 V | extracted column |
+| DOUT hold, fast mode, top of the supply (project row dout_hold_fast) | at least 0.74 ns | 0.754 ns | ff, 0 C, 1.98 V | extracted column |
+| DOUT hold, low-power mode, top of the supply (project row dout_hold_lp) | at least 1.45 ns | 1.481 ns | ff, 0 C, 1.65 V | extracted column |
+| DOUT excursion in repeated same-data reads, fast mode (project row) | 10% of VDD | 0.35% | sf, 0 C, 1.62 V | extracted column |
+| DOUT excursion in repeated same-data reads, low-power mode (project row) | 10% of VDD | 0.35% | sf, 0 C, 1.45 V | extracted column |
+| Average power, low-power mode, 25 MHz, 1.55 V | 100 uW | 49.5 uW | tt | extracted column |
+| Average power, fast mode, 100 MHz, 1.80 V (project row power_fast) | 300 uW | 267.7 uW | tt | extracted column |
+| Energy per read, low-power mode, 1.55 V | stretch 1 pJ | 1.61 pJ (stretch missed) | tt | extracted column |
+| Energy per read, fast mode, 1.80 V (power_fast bench) | | 1.91 pJ | tt | extracted column |
+| Standby current, clocks stopped | 5 uA | 0.145 uA | ff, 1.98 V, 70 C | extracted column |
 | Hold SNM, 1.45 V, 50 samples a corner | at least 250 mV | 423.8 mV | sf, 1.45 V, mismatch sample 18 | schematic cell |
 | Write margin, sf, 1.45 V, 50 samples | at least 150 mV | 531.6 mV | sf, 0 C, mismatch sample 1 | schematic cell |
 | Write margin, fs, 1.45 V, 50 samples (project row) | at least 150 mV | 270.6 mV | fs, 0 C, mismatch sample 1 | schematic cell |
-| RCLK pin to address latch closed, OPEN under 0.3 V and CLOSE within 0.3 V of VDD | 0.25 ns | 0.186 ns | ss, low-power mode | schematic blocks in the array |
-| WCLK pin falling to WWL under 0.4 V | 0.25 ns | 0.2485 ns | ss, low-power mode | schematic blocks in the array |
-| RWL off to WWL on, same word, WCLK 0.2 ns early | at least 0 ns | 0.194 ns | ff, fast mode | extracted column |
+| RCLK pin to address latch closed, OPEN under 0.3 V and CLOSE within 0.3 V of VDD | 0.25 ns | 0.187 ns | ss, low-power mode | schematic blocks in the array |
+| WCLK pin falling to WWL under 0.4 V | 0.25 ns | 0.239 ns | ss, low-power mode | schematic blocks in the array |
+| RWL off to WWL on, same word, WCLK 0.2 ns early | at least 0 ns | 0.242 ns | ff, fast mode | extracted column |
 
-The word-line hold in low-power mode at ss is the thinnest margin, 1.5 ps
-under its 0.25 ns budget. It was 0.229 ns before the corners' wire factor,
-and the slow wire of ss adds the rest.
+The energy per read went from 2.36 pJ to 1.61 pJ with the clocking and the
+write path reworked for it, and the stretch row of 1 pJ stays unmet after
+three recorded attempts. doc/energy.rst gives the least energy that this
+architecture allows (0.70 to 0.79 pJ), the energy of each block before and
+after, and the attempts. Fast-mode access grew from 1.85 to 1.95 ns in the
+rework, because the output latch's NMOS now takes the LAT_EN spine's own
+edge, and stays within the 2.5 ns stretch.
 
 The drawn column has its own configuration, signoff/column.toml, whose last
 line in the same CI run was SIGNOFF PASS. It drives the extracted column
@@ -94,11 +102,11 @@ following figures.
 | Check or figure | Limit | Result |
 |---|---|---|
 | DRC, KLayout deck and Magic's full rules | no violation | no violation |
-| LVS, Magic and netgen | match | 149 devices and 40 ports match |
-| Extracted wiring | | 98.0 fF |
-| RWL to DOUT, the slower of a zero after a one and a one after a zero (column's share of the fast access) | 0.8 ns | 0.768 ns at ss, 1.62 V, 0 C (tt 1.80 V: 0.499 ns, ff 1.98 V: 0.366 ns) |
-| DOUT rise while a zero is read after a zero | 160 mV | 5.34 mV (ff; tt 5.33 mV, ss 3.91 mV) |
-| DOUT droop while a one is read after a one | 160 mV | 14.04 mV (ff; tt 11.65 mV, ss 9.04 mV) |
+| LVS, Magic and netgen | match | 143 devices and 40 ports match |
+| Extracted wiring | | 92.3 fF |
+| RWL to DOUT, the slower of a zero after a one and a one after a zero (column's share of the fast access) | 0.8 ns | 0.749 ns at ss, 1.62 V, 0 C (tt 1.80 V: 0.493 ns, ff 1.98 V: 0.366 ns) |
+| DOUT rise while a zero is read after a zero | 160 mV | 2.92 mV (ff; tt 2.15 mV, ss 1.91 mV) |
+| DOUT droop while a one is read after a one | 160 mV | 5.25 mV (ss; tt 4.66 mV, ff 4.51 mV) |
 
 The model, self-test and controller rows of the same run are the following.
 The flow's port budgets come from the datasheet (section 5.4 of
@@ -108,11 +116,11 @@ sets the access in both modes, and the model prints so.
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| Model read access against the transistors, fast mode, tt, 1.80 V | 15% | 0.6% (1.204 ns against 1.211 ns) | model and extracted column |
-| Model read access against the transistors, low-power mode, tt, 1.55 V | 15% | 4.3% (2.266 ns against 2.368 ns) | model and extracted column |
-| Model DOUT hold against the transistors, fast mode, tt (project row) | 15% | 2.7% (1.026 ns against 1.055 ns) | model and extracted column |
-| Model DOUT hold against the transistors, low-power mode, tt (project row) | 15% | 3.6% (2.026 ns against 2.102 ns) | model and extracted column |
-| Model energy per read against the transistors, low-power mode (project row) | 15% | 3.1% (2.521 pJ against 2.602 pJ) | model and extracted column |
+| Model read access against the transistors, fast mode, tt, 1.80 V | 15% | 1.3% (1.252 ns against 1.269 ns) | model and extracted column |
+| Model read access against the transistors, low-power mode, tt, 1.55 V | 15% | 1.3% (2.346 ns against 2.316 ns) | model and extracted column |
+| Model DOUT hold against the transistors, fast mode, tt (project row) | 15% | 4.2% (1.033 ns against 1.079 ns) | model and extracted column |
+| Model DOUT hold against the transistors, low-power mode, tt (project row) | 15% | 1.2% (2.028 ns against 2.052 ns) | model and extracted column |
+| Model energy per read against the transistors, low-power mode (project row) | 15% | 2.0% (1.716 pJ against 1.751 pJ) | model and extracted column |
 | Self-test bench around the model, wrong verdicts | 0 | 0 of 8 cases | Icarus |
 | Outputs unknown after reset | 0 | 0 | Icarus |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 2.598 ns (slow corner) | routed controller |
@@ -120,14 +128,16 @@ sets the access in both modes, and the model prints so.
 | Detailed-route violations | 0 | 0 | routed controller |
 
 The model's DOUT hold stays under the transistors' at every corner in both
-modes, by 25 to 155 ps (doc/model_hold.rst, `make model-hold` at commit
-0503659).
+modes, by 8 to 69 ps (doc/model_hold.rst, `make model-hold` at commit
+523b875). Its access is up to 68 ps earlier than the transistors' in fast
+mode (design review, R18).
 
 The 1,000-sample record of the cell (doc/mismatch.rst) repeats the 50-sample
 least values above and lowers the least write margin at fs, 0 C to
 245.6 mV, 5.25 sigma above the 150 mV limit. The range crossings
 (doc/crossings.rst) met every bound in all 76 cases, on the circuit before
-the address latch change, and were not run again.
+the address latch change and before the energy rework, and were not run
+again.
 
 The write-margin bench notes that an operating point converged only through
 ngspice's fallback. An earlier sign-off run (commit ec69eb6)
@@ -141,35 +151,39 @@ below QB, so the margin, read at the first step where Q falls below QB, is
 the flip point to within one 1 mV step: 726.1 mV on that side. The other 13
 runs were not run again, and the runs of this CI run were not counted.
 
-The whole of `bash .ci/run` took 44.8 minutes of wall time (2,685 s, 03:57
-to 04:42 UTC), over the 30 minutes that the specification aims at, with
-nothing else running on the machine's eight cores. The spec group of
-signoff/brulat.toml took 2,170 s on seven workers, its faults 458 s and
-signoff/column.toml under a minute. The spec group is bound by its total
-work: the transient analyses of its array, read, power and standby runs add
-up to 11,363 s of one core, besides 300 mismatch sweeps and the model's
-block runs, so seven workers can't finish it in much under half an hour.
-Against the run before these repairs (3,048 s for the spec group, 698 s for
-the faults, 63 minutes in all) the step caps, the seventh worker and faults
-aimed at one-deck rows saved about 18 minutes, while the array benches gained
-six cycles each for the RA window rows. An earlier clean-clone run of commit
-0912e9f, with the LAT_EN fault aimed at the ten-deck row dout_glitch_fast,
-passed the same spec group with the same figures and was stopped during its
-faults, whose one worker ran those ten decks in turn.
+The whole of `bash .ci/run` took 41.9 minutes of wall time (2,513 s, 11:03
+to 11:45 UTC), over the 30 minutes that the specification aims at, with no
+other simulation running on the machine's eight cores. The processes that
+it started used 241 minutes of CPU (237 user and 4 system, from the shell's
+`times`, which .ci/run prints), over the aim of about 180 core-minutes that
+keeps a CI machine of two cores within its 120 minutes. The spec group of signoff/brulat.toml took 2,071 s on seven
+workers, its faults 401 s and signoff/column.toml under a minute. The
+transient analyses alone add up to 11,780 s of one core: 4,691 s in the
+twelve read_lp runs, 2,663 s in the five array_lp runs, 2,230 s in the five
+array_fast runs, 1,021 s in the twelve read_fast runs, 620 s in power_lp,
+410 s in power_fast and 144 s in standby. The read_lp runs cost four times
+what they did before this release, because their largest step went from
+0.25 to 0.05 ns to read low-power access and hold correctly (design notes,
+entry 22). Seven runs at once also stretch each run by up to 1.8 times
+against the same run alone (read_lp at tt, 1.45 V, 0 C: 402 s here against
+221 s alone), so a machine with fewer cores spends less CPU on the same
+runs, but no CI run on two cores was made and the total is not known there.
 
 The long benches cap ngspice's internal step where the circuit allows it
 (1 ns in the fast-mode array and standby benches, 4 ns in the low-power
-array bench); the read and power benches keep their print step, because a
-larger cap moved their figures (doc/sim_step.rst, `make step-record`, where
-every figure of the capped benches stays within 1 ps or 0.5% and bit errors
-stay zero). The full-array and power benches cost the following at the
-typical corner in the CI run above (ngspice 45 with KLU, one thread).
+array bench), read_lp caps it at 0.05 ns below its print step, and the other
+read and power benches keep their print step (doc/sim_step.rst,
+`make step-record`, made before read_lp's step changed). The full-array and
+power benches cost the following at the typical corner in the CI run above
+(ngspice 45 with KLU, one thread).
 
 | Bench | Simulated time | Time points | Transient analysis time reported by ngspice |
 |---|---|---|---|
-| array_fast | 601 ns | 6,081 | 664 s |
-| array_lp | 2,341 ns | 7,017 | 799 s |
-| power_lp | 1,661 ns | 9,676 | 608 s |
+| array_fast | 601 ns | 5,933 | 444 s |
+| array_lp | 2,341 ns | 7,109 | 526 s |
+| power_lp | 1,661 ns | 9,685 | 620 s |
+| power_fast | 431 ns | 6,423 | 410 s |
+| read_lp, 0 C, 1.45 V | 341 ns | 6,987 | 402 s |
 
 ## 3 Pins and operation
 
@@ -198,14 +212,14 @@ DOUT keeps the previous word for a while after RCLK rises and then changes
 once to the new word, which is valid by the access time. Reading the same
 word again moves DOUT by under 1% of VDD. The following times from RCLK
 rising are the least hold and the greatest access over the sign-off corners
-at the low end of each supply (CI run above), and the least hold at ff with
-the fast wire at the top of each supply (datasheet section 5.2), all with the
-extracted column.
+at the low end of each supply, and the least hold at ff with the fast wire
+at the top of each supply (rows dout_hold_fast and dout_hold_lp), all from
+the CI run above with the extracted column.
 
 | Mode | DOUT holds the old word for at least | At the top of the supply, ff | New word valid by |
 |---|---|---|---|
-| Fast, 1.62 V | 1.068 ns (ff, 0 C) | 0.742 ns (ff, 0 C, 1.98 V) | 1.847 ns (ss, 0 C) |
-| Low power, 1.45 V | 2.015 ns (ff, 70 C) | 1.506 ns (ff, 70 C, 1.65 V) | 3.603 ns (ss, 0 C) |
+| Fast, 1.62 V | 1.090 ns (ff, 0 C) | 0.754 ns (ff, 0 C, 1.98 V) | 1.953 ns (ss, 0 C) |
+| Low power, 1.45 V | 1.953 ns (ff, 70 C) | 1.481 ns (ff, 0 C, 1.65 V) | 3.529 ns (ss, 0 C) |
 
 A hold is the first time any DOUT bit moves 10% of VDD from its old level.
 
