@@ -50,7 +50,9 @@ signoff/brulat.toml and then on signoff/column.toml. Its last lines were
 SIGNOFF PASS for both configurations, with the spec group of
 signoff/brulat.toml passing 42 of 42 items in 2,071 s and its four planted
 faults caught in 401 s. The commits after it change only README.md,
-doc/datasheet.rst and doc/design_review.rst, to give these figures.
+doc/datasheet.rst and doc/design_review.rst, to give these figures and the
+review's findings, and doc/energy_split.rst, whose attempt-2 run was made
+again by make energy-split at its own commit with the same figures.
 Each is the worst over the corners and mismatch samples that its row names.
 Every macro bench runs column 15 from its drawn layout, extracted by Magic
 with capacitance only at typical interconnect, and the other 15 columns from
