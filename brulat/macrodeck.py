@@ -7,8 +7,6 @@ from pathlib import Path
 from brulat.spicedata import DataError
 
 ROOT = Path(__file__).resolve().parent.parent
-READ_START_NS = 20.0
-READ_CYCLES = 8
 DOUT = " ".join(f"v(dout{bit})" for bit in range(16))
 
 
@@ -29,23 +27,32 @@ def macro_text(wireloads):
     return replace_once(macro, ".include wireloads.inc", f".include {wireloads}", path)
 
 
-def read_deck(title, header, netlist, wireloads, name, supply, period, step, supply_current=False,
-              largest=None):
+def bench_tran(name):
+    """The .tran line of the read bench benches/NAME.sp, so that a copy of
+    its cycles runs to the same end with the same step cap."""
+    path = ROOT / "benches" / f"{name}.sp"
+    lines = [line.strip() for line in path.read_text().splitlines()
+             if line.strip().lower().startswith(".tran")]
+    if len(lines) != 1:
+        raise DataError(path, f"expected one .tran line, found {len(lines)}")
+    return lines[0]
+
+
+def read_deck(title, header, netlist, wireloads, name, supply, supply_current=False):
     """A read bench's cycles on the macro, its DOUT written to dout.dat and,
     when asked, the supply current to supply.dat. The stimulus runs from the
-    named supply parameter. largest caps the internal step below the print
-    step where it is given."""
+    named supply parameter, and the run takes the read bench's own .tran
+    line."""
     stimulus = (ROOT / "benches" / "stimulus" / f"{name}.inc").read_text()
     if supply != "vdd":
         stimulus = stimulus.replace("{vdd}", "{" + supply + "}")
-    stop = READ_START_NS + READ_CYCLES * period + 1.0
     saves = f"{DOUT} i(vvdd)" if supply_current else DOUT
     writes = [f"wrdata dout.dat {DOUT}"] + (["wrdata supply.dat i(vvdd)"] if supply_current else [])
     return "\n".join([
         title, "",
         f".include {header}", f".include {netlist}", macro_text(wireloads),
         stimulus, "",
-        f".tran {step:g}n {stop:g}n" + (f" 0 {largest:g}n" if largest else ""),
+        bench_tran(name),
         f".save {saves}", "",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
         *writes, ".endc", ".end", ""])

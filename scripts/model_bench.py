@@ -149,15 +149,11 @@ def parse_model(text, path):
 # The same reads on the transistor macro with the extracted edge column
 # ------------------------------------------------------------------------
 
-# The low-power read caps its step at 0.05 ns, as benches/read_lp.sp does,
-# because the delay chain's slow edges need it (design notes, entry 22).
 def transistor_deck(env, mode):
-    name, plan = READS[mode]
+    name, _ = READS[mode]
     return macrodeck.read_deck(f"Brulat model comparison: {name} on the transistor macro",
                                env["HEADER"], env["NETLIST"], ROOT / "benches" / "wireloads.inc",
-                               name, "vdd" if mode == "fast" else "vdd_lp", plan.period,
-                               0.1 if mode == "fast" else 0.25, supply_current=True,
-                               largest=None if mode == "fast" else 0.05)
+                               name, "vdd" if mode == "fast" else "vdd_lp", supply_current=True)
 
 
 def run_transistors(env, mode, supply):

@@ -38,8 +38,8 @@ EDGE = "brulat_column_edge"
 
 # the read benches: 8 cycles from 20 ns; 3, 4 and 6 change every bit of
 # DOUT, 5 and 7 read the word it already holds
-READS = {"fast": ("read_fast", blocks.FAST, "vdd", 0.1),
-         "lp": ("read_lp", blocks.LOW_POWER, "vdd_lp", 0.25)}
+READS = {"fast": ("read_fast", blocks.FAST, "vdd"),
+         "lp": ("read_lp", blocks.LOW_POWER, "vdd_lp")}
 READ_START_NS = 20.0
 CHANGING = (3, 4, 6)
 SAME = (5, 7)
@@ -78,10 +78,10 @@ def scaled_files(folder, netlist, scale):
 
 
 def read_deck(env, mode, folder):
-    name, plan, supply, step = READS[mode]
+    name, _, supply = READS[mode]
     return macrodeck.read_deck(f"Brulat wire crossing: {name} with scaled wire capacitance",
                                env["HEADER"], f"{folder}/cells.spice", f"{folder}/wireloads.inc",
-                               name, supply, plan.period, step)
+                               name, supply)
 
 
 def measure(path, vdd, period_ns):
@@ -102,7 +102,7 @@ def measure(path, vdd, period_ns):
 
 
 def run_mode(env, mode, folder):
-    name, plan, supply, _ = READS[mode]
+    name, plan, supply = READS[mode]
     run_folder = folder / name
     blocks.simulate(run_folder, name, read_deck(env, mode, folder),
                     timeout=None)

@@ -341,7 +341,7 @@ def test_input_rules_need_the_record(tmp_path):
 
 def test_read_deck_runs_from_the_named_supply():
     from brulat import macrodeck
-    deck = macrodeck.read_deck("title", "h.spice", "n.spice", "w.inc", "read_lp", "vdd_lp", 40.0, 0.25,
+    deck = macrodeck.read_deck("title", "h.spice", "n.spice", "w.inc", "read_lp", "vdd_lp",
                                supply_current=True)
     assert "{vdd}" not in deck and "{vdd_lp}" in deck
     assert ".tran 0.25n 341n" in deck
@@ -364,10 +364,18 @@ def test_clock_path_probe_has_a_supply_of_its_own():
     assert sum(line.startswith("xio") for line in deck.splitlines()) == 16
 
 
-def test_read_deck_caps_its_step_only_when_asked():
+def test_read_deck_takes_the_read_bench_tran_line():
     from brulat import macrodeck
-    plain = macrodeck.read_deck("t", "h", "n", "w", "read_lp", "vdd_lp", 40.0, 0.25)
-    capped = macrodeck.read_deck("t", "h", "n", "w", "read_lp", "vdd_lp", 40.0, 0.25, largest=0.05)
-    tran = [line for line in plain.splitlines() if line.startswith(".tran")]
-    assert len(tran) == 1 and len(tran[0].split()) == 3
-    assert [line for line in capped.splitlines() if line.startswith(".tran")] == [tran[0] + " 0 0.05n"]
+    for name, tran in (("read_fast", ".tran 0.1n 101n 0 0.1n"), ("read_lp", ".tran 0.25n 341n 0 0.05n")):
+        deck = macrodeck.read_deck("t", "h", "n", "w", name, "vdd")
+        assert [line for line in deck.splitlines() if line.startswith(".tran")] == [tran]
+
+
+@pytest.mark.parametrize("lines", [[], [".tran 0.1n 10n", ".tran 0.1n 20n"]])
+def test_bench_without_one_tran_line_fails(tmp_path, monkeypatch, lines):
+    from brulat import macrodeck
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "read_x.sp").write_text("title\n" + "\n".join(lines) + "\n.end\n")
+    monkeypatch.setattr(macrodeck, "ROOT", tmp_path)
+    with pytest.raises(DataError):
+        macrodeck.bench_tran("read_x")
