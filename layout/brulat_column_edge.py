@@ -217,17 +217,22 @@ track(cell, "met2", RBL, 0.0, HEIGHT, 0.14)
 io = layout.create_cell("brulat_colio")
 
 # device widths, um
-PRECHARGE_W            = 0.42          # xpch
-INPUT_W                = 1.26          # xpi1, xpi2
-STACK_N_W              = 0.84          # xni1, xni2
-KEEPER_W               = 0.42          # xpf1, xpf2, xnf1, xnf2
-INV_N_W, INV_P_W       = 0.42, 0.84    # xlat, xfb
-DRIVER_N_W, DRIVER_P_W = 0.84, 1.68    # xdrv, drawn as two fingers
+PRECHARGE_W                = 0.42          # xpch
+INPUT_W                    = 1.68          # xpi1, xpi2
+STACK_N_W                  = 0.84          # xni1, xni2
+KEEPER_W                   = 0.42          # xpf1, xpf2, xnf1, xnf2
+LATB_N_W, LATB_P_W         = 0.84, 0.42    # xlatn as two fingers, xlatp
+FEEDBACK_N_W, FEEDBACK_P_W = 0.42, 0.42    # xfbn, xfbp
+DRIVER_N_W, DRIVER_P_W     = 0.84, 1.68    # xdrv, drawn as two fingers
+UPPER_ROW_W                = 1.26          # upper PMOS row, which the input pair overhangs
 
 # Rows and tiers top down. The input stack's diffusion starts where its well
-# stays 0.34 from the NMOS of row 0, and the other PMOS share its lower edge.
+# stays 0.34 from the NMOS of row 0, and the other PMOS sit on the row's
+# lower edge. The input pair reaches past the first tier of gate heads,
+# down to the rbl line, where pi1 takes its gate contact, so that it grows
+# without moving the rows below.
 P_TOP     = -0.67
-P_BOTTOM  = P_TOP - max(PRECHARGE_W, INPUT_W, KEEPER_W)
+P_BOTTOM  = P_TOP - max(PRECHARGE_W, KEEPER_W, UPPER_ROW_W)
 UPPER     = P_BOTTOM - 0.33
 MIDDLE    = UPPER - 0.43
 LOWER     = MIDDLE - 0.50
@@ -236,11 +241,15 @@ N_BOTTOM  = N_TOP - max(STACK_N_W, KEEPER_W)
 NF1_HEAD  = N_TOP - KEEPER_W - 0.29
 RAIL      = N_BOTTOM - 0.42
 N2_TOP    = RAIL - 0.30
-N2_BOTTOM = N2_TOP - max(INV_N_W, DRIVER_N_W / 2)
+N2_BOTTOM = N2_TOP - max(LATB_N_W / 2, FEEDBACK_N_W, DRIVER_N_W / 2)
 TIER      = N2_BOTTOM - 0.275
 P2_TOP    = TIER - 0.32
-P2_BOTTOM = P2_TOP - max(INV_P_W, DRIVER_P_W / 2)
+P2_BOTTOM = P2_TOP - max(LATB_P_W, FEEDBACK_P_W, DRIVER_P_W / 2)
 VDD2      = P2_BOTTOM + 0.245
+
+INPUT_BOTTOM = P_TOP - INPUT_W
+if INPUT_BOTTOM < MIDDLE + 0.34:
+    sys.exit(f"input pair of {INPUT_W} um runs into the gate contact of pi1")
 
 # held's column and the precharge gate, at the least spacing from RBL's
 # contact to keep the drain junction on RBL small
@@ -268,18 +277,19 @@ track(io, "met2", VSS_RIGHT, VDD2, -1.15)
 # P: rbl | pre_b | vdd | rbl | pi | lat_b | held | lat_en | pf | back | vdd
 # N:              vss | back | nf | lat_b | held | lat_en | ni | rbl | vss
 box(io, "diff", 0.83, P_BOTTOM, 1.92, P_BOTTOM + PRECHARGE_W)
-box(io, "diff", 1.63, P_BOTTOM, 3.09, P_BOTTOM + INPUT_W)
+box(io, "diff", 1.63, INPUT_BOTTOM, 3.09, P_TOP)
 box(io, "diff", 3.09, P_BOTTOM, 4.73, P_BOTTOM + KEEPER_W)
+box(io, "diff", 3.09, INPUT_BOTTOM, HELD + 0.145, P_BOTTOM)
 box(io, "diff", 1.79, N_TOP - KEEPER_W, 3.425, N_TOP)
 box(io, "diff", 3.425, N_TOP - STACK_N_W, 4.71, N_TOP)
-box(io, "nwell", 0.60, P_BOTTOM - 0.19, 4.94, -0.49)
+box(io, "nwell", 0.60, INPUT_BOTTOM - 0.19, 4.94, -0.49)
 box(io, "nwell", 2.56, -0.50, 4.94, 0.0)
-box(io, "psdm", 0.0, P_BOTTOM - 0.135, 4.94, -0.33)
+box(io, "psdm", 0.0, INPUT_BOTTOM - 0.135, 4.94, -0.33)
 box(io, "nsdm", 1.665, N_BOTTOM - 0.125, 4.835, N_TOP + 0.125)
 
 # gates: PMOS 0.18 long, NMOS 0.15; tiers of heads between the rows
 box(io, "poly", PRE_GATE - 0.09, UPPER, PRE_GATE + 0.09, P_BOTTOM + PRECHARGE_W + 0.13)   # pre_b, precharge
-box(io, "poly", 2.06, UPPER, 2.24, P_TOP + 0.13)                                          # rbl, pi1
+box(io, "poly", 2.06, MIDDLE, 2.24, P_TOP + 0.13)                                         # rbl, pi1
 box(io, "poly", 2.66, LOWER, 2.84, P_TOP + 0.13)                                          # lat_b, pi2
 box(io, "poly", 3.66, LOWER, 3.84, P_BOTTOM + KEEPER_W + 0.13)                            # lat_en, pf2
 box(io, "poly", 4.26, UPPER, 4.44, P_BOTTOM + KEEPER_W + 0.13)                            # back, pf1
@@ -287,16 +297,18 @@ box(io, "poly", 2.075, NF1_HEAD, 2.225, N_TOP + 0.13)                           
 box(io, "poly", 2.675, N_TOP - KEEPER_W - 0.13, 2.825, LOWER)                             # lat_b, nf2
 box(io, "poly", 3.675, N_TOP - STACK_N_W - 0.13, 3.825, LOWER)                            # lat_en, ni2
 box(io, "poly", 4.275, N_TOP - STACK_N_W - 0.13, 4.425, LOWER)                            # rbl, ni1
-for x in (PRE_GATE, 2.15, 4.35):
+for x in (PRE_GATE, 4.35):
     contact(io, x, UPPER, "m1", poly=True)
+contact(io, 2.15, MIDDLE, "m1", poly=True)
 for x in (2.75, 3.75, 4.35):
     contact(io, x, LOWER, "m1", poly=True)
 box(io, "npc", 2.565, LOWER - 0.185, 4.535, LOWER + 0.185)
+box(io, "npc", 1.965, LOWER - 0.185, 2.565, MIDDLE + 0.185)
 contact(io, 2.15, NF1_HEAD, "m1", poly=True)
 
 # diffusion contacts
 rbl_drain = diff_contacts(io, RBL, P_BOTTOM + PRECHARGE_W, PRECHARGE_W)
-held_p = diff_contacts(io, HELD, P_BOTTOM + KEEPER_W, KEEPER_W)
+held_p = diff_contacts(io, HELD, P_BOTTOM + KEEPER_W, P_BOTTOM + KEEPER_W - INPUT_BOTTOM)
 diff_contacts(io, HELD, N_TOP, KEEPER_W)
 for x, rows in ((1.775, diff_contacts(io, 1.775, P_TOP, INPUT_W)),
                 (4.585, diff_contacts(io, 4.585, P_BOTTOM + KEEPER_W, KEEPER_W))):
@@ -316,7 +328,6 @@ via_stack(io, RBL, rbl_drain[0])
 via(io, RBL, MIDDLE)
 track(io, "met2", RBL, MIDDLE, 0.0, 0.14)
 box(io, "met1", 0.815, MIDDLE - 0.13, 4.495, MIDDLE + 0.13)
-box(io, "met1", 2.005, MIDDLE, 2.295, UPPER + 0.115)
 box(io, "met1", 4.205, LOWER - 0.115, 4.495, MIDDLE)
 
 # Held runs in li from both drains down to a poly bar under the VSS rail,
@@ -326,28 +337,30 @@ box(io, "li", HELD - 0.085, RAIL, HELD + 0.085, held_p[0])
 contact(io, HELD, RAIL, "li", poly=True)
 
 # ptaps of the rows on the shared VSS rail
-for x in (0.70, 5.75):
+for x in (0.60, 5.75):
     box(io, "tap", x - 0.125, RAIL - 0.205, x + 0.125, RAIL + 0.205)
     box(io, "psdm", x - 0.25, RAIL - 0.33, x + 0.25, RAIL + 0.33)
     contact(io, x, RAIL, "m1")
 
 # --- lower row: LAT_EN inverter, DOUT driver and feedback inverter ---
-# lat_b | lat_en | s | held | dout | held | s | held | back
+# N: s | lat_en | lat_b | lat_en | s | held | dout | held | s | held | back
+# P:              lat_b | lat_en | s | held | dout | held | s | held | back
 # Diffusions hang from the row's upper edges and each contact takes the
-# narrower of its two devices.
+# wider of its two devices.
 contacts = [HELD + 0.70 * step for step in (-2, -1, 0, 1, 2)]
 gates = [x + 0.35 for x in contacts[:-1]]
-devices = [(INV_N_W, INV_P_W), (DRIVER_N_W / 2, DRIVER_P_W / 2),
-           (DRIVER_N_W / 2, DRIVER_P_W / 2), (INV_N_W, INV_P_W)]
+LATB_SOURCE = contacts[0] - 0.70
+devices = [(LATB_N_W / 2, LATB_P_W), (DRIVER_N_W / 2, DRIVER_P_W / 2),
+           (DRIVER_N_W / 2, DRIVER_P_W / 2), (FEEDBACK_N_W, FEEDBACK_P_W)]
 for (n_width, p_width), left, right in zip(devices, contacts, contacts[1:]):
     box(io, "diff", left - 0.145, N2_TOP - n_width, right + 0.145, N2_TOP)
     box(io, "diff", left - 0.145, P2_TOP - p_width, right + 0.145, P2_TOP)
-box(io, "nsdm", contacts[0] - 0.27, N2_BOTTOM - 0.125, contacts[-1] + 0.27, N2_TOP + 0.125)
+box(io, "nsdm", LATB_SOURCE - 0.27, N2_BOTTOM - 0.125, contacts[-1] + 0.27, N2_TOP + 0.125)
 box(io, "psdm", contacts[0] - 0.27, P2_BOTTOM - 0.125, contacts[-1] + 0.27, P2_TOP + 0.125)
 box(io, "nwell", 0.70, P2_BOTTOM - 0.18, 5.77, P2_TOP + 0.18)
 
 # sources to both rails, drains joined across the gap
-widths = [devices[0]] + [min(a, b) for a, b in zip(devices, devices[1:])] + [devices[-1]]
+widths = [devices[0]] + [max(a, b) for a, b in zip(devices, devices[1:])] + [devices[-1]]
 for index, (x, (n_width, p_width)) in enumerate(zip(contacts, widths)):
     n_rows = diff_contacts(io, x, N2_TOP, n_width)
     p_rows = diff_contacts(io, x, P2_TOP, p_width)
@@ -368,6 +381,16 @@ box(io, "poly", gates[1] - 0.075, RAIL - 0.135, gates[-1] + 0.075, RAIL + 0.075)
 contact(io, gates[0], TIER, "m1", poly=True, li_across=False)
 contact(io, contacts[2], TIER, "m1only")
 
+# The LAT_EN inverter's second NMOS finger stands left of the row with no
+# PMOS under it. Its gate joins the first in poly across the gap. The ptap
+# on its left stands far enough out to keep the two implants apart.
+box(io, "diff", LATB_SOURCE - 0.145, N2_TOP - LATB_N_W / 2, contacts[0], N2_TOP)
+rows = diff_contacts(io, LATB_SOURCE, N2_TOP, LATB_N_W / 2)
+box(io, "li", LATB_SOURCE - 0.085, rows[-1], LATB_SOURCE + 0.085, RAIL + 0.085)
+square(io, "mcon", LATB_SOURCE, RAIL, 0.17)
+box(io, "poly", LATB_SOURCE + 0.275, TIER - 0.075, LATB_SOURCE + 0.425, N2_TOP + 0.13)
+box(io, "poly", LATB_SOURCE + 0.275, TIER - 0.075, gates[0], TIER + 0.075)
+
 # ntaps of the lower well on its rail
 for x in (1.15, 5.32):
     box(io, "tap", x - 0.205, VDD2 - 0.125, x + 0.205, VDD2 + 0.125)
@@ -379,7 +402,7 @@ for x in (1.15, 5.32):
 # met2 up to the latch: lat_b and lat_en to its shared gates, back to the
 # keeper gates. Back rises right of the latch and reaches nf1 in met1 under
 # its diffusion, so that it never crosses RBL.
-LAT_B_Y = N2_TOP - INV_N_W / 2
+LAT_B_Y = N2_TOP - LATB_N_W / 4
 BACK_X  = 5.05
 via_stack(io, contacts[0], LAT_B_Y)
 via(io, gates[0], TIER)
