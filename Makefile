@@ -22,7 +22,7 @@ GENERATED := ip/brulat.sp ip/brulat_column.sp ip/brulat_column_edge.sp benches/w
 STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast read_lp power_lp power_fast standby ra_capture)
 
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
-        mismatch-1000 mismatch-summary plots crossings crossings-doc crossings-wire crossings-wire-doc \
+        mismatch-1000 mismatch-summary column-mismatch column-mismatch-doc plots crossings crossings-doc crossings-wire crossings-wire-doc \
         layout model model-params model-hold datasheet-runs datasheet-plots bist-flow bist-picture input-timing \
         input-timing-doc input-timing-ra step-record step-doc step-clean energy-split energy-doc clean
 
@@ -122,6 +122,37 @@ mismatch-1000: venv
 
 mismatch-summary: venv
 	$(PYTHON) -m brulat.mismatch $(MC_ARGS) --csv $(MC_OUT)/summary.csv --table $(MC_OUT)/summary.rst
+
+# ------------------------------------------------------------------------
+# Column read under mismatch, outside CI
+# ------------------------------------------------------------------------
+# The row's case, the same read in low-power mode at ss, and the earliest
+# DOUT departure at ff, 0 C in both modes, each with signoff's own seeds.
+# A case that misses the fast-mode rows of the configuration still leaves
+# every value, so the exit status is logged for the record writer to judge.
+COLUMN_MC_OUT     := build/mc/column
+COLUMN_MC_SAMPLES := 50
+COLUMN_MC_SIM     := signoff sim signoff/column.toml column_read --samples $(COLUMN_MC_SAMPLES) -j 2
+COLUMN_MC.fast_ss := --corner ss
+COLUMN_MC.lp_ss   := --corner ss --at vdd=1.45 --at speed=0
+COLUMN_MC.fast_ff := --corner ff --at temp=0
+COLUMN_MC.lp_ff   := --corner ff --at vdd=1.65 --at temp=0 --at speed=0
+COLUMN_MC_CASES   := fast_ss lp_ss fast_ff lp_ff
+column_mc_run      = $(COLUMN_MC_SIM) $(COLUMN_MC.$(1)) --out $(COLUMN_MC_OUT)/$(1)
+
+column-mismatch: venv layout
+	@mkdir -p $(COLUMN_MC_OUT)
+	@{ echo "date   $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
+	   echo "commit $$(git rev-parse HEAD)"; \
+	   echo "dirty  $$(git status --porcelain --untracked-files=no | wc -l) files"; \
+	   $(foreach case,$(COLUMN_MC_CASES),echo "case   $(case) $(call column_mc_run,$(case))";) } > $(COLUMN_MC_OUT)/run.txt
+	$(foreach case,$(COLUMN_MC_CASES),$(call column_mc_run,$(case)) > $(COLUMN_MC_OUT)/$(case).log 2>&1 \
+	    || echo "signoff sim exit status $$?" | tee -a $(COLUMN_MC_OUT)/$(case).log;)
+	@echo "end    $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $(COLUMN_MC_OUT)/run.txt
+	$(MAKE) column-mismatch-doc
+
+column-mismatch-doc: venv
+	$(PYTHON) scripts/column_mismatch.py $(COLUMN_MC_OUT) --samples $(COLUMN_MC_SAMPLES) --doc doc/column_mismatch.rst
 
 plots: plots-venv layout
 	$(PYTHON) scripts/plot_mismatch.py $(MC_ARGS) --png doc/mismatch_histogram.png

@@ -6,7 +6,7 @@ Brulat edge column, reads clocked by the timing block as in the macro
 * Words 14 and 15 are written with a zero together, then word 14 alone with
 * a one, while RCLK is low, so that both states come from the write driver.
 * Word 15 is the farthest from the column I/O. Five reads follow at
-* 100 MHz in fast mode, with RA launched 0.5 ns after each edge:
+* 100 MHz, with RA launched 0.5 ns after each edge:
 *
 *   edge 14 ns  word 14  one, from whatever DOUT held after power-up
 *   edge 24 ns  word 15  zero after a one
@@ -15,12 +15,18 @@ Brulat edge column, reads clocked by the timing block as in the macro
 *   edge 54 ns  word 14  one after a one
 *
 * PRE_B, LAT_EN and RWL come from the timing block, the address latch and
-* the read decoder of the macro, with no preset of DOUT.
+* the read decoder of the macro, with no preset of DOUT. The parameter
+* speed sets the SPEED pin, 1 for fast mode and 0 for low-power mode. The
+* low-power reads keep the 100 MHz clock. At ss, 1.45 V RBL is precharged
+* and DOUT valid within each 5 ns half cycle, so a slower clock would only
+* move the edges that the measurements start from.
 .include ../ip/brulat_wdrv.sp
 .include ../ip/brulat_timing.sp
 .include ../ip/brulat_ralatch.sp
 .include ../ip/brulat_rdec.sp
 .include ../ip/brulat_colio.sp
+
+.param speed = 1
 
 vvdd     vdd        0  pwl(0 0  1n {vdd})
 
@@ -31,7 +37,7 @@ vwwl14   wwl14_src  0  pwl(0 0  3n 0  3.1n {vdd}  5.5n {vdd}  5.6n 0
 +                             8n 0  8.1n {vdd}  10.5n {vdd}  10.6n 0)
 
 vrclk    rclk_src   0  pulse(0 {vdd} 13.95n 0.1n 0.1n 4.9n 10n 5)
-vspeed   speed_src  0  pwl(0 0  1n {vdd})
+vspeed   speed_src  0  pwl(0 0  1n {speed*vdd})
 vra0     ra0_src    0  pwl(0 0  14.45n 0  14.55n {vdd}  34.45n {vdd}  34.55n 0)
 vra1     ra1_src    0  pwl(0 0  1n {vdd})
 
@@ -132,11 +138,18 @@ xg15_14  0 rwl15 0 0  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.1885  as=0.1
 * Measurements
 * ------------------------------------------------------------------------
 .tran 0.05n 64n 0.2n
-.save v(rwl14) v(rwl15) v(dout)
+.save v(rclk) v(rwl14) v(rwl15) v(dout)
 
 * RWL at the column port to DOUT, a zero after a one and a one after a zero
 .meas tran zero_s  trig v(rwl15) val={vdd/2} td=24n rise=1  targ v(dout) val={vdd/2} td=24n fall=1
 .meas tran one_s   trig v(rwl14) val={vdd/2} td=44n rise=1  targ v(dout) val={vdd/2} td=44n rise=1
+
+* the same reads from the RCLK pin, to DOUT valid and to DOUT leaving its
+* old level by a tenth of the supply
+.meas tran zero_acc    trig v(rclk) val={vdd/2} td=23.5n rise=1  targ v(dout) val={vdd/2} td=24n fall=1
+.meas tran one_acc     trig v(rclk) val={vdd/2} td=43.5n rise=1  targ v(dout) val={vdd/2} td=44n rise=1
+.meas tran zero_leave  trig v(rclk) val={vdd/2} td=23.5n rise=1  targ v(dout) val={0.9*vdd} td=24n fall=1
+.meas tran one_leave   trig v(rclk) val={vdd/2} td=43.5n rise=1  targ v(dout) val={0.1*vdd} td=44n rise=1
 
 * DOUT must not move while the word it holds is read again
 .meas tran zero_high  max v(dout) from=34n to=44n
@@ -144,6 +157,8 @@ xg15_14  0 rwl15 0 0  sky130_fd_pr__nfet_01v8  w=0.65  l=0.15  ad=0.1885  as=0.1
 
 * figures in the units of their rows
 .meas tran rwl_to_dout_ns  param='max(zero_s,one_s)*1e9'
+.meas tran rclk_to_dout_ns param='max(zero_acc,one_acc)*1e9'
+.meas tran dout_leave_ns   param='min(zero_leave,one_leave)*1e9'
 .meas tran zero_rise_mv    param='zero_high*1e3'
 .meas tran one_droop_mv    param='(vdd-one_low)*1e3'
 .end
