@@ -169,6 +169,30 @@ at the top of each supply range. At ff with the fast wire it is at least
 temperatures. The low-power figures come from read_lp at a largest step of
 0.05 ns (design notes, entry 22).
 
+The column's output path was sized again after that run (design notes,
+entry 23). On the new circuit, with the extracted column, read_fast gave
+1.872 ns at ss, 1.62 V, 0 C and read_lp 3.405 ns at ss, 1.45 V, 0 C, and the
+output holds at ff stayed at 0.753 ns (1.98 V) and 1.481 ns (1.65 V), both
+at 0 C. Local mismatch moves these figures further. The column's mismatch
+record (doc/column_mismatch.rst, ``make column-mismatch`` at commit 27b2ad4,
+extracted column in the column_read testbench, 50 fixed-seed samples) gives
+the following shift of the worst sample from the run without mismatch.
+
+=========  ===============  ========================================  ==========
+Mode       Corner           Figure                                    Shift (ps)
+=========  ===============  ========================================  ==========
+Fast       ss, 1.62 V, 0 C  RCLK rising to DOUT valid                 +77
+Low power  ss, 1.45 V, 0 C  RCLK rising to DOUT valid                 +141
+Fast       ff, 1.98 V, 0 C  RCLK rising to DOUT leaving its old word  -25
+Low power  ff, 1.65 V, 0 C  RCLK rising to DOUT leaving its old word  -29
+=========  ===============  ========================================  ==========
+
+Added to the macro's figures above as an estimate, the shifts give 1.949 ns
+and 3.546 ns of access, within t_acc of section 5.4, and a low-power hold of
+1.452 ns, within t_oh. The fast-mode hold would fall to 0.728 ns, under t_oh
+of 0.74 ns, and in the testbench itself 5 of the 50 samples leave the old
+word before 0.74 ns. This is open (design notes, entry 23).
+
 Access against supply at three corners is shown below (make datasheet-runs,
 transistor macro with the extracted column, each corner at its own
 temperature).

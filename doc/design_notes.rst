@@ -864,3 +864,137 @@ the CI runs and records before this entry, read access up to 0.2 ns long
 and DOUT hold long by as much, which is the unsafe side for hold. The model
 bench's own low-power reads keep their 0.1 ns step, within about 50 ps of
 the finer one.
+
+Column read under mismatch
+==========================
+
+23 Far-cell zero read over the column's share under mismatch
+------------------------------------------------------------
+
+The column_read bench at ss, 1.62 V, 0 C with 50 mismatch samples gave RWL
+to DOUT of 0.720 to 0.841 ns, sigma 25.6 ps, against 0.749 ns without
+mismatch, and 6 samples over the column's share of 0.8 ns (``signoff sim
+signoff/column.toml column_read --corner ss --samples 50 -j 2`` at commit
+549003b, extracted column). The slow read is a zero from word 15 after a
+one. No row of the read path ran mismatch before.
+
+Cause: the output path after LAT_EN held most of the share. In the run
+without mismatch LAT_EN crossed half supply 0.271 ns after RWL, with RBL
+already at 0.44 V. LAT_B followed 0.109 ns later, held 0.222 ns after LAT_B
+and DOUT 0.148 ns after held. The minimum local inverter drove LAT_B into the
+gate of pi2, and two 1.26 um PMOS in series raised held against the gates of
+the DOUT driver and the feedback inverter. In the worst sample (2) LAT_EN
+came 52 ps late from the timing block's own mismatch, and the output path
+added 53 ps more, most of it in LAT_B.
+
+Fix: the sizes were first tried by hand on copies of the run deck of that
+command, with the devices of the extracted column and of the fifteen
+schematic column I/Os resized and the drawn junction areas kept, so the
+figures below are estimates at ss, 1.62 V, 0 C without mismatch.
+
+=====  ============================================  ================  ================
+Trial  Change against commit 549003b                 Zero after a one  One after a zero
+=====  ============================================  ================  ================
+-      none                                          0.749 ns          0.524 ns
+a      LAT_B inverter an inv2 (entry 24)             0.751 ns          0.589 ns
+b      LAT_B inverter NMOS 0.84 um (entry 24)        0.722 ns          0.552 ns
+c      DOUT driver NMOS 1.26 um                      0.726 ns          0.532 ns
+d      pi1 2.10 um alone                             0.693 ns          0.525 ns
+e      pi2 2.10 um alone                             0.724 ns          0.523 ns
+f      pi1 and pi2 1.68 um                           0.694 ns          0.524 ns
+g      pi1 and pi2 2.10 um                           0.664 ns          0.524 ns
+h      f and feedback PMOS 0.42 um                   0.684 ns          0.519 ns
+i      f and LAT_B inverter NMOS 0.84, PMOS 0.42 um  0.640 ns          0.529 ns
+j      i and feedback PMOS 0.42 um                   0.629 ns          0.523 ns
+k      j and DOUT driver NMOS 1.26 um                0.605 ns          0.532 ns
+=====  ============================================  ================  ================
+
+Trial j was taken. pi1 gains more than pi2, because RBL is still falling
+when LAT_EN opens the latch. Both are 1.68 um, which is as far as the input
+pair reaches down to the rbl line without moving the rows below, so pi1 now
+takes its gate contact on that line. The LAT_B inverter is skewed, with two
+0.42 um NMOS fingers (the second stands left of the lower row with no PMOS
+under it) and a 0.42 um PMOS, so that it loads the LAT_EN spine as the inv1
+did. Its rising edge, now 77 ps later at ss, only turns pi2 off and the
+keeper's NMOS on after LAT_EN has already shut the latch's NMOS, and RBL
+rises 0.96 ns after LAT_EN falls (0.41 ns at ff, 1.98 V, 0 C). The feedback
+PMOS only raises back, which the keeper needs once LAT_EN is low, and at
+0.42 um it takes 0.42 um of gate off held. A 1.26 um driver NMOS (trial k)
+would add 24 ps, but it needs a taller lower row, which moves the PRE_B,
+LAT_EN and DOUT ports.
+
+With the column drawn and extracted again, column_read gave 0.649 ns at ss
+(0.618 to 0.716 ns over the 50 samples, sigma 19.9 ps, worst sample 10),
+0.432 ns at tt and 0.314 ns at ff, against 0.749, 0.493 and 0.366 ns before
+(``signoff run -j 2 signoff/column.toml`` at commit 27b2ad4, which passed
+with 143 devices and 40 ports matching and 92.6 fF of wiring). In the ss
+run without mismatch LAT_B now follows LAT_EN by 0.082 ns, held LAT_B by
+0.173 ns and DOUT held by 0.129 ns. The one-after-zero read, which LAT_EN
+times through the latch's NMOS, stays at 0.528 ns. The new row
+column_read_mismatch holds every one of the 50 samples to 0.8 ns, and
+doc/column_mismatch.rst records both modes at ss and the earliest DOUT
+departure at ff.
+
+The macro benches gave the following, each ``signoff sim signoff/brulat.toml
+BENCH --corner C -j 1`` with column 15 extracted, with ``--at vdd=1.55``
+for power_lp and with the supply and temperature of the table for read_lp
+and the sf run of read_fast. The runs before the change are at commit
+549003b, and those after it on the circuit of commit 9f15c86. The figures
+marked CI are those of the clean-clone CI run of commit d720491.
+
+==========  ================  ===================  =============  =============
+Bench       Corner            Figure               Before         After
+==========  ================  ===================  =============  =============
+read_fast   ss, 1.62 V, 0 C   access_ns            1.953          1.872
+read_fast   ss, 1.62 V, 70 C  access_ns            1.918          1.860
+read_fast   ff, 1.98 V, 0 C   dout_hold_ns         0.754          0.753
+read_fast   ff, 1.62 V, 0 C   dout_glitch_pct      0.30           0.37
+read_fast   ss, 1.62 V, 70 C  dout_glitch_pct      0.31           0.33
+read_fast   sf, 1.62 V, 0 C   access_ns            1.649 (CI)     1.543
+read_fast   sf, 1.62 V, 0 C   dout_glitch_pct      0.35 (CI)      0.40
+read_lp     ss, 1.45 V, 0 C   access_ns            3.529 (CI)     3.405
+read_lp     ff, 1.65 V, 0 C   dout_hold_ns         1.481 (CI)     1.481
+read_lp     ff, 1.65 V, 0 C   dout_glitch_pct                     0.32
+power_lp    tt, 1.55 V        power_uw             49.5 (CI)      50.5
+power_lp    tt, 1.55 V        read_energy_pj       1.61 (CI)      1.639
+==========  ================  ===================  =============  =============
+
+Fast-mode access at ss is still set by the zero read of column 15, and the
+schematic columns went from 1.902 to 1.840 ns. Both holds stay where they
+were, because a one read, timed by LAT_EN through the latch's NMOS, still
+moves DOUT first. In column_read at ff, 0 C the faster zero read leaves its
+old word 33 ps after the one read at 1.98 V in fast mode and 59 ps after it
+at 1.65 V in low-power mode, from the RCLK pin. The DOUT excursion in
+repeated reads rose by up to 0.07 points, to 0.40% of VDD at sf against a
+limit of 10%. A read costs 0.028 pJ more, from the wider gates that LAT_B
+and RBL switch in every column. Every read bench read 0 wrong bits of 96.
+
+The one read still limits DOUT hold under mismatch. In the record of
+doc/column_mismatch.rst the earliest departure at ff, 1.98 V, 0 C in fast
+mode falls 25 ps below the run without mismatch, to 0.736 ns, and 5 of the
+50 samples of that testbench are under the datasheet's t_oh of 0.74 ns. The
+macro's own hold there, 0.753 ns, is 8 ps shorter than the testbench's. This
+path was not changed here (0.760 ns without mismatch before, 0.761 ns after)
+and is left open. Estimated as in the trials above, xni1 and xni2 at 0.63 um
+would delay the departure by 8 ps and slow the one-after-zero read at ss by
+31 ps, which stays under the zero read, and a 1.26 um driver PMOS would
+delay it by 2.5 ps only.
+
+24 LAT_B inverter sized up on the LAT_EN spine
+----------------------------------------------
+
+The first trial drew the local LAT_B inverter as an inv2 (0.84 um NMOS,
+1.68 um PMOS). The zero-after-one read stayed at 0.751 ns against 0.749 ns,
+and the one-after-zero read went from 0.524 to 0.589 ns (estimates of entry
+23, ss, 1.62 V, 0 C).
+
+Cause: the sixteen column I/Os load the LAT_EN spine, and 1.26 um more gate
+in each delayed LAT_EN by 39 ps and slowed its edge. What LAT_B gained,
+LAT_EN lost, and the one-after-zero read, which the latch's NMOS takes from
+the spine directly, lost 65 ps. The NMOS alone at 0.84 um (trial b) still
+delayed LAT_EN by 11 ps and the one-after-zero read by 28 ps.
+
+Fix: the inverter is skewed, with 0.84 um of NMOS and a 0.42 um PMOS, so
+the spine carries 1.26 um of its gate in each column as before. LAT_EN then
+crosses half supply 5 ps earlier than before, because the NMOS gates are
+0.15 um long against 0.18 um, and LAT_B falls 41 ps sooner.

@@ -110,6 +110,33 @@ following figures.
 | DOUT rise while a zero is read after a zero | 160 mV | 2.92 mV (ff; tt 2.15 mV, ss 1.91 mV) |
 | DOUT droop while a one is read after a one | 160 mV | 5.25 mV (ss; tt 4.66 mV, ff 4.51 mV) |
 
+After that run the column's output path was sized again for the far cell's
+read under local mismatch (design notes, entry 23), and signoff/column.toml
+gained the row column_read_mismatch, which holds RWL to DOUT at ss to 0.8 ns
+in each of 50 fixed-seed mismatch samples. `signoff run -j 2
+signoff/column.toml` at commit 27b2ad4 ended in SIGNOFF PASS with the
+following figures of the extracted column. The spec group took 313 s on two
+workers, where it took under a minute before the row.
+
+| Check or figure | Limit | Result |
+|---|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation | no violation |
+| LVS, Magic and netgen | match | 143 devices and 40 ports match |
+| Extracted wiring | | 92.6 fF |
+| RWL to DOUT, as above | 0.8 ns | 0.649 ns at ss, 1.62 V, 0 C (tt 1.80 V: 0.432 ns, ff 1.98 V: 0.314 ns) |
+| RWL to DOUT at ss, 1.62 V, 0 C, 50 mismatch samples | 0.8 ns | 0.618 to 0.716 ns, worst in sample 10 |
+| DOUT rise while a zero is read after a zero | 160 mV | 2.52 mV (ff; tt 2.48 mV, ss 1.79 mV) |
+| DOUT droop while a one is read after a one | 160 mV | 5.34 mV (ss; tt 4.47 mV, ff 4.60 mV) |
+
+The macro rows were not run in full on this circuit. The benches of entry 23
+gave fast-mode access at ss, 1.62 V, 0 C of 1.872 ns, DOUT hold at ff of
+0.753 ns (fast mode, 1.98 V) and 1.481 ns (low-power mode, 1.65 V), both at
+0 C, and 50.5 uW and 1.639 pJ a read in power_lp at tt, 1.55 V. The column's
+mismatch record (doc/column_mismatch.rst) shifts the worst access by +77 ps
+in fast mode and +141 ps in low-power mode at ss, and the earliest DOUT
+departure by -25 ps in fast mode at ff, where 5 of its 50 samples leave the
+old word before t_oh of 0.74 ns. That hold under mismatch is open.
+
 The model, self-test and controller rows of the same run are the following.
 The flow's port budgets come from the datasheet (section 5.4 of
 doc/datasheet.rst). The model's figures compare it with the transistor
@@ -269,25 +296,27 @@ estimated wire loads of the other columns, word lines and spines, but not the
 drawn column's extraction, which stays at typical interconnect in every
 corner.
 The extraction (`signoff extract signoff/column.toml brulat_column_edge`)
-holds 92.3 fF of wiring, of which the main nets carry the following.
+holds 92.6 fF of wiring, of which the main nets carry the following.
 
 | Net | Extracted | Estimate for a schematic column |
 |---|---|---|
-| RBL | 8.36 fF | 12 fF |
+| RBL | 8.32 fF | 12 fF |
 | WBL | 6.27 fF | 12 fF |
 | WBLB | 5.52 fF | 12 fF |
 | RWL, one row, this column's share | 1.75 fF | 9 fF for all 16 columns |
 | WWL, one row, this column's share | 2.05 fF | 9 fF for all 16 columns |
-| Output latch node | 1.25 fF | none |
+| Output latch node | 1.32 fF | none |
 | PRE_B, this column's share | 0.27 fF | 12 fF for all 16 columns |
-| LAT_EN, this column's share | 1.39 fF | 12 fF for all 16 columns |
+| LAT_EN, this column's share | 1.59 fF | 12 fF for all 16 columns |
 
 The drawn bitlines are lighter than the estimate, which stays on the 15
 schematic columns. The word-line estimates cover all 16 columns and stay as
 they were, so the edge column's share of each word line is counted twice.
 Only the output latch node was found short of drive once drawn (design
 notes, entry 10). The redrawn I/O runs it in li and poly, with no metal
-(entry 16).
+(entry 16). The latch's input pair and the local LAT_B inverter were then
+widened within the same outline for the far cell's read under mismatch
+(entry 23).
 
 ![Drawn edge column](doc/column_layout.png)
 
@@ -311,7 +340,7 @@ notes, entry 10). The redrawn I/O runs it in li and poly, with no metal
 | scripts/ | netlist and stimulus writers, the model bench, the controller's benches and flow, the crossing, mismatch and input timing runs, and the datasheet plots |
 | tests/ | pytest tests of the package, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the macro and column configurations, the copy of the locked limits, and the pending list |
-| doc/ | datasheet, design review, design notes, read energy and its split by block, range crossings, input timing, model hold by corner, transient step record, 1,000-sample mismatch record, plots and layout pictures |
+| doc/ | datasheet, design review, design notes, read energy and its split by block, range crossings, input timing, model hold by corner, transient step record, 1,000-sample mismatch record, column read under mismatch, plots and layout pictures |
 | requirements.txt, requirements-plots.txt | pinned Python packages for build/venv, and matplotlib for the plots |
 
 ## 6 Sign-off and tests
@@ -361,6 +390,7 @@ Several records run outside CI, each with its result committed.
 | Target | Record |
 |---|---|
 | `make mismatch-1000` | hold SNM and write margin over 1,000 fixed-seed mismatch samples (doc/mismatch.rst) |
+| `make column-mismatch`, `make column-mismatch-doc` | the drawn column's read under 50 fixed-seed mismatch samples, in both modes at ss and at ff (doc/column_mismatch.rst) |
 | `make crossings` | each block's shortest bench at the corners of the supply and temperature ranges that the sign-off corners do not hold (doc/crossings.rst) |
 | `make crossings-wire` | the read benches with every wire capacitor scaled by the kit's interconnect spread, against slow and fast transistors (doc/crossings_wire.rst) |
 | `make input-timing` | setup, hold and WCLK lead of every input by bisection (doc/input_timing.rst) |
