@@ -38,11 +38,19 @@ def bench_tran(name):
     return lines[0]
 
 
+def bench_options(name):
+    """The .option lines of the read bench benches/NAME.sp, which set its
+    error control beside the step cap."""
+    path = ROOT / "benches" / f"{name}.sp"
+    return [line.strip() for line in path.read_text().splitlines()
+            if line.strip().lower().startswith(".option")]
+
+
 def read_deck(title, header, netlist, wireloads, name, supply, supply_current=False):
     """A read bench's cycles on the macro, its DOUT written to dout.dat and,
     when asked, the supply current to supply.dat. The stimulus runs from the
     named supply parameter, and the run takes the read bench's own .tran
-    line."""
+    and .option lines."""
     stimulus = (ROOT / "benches" / "stimulus" / f"{name}.inc").read_text()
     if supply != "vdd":
         stimulus = stimulus.replace("{vdd}", "{" + supply + "}")
@@ -52,7 +60,7 @@ def read_deck(title, header, netlist, wireloads, name, supply, supply_current=Fa
         title, "",
         f".include {header}", f".include {netlist}", macro_text(wireloads),
         stimulus, "",
-        bench_tran(name),
+        *bench_options(name), bench_tran(name),
         f".save {saves}", "",
         ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "run",
         *writes, ".endc", ".end", ""])

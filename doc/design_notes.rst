@@ -998,3 +998,42 @@ Fix: the inverter is skewed, with 0.84 um of NMOS and a 0.42 um PMOS, so
 the spine carries 1.26 um of its gate in each column as before. LAT_EN then
 crosses half supply 5 ps earlier than before, because the NMOS gates are
 0.15 um long against 0.18 um, and LAT_B falls 41 ps sooner.
+
+25 Read figures off by up to 26 ps under a step cap alone
+---------------------------------------------------------
+
+The step caps of the read benches were checked against much finer steps on
+the run decks of ``signoff sim signoff/brulat.toml read_lp`` and
+``read_fast`` at commit 549003b, with only the .tran line and the options
+changed and ngspice run by hand with signoff's start-up file. Access and
+DOUT hold, in ns, with the time of the transient analysis, were the
+following.
+
+=========================================  ============  ============  ============  ==========
+Deck                                       Access (ns)   Hold (ns)     Analysis (s)  Points
+=========================================  ============  ============  ============  ==========
+read_lp, tt, 1.45 V, 0 C, 0.02 ns step     2.816         2.499         654           17,189
+read_lp, tt, 0.05 ns step (entry 22)       2.835         2.506         256           6,987
+read_lp, tt, 0.25 ns step, trtol = 1       2.822         2.496         130           3,185
+read_lp, tt, 0.10 ns step, trtol = 1       2.824         2.503         190           4,889
+read_lp, ff, 1.65 V, 0 C, 0.02 ns step     1.643         1.475         not kept      not kept
+read_lp, ff, 0.05 ns step (entry 22)       1.670         1.481         not kept      not kept
+read_lp, ff, 0.25 ns step, trtol = 1       1.651         1.474         not kept      not kept
+read_fast, ff, 1.98 V, 0 C, 0.01 ns step   0.822         0.749         403           10,240
+read_fast, ff, 0.10 ns step                0.837         0.753         60            1,443
+read_fast, ff, 0.10 ns step, trtol = 1     0.823         0.750         113           2,400
+=========================================  ============  ============  ============  ==========
+
+Cause: a step cap alone does not bound the error at the slow edges.
+ngspice's truncation error tolerance is loose by default (trtol = 7), so
+even under a 0.05 ns cap the edges of the low-power chain were placed up to
+26 ps late, and both read benches read DOUT hold 4 to 6 ps long, the unsafe
+side of the dout_hold rows.
+
+Fix: both read benches run with trtol = 1. read_lp goes back to a 0.25 ns
+cap, which reads access within 8 ps and hold within 3 ps of the finest deck
+at half the cost of the 0.05 ns cap, and read_fast keeps its 0.1 ns cap and
+costs about twice as much, within 2 ps. The model bench and the wire
+crossing take the option with the read bench's .tran line. The full-array
+benches were not changed: trtol = 1 doubled their time points, and their
+RA window reads use a grid of breakpoints instead (entry 26).

@@ -364,11 +364,13 @@ def test_clock_path_probe_has_a_supply_of_its_own():
     assert sum(line.startswith("xio") for line in deck.splitlines()) == 16
 
 
-def test_read_deck_takes_the_read_bench_tran_line():
+def test_read_deck_takes_the_read_bench_tran_and_option_lines():
     from brulat import macrodeck
-    for name, tran in (("read_fast", ".tran 0.1n 101n 0 0.1n"), ("read_lp", ".tran 0.25n 341n 0 0.05n")):
+    for name, tran, options in (("read_fast", ".tran 0.1n 101n 0 0.1n", [".option trtol=1"]),
+                                ("read_lp", ".tran 0.25n 341n 0 0.25n", [".option trtol=1"])):
         deck = macrodeck.read_deck("t", "h", "n", "w", name, "vdd")
         assert [line for line in deck.splitlines() if line.startswith(".tran")] == [tran]
+        assert [line for line in deck.splitlines() if line.startswith(".option")] == options
 
 
 @pytest.mark.parametrize("lines", [[], [".tran 0.1n 10n", ".tran 0.1n 20n"]])
