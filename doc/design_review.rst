@@ -10,8 +10,9 @@ it. Each finding below was worked as a concrete case by hand calculation,
 then fixed in the plan or the circuit. No limit of the specification was
 eased. The second part holds two cases found in a later reading of the plan,
 each checked by simulation of the macro. Sections 4 and 5 hold the findings
-on the first circuit and on the signed-off macro, and section 6 those on
-the change for read energy, each with the run that covers it.
+on the first circuit and on the signed-off macro, section 6 those on the
+change for read energy, and section 7 those on what the datasheet and the
+model promise about time, each with the run that covers it.
 
 2 Findings on the plan
 ======================
@@ -283,11 +284,12 @@ covers it.
        its own block run at the corner, and the model prints which path
        sets it. The hold is the faster of a probe column I/O on the real
        spine and the spine-plus-output sum, taken 20 ps lower for the
-       transistors' cycle-to-cycle spread. The planted fault that moves the
-       model lies in the timing block (the output latch's delay stages).
+       transistors' cycle-to-cycle spread. The planted fault said here to
+       move the model (the output latch's delay stages) does not, as R15
+       corrects.
      - model_access_fast, model_access_lp, model_hold_error_fast_pct and
-       model_hold_error_lp_pct at tt, the record of doc/model_hold.rst at
-       every corner, and the fault timing_latch_delay_short
+       model_hold_error_lp_pct at tt, and the record of doc/model_hold.rst
+       at every corner
    * - R9
      - benches/column_read.sp opened LAT_EN 0.4 ns before RWL and pulsed it
        during precharge to set DOUT high before each read. In the macro
@@ -394,3 +396,99 @@ fix and the run that covers it.
        the word-line hold rows and the write_driver block bench cover the
        new write path.
      - the array rows at every corner
+
+7 Findings on the timing promises
+=================================
+
+The macro after the address-latch repairs (R6 to R10) was read again for
+what the datasheet and the model promise about time: netlists, benches,
+model and records. Its clean-clone sign-off run was repeated, and runs that
+no bench of the project made were simulated on the same netlists with the
+extracted column: RA moving both ways at the datasheet's 0.15 ns setup and
+0.10 ns hold at ss and ff in both modes and at sf, SPEED switched between
+modes in mid-precharge at tt, ss and ff, and 40 mismatch samples of the
+column bench at ss. Every read returned its word. The cases below were
+repaired after the change for read energy of section 6, because that change
+moved the column I/O and the read clocks that they depend on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The datasheet's t_acc was the worst CI corner, where the drawn
+       column, which sets the access, is extracted at typical interconnect.
+       With every wire capacitor at 1.40 the wire crossing gave 1.901 and
+       3.642 ns. 40 fixed-seed mismatch samples of benches/column_read.sp
+       at ss, 1.62 V, 0 C put RWL to DOUT between 0.723 and 0.831 ns
+       (sigma 27 ps) against the column's 0.8 ns share, and no row of the
+       read path ran mismatch. In that bench LAT_EN crossed half supply
+       with RBL at a third of VDD and DOUT needed 0.50 ns more, so the
+       output path held most of the share.
+     - medium
+     - The latch's input PMOS pair is 1.68 um and the local LAT_B inverter
+       is skewed to a 0.84 um NMOS, so RWL to DOUT at ss is 0.649 ns and
+       0.716 ns in the worst of 50 samples (design notes, entries 23 and
+       24). The wire crossing was run again on this circuit, and t_acc and
+       t_oh are each made up of the worst CI corner, the wire shift at the
+       slow or fast end on every capacitor and the mismatch shift of the
+       column record, as section 5 of the datasheet gives them.
+     - column_read_mismatch in signoff/column.toml (50 samples at ss),
+       the column mismatch record (doc/column_mismatch.rst), the wire
+       crossing (doc/crossings_wire.rst) and the datasheet's timing summary
+   * - R12
+     - With the typical parameters and VDD = 1.62 V the model gave 1.204 ns
+       of access, its value at 1.80 V, while the transistors gave 1.501 ns
+       at tt, 1.62 V, 20% early. In low-power mode it gave 2.266 ns against
+       2.878 ns at 1.45 V. With the ff parameters (70 C) it held DOUT
+       0.758 ns against the transistors' 0.742 ns at ff, 1.98 V, 0 C.
+     - medium
+     - Each corner's parameters are taken at both ends of each mode's
+       supply at the corner's temperature, and the model interpolates its
+       timing and energy in VDD between them. The model rows compare it
+       with the transistors at both supply ends of each mode and judge the
+       worse.
+     - model_access_fast, model_access_lp, the hold and energy rows of the
+       model bench at both supply ends, and the model record at every
+       corner
+   * - R13
+     - The model's access was below the transistors' at all ten corner and
+       mode points of its record, by 0.6% to 6.2% (ss low power 3.381
+       against 3.603 ns). A timing view that is always early hides a late
+       path in the system that uses it.
+     - medium
+     - The output term is timed as the macro has it, with the latch opening
+       onto a bitline that is still falling, and a project row bounds how
+       early the model may be.
+     - model_early_fast and model_early_lp at tt (at most 2% early at
+       either supply end) and the model record at every corner
+   * - R14
+     - A setup or hold search of RA passed a read within 5% of the
+       reference read, about 1.93 ns at ss in fast mode against a t_acc of
+       1.85 ns, and the ra_window rows read DOUT at 90% of the cycle.
+     - low
+     - A search passes only when the read returns its word by t_acc, and
+       the ra_window rows judge DOUT at t_acc after the RCLK pin. The array
+       benches hold their step under 0.05 ns around those reads (design
+       notes, entry 26). The RA searches were run again on the present
+       circuit.
+     - ra_window_fast and ra_window_lp at every corner, and the input-timing
+       record (doc/input_timing.rst)
+   * - R15
+     - R8 named timing_latch_delay_short as the planted fault that moves
+       the model. The model characterises the patched timing block again,
+       so no model row can move under it.
+     - low
+     - timing_latch_delay_short is a circuit fault in the timing block
+       (the output latch's two long delay stages drawn as minimum
+       inverters), caught by the DOUT glitch row, because the latch opens
+       before RBL has fallen. timing_speed_tied, SPEED tied to VDD at the
+       top level so that low-power mode runs on the short chain that the
+       model's block runs do not see, is the fault that moves a figure of
+       the model (model_access_lp).
+     - the faults of signoff/brulat.toml
