@@ -169,30 +169,6 @@ at the top of each supply range. At ff with the fast wire it is at least
 temperatures. The low-power figures come from read_lp at a largest step of
 0.05 ns (design notes, entry 22).
 
-The column's output path was sized again after that run (design notes,
-entry 23). On the new circuit, with the extracted column, read_fast gave
-1.872 ns at ss, 1.62 V, 0 C and read_lp 3.405 ns at ss, 1.45 V, 0 C, and the
-output holds at ff stayed at 0.753 ns (1.98 V) and 1.481 ns (1.65 V), both
-at 0 C. Local mismatch moves these figures further. The column's mismatch
-record (doc/column_mismatch.rst, ``make column-mismatch`` at commit 27b2ad4,
-extracted column in the column_read testbench, 50 fixed-seed samples) gives
-the following shift of the worst sample from the run without mismatch.
-
-=========  ===============  ========================================  ==========
-Mode       Corner           Figure                                    Shift (ps)
-=========  ===============  ========================================  ==========
-Fast       ss, 1.62 V, 0 C  RCLK rising to DOUT valid                 +77
-Low power  ss, 1.45 V, 0 C  RCLK rising to DOUT valid                 +141
-Fast       ff, 1.98 V, 0 C  RCLK rising to DOUT leaving its old word  -25
-Low power  ff, 1.65 V, 0 C  RCLK rising to DOUT leaving its old word  -29
-=========  ===============  ========================================  ==========
-
-Added to the macro's figures above as an estimate, the shifts give 1.949 ns
-and 3.546 ns of access, within t_acc of section 5.4, and a low-power hold of
-1.452 ns, within t_oh. The fast-mode hold would fall to 0.728 ns, under t_oh
-of 0.74 ns, and in the testbench itself 5 of the 50 samples leave the old
-word before 0.74 ns. This is open (design notes, entry 23).
-
 Access against supply at three corners is shown below (make datasheet-runs,
 transistor macro with the extracted column, each corner at its own
 temperature).
@@ -252,19 +228,57 @@ test at every corner.
 5.4 Timing summary
 ------------------
 
-The following limits come from the figures of sections 5.2 and 5.3. They
-cover the five corners with their own wire factors at both ends of each
-supply and of the temperature range, access at the low end of the supply and
-output hold at the top.
+The access and output hold limits cover the worst corner of section 5.2,
+the wire at its worse end on every capacitor and the tail of local
+mismatch, which no CI corner holds together. The drawn column is extracted
+at typical interconnect, so the CI corners scale only the estimated wires.
+The wire shift is taken from the wire crossing (doc/crossings_wire.rst,
+``make crossings-wire`` at commit 79f2a31), whose slow case scales every
+estimated and extracted capacitor by 1.40 at ss and whose fast case by 0.75
+at ff, against the same corner figure. The mismatch shift is taken from the
+column's mismatch record (doc/column_mismatch.rst, ``make column-mismatch``
+at commit 27b2ad4, 50 fixed-seed samples of the extracted column with the
+timing block, address latch and decoder that clock it). It is the larger of
+three sigma and the worst of the 50 samples, from the run without mismatch,
+of RCLK rising to DOUT valid at ss and of DOUT leaving its old word at ff.
+The corner figures are those of the read benches at 0 C (``signoff sim
+signoff/brulat.toml read_fast`` and ``read_lp``, at commit c9c2fef,
+transistor macro with the extracted column). The following table gives how
+each limit is made up, in ns.
 
-The model checks the same input limits and drives DOUT to X when one is
-broken.
+=====  =========  ======================  ======  ======  ========  =====  =========
+Limit  Mode       Corner                  Corner  Wire    Mismatch  Sum    Published
+=====  =========  ======================  ======  ======  ========  =====  =========
+t_acc  Fast       ss, 0 C, 1.62 V         1.829   +0.009  +0.077    1.915  2.0
+t_acc  Low power  ss, 0 C, 1.45 V         3.408   +0.024  +0.141    3.573  3.61
+t_oh   Fast       ff, 0 C, 1.98 V         0.750   -0.001  -0.031    0.718  0.70
+t_oh   Low power  ff, 0 C, 1.65 V         1.478   0.000   -0.040    1.438  1.42
+=====  =========  ======================  ======  ======  ========  =====  =========
+
+Sigma is 23.3 ps and 44.0 ps for the access and 10.2 ps and 13.4 ps for the
+hold, in fast and low-power mode. The worst sample sets the access shift
+and three sigma the hold shift. The 50 samples draw every device of one
+column and of the shared clock blocks. The macro reads sixteen columns, so
+if the whole spread were in the column, about one macro in fifty would have
+a column beyond three sigma. The access limits are rounded up and the
+holds rounded down. The project rows access_fast_datasheet and
+access_lp_datasheet hold every sign-off run to t_acc less both shifts
+(1.91 and 3.44 ns), and dout_hold_fast and dout_hold_lp to t_oh plus both
+shifts (0.74 and 1.46 ns), so each limit keeps holding as the corner figures
+move. Every other access and hold figure of this datasheet is a corner
+figure with the corner's own wire factor on the estimated wires, the
+extracted column at typical interconnect and no mismatch, unless it says
+otherwise.
+
+The input limits take the figures of section 5.3. The model checks them
+and drives DOUT to X when one is broken. The following table gives every
+timing limit.
 
 =========  ===================================================  ===========  ===========  ====
 Symbol     Parameter                                            Fast mode    Low power    Unit
 =========  ===================================================  ===========  ===========  ====
 t_acc      RCLK rising to DOUT valid, at most                   2.0          3.61         ns
-t_oh       RCLK rising to DOUT leaving its old word, at least   0.74         1.45         ns
+t_oh       RCLK rising to DOUT leaving its old word, at least   0.70         1.42         ns
 t_su(RA)   RA setup to RCLK rising, at least                    0.15         0.15         ns
 t_h(RA)    RA hold after RCLK rising, at least                  0.10         0.10         ns
 t_su(W)    WA, WE, DIN setup to WCLK rising, at least           0            0            ns
@@ -272,13 +286,8 @@ t_h(W)     WA, WE, DIN hold after WCLK falling, at least        0.25         0.2
 t_lead     WCLK rising before RCLK falling, at most             0.2          0.2          ns
 =========  ===================================================  ===========  ===========  ====
 
-WA, WE and DIN must stay stable while WCLK is high. The access limits are
-the worst of section 5.2, rounded up, and the output holds the least at ff
-with the fast wire at the top of each supply, rounded down. The project
-rows access_fast_datasheet, access_lp_datasheet, dout_hold_fast and
-dout_hold_lp hold the transistor macro to t_acc and t_oh in every sign-off
-run. The specification's limits on read access are 4 ns in fast mode and
-15 ns in low-power mode.
+WA, WE and DIN must stay stable while WCLK is high. The specification's
+limits on read access are 4 ns in fast mode and 15 ns in low-power mode.
 
 6 Power
 =======
