@@ -23,7 +23,7 @@ STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast r
 
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
         mismatch-1000 mismatch-summary plots crossings crossings-doc crossings-wire crossings-wire-doc \
-        layout model model-params model-hold datasheet-runs datasheet-plots bist-flow bist-picture input-timing \
+        layout model model-params model-record datasheet-runs datasheet-plots bist-flow bist-picture input-timing \
         input-timing-doc input-timing-ra step-record step-doc step-clean energy-split energy-doc clean
 
 all: netlists
@@ -139,9 +139,10 @@ MODEL_HELD    := $(foreach corner,$(MODEL_CORNERS),$(if $(wildcard model/params/
 model: venv layout
 	signoff sim $(CONFIG) model --corner tt -j 1 --out $(MODEL_OUT)/compare
 
-# Parameter files of every corner from the block runs, committed under
-# model/params/CORNER so that the model reads any of them. Each bench run
-# starts two ngspice runs, so MODEL_JOBS = 1 runs one bench at a time.
+# Parameter files of every corner from the block runs at both ends of each
+# mode's supply, committed under model/params/CORNER so that the model reads
+# any of them. Each bench run starts two ngspice runs, so MODEL_JOBS = 1
+# runs one bench at a time.
 model-params: venv layout
 	signoff sim $(CONFIG) model_params --corner $(subst $(space),$(comma),$(MODEL_CORNERS)) -j $(MODEL_JOBS) \
 	    --out $(MODEL_OUT)/params
@@ -150,19 +151,21 @@ model-params: venv layout
 	    cp $(MODEL_OUT)/params/spec/model_params/$$corner/params/brulat_params.svh model/params/$$corner/; \
 	done
 
-# DOUT hold of the model against the transistors at every corner that has
-# parameters, outside CI. signoff's exit status is logged, and the record
-# writer decides whether each corner ran.
-model-hold: venv layout
+# Access and DOUT hold of the model against the transistors at every corner
+# that has parameters, at both ends of each mode's supply, outside CI.
+# signoff's exit status is logged, and the record writer decides whether
+# each corner ran.
+model-record: venv layout
 	@mkdir -p $(MODEL_OUT)
 	@{ echo "date   $$(date -u '+%Y-%m-%d %H:%M UTC')"; \
 	   echo "commit $$(git rev-parse HEAD)"; \
-	   echo "dirty  $$(git status --porcelain --untracked-files=no | wc -l)"; } > $(MODEL_OUT)/hold.run.txt
+	   echo "dirty  $$(git status --porcelain --untracked-files=no | wc -l)"; } > $(MODEL_OUT)/record.run.txt
 	signoff sim $(CONFIG) model --corner $(subst $(space),$(comma),$(MODEL_HELD)) -j $(MODEL_JOBS) \
-	    --out $(MODEL_OUT)/hold > $(MODEL_OUT)/hold.log 2>&1 \
-	    || echo "signoff sim exit status $$?" | tee -a $(MODEL_OUT)/hold.log
-	$(PYTHON) scripts/model_bench.py record --folder $(MODEL_OUT)/hold --corners $(MODEL_HELD) \
-	    --stamp $(MODEL_OUT)/hold.run.txt --doc doc/model_hold.rst
+	    --out $(MODEL_OUT)/record > $(MODEL_OUT)/record.log 2>&1 \
+	    || echo "signoff sim exit status $$?" | tee -a $(MODEL_OUT)/record.log
+	@echo "end    $$(date -u '+%Y-%m-%d %H:%M UTC')" >> $(MODEL_OUT)/record.run.txt
+	$(PYTHON) scripts/model_bench.py record --folder $(MODEL_OUT)/record --corners $(MODEL_HELD) \
+	    --stamp $(MODEL_OUT)/record.run.txt --doc doc/model_record.rst
 
 # ------------------------------------------------------------------------
 # Datasheet curves, outside CI

@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from brulat.macrodeck import bench_step
 from brulat.spicedata import DataError
 from brulat.wirecap import BITLINE_FF, GROUP_FF, SPINE_FF, WORDLINE_FF, wire
 
@@ -24,15 +25,25 @@ ACCESS_GATE = f"{NFET}  w=0.42  l=0.15  ad=0.1218  as=0.1218  pd=1.42  ps=1.42"
 @dataclass(frozen=True)
 class Mode:
     name: str
-    supply: str          # parameter of the supply
     period: float        # ns
     speed: int
-    step: float          # .tran step in ns
+    bench: str           # read bench whose cycles the model is compared on
+    cap: float           # largest transient step of the comparison, ns
+    ends: tuple          # supply range, V
+
+    # The block runs and the model bench's transistor reads share one step,
+    # the read bench's own or the cap where that is finer. read_fast's
+    # 0.1 ns read a zero's access at ss, 1.62 V 58 ps (3%) late against
+    # 0.02 ns, more than the 2% by which the model may be early.
+    @property
+    def step(self):
+        return min(bench_step(self.bench), self.cap)
 
 
-FAST = Mode("fast", "vdd", 10.0, 1, 0.05)
-LOW_POWER = Mode("lp", "vdd_lp", 40.0, 0, 0.1)
+FAST = Mode("fast", 10.0, 1, "read_fast", 0.02, (1.62, 1.98))
+LOW_POWER = Mode("lp", 40.0, 0, "read_lp", 0.05, (1.45, 1.65))
 MODES = (FAST, LOW_POWER)
+END_NAMES = ("low", "high")
 
 
 # ------------------------------------------------------------------------
@@ -78,9 +89,16 @@ def title(text, mode):
     return [f"Brulat model block: {text}, {'fast' if mode.speed else 'low-power'} mode", ""]
 
 
-def head(header, netlist, mode):
-    return [f".include {header}", f".include {netlist}",
-            f".param supply={{{mode.supply}}}", ""]
+def head(header, netlist, supply):
+    return [f".include {header}", f".include {netlist}", f".param supply={supply:.4f}", ""]
+
+
+def tran(mode, stop):
+    """The mode's step as the print step, and 2% under it as the largest
+    step. With the two equal, ngspice stopped with its step too small where
+    a source's edge or the end of the run fell on a whole number of steps
+    (the clock block at ss and 0.02 ns, the output block at ss and 0.05 ns)."""
+    return f".tran {mode.step:g}n {stop:g}n 0 {0.98 * mode.step:.4g}n"
 
 
 def control(lines, data, vectors):
@@ -92,24 +110,30 @@ def control(lines, data, vectors):
 # Read clock path: timing block, address latch, decoder, word line
 # ------------------------------------------------------------------------
 # Cycles 0 to 3 read word 15 with RA held. RA then moves after edges 3, 4
-# and 5, so cycles 3 to 5 pay for one address bit each and cycles 4 to 6
-# read words 14, 15 and 14.
-# Clocks stop low after cycle 6 and the last cycle gives the leakage.
+# and 5, so cycles 3 to 5 pay for one address bit each and cycles 4 to 9
+# read words 14, 15, 14, 14, 14 and 14.
+# Clocks stop low after cycle 9 and the last cycle gives the leakage.
 #
-# Column I/O 15 is a probe on a supply of its own. Its RBL is set just after
-# each edge from cycle 3 on, zero, one, zero, one, so that its DOUT leaves
-# the old word as the real LAT_EN spine opens the latch on a settled RBL.
+# The sixteen column I/Os are probes on a supply of their own. Their RBL is
+# high up to cycle 5 and then set just after each edge, zero, one, zero,
+# one, so that every DOUT leaves the old word as the real LAT_EN spine opens
+# the latches on a settled RBL. Every latch flips in those cycles, as in a
+# read that changes every bit, because the flipping latches load the spine:
+# LAT_EN at tt, 1.62 V crossed half supply 7 to 10 ps later than with
+# fifteen of them held. The flips come after the address cycles, because
+# the latches' coupling into the spine moves charge between the two
+# supplies. Column 15's DOUT is the one that is timed.
 
-CLOCK_CYCLES = 7
+CLOCK_CYCLES = 10
 PROBE = 15
-PROBE_ZEROS = (3, 5)
-PROBE_CYCLES = (3, 4, 5, 6)
+PROBE_ZEROS = (6, 8)
+PROBE_CYCLES = (6, 7, 8, 9)
 
 
-def clock_path_deck(header, netlist, mode):
+def clock_path_deck(header, netlist, mode, supply):
     period = mode.period
     lines = title("read clock path into 16 column I/Os and two loaded word lines", mode)
-    lines += head(header, netlist, mode)
+    lines += head(header, netlist, supply)
     lines += ["vsupply  vdd  0  pwl(0 0 1n {supply})", ""]
     lines += source("rclk", "rclk", clock(CLOCK_CYCLES, period))
     lines += source("speed", "speed", Wave(mode.speed))
@@ -123,25 +147,18 @@ def clock_path_deck(header, netlist, mode):
               "xrdec     a0 a1 a2 a3 ab0 ab1 ab2 ab3 rwl_en_b " + " ".join(f"rwl{row}" for row in range(16))
               + " vdd 0 brulat_rdec", ""]
 
-    # spines and column I/O loads; RBL is held high by its own source so
-    # that no read current reaches the supply measured here
+    # spines and the column I/O probes, their RBL driven hard through
+    # precharge, so that no read current reaches the supply measured here
     lines += [f"c{net}  {net}  0  {wire(SPINE_FF)}" for net in ("pre_b", "rwl_en_b", "lat_en")]
     lines += [f"chigh{group}  xrdec.high{group}  0  {wire(GROUP_FF)}" for group in range(4)]
-    lines.append("vrbl  rbl_tied  0  {supply}")
-    for column in range(16):
-        if column == PROBE:
-            continue
-        lines.append(f"xio{column}  rbl_tied pre_b lat_en dout{column} vdd 0 brulat_colio")
-        lines.append(f"cdout{column}  dout{column}  0  10f")
-
-    # the probe, RBL driven hard through precharge
     probe = Wave(1)
     for cycle in PROBE_CYCLES:
         probe.set(START_NS + cycle * period + 0.1, 0 if cycle in PROBE_ZEROS else 1)
     lines += ["vprobe  vdd_probe  0  pwl(0 0 1n {supply})",
-              f"vrbl_probe  rbl_probe  0  pwl({probe.pwl()})",
-              f"xio{PROBE}  rbl_probe pre_b lat_en dout{PROBE} vdd_probe 0 brulat_colio",
-              f"cdout{PROBE}  dout{PROBE}  0  10f"]
+              f"vrbl_probe  rbl_probe  0  pwl({probe.pwl()})"]
+    for column in range(16):
+        lines.append(f"xio{column}  rbl_probe pre_b lat_en dout{column} vdd_probe 0 brulat_colio")
+        lines.append(f"cdout{column}  dout{column}  0  10f")
 
     # word lines 14 and 15: wire and sixteen read-device gates
     for row in (14, 15):
@@ -149,7 +166,7 @@ def clock_path_deck(header, netlist, mode):
         lines += [f"xgate{row}_{column}  0 rwl{row} 0 0  {READ_GATE}" for column in range(16)]
 
     stop = START_NS + CLOCK_CYCLES * period + period
-    lines += ["", f".tran {mode.step}n {stop:g}n",
+    lines += ["", tran(mode, stop),
               f".save v(rclk) v(pre_b) v(rwl_en_b) v(rwl14) v(rwl15) v(lat_en) v(dout{PROBE}) i(vsupply) "
               "i(vprobe)"]
     lines += control(["run"], "clock.dat",
@@ -165,9 +182,9 @@ def clock_path_deck(header, netlist, mode):
 # line is high, and RBL is swept; the column I/O on the same RBL is
 # transparent, so its held node gives the trip point.
 
-def bitline_deck(header, netlist, mode):
+def bitline_deck(header, netlist, mode, supply):
     lines = title("read current of one cell and the latch trip point", mode)
-    lines += head(header, netlist, mode)
+    lines += head(header, netlist, supply)
     lines += ["vsupply  vdd  0  {supply}", "vhigh  high  0  {supply}", "vrbl  rbl  0  {supply}", "",
               "xcell  0 high high rbl high vdd 0 brulat_bitcell",
               "xio    rbl high high dout vdd 0 brulat_colio",
@@ -188,10 +205,10 @@ SINK_UA = 10.0
 SINK_ON_NS = 6.0
 
 
-def rbl_cap_deck(header, netlist, mode):
+def rbl_cap_deck(header, netlist, mode, supply):
     words = " ".join(["0"] * 16)
     lines = title("RBL capacitance of the schematic column and the drawn edge column", mode)
-    lines += head(header, netlist, mode)
+    lines += head(header, netlist, supply)
     lines += [f".include {ROOT}/ip/brulat_column.sp", ""]
     lines += ["vsupply  vdd  0  pwl(0 0 1n {supply})", "vhigh  high  0  pwl(0 0 1n {supply})", ""]
     lines += source("pre", "pre_b", Wave(0).set(SINK_ON_NS - 1.0, 1))
@@ -219,9 +236,15 @@ def rbl_cap_deck(header, netlist, mode):
 # columns' ports, so every time is taken at the spine. LAT_EN rises with
 # the spine's own edge, as the clock path block measured it.
 #
-# Up to LATE_CYCLES the latch opens once RBL has settled, which times the
-# latch from LAT_EN and gives the energy of a read. The cycles after it open
-# the latch before the word line, which times it from RBL at the trip.
+# The settled run opens the latch in the late cycles once RBL has settled,
+# which gives the energy of a read and the word line's delay from its
+# select. The cycles from LATE_CYCLES on open the latch before the word
+# line, which times it from RBL at the trip.
+#
+# The timed run opens the latch in the late cycles as the macro does, a
+# lead after the word line crosses half supply, while the RBL of a zero
+# read is still falling. The lead is the clock path block's LAT_EN less its
+# word line, both from PRE_B.
 
 OUTPUT_READS = (15, 15, 14, 14, 15, 14, 15, 14, 15)
 LATE_CYCLES = 7
@@ -231,23 +254,32 @@ WORD_SHARE = 0.2         # word line select, share of the half period
 LATE_SHARE = 0.6         # LAT_EN in the late cycles, share of the half period
 
 
-def output_times(mode, cycle):
-    """Edge, PRE_B, word line select and LAT_EN rise of one cycle, ns."""
+def output_times(mode, cycle, opens=None):
+    """Edge, PRE_B, word line select and LAT_EN rise of one cycle, ns.
+    opens gives, for each word, the late cycles' LAT_EN after the select."""
     rise = START_NS + cycle * mode.period
     half = mode.period / 2
-    latch = rise + (LATE_SHARE * half if cycle < LATE_CYCLES else EARLY_LATCH_NS)
-    return rise, rise + PRE_NS, rise + WORD_SHARE * half, latch
+    select = rise + WORD_SHARE * half
+    if cycle >= LATE_CYCLES:
+        latch = rise + EARLY_LATCH_NS
+    elif opens is None:
+        latch = rise + LATE_SHARE * half
+    else:
+        latch = select + opens[OUTPUT_READS[cycle]]
+    return rise, rise + PRE_NS, select, latch
 
 
-def output_deck(header, netlist, mode, latch_edge):
+def output_deck(header, netlist, mode, supply, latch_edge, opens=None, data="output.dat"):
+    """latch_edge is the spine's LAT_EN rise from 10 to 90% of the supply,
+    ns; the source's ramp runs the whole swing, so it takes 1/0.8 of it."""
     half = mode.period / 2
     pre = Wave(0)
     lat = Wave(0)
     rwl = {14: Wave(0), 15: Wave(0)}
     for cycle, word in enumerate(OUTPUT_READS):
-        rise, pre_rise, select, latch = output_times(mode, cycle)
+        rise, pre_rise, select, latch = output_times(mode, cycle, opens)
         pre.set(pre_rise, 1)
-        lat.set(latch, 1, edge=latch_edge)
+        lat.set(latch, 1, edge=latch_edge / 0.8)
         rwl[word].set(select, 1)
         lat.set(rise + half, 0)
         rwl[word].set(rise + half + 0.1, 0)
@@ -258,8 +290,9 @@ def output_deck(header, netlist, mode, latch_edge):
     rows_r = [f"rwl{row}" if row in (14, 15) else "0" for row in range(16)]
     rows_w = ["wwl14" if row == 14 else "wwl15" if row == 15 else "0" for row in range(16)]
 
-    lines = title("reads of the drawn and a schematic column through their output latches", mode)
-    lines += head(header, netlist, mode)
+    kind = "settled" if opens is None else "timed"
+    lines = title(f"reads of the drawn and a schematic column through their output latches, {kind}", mode)
+    lines += head(header, netlist, supply)
     lines += [f".include {ROOT}/ip/brulat_column.sp", ""]
     lines += ["vsupply  vdd  0  pwl(0 0 1n {supply})", "vcolumn  vdd_col  0  pwl(0 0 1n {supply})",
               "vdrive  vdrive  0  pwl(0 0 1n {supply})", ""]
@@ -278,9 +311,10 @@ def output_deck(header, netlist, mode, latch_edge):
               f"xcol  wbl wblb rbl_col {' '.join(rows_r)} {' '.join(rows_w)} pre_b lat_en dout_col vdd_col 0 "
               "brulat_column", f"cwire  rbl_col  0  {wire(BITLINE_FF)}", "cdcol  dout_col  0  10f", ""]
     stop = START_NS + len(OUTPUT_READS) * mode.period
-    saved = ["v(rbl)", "v(dout)", "v(rbl_col)", "v(dout_col)", "v(lat_en)", "i(vsupply)"]
-    lines += [f".tran {mode.step}n {stop:g}n", f".save {' '.join(saved)}"]
-    lines += control(["run"], "output.dat", saved)
+    saved = ["v(rbl)", "v(dout)", "v(rbl_col)", "v(dout_col)", "v(lat_en)", "v(rwl14)", "v(rwl15)",
+             "i(vsupply)"]
+    lines += [tran(mode, stop), f".save {' '.join(saved)}"]
+    lines += control(["run"], data, saved)
     return "\n".join(lines)
 
 
@@ -300,7 +334,7 @@ SAME_CYCLES = (4, 5)
 FLIP_CYCLES = (6, 7, 8)
 
 
-def write_path_deck(header, netlist, mode):
+def write_path_deck(header, netlist, mode, supply):
     period = mode.period
     wclk = clock(WRITE_CYCLES, period, offset=period / 2)
     enable = Wave(0).set(START_NS + 3 * period + 0.5, 1)
@@ -310,7 +344,7 @@ def write_path_deck(header, netlist, mode):
         data.set(START_NS + cycle * period + 0.5, 1 - index % 2)
 
     lines = title("write decoder, word lines and write drivers", mode)
-    lines += head(header, netlist, mode)
+    lines += head(header, netlist, supply)
     lines += ["vsupply  vdd  0  pwl(0 0 1n {supply})", ""]
     lines += source("wclk", "wclk", wclk) + source("we", "we", enable) + source("din", "din", data)
     lines += [f"vwa{bit}  wa{bit}  0  {{supply}}" for bit in range(4)]
@@ -324,7 +358,7 @@ def write_path_deck(header, netlist, mode):
     lines += [f"cwire15  wwl15  0  {wire(WORDLINE_FF)}", f"cwen  xwdec.en_b  0  {wire(SPINE_FF)}"]
     lines += [f"xgate15_{index}  0 wwl15 0 0  {ACCESS_GATE}" for index in range(32)]
     stop = START_NS + WRITE_CYCLES * period + period
-    lines += ["", f".tran {mode.step}n {stop:g}n", ".save v(wclk) v(wwl15) i(vsupply)"]
+    lines += ["", tran(mode, stop), ".save v(wclk) v(wwl15) i(vsupply)"]
     lines += control(["run"], "write.dat", ["v(wclk)", "v(wwl15)", "i(vsupply)"])
     return "\n".join(lines)
 
@@ -335,9 +369,9 @@ def write_path_deck(header, netlist, mode):
 # One cell holding a zero, word lines low, every bitline high: the state
 # of the standby bench.
 
-def leakage_deck(header, netlist, mode):
+def leakage_deck(header, netlist, mode, supply):
     lines = title("leakage of one cell holding a zero", mode)
-    lines += head(header, netlist, mode)
+    lines += head(header, netlist, supply)
     lines += ["vsupply  vdd  0  {supply}", "vbl  bl  0  {supply}", "vwwl  wwl  0  0",
               "xcell  bl bl wwl bl 0 vdd 0 brulat_bitcell",
               ".nodeset v(xcell.q)=0 v(xcell.qb)={supply}",

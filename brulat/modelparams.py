@@ -81,12 +81,13 @@ def clock_path(folder, mode, supply):
                             "LAT_EN rise", data.path)
         t_high = blocks.must(blocks.crossing(time, latch, 0.9 * supply, True, start, end),
                              "LAT_EN rise", data.path)
-        spine.append(((t_latch - t_pre) / NS, (t_latch - start) / NS, (t_high - t_low) / NS))
+        spine.append(((t_latch - t_pre) / NS, (t_latch - start) / NS, (t_high - t_low) / NS, cycle))
     late = max(item[0] for item in spine)
     earliest = min(item[1] for item in spine)
-    latch_edge = np.mean([item[2] for item in spine])
+    # the edge of the cycles whose latches all flip, as in the reads timed
+    latch_edge = np.mean([item[2] for item in spine if item[3] in blocks.PROBE_CYCLES])
 
-    # the probe's DOUT leaving its old word on the real spine
+    # the timed probe's DOUT leaving its old word on the real spine
     leaves = []
     for cycle in blocks.PROBE_CYCLES:
         start, end = edge(mode, cycle), edge(mode, cycle + 1)
@@ -96,9 +97,9 @@ def clock_path(folder, mode, supply):
                               "probe DOUT leaving its word", data.path)
         leaves.append((t_leave - start) / NS)
 
-    # The probe's supply counts in the cycles where its RBL stays high. In
-    # the cycles where RA moves its DOUT moves too, so those take the main
-    # supply alone and the probe's clock share cancels in the difference.
+    # Both supplies count in the clock cycles before RA moves. The address
+    # cycles take the main supply alone, so the probes' clock share cancels
+    # in the difference.
     total = current + probe_current
     held = np.mean([cycle_energy(time, total, supply, mode, cycle) for cycle in (1, 2)])
     held_main = np.mean([cycle_energy(time, current, supply, mode, cycle) for cycle in (1, 2)])
@@ -141,12 +142,22 @@ def rbl_cap(folder, supply, trip):
 
 
 def output(folder, mode, supply, trip):
-    data = table(folder, "output.dat", 7)
-    time, rbl_edge, dout_edge, rbl_column, dout_column, latch, current = data.values.T
+    data = table(folder, "output.dat", 9)
+    time, rbl_edge, dout_edge, rbl_column, dout_column, latch, rwl14, rwl15, current = data.values.T
     half = supply / 2
     reads = blocks.OUTPUT_READS
+    rwl = {14: rwl14, 15: rwl15}
 
-    outputs, opens, trips = [], [], []
+    outputs, opens, trips, delays, offsets = [], [], [], {14: [], 15: []}, []
+    for cycle in range(blocks.LATE_CYCLES):
+        start, end = edge(mode, cycle), edge(mode, cycle + 1)
+        _, _, select, latch_at = blocks.output_times(mode, cycle)
+        word = reads[cycle]
+        t_rwl = blocks.must(blocks.crossing(time, rwl[word], half, True, start, end), "RWL rise", data.path)
+        t_latch = blocks.must(blocks.crossing(time, latch, half, True, start, end), "LAT_EN rise", data.path)
+        delays[word].append((t_rwl - select * NS) / NS)
+        offsets.append((t_latch - latch_at * NS) / NS)
+
     for rbl, dout in ((rbl_edge, dout_edge), (rbl_column, dout_column)):
         # late cycles that change DOUT: from LAT_EN to DOUT at half supply,
         # and to DOUT leaving its old level by a tenth of the supply
@@ -192,8 +203,55 @@ def output(folder, mode, supply, trip):
     zero_after_zero, one_after_one = energy[1], energy[3]
     rise = np.mean([energy[2], energy[5]]) - one_after_one
     fall = np.mean([energy[4], energy[6]]) - zero_after_zero
-    return {"t_out_latch": max(outputs), "t_out_bitline": max(trips), "t_open": min(opens),
+    return {"t_out_settled": max(outputs), "t_out_bitline": max(trips), "t_open_settled": min(opens),
+            "t_word": {word: float(np.mean(values)) for word, values in delays.items()},
+            "t_latch_offset": float(np.mean(offsets)),
             "e_zero_edge": zero_after_zero - one_after_one, "e_rise": rise, "e_fall": fall}
+
+
+def latch_opens(found):
+    """LAT_EN rise of the timed run after each word's select: the word line's
+    delay from its select, then the clock path's lead of LAT_EN over the
+    word line, less the source's own delay to half supply."""
+    return {word: delay + found["t_lead"] - found["t_latch_offset"] for word, delay in found["t_word"].items()}
+
+
+# The timed run places LAT_EN to within a few ps of the clock path's lead
+LEAD_TOLERANCE_NS = 0.005
+
+
+def output_timed(folder, mode, supply, lead):
+    data = table(folder, "timed.dat", 9)
+    time, rbl_edge, dout_edge, rbl_column, dout_column, latch, rwl14, rwl15, _ = data.values.T
+    half = supply / 2
+    reads = blocks.OUTPUT_READS
+    rwl = {14: rwl14, 15: rwl15}
+
+    outputs, opens, levels = [], [], []
+    for cycle in range(1, blocks.LATE_CYCLES):
+        if reads[cycle] == reads[cycle - 1]:
+            continue
+        start, end = edge(mode, cycle), edge(mode, cycle + 1)
+        zero = reads[cycle] == 15
+        t_rwl = blocks.must(blocks.crossing(time, rwl[reads[cycle]], half, True, start, end), "RWL rise",
+                            data.path)
+        t_latch = blocks.must(blocks.crossing(time, latch, half, True, start, end), "LAT_EN rise", data.path)
+        if abs((t_latch - t_rwl) / NS - lead) > LEAD_TOLERANCE_NS:
+            data.fail(f"cycle {cycle}: LAT_EN opens {(t_latch - t_rwl) / NS:.4f} ns after the word line, "
+                      f"not {lead:.4f} ns")
+        for rbl, dout in ((rbl_edge, dout_edge), (rbl_column, dout_column)):
+            t_dout = blocks.must(blocks.crossing(time, dout, half, not zero, t_latch, end), "DOUT edge",
+                                 data.path)
+            level = 0.9 * supply if zero else 0.1 * supply
+            t_leave = blocks.must(blocks.crossing(time, dout, level, not zero, start, end),
+                                  "DOUT leaving its word", data.path)
+            outputs.append((t_dout - t_latch) / NS)
+            opens.append((t_leave - t_latch) / NS)
+            if zero:
+                levels.append(float(np.interp(t_latch, time, rbl)))
+    if not outputs or not levels:
+        data.fail("the timed run has no cycle that changes DOUT")
+    return {"t_out_latch": max(outputs), "t_open_timed": min(opens), "v_rbl_open": max(levels)}
 
 
 def write_path(folder, mode, supply):
@@ -229,12 +287,12 @@ def leakage(folder):
 # ------------------------------------------------------------------------
 
 def mode_parameters(folder, header, netlist, mode, supply, jobs=1):
-    folder = Path(folder) / mode.name
-    decks = {"clock": blocks.clock_path_deck(header, netlist, mode),
-             "bitline": blocks.bitline_deck(header, netlist, mode),
-             "rblcap": blocks.rbl_cap_deck(header, netlist, mode),
-             "write": blocks.write_path_deck(header, netlist, mode),
-             "leakage": blocks.leakage_deck(header, netlist, mode)}
+    folder = Path(folder)
+    decks = {"clock": blocks.clock_path_deck(header, netlist, mode, supply),
+             "bitline": blocks.bitline_deck(header, netlist, mode, supply),
+             "rblcap": blocks.rbl_cap_deck(header, netlist, mode, supply),
+             "write": blocks.write_path_deck(header, netlist, mode, supply),
+             "leakage": blocks.leakage_deck(header, netlist, mode, supply)}
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         for future in [pool.submit(blocks.simulate, folder, name, text) for name, text in decks.items()]:
             future.result()
@@ -244,8 +302,12 @@ def mode_parameters(folder, header, netlist, mode, supply, jobs=1):
     found |= rbl_cap(folder, supply, found["v_trip"])
     found |= write_path(folder, mode, supply)
     found |= leakage(folder)
-    blocks.simulate(folder, "output", blocks.output_deck(header, netlist, mode, found["t_latch_edge"]))
+    blocks.simulate(folder, "output", blocks.output_deck(header, netlist, mode, supply, found["t_latch_edge"]))
     found |= output(folder, mode, supply, found["v_trip"])
+    found["t_lead"] = found["t_latch"] - found["t_p"] - found["t_driver"]
+    blocks.simulate(folder, "timed", blocks.output_deck(header, netlist, mode, supply, found["t_latch_edge"],
+                                                        latch_opens(found), "timed.dat"))
+    found |= output_timed(folder, mode, supply, found["t_lead"])
 
     found["supply"] = supply
     found["c_rbl"] = max(found["c_rbl_column"], found["c_rbl_edge"])
@@ -256,6 +318,7 @@ def mode_parameters(folder, header, netlist, mode, supply, jobs=1):
     found["t_bitline"] = found["c_rbl"] * (supply - found["v_trip"]) / found["i_read"]
     # the shorter of the probe on the real spine and the sum of the spine
     # and the output block, so that the hold is the fastest path seen
+    found["t_open"] = min(found["t_open_settled"], found["t_open_timed"])
     found["t_hold_sum"] = found["t_latch_early"] + found["t_open"]
     found["t_hold"] = min(found["t_hold_spine"], found["t_hold_sum"]) - HOLD_GUARD_NS
     found["t_wait"] = found["t_latch"] - (found["t_p"] + found["t_driver"] + found["t_bitline"])
@@ -302,7 +365,7 @@ FIELDS = [
     ("V_TRIP",        "v_trip",        "V   RBL level that flips the output latch"),
     ("I_READ",        "i_read",        "uA  cell read current, averaged over the swing"),
     ("T_LATCH",       "t_latch",       "ns  PRE_B to LAT_EN, both at the spine"),
-    ("T_OUT_LATCH",   "t_out_latch",   "ns  LAT_EN at the spine to DOUT at half supply, 10 fF"),
+    ("T_OUT_LATCH",   "t_out_latch",   "ns  LAT_EN to DOUT at half supply, RBL still falling"),
     ("T_OUT_BITLINE", "t_out_bitline", "ns  RBL at the trip to DOUT at half supply, latch open"),
     ("T_HOLD",        "t_hold",        "ns  RCLK pin to DOUT leaving its old word, earliest"),
     ("E_CLOCK",       "e_clock",       "pJ  read clocks and column I/O, one cycle"),
@@ -315,26 +378,92 @@ FIELDS = [
     ("E_BITLINE",     "e_bitline",     "pJ  each write bitline that rises"),
     ("I_LEAK",        "i_leak",        "uA  whole macro, clocks stopped"),
 ]
+SUFFIX = {"fast": "FAST", "lp": "LP"}
+MODE_NAMES = {"fast": "fast", "lp": "low-power"}
+
+
+def parameter_name(field, mode, end):
+    return f"{field}_{SUFFIX[mode]}_{end.upper()}"
 
 
 def parameter_file(corner, temperature, found, rules, origin, command):
+    """found[mode][end] holds the block figures of one mode at one end of
+    its supply range."""
     rule = "// " + "-" * 72
     lines = [rule, "// brulat_params.svh  model parameters at one corner", rule,
              f"// Generated by {command}. Edit the generator, not this file.",
-             f"// Block simulations at corner {corner}, {temperature:g} C; fast mode at "
-             f"{found['fast']['supply']:.2f} V, low-power mode at {found['lp']['supply']:.2f} V.", ""]
+             f"// Block simulations at corner {corner} and {temperature:g} C, at both ends of each",
+             f"// mode's supply range. The parameters hold at {temperature:g} C only.", ""]
     lines.append(f'localparam string CORNER             = "{corner}";')
     lines.append(f"localparam real   TEMP_C             = {temperature:.1f};")
-    for suffix, key in (("FAST", "fast"), ("LP", "lp")):
-        lines += ["", f"// {'fast' if key == 'fast' else 'low-power'} mode",
-                  f"localparam real VDD_{suffix:<16} = {found[key]['supply']:.4f};  // V"]
-        for name, field, text in FIELDS:
-            unit, words = text.split("  ", 1)
-            lines.append(f"localparam real {name + '_' + suffix:<20} = {found[key][field]:.6g};  "
-                         f"// {unit:<3} {words.strip()}")
-    lines += ["", "// standby, clocks stopped at the fast-mode supply",
-              f"localparam real I_STANDBY_UA         = {found['fast']['i_leak']:.6g};", "",
-              f"// input timing rules, ns, from {origin}"]
+    for mode in ("fast", "lp"):
+        for end in blocks.END_NAMES:
+            values = found[mode][end]
+            lines += ["", f"// {MODE_NAMES[mode]} mode, {values['supply']:.2f} V",
+                      f"localparam real {parameter_name('VDD', mode, end):<25} = {values['supply']:.4f};  // V"]
+            for name, field, text in FIELDS:
+                unit, words = text.split("  ", 1)
+                lines.append(f"localparam real {parameter_name(name, mode, end):<25} = {values[field]:.6g};  "
+                             f"// {unit:<3} {words.strip()}")
+    lines += ["", f"// input timing rules, ns, from {origin}"]
     for name, value in rules.items():
-        lines.append(f"localparam real {name:<20} = {value:.4f};")
+        lines.append(f"localparam real {name:<25} = {value:.4f};")
     return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------
+# Reading a parameter file back
+# ------------------------------------------------------------------------
+
+PARAMETER = re.compile(r"^localparam\s+(real|string)\s+(\w+)\s*=\s*(.*?);\s*(//.*)?$")
+
+
+def read_parameter_file(path):
+    """Every localparam of a parameter file by name; a value that does not
+    read, or a field missing at either end of either mode, fails."""
+    path = Path(path)
+    if not path.exists():
+        raise DataError(path, "no parameter file")
+    values = {}
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.startswith("localparam"):
+            continue
+        match = PARAMETER.match(line.strip())
+        if not match:
+            raise DataError(path, f"line {number} does not read: {line.strip()}")
+        kind, name, text = match.group(1), match.group(2), match.group(3).strip()
+        if kind == "string":
+            if not (len(text) >= 2 and text[0] == text[-1] == '"'):
+                raise DataError(path, f"line {number}: {name} is not a string")
+            values[name] = text[1:-1]
+            continue
+        try:
+            values[name] = float(text)
+        except ValueError:
+            raise DataError(path, f"line {number}: {name} = {text} is not a number") from None
+    wanted = ["CORNER", "TEMP_C", *INPUT_RULES]
+    wanted += [parameter_name(name, mode, end) for mode in SUFFIX for end in blocks.END_NAMES
+               for name in ["VDD", *(field[0] for field in FIELDS)]]
+    missing = [name for name in wanted if name not in values]
+    if missing:
+        raise DataError(path, f"no {', '.join(missing[:6])}" + (" and more" if len(missing) > 6 else ""))
+    for mode in SUFFIX:
+        low, high = (values[parameter_name("VDD", mode, end)] for end in blocks.END_NAMES)
+        if not high > low:
+            raise DataError(path, f"{mode} mode: the high supply end {high} V is not above the low one {low} V")
+    return values
+
+
+def share(values, mode, vdd):
+    """Where vdd lies in the mode's supply range: 0 at the low end, 1 at the high end."""
+    low, high = (values[parameter_name("VDD", mode, end)] for end in blocks.END_NAMES)
+    return (vdd - low) / (high - low)
+
+
+def at_supply(values, name, mode, vdd):
+    """A parameter at vdd as model/brulat.sv reads it: a time through its
+    reciprocal, every other parameter on a straight line between the ends."""
+    low, high = (values[parameter_name(name, mode, end)] for end in blocks.END_NAMES)
+    if name.startswith("T_"):
+        return 1 / (1 / low + share(values, mode, vdd) * (1 / high - 1 / low))
+    return low + share(values, mode, vdd) * (high - low)

@@ -22,45 +22,81 @@ module brulat (
     `include "brulat_params.svh"
 
     // --------------------------------------------------------------------
+    // Supply
+    // --------------------------------------------------------------------
+    // Every parameter is taken at both ends of the mode's supply range, at
+    // the corner's temperature, and read at VDD from its share s of the
+    // range. A time T follows its reciprocal, the speed of its path, and
+    // every other parameter P a straight line:
+    //
+    //     s        = (VDD - VDD_LOW) / (VDD_HIGH - VDD_LOW)
+    //     1 / T(s) = 1 / T_LOW + s * (1 / T_HIGH - 1 / T_LOW)
+    //     P(s)     = P_LOW + s * (P_HIGH - P_LOW)
+    //
+    // A gate's delay goes roughly as VDD / (VDD - Vt), so its speed is
+    // close to linear in VDD. Against block runs at tt in the middle of
+    // each range, the access read this way was 1.1% long at 1.80 V and
+    // 0.2% at 1.55 V, where a straight line in the time itself was 4.5%
+    // and 2.6% long. Energies and currents were within 1.4% on a line.
+
+    function automatic real share(input logic fast);
+        return fast ? (VDD - VSS - VDD_FAST_LOW) / (VDD_FAST_HIGH - VDD_FAST_LOW)
+                    : (VDD - VSS - VDD_LP_LOW) / (VDD_LP_HIGH - VDD_LP_LOW);
+    endfunction
+
+    function automatic real line(input logic fast, input real low, input real high);
+        return low + share(fast) * (high - low);
+    endfunction
+
+    function automatic real speed_line(input logic fast, input real low, input real high);
+        return 1.0 / (1.0 / low + share(fast) * (1.0 / high - 1.0 / low));
+    endfunction
+
+`define BRULAT_LINE(NAME) \
+        (fast ? line(1'b1, NAME``_FAST_LOW, NAME``_FAST_HIGH) : line(1'b0, NAME``_LP_LOW, NAME``_LP_HIGH))
+`define BRULAT_TIME(NAME) \
+        (fast ? speed_line(1'b1, NAME``_FAST_LOW, NAME``_FAST_HIGH) \
+              : speed_line(1'b0, NAME``_LP_LOW, NAME``_LP_HIGH))
+
+    // --------------------------------------------------------------------
     // Read access and output hold
     // --------------------------------------------------------------------
     // From PRE_B at the spine, two paths meet at the output latch: the word
-    // line and the RBL fall to the latch trip, and LAT_EN at the spine. The
-    // later one starts the latch and the DOUT driver. Capacitance in fF
-    // times volts over current in uA gives ns.
+    // line and the RBL fall to the latch trip, and LAT_EN at the spine. DOUT
+    // moves once both have reached it, so the access is the later of the
+    // two paths, each with its own output stage. The latch path's output is
+    // timed with the latch opening onto an RBL that is still falling, as in
+    // the macro. Capacitance in fF times volts over current in uA gives ns.
 
     function automatic real clock_ns(input logic fast);
-        return fast ? T_CLOCK_FAST : T_CLOCK_LP;
+        return `BRULAT_TIME(T_CLOCK);
     endfunction
 
     function automatic real rbl_trip_ns(input logic fast);
-        return fast ? T_P_FAST + T_DRIVER_FAST + C_RBL_FAST * (VDD_FAST - V_TRIP_FAST) / I_READ_FAST
-                    : T_P_LP   + T_DRIVER_LP   + C_RBL_LP   * (VDD_LP   - V_TRIP_LP)   / I_READ_LP;
+        return `BRULAT_TIME(T_P) + `BRULAT_TIME(T_DRIVER)
+             + `BRULAT_LINE(C_RBL) * (VDD - VSS - `BRULAT_LINE(V_TRIP)) / `BRULAT_LINE(I_READ);
     endfunction
 
-    function automatic real latch_ns(input logic fast);
-        return fast ? T_LATCH_FAST : T_LATCH_LP;
+    function automatic real rbl_path_ns(input logic fast);
+        return rbl_trip_ns(fast) + `BRULAT_TIME(T_OUT_BITLINE);
+    endfunction
+
+    function automatic real latch_path_ns(input logic fast);
+        return `BRULAT_TIME(T_LATCH) + `BRULAT_TIME(T_OUT_LATCH);
     endfunction
 
     function automatic logic rbl_sets(input logic fast);
-        return rbl_trip_ns(fast) > latch_ns(fast);
-    endfunction
-
-    function automatic real output_ns(input logic fast);
-        if (rbl_sets(fast))
-            return fast ? T_OUT_BITLINE_FAST : T_OUT_BITLINE_LP;
-        return fast ? T_OUT_LATCH_FAST : T_OUT_LATCH_LP;
+        return rbl_path_ns(fast) > latch_path_ns(fast);
     endfunction
 
     function automatic real access_ns(input logic fast);
-        return clock_ns(fast) + (rbl_sets(fast) ? rbl_trip_ns(fast) : latch_ns(fast))
-             + output_ns(fast);
+        return clock_ns(fast) + (rbl_sets(fast) ? rbl_path_ns(fast) : latch_path_ns(fast));
     endfunction
 
     // The earliest LAT_EN and the faster DOUT edge, because DOUT keeps its
-    // old word until the latch opens on an RBL that has already settled.
+    // old word until the latch opens.
     function automatic real hold_ns(input logic fast);
-        return fast ? T_HOLD_FAST : T_HOLD_LP;
+        return `BRULAT_TIME(T_HOLD);
     endfunction
 
     // --------------------------------------------------------------------
@@ -74,34 +110,35 @@ module brulat (
     // drivers hold their bitlines while WE is low, so a bitline rises only
     // when its bit's data changes while WE is high.
 
-    function automatic real supply(input logic fast);
-        return fast ? VDD_FAST : VDD_LP;
-    endfunction
-
     function automatic real read_pj(input logic fast, input int zeros, input int rises,
                                     input int falls);
-        return (fast ? E_CLOCK_FAST : E_CLOCK_LP)
-             + zeros * (fast ? E_ZERO_FAST : E_ZERO_LP)
-             + rises * (fast ? E_RISE_FAST : E_RISE_LP)
-             + falls * (fast ? E_FALL_FAST : E_FALL_LP);
+        return `BRULAT_LINE(E_CLOCK) + zeros * `BRULAT_LINE(E_ZERO)
+             + rises * `BRULAT_LINE(E_RISE) + falls * `BRULAT_LINE(E_FALL);
     endfunction
 
     function automatic real write_pj(input logic fast, input logic enabled);
-        return (fast ? E_WCLOCK_FAST : E_WCLOCK_LP)
-             + (enabled ? (fast ? E_WRITE_FAST : E_WRITE_LP) : 0.0);
+        return `BRULAT_LINE(E_WCLOCK) + (enabled ? `BRULAT_LINE(E_WRITE) : 0.0);
     endfunction
 
     function automatic real address_pj(input logic fast, input int moved);
-        return moved * (fast ? E_ADDRESS_FAST : E_ADDRESS_LP);
+        return moved * `BRULAT_LINE(E_ADDRESS);
     endfunction
 
     function automatic real bitline_pj(input logic fast, input int rises);
-        return rises * (fast ? E_BITLINE_FAST : E_BITLINE_LP);
+        return rises * `BRULAT_LINE(E_BITLINE);
+    endfunction
+
+    // leakage in uA, also the standby current with the clocks stopped
+    function automatic real leakage_ua(input logic fast);
+        return `BRULAT_LINE(I_LEAK);
     endfunction
 
     function automatic real leakage_pj(input logic fast, input real period);
-        return (fast ? I_LEAK_FAST : I_LEAK_LP) * supply(fast) * period * 1.0e-3;
+        return leakage_ua(fast) * (VDD - VSS) * period * 1.0e-3;
     endfunction
+
+`undef BRULAT_LINE
+`undef BRULAT_TIME
 
     // --------------------------------------------------------------------
     // Array and port state
@@ -165,10 +202,7 @@ module brulat (
     endfunction
 
     function automatic logic supply_ok(input logic fast);
-        real vdd;
-        vdd = VDD - VSS;
-        return fast ? (vdd > 1.62 - 1.0e-6 && vdd < 1.98 + 1.0e-6)
-                    : (vdd > 1.45 - 1.0e-6 && vdd < 1.65 + 1.0e-6);
+        return share(fast) > -1.0e-5 && share(fast) < 1.0 + 1.0e-5;
     endfunction
 
     task automatic fault(input string reason);
@@ -309,13 +343,15 @@ module brulat (
     // --------------------------------------------------------------------
     task automatic report();
         $display("model corner = %s", CORNER);
-        $display("model access_fast_ns = %.4f", access_ns(1'b1));
-        $display("model access_lp_ns = %.4f", access_ns(1'b0));
-        $display("model hold_fast_ns = %.4f", hold_ns(1'b1));
-        $display("model hold_lp_ns = %.4f", hold_ns(1'b0));
-        $display("model access_fast_set_by = %s", rbl_sets(1'b1) ? "RBL" : "LAT_EN");
-        $display("model access_lp_set_by = %s", rbl_sets(1'b0) ? "RBL" : "LAT_EN");
-        $display("model standby_ua = %.4f", I_STANDBY_UA);
+        $display("model temp_c = %.1f", TEMP_C);
+        $display("model vdd = %.4f", VDD - VSS);
+        $display("model mode = %0s", SPEED ? "fast" : "lp");
+        $display("model access_ns = %.4f", access_ns(SPEED));
+        $display("model hold_ns = %.4f", hold_ns(SPEED));
+        $display("model access_set_by = %s", rbl_sets(SPEED) ? "RBL" : "LAT_EN");
+        $display("model rbl_path_ns = %.4f", clock_ns(SPEED) + rbl_path_ns(SPEED));
+        $display("model latch_path_ns = %.4f", clock_ns(SPEED) + latch_path_ns(SPEED));
+        $display("model standby_ua = %.4f", leakage_ua(SPEED));
     endtask
 
 endmodule

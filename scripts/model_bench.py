@@ -38,45 +38,55 @@ ENERGY_CYCLES = (2, 3, 4, 5, 6, 7)
 
 def environment():
     try:
-        return {name: os.environ[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST", "CORNER",
-                                                                   "TEMP", "VDD", "VDD_LP")}
+        return {name: os.environ[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST", "CORNER", "TEMP")}
     except KeyError as missing:
         raise DataError("environment", f"{missing.args[0]} is not set; run under signoff") from None
+
+
+# every mode at both ends of its supply range
+POINTS = [(mode.name, end, supply) for mode in blocks.MODES for end, supply in zip(blocks.END_NAMES, mode.ends)]
+MODE = {mode.name: mode for mode in blocks.MODES}
 
 
 # ------------------------------------------------------------------------
 # Block runs and the parameter file
 # ------------------------------------------------------------------------
 
-def block_parameters(env, jobs, command):
-    folder = Path(env["DIR"]) / "blocks"
-    supplies = {"fast": float(env["VDD"]), "lp": float(env["VDD_LP"])}
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {mode.name: pool.submit(params.mode_parameters, folder, env["HEADER"], env["NETLIST"],
-                                          mode, supplies[mode.name], max(1, jobs // 2))
-                   for mode in blocks.MODES}
-        found = {name: future.result() for name, future in futures.items()}
+def block_runs(env, mode, end, supply):
+    folder = Path(env["DIR"]) / "blocks" / f"{mode}_{end}"
+    return params.mode_parameters(folder, env["HEADER"], env["NETLIST"], MODE[mode], supply)
+
+
+def write_parameters(env, found, command):
     rules, origin = params.input_rules()
     text = params.parameter_file(env["CORNER"], float(env["TEMP"]), found, rules, origin,
                                  f"{GENERATOR} {command}")
     target = Path(env["DIR"]) / "params" / "brulat_params.svh"
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
-    return found, target
+    # the model reads what was written, so the file is read back the same way
+    params.read_parameter_file(target)
+    return target
+
+
+PRINTED = ("t_clock", "t_p", "t_driver", "t_bitline", "t_latch", "t_wait", "t_lead", "t_out_latch",
+           "t_out_settled", "t_out_bitline", "v_rbl_open", "t_latch_early", "t_latch_edge", "t_open",
+           "t_hold_spine", "t_hold_sum", "t_hold", "c_rbl_column", "c_rbl_edge", "v_trip", "i_read",
+           "e_clock", "e_address", "e_zero", "e_rise", "e_fall", "e_wclock", "e_write", "e_bitline", "i_leak")
 
 
 def print_parameters(found):
-    for mode in ("fast", "lp"):
-        for key in ("t_clock", "t_p", "t_driver", "t_bitline", "t_latch", "t_wait", "t_out_latch",
-                    "t_out_bitline", "t_latch_early", "t_latch_edge", "t_open", "t_hold_spine",
-                    "t_hold_sum", "t_hold", "c_rbl_column",
-                    "c_rbl_edge", "v_trip", "i_read", "e_clock", "e_address", "e_zero", "e_rise", "e_fall",
-                    "e_wclock", "e_write", "e_bitline", "i_leak"):
+    for mode, end, _ in POINTS:
+        for key in PRINTED:
             unit = {"t": "ns", "c": "ff", "v": "v", "i": "ua", "e": "pj"}[key[0]]
-            name = key if key.endswith(unit) else f"{key}_{unit}"
-            figure(f"{name}_{mode}", found[mode][key])
-        # a positive wait means that LAT_EN, not the bitline, sets access
-        note(PROGRAM, f"{mode} mode: access set by {'LAT_EN' if found[mode]['t_wait'] > 0 else 'RBL'}")
+            figure(f"{key}_{unit}_{mode}_{end}", found[mode][end][key])
+
+
+def collect(futures):
+    found = {mode: {} for mode in MODE}
+    for (mode, end), future in futures.items():
+        found[mode][end] = future.result()
+    return found
 
 
 # ------------------------------------------------------------------------
@@ -92,13 +102,13 @@ def read_steps(name):
     return [(step.read, -1 if step.write is None else step.write, step.data) for step in plan.steps]
 
 
-def run_model(folder, params_dir, mode, supply):
+def run_model(folder, params_dir, mode, end, supply):
     name, _ = READS[mode]
     steps = read_steps(name)
     vectors = folder / f"{name}.vec"
     vectors.write_text("".join(f"{read:x}{int(write < 0):x}{max(write, 0):x}{data:04x}\n"
                                for read, write, data in steps))
-    binary = folder / f"{name}.vvp"
+    binary = folder / f"{name}_{end}.vvp"
     compile_args = ["iverilog", "-g2012", "-I", str(params_dir), "-o", str(binary),
                     "-D", f"PERIOD={READS[mode][1].period}", "-D", f"SPEED={READS[mode][1].speed}",
                     "-D", f"SUPPLY={supply}", "-D", f"CYCLES={len(steps)}",
@@ -108,31 +118,32 @@ def run_model(folder, params_dir, mode, supply):
     if result.returncode != 0:
         raise DataError(binary, f"iverilog failed: {result.stderr.strip()}")
     result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=600)
-    (folder / f"{name}.model.log").write_text(result.stdout + result.stderr)
+    log = folder / f"{name}_{end}.model.log"
+    log.write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise DataError(binary, f"vvp failed: {result.stderr.strip()}")
-    return parse_model(result.stdout, folder / f"{name}.model.log")
+    return parse_model(result.stdout, log, mode, supply)
 
 
 MODEL_LINE = re.compile(r"^model cycle (\d+) (access_ns|hold_ns|energy_pj) = (\S+)$")
-SET_BY = re.compile(r"^model access_(fast|lp)_set_by = (RBL|LAT_EN)$")
+REPORT_LINE = re.compile(r"^model (vdd|mode|access_set_by|rbl_path_ns|latch_path_ns) = (\S+)$")
 
 
-def parse_model(text, path):
+def parse_model(text, path, mode, supply):
+    """The model's figures of each read cycle and its report, which must
+    name the mode and supply that it ran at."""
     found = {"access_ns": {}, "hold_ns": {}, "energy_pj": {}}
-    set_by = {}
+    report = {}
     for line in text.splitlines():
         line = line.strip()
-        match = MODEL_LINE.match(line)
-        if match:
+        match = MODEL_LINE.match(line) or REPORT_LINE.match(line)
+        if match and len(match.groups()) == 3:
             try:
                 found[match.group(2)][int(match.group(1))] = float(match.group(3))
             except ValueError:
                 raise DataError(path, f"unreadable figure: {line}") from None
-            continue
-        match = SET_BY.match(line)
-        if match:
-            set_by[match.group(1)] = match.group(2)
+        elif match:
+            report[match.group(1)] = match.group(2)
         elif "is X" in line:
             raise DataError(path, f"the model broke a rule on the read sequence: {line}")
     for name, cycles in (("access_ns", ACCESS_CYCLES), ("hold_ns", ACCESS_CYCLES),
@@ -140,26 +151,39 @@ def parse_model(text, path):
         missing = [cycle for cycle in cycles if cycle not in found[name]]
         if missing:
             raise DataError(path, f"no model {name} for cycles {missing}")
-    if len(set_by) != 2:
-        raise DataError(path, "the model names no branch that sets access")
-    return found["access_ns"], found["hold_ns"], found["energy_pj"], set_by
+    missing = [name for name in ("vdd", "mode", "access_set_by", "rbl_path_ns", "latch_path_ns")
+               if name not in report]
+    if missing:
+        raise DataError(path, f"the model's report has no {', '.join(missing)}")
+    if report["access_set_by"] not in ("RBL", "LAT_EN"):
+        raise DataError(path, f"the model names no branch that sets access: {report['access_set_by']}")
+    try:
+        vdd = float(report["vdd"])
+        paths = {name: float(report[name]) for name in ("rbl_path_ns", "latch_path_ns")}
+    except ValueError:
+        raise DataError(path, f"unreadable report: {report}") from None
+    if report["mode"] != mode or abs(vdd - supply) > 1e-4:
+        raise DataError(path, f"the model ran in {report['mode']} mode at {vdd} V, "
+                              f"not in {mode} mode at {supply} V")
+    return {"access": found["access_ns"], "hold": found["hold_ns"], "energy": found["energy_pj"],
+            "set_by": report["access_set_by"], **paths}
 
 
 # ------------------------------------------------------------------------
 # The same reads on the transistor macro with the extracted edge column
 # ------------------------------------------------------------------------
 
-def transistor_deck(env, mode):
+def transistor_deck(env, mode, supply):
     name, _ = READS[mode]
-    return macrodeck.read_deck(f"Brulat model comparison: {name} on the transistor macro",
+    return macrodeck.read_deck(f"Brulat model comparison: {name} on the transistor macro at {supply:.2f} V",
                                env["HEADER"], env["NETLIST"], ROOT / "benches" / "wireloads.inc",
-                               name, "vdd" if mode == "fast" else "vdd_lp", supply_current=True)
+                               name, supply, supply_current=True, largest_step=MODE[mode].step)
 
 
-def run_transistors(env, mode, supply):
+def run_transistors(env, mode, end, supply):
     name, plan = READS[mode]
-    folder = Path(env["DIR"]) / "macro" / name
-    blocks.simulate(folder, name, transistor_deck(env, mode), timeout=3600)
+    folder = Path(env["DIR"]) / "macro" / f"{name}_{end}"
+    blocks.simulate(folder, name, transistor_deck(env, mode, supply), timeout=3600)
     outputs = Outputs(folder / "dout.dat")
     access, hold = {}, {}
     for cycle in ACCESS_CYCLES:
@@ -172,7 +196,60 @@ def run_transistors(env, mode, supply):
     for cycle in ENERGY_CYCLES:
         start = (READ_START_NS + cycle * plan.period) * 1e-9
         energy[cycle] = blocks.energy_pj(time, amps, supply, start, start + plan.period * 1e-9)
-    return access, hold, energy
+    return {"access": access, "hold": hold, "energy": energy}
+
+
+# ------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------
+
+def comparison(model, macro):
+    """Model against transistors at one mode and supply end."""
+    found = {"model_access": max(model["access"].values()), "macro_access": max(macro["access"].values()),
+             "model_hold": min(model["hold"].values()), "macro_hold": min(macro["hold"].values()),
+             "model_read_energy": float(np.mean([model["energy"][cycle] for cycle in ENERGY_CYCLES])),
+             "macro_read_energy": float(np.mean([macro["energy"][cycle] for cycle in ENERGY_CYCLES])),
+             "model_rbl_path": model["rbl_path_ns"], "model_latch_path": model["latch_path_ns"]}
+    for quantity in ("access", "hold", "read_energy"):
+        found[f"{quantity}_error"] = error_pct(found[f"model_{quantity}"], found[f"macro_{quantity}"])
+    # a model that holds DOUT longer than the transistors hides a hold
+    # violation, and one whose access is early hides a late path
+    found["hold_excess"] = found["model_hold"] - found["macro_hold"]
+    found["access_early"] = 100 * (found["macro_access"] - found["model_access"]) / found["macro_access"]
+    return found
+
+
+def error_pct(model, macro):
+    return 100 * abs(model - macro) / macro
+
+
+UNITS = {"access": "ns", "hold": "ns", "read_energy": "pj"}
+
+
+def print_comparison(found):
+    """Each end under its own names, then the worse end under the names
+    that the rows judge."""
+    for mode, end, supply in POINTS:
+        item = found[mode][end]
+        figure(f"vdd_{mode}_{end}_v", supply)
+        for quantity, unit in UNITS.items():
+            figure(f"model_{quantity}_{mode}_{end}_{unit}", item[f"model_{quantity}"])
+            figure(f"macro_{quantity}_{mode}_{end}_{unit}", item[f"macro_{quantity}"])
+            figure(f"{quantity}_error_{mode}_{end}_pct", item[f"{quantity}_error"])
+        figure(f"model_rbl_path_{mode}_{end}_ns", item["model_rbl_path"])
+        figure(f"model_latch_path_{mode}_{end}_ns", item["model_latch_path"])
+        figure(f"hold_excess_{mode}_{end}_ns", item["hold_excess"])
+        figure(f"access_early_{mode}_{end}_pct", item["access_early"])
+    for mode in MODE:
+        ends = found[mode]
+        for quantity, unit in UNITS.items():
+            worse = max(blocks.END_NAMES, key=lambda end: ends[end][f"{quantity}_error"])
+            figure(f"model_{quantity}_{mode}_{unit}", ends[worse][f"model_{quantity}"])
+            figure(f"macro_{quantity}_{mode}_{unit}", ends[worse][f"macro_{quantity}"])
+            figure(f"{quantity}_error_{mode}_pct", ends[worse][f"{quantity}_error"])
+            note(PROGRAM, f"{mode} mode: {quantity} is compared at the {worse} supply end, the worse")
+        figure(f"hold_excess_{mode}_ns", max(ends[end]["hold_excess"] for end in blocks.END_NAMES))
+        figure(f"access_early_{mode}_pct", max(ends[end]["access_early"] for end in blocks.END_NAMES))
 
 
 # ------------------------------------------------------------------------
@@ -181,7 +258,10 @@ def run_transistors(env, mode, supply):
 
 def command_params(args):
     env = environment()
-    found, target = block_parameters(env, args.jobs, "params")
+    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
+        futures = {(mode, end): pool.submit(block_runs, env, mode, end, supply) for mode, end, supply in POINTS}
+        found = collect(futures)
+    target = write_parameters(env, found, "params")
     print_parameters(found)
     note(PROGRAM, f"parameter file {target}")
     return 0
@@ -189,41 +269,46 @@ def command_params(args):
 
 def command_compare(args):
     env = environment()
-    found, target = block_parameters(env, args.jobs, "compare")
-    print_parameters(found)
-    supplies = {"fast": float(env["VDD"]), "lp": float(env["VDD_LP"])}
     folder = Path(env["DIR"]) / "icarus"
     folder.mkdir(parents=True, exist_ok=True)
 
-    with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
-        macro = {mode: pool.submit(run_transistors, env, mode, supplies[mode]) for mode in READS}
-        model = {mode: run_model(folder, target.parent, mode, supplies[mode]) for mode in READS}
-        macro = {mode: future.result() for mode, future in macro.items()}
+    # Block runs first, so that a broken one fails early, then the longest
+    # transistor reads. No more than two ngspice runs share the machine, and
+    # a failure cancels the runs that have not started.
+    pool = ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2)))
+    try:
+        blocks_run = {(mode, end): pool.submit(block_runs, env, mode, end, supply)
+                      for mode, end, supply in POINTS}
+        macro_run = {(mode, end): pool.submit(run_transistors, env, mode, end, supply)
+                     for mode, end, supply in sorted(POINTS, key=lambda point: -MODE[point[0]].period)}
+        found = collect(blocks_run)
+        target = write_parameters(env, found, "compare")
+        print_parameters(found)
+        model = {(mode, end): run_model(folder, target.parent, mode, end, supply) for mode, end, supply in POINTS}
+        macro = collect(macro_run)
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
 
-    for mode in READS:
-        model_access, model_hold, model_energy, set_by = model[mode]
-        macro_access, macro_hold, macro_energy = macro[mode]
-        compare("access", mode, max(model_access.values()), max(macro_access.values()), "ns")
-        compare("hold", mode, min(model_hold.values()), min(macro_hold.values()), "ns")
-        # a model that holds DOUT longer than the transistors hides a hold violation
-        figure(f"hold_excess_{mode}_ns", min(model_hold.values()) - min(macro_hold.values()))
-        note(PROGRAM, f"{mode} mode: the model's access is set by {set_by[mode]}")
-        compare("read_energy", mode, np.mean([model_energy[cycle] for cycle in ENERGY_CYCLES]),
-                np.mean([macro_energy[cycle] for cycle in ENERGY_CYCLES]), "pj")
+    compared = {mode: {} for mode in MODE}
+    for mode, end, _ in POINTS:
+        compared[mode][end] = comparison(model[mode, end], macro[mode][end])
+        note(PROGRAM, f"{mode} mode, {end} end: the model's access is set by {model[mode, end]['set_by']}")
+    print_comparison(compared)
     return 0
 
 
-def compare(quantity, mode, model, macro, unit):
-    figure(f"model_{quantity}_{mode}_{unit}", model)
-    figure(f"macro_{quantity}_{mode}_{unit}", macro)
-    figure(f"{quantity}_error_{mode}_pct", 100 * abs(model - macro) / macro)
-
-
 # ------------------------------------------------------------------------
-# Hold record of every corner, outside CI
+# Record of every corner, outside CI
 # ------------------------------------------------------------------------
 
 FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
+RECORDED = ("vdd_{mode}_{end}_v", "model_access_{mode}_{end}_ns", "macro_access_{mode}_{end}_ns",
+            "access_early_{mode}_{end}_pct", "model_hold_{mode}_{end}_ns", "macro_hold_{mode}_{end}_ns",
+            "hold_excess_{mode}_{end}_ns", "model_rbl_path_{mode}_{end}_ns", "model_latch_path_{mode}_{end}_ns")
+# the project rows' bound on an early model access
+EARLY_LIMIT_PCT = 2.0
+
+
 def corner_figures(folder, corner):
     path = Path(folder) / "spec" / "model" / corner / "command.log"
     if not path.exists():
@@ -236,9 +321,7 @@ def corner_figures(folder, corner):
                 found[match.group(1)] = float(match.group(2))
             except ValueError:
                 raise DataError(path, f"unreadable figure: {line.strip()}") from None
-    wanted = [f"{name}_{mode}_ns" for mode in READS
-              for name in ("model_hold", "macro_hold", "hold_excess", "model_access", "macro_access")]
-    wanted += [f"t_wait_ns_{mode}" for mode in READS]
+    wanted = [name.format(mode=mode, end=end) for mode, end, _ in POINTS for name in RECORDED]
     missing = [name for name in wanted if name not in found]
     if missing:
         raise DataError(path, f"no {', '.join(missing)}")
@@ -246,14 +329,38 @@ def corner_figures(folder, corner):
 
 
 def record_table(figures, mode):
-    rows = [["Corner", "Model hold (ns)", "Transistor hold (ns)", "Model less transistors (ns)",
-             "Model access (ns)", "Transistor access (ns)", "Access set by"]]
+    rows = [["Corner", "VDD (V)", "Model access (ns)", "Transistor access (ns)", "Model early (%)",
+             "Model hold (ns)", "Transistor hold (ns)", "Model hold less transistors (ns)", "Access set by"]]
     for corner, found in figures.items():
-        rows.append([corner, f"{found[f'model_hold_{mode}_ns']:.3f}", f"{found[f'macro_hold_{mode}_ns']:.3f}",
-                     f"{found[f'hold_excess_{mode}_ns']:+.3f}", f"{found[f'model_access_{mode}_ns']:.3f}",
-                     f"{found[f'macro_access_{mode}_ns']:.3f}",
-                     "LAT_EN" if found[f"t_wait_ns_{mode}"] > 0 else "RBL"])
+        for end in blocks.END_NAMES:
+            def value(name):
+                return found[name.format(mode=mode, end=end)]
+            rbl = value("model_rbl_path_{mode}_{end}_ns") > value("model_latch_path_{mode}_{end}_ns")
+            rows.append([corner, f"{value('vdd_{mode}_{end}_v'):.2f}",
+                         f"{value('model_access_{mode}_{end}_ns'):.3f}",
+                         f"{value('macro_access_{mode}_{end}_ns'):.3f}",
+                         f"{value('access_early_{mode}_{end}_pct'):+.1f}",
+                         f"{value('model_hold_{mode}_{end}_ns'):.3f}",
+                         f"{value('macro_hold_{mode}_{end}_ns'):.3f}",
+                         f"{value('hold_excess_{mode}_{end}_ns'):+.3f}", "RBL" if rbl else "LAT_EN"])
     return rst_table(rows)
+
+
+def record_verdicts(figures):
+    """Points where the model holds DOUT longer than the transistors, and
+    where its access is early by more than the project rows allow."""
+    longer, early = [], []
+    for corner, found in figures.items():
+        for mode, end, supply in POINTS:
+            label = f"{corner} {MODE_WORDS[mode]} {supply:.2f} V"
+            if found[f"hold_excess_{mode}_{end}_ns"] > 0:
+                longer.append(label)
+            if found[f"access_early_{mode}_{end}_pct"] > EARLY_LIMIT_PCT:
+                early.append(label)
+    return longer, early
+
+
+MODE_WORDS = {"fast": "fast", "lp": "low-power"}
 
 
 def command_record(args):
@@ -262,29 +369,49 @@ def command_record(args):
     if not stamp.exists():
         raise DataError(stamp, "no run stamp")
     run = dict(line.split(None, 1) for line in stamp.read_text().splitlines() if line.strip())
-    longer = [f"{corner} {mode}" for corner, found in figures.items() for mode in READS
-              if found[f"hold_excess_{mode}_ns"] > 0]
-    verdict = ("The model never holds DOUT longer than the transistors."
-               if not longer else f"The model holds DOUT longer than the transistors at {', '.join(longer)}.")
-    lines = [f".. Generated by {GENERATOR} record (make model-hold) from the runs under {args.folder}; "
-             f"commit {run.get('commit', '?')[:7]}, {run.get('dirty', '?')} changed files, run on "
-             f"{run.get('date', '?')}. Do not edit.", "",
-             "=================================", "Brulat model DOUT hold by corner", "=================================", "",
-             "DOUT hold is the time from RCLK rising to the first DOUT bit leaving its old word by a tenth "
-             "of the supply, over the read cycles that change every bit. The model bench "
-             "(``signoff sim signoff/brulat.toml model``) ran at each corner with model parameters. "
-             "Each run takes the model's parameters from its own block runs, reads the read benches' "
-             "cycles on the model in Icarus and on the transistor macro with the extracted edge column, "
-             "with fast mode at the corner's supply and low-power mode at its low-power supply. "
-             "A model hold longer than the transistors' would hide a hold violation, so the model "
-             "must stay at or below the transistors at every corner.", "",
+    longer, early = record_verdicts(figures)
+    latest = max((found[f"access_early_{mode}_{end}_pct"], corner, mode, supply)
+                 for corner, found in figures.items() for mode, end, supply in POINTS)
+    closest = max((found[f"hold_excess_{mode}_{end}_ns"], corner, mode, supply)
+                  for corner, found in figures.items() for mode, end, supply in POINTS)
+    verdict = [
+        "The model never holds DOUT longer than the transistors. The closest point is "
+        f"{closest[1]}, {MODE_WORDS[closest[2]]} mode, {closest[3]:.2f} V, at {closest[0] * 1000:+.0f} ps."
+        if not longer else
+        f"The model holds DOUT longer than the transistors at {', '.join(longer)}.", "",
+        f"The model's access is never early by more than {EARLY_LIMIT_PCT:g}%. "
+        if not early else
+        f"The model's access is early by more than {EARLY_LIMIT_PCT:g}% at {', '.join(early)}. ",
+    ]
+    verdict[-1] += ("The model's access is never below the transistors'."
+                    if latest[0] <= 0 else
+                    f"Its earliest point is {latest[1]}, {MODE_WORDS[latest[2]]} mode, {latest[3]:.2f} V, "
+                    f"{latest[0]:.1f}% below the transistors.")
+    lines = [f".. Generated by {GENERATOR} record (make model-record) from the runs under {args.folder}; "
+             f"commit {run.get('commit', '?')[:7]}, {run.get('dirty', '?')} changed files, run from "
+             f"{run.get('date', '?')} to {run.get('end', '?')}. Do not edit.", "",
+             "=========================================",
+             "Brulat model against the transistor macro",
+             "=========================================", "",
+             "The model bench (``signoff sim signoff/brulat.toml model``) ran at every corner at its own "
+             "temperature. Each run takes the model's parameters from its own block runs at both ends of "
+             "each mode's supply range, and reads the read benches' cycles at each end on the model in "
+             "Icarus and on the transistor macro with the extracted edge column.", "",
+             "Access is the time from RCLK rising to the last DOUT bit crossing half supply, the latest "
+             "of the read cycles that change every bit. Hold is the time to the first DOUT bit leaving its "
+             "old word by a tenth of the supply, the earliest of the same cycles. Early is "
+             "100 (transistors - model) / transistors, so a negative figure is a model access later than "
+             "the transistors'. A model hold longer than the transistors' would hide a hold violation, "
+             "and an early model access would hide a late path, so the model must never hold DOUT longer "
+             f"and must never be early by more than {EARLY_LIMIT_PCT:g}%.", "",
              "1 Fast mode", "===========", "", "Fast mode gives the following figures.", "",
              record_table(figures, "fast"), "",
              "2 Low-power mode", "================", "", "Low-power mode gives the following figures.", "",
-             record_table(figures, "lp"), "", verdict, ""]
+             record_table(figures, "lp"), "",
+             "3 Verdict", "=========", "", *verdict, ""]
     Path(args.doc).write_text("\n".join(lines))
     note(PROGRAM, f"wrote {args.doc}")
-    return 1 if longer else 0
+    return 1 if longer or early else 0
 
 
 def main(argv=None):

@@ -17,6 +17,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from brulat import modelparams as params  # noqa: E402
 from brulat.spicedata import DataError, read_table  # noqa: E402
 
 GENERATOR = "scripts/plot_datasheet.py"
@@ -109,42 +110,25 @@ def draw_cell(butterfly, write_a, write_b, labels, path):
 # Energy per read by block, from the model's parameter file
 # ------------------------------------------------------------------------
 
-PARAMETER = re.compile(r"^localparam real (\w+)\s*=\s*([-+0-9.eE]+);")
-
-
-def parameters(path):
-    found = {}
-    for line in Path(path).read_text().splitlines():
-        match = PARAMETER.match(line)
-        if match:
-            found[match.group(1)] = float(match.group(2))
-    if not found:
-        raise DataError(path, "no parameters")
-    return found
-
-
-def read_parts(found, suffix, period_ns):
-    """An average read of random data: 8 stored zeros, 4 DOUT rises and 4
-    falls, 2 RA bits moving, WCLK running with WE low."""
+def read_parts(values, mode, vdd, period_ns):
+    """An average read of random data at vdd: 8 stored zeros, 4 DOUT rises
+    and 4 falls, 2 RA bits moving, WCLK running with WE low."""
     def value(name):
-        key = f"{name}_{suffix}"
-        if key not in found:
-            raise DataError("parameters", f"{key} missing")
-        return found[key]
+        return params.at_supply(values, name, mode, vdd)
     return [("read clocks and column I/O", value("E_CLOCK")),
             ("address, 2 bits", 2 * value("E_ADDRESS")),
             ("RBL, 8 zeros", 8 * value("E_ZERO")),
             ("DOUT, 4 rises and 4 falls", 4 * value("E_RISE") + 4 * value("E_FALL")),
             ("WCLK and write decoder", value("E_WCLOCK")),
-            ("leakage", value("I_LEAK") * value("VDD") * period_ns * 1e-3)]
+            ("leakage", value("I_LEAK") * vdd * period_ns * 1e-3)]
 
 
 def draw_energy(params_file, path):
-    found = parameters(params_file)
+    values = params.read_parameter_file(params_file)
     figure, axes = plt.subplots(figsize=(7.2, 3.0), dpi=100)
     rows = []
-    for suffix, name, period in (("LP", "low-power, 25 MHz", 40.0), ("FAST", "fast, 100 MHz", 10.0)):
-        rows.append((f"{name}, {found[f'VDD_{suffix}']:.2f} V", read_parts(found, suffix, period)))
+    for mode, name, vdd, period in (("lp", "low-power, 25 MHz", 1.55, 40.0), ("fast", "fast, 100 MHz", 1.80, 10.0)):
+        rows.append((f"{name}, {vdd:.2f} V", read_parts(values, mode, vdd, period)))
     colors = ["0.25", "0.45", "tab:blue", "tab:orange", "0.65", "tab:red"]
     for index, (label, parts) in enumerate(rows):
         left = 0.0

@@ -2,6 +2,7 @@
 # test_model.py  model parameters from block data of known answer
 # ------------------------------------------------------------------------
 
+import subprocess
 import sys
 
 import numpy as np
@@ -144,7 +145,7 @@ def test_write_path_splits_clock_write_and_bitline(tmp_path):
 
 
 def test_write_path_moves_din_only_in_idle_and_flip_cycles():
-    deck = blocks.write_path_deck("h", "n", blocks.FAST)
+    deck = blocks.write_path_deck("h", "n", blocks.FAST, SUPPLY)
     din = next(line for line in deck.splitlines() if line.startswith("vdin "))
     edges = [float(word[:-1]) for word in din.split("pwl(")[1].rstrip(")").split()[0::2]]
     centres = sorted({round(edges[index] + blocks.EDGE_NS / 2, 3) for index in range(1, len(edges), 2)})
@@ -166,44 +167,53 @@ def test_leakage_is_read_once(tmp_path):
         params.leakage(tmp_path)
 
 
-def model_log(skip=None, extra="", branches=True):
+def model_log(skip=None, extra="", report=True, vdd=1.62, mode="fast"):
     lines = []
     for cycle in range(8):
         if cycle != skip:
             lines.append(f"model cycle {cycle} access_ns = {1.0 + cycle / 10:.4f}")
             lines.append(f"model cycle {cycle} hold_ns = {0.8 + cycle / 100:.4f}")
             lines.append(f"model cycle {cycle} energy_pj = {2.0 + cycle:.5f}")
-    if branches:
-        lines += ["model access_fast_set_by = LAT_EN", "model access_lp_set_by = RBL"]
+    if report:
+        lines += ["model corner = tt", f"model vdd = {vdd:.4f}", f"model mode = {mode}",
+                  "model access_set_by = LAT_EN", "model rbl_path_ns = 1.4000", "model latch_path_ns = 1.5000"]
     return "\n".join(lines) + "\n" + extra
 
 
 def test_model_report_is_read_by_cycle():
-    access, hold, energy, set_by = model_bench.parse_model(model_log(), "log")
-    assert max(access[cycle] for cycle in model_bench.ACCESS_CYCLES) == pytest.approx(1.6)
-    assert min(hold[cycle] for cycle in model_bench.ACCESS_CYCLES) == pytest.approx(0.83)
-    assert energy[7] == pytest.approx(9.0)
-    assert set_by == {"fast": "LAT_EN", "lp": "RBL"}
+    found = model_bench.parse_model(model_log(), "log", "fast", 1.62)
+    assert max(found["access"][cycle] for cycle in model_bench.ACCESS_CYCLES) == pytest.approx(1.6)
+    assert min(found["hold"][cycle] for cycle in model_bench.ACCESS_CYCLES) == pytest.approx(0.83)
+    assert found["energy"][7] == pytest.approx(9.0)
+    assert found["set_by"] == "LAT_EN"
+    assert found["latch_path_ns"] == pytest.approx(1.5)
 
 
 def test_model_report_with_a_missing_cycle_fails():
     with pytest.raises(DataError):
-        model_bench.parse_model(model_log(skip=4), "log")
+        model_bench.parse_model(model_log(skip=4), "log", "fast", 1.62)
 
 
 def test_model_report_without_its_branch_fails():
     with pytest.raises(DataError):
-        model_bench.parse_model(model_log(branches=False), "log")
+        model_bench.parse_model(model_log(report=False), "log", "fast", 1.62)
 
 
 def test_model_report_with_a_garbled_figure_fails():
     with pytest.raises(DataError):
-        model_bench.parse_model(model_log(extra="model cycle 9 hold_ns = x.y\n"), "log")
+        model_bench.parse_model(model_log(extra="model cycle 9 hold_ns = x.y\n"), "log", "fast", 1.62)
 
 
 def test_model_report_with_a_broken_rule_fails():
     with pytest.raises(DataError):
-        model_bench.parse_model(model_log(extra="brulat model 3.000 ns: DOUT is X, RA is unknown\n"), "log")
+        model_bench.parse_model(model_log(extra="brulat model 3.000 ns: DOUT is X, RA is unknown\n"), "log",
+                                "fast", 1.62)
+
+
+@pytest.mark.parametrize("vdd, mode", [(1.98, "fast"), (1.62, "lp")])
+def test_model_report_at_another_supply_or_mode_fails(vdd, mode):
+    with pytest.raises(DataError):
+        model_bench.parse_model(model_log(vdd=vdd, mode=mode), "log", "fast", 1.62)
 
 
 # ------------------------------------------------------------------------
@@ -215,26 +225,34 @@ def ramp(time, points):
     return np.interp(time, times, levels)
 
 
-def output_table(folder, latch_to_dout=0.3, trip_to_dout=0.2, early_trip=False):
+WORD_DELAY = 0.1           # select to the word line at half supply, ns
+
+
+def output_table(folder, latch_to_dout=0.3, trip_to_dout=0.2, early_trip=False, opens=None,
+                 name="output.dat"):
     """A read sequence of the output block with known delays, every edge a
-    straight 40 ps ramp."""
+    straight 40 ps ramp. opens places the late cycles' LAT_EN as the timed
+    run does."""
     mode = blocks.FAST
     ns = 1e-9
     trip = 0.9
     rbl, dout, latch = [(0, SUPPLY)], [(0, SUPPLY)], [(0, 0)]
+    rwl = {14: [(0, 0)], 15: [(0, 0)]}
     previous = None
     for cycle, word in enumerate(blocks.OUTPUT_READS):
-        rise, _, select, opens = blocks.output_times(mode, cycle)
+        rise, _, select, opens_at = blocks.output_times(mode, cycle, opens)
         half = rise + mode.period / 2
         zero = word == 15
         t_trip = select + 0.3
         if early_trip and cycle < blocks.LATE_CYCLES:
-            opens = t_trip - 0.1
-        latch += [(opens - 0.02, 0), (opens + 0.02, SUPPLY), (half - 0.02, SUPPLY), (half + 0.02, 0)]
+            opens_at = t_trip - 0.1
+        latch += [(opens_at - 0.02, 0), (opens_at + 0.02, SUPPLY), (half - 0.02, SUPPLY), (half + 0.02, 0)]
+        rwl[word] += [(select + WORD_DELAY - 0.02, 0), (select + WORD_DELAY + 0.02, SUPPLY),
+                      (half + 0.08, SUPPLY), (half + 0.12, 0)]
         if zero:
             rbl += [(t_trip - 0.5, SUPPLY), (t_trip + 0.5, 0), (half + 0.5, 0), (half + 0.6, SUPPLY)]
         if word != previous:
-            moment = max(opens + latch_to_dout, t_trip + trip_to_dout) if zero else opens + latch_to_dout
+            moment = max(opens_at + latch_to_dout, t_trip + trip_to_dout) if zero else opens_at + latch_to_dout
             level = 0 if zero else SUPPLY
             dout += [(moment - 0.02, SUPPLY - level), (moment + 0.02, level)]
         previous = word
@@ -243,20 +261,24 @@ def output_table(folder, latch_to_dout=0.3, trip_to_dout=0.2, early_trip=False):
     current = np.full_like(time, -1e-4)
     # the schematic column leaves its word 10 ps before the drawn one
     faster = [(moment - 0.01, level) for moment, level in dout]
-    write_table(folder / "output.dat",
-                ["time", "v(rbl)", "v(dout)", "v(rbl_col)", "v(dout_col)", "v(lat_en)", "i(vsupply)"],
+    write_table(folder / name,
+                ["time", "v(rbl)", "v(dout)", "v(rbl_col)", "v(dout_col)", "v(lat_en)", "v(rwl14)", "v(rwl15)",
+                 "i(vsupply)"],
                 [time * ns, ramp(time, rbl), ramp(time, dout), ramp(time, rbl), ramp(time, faster),
-                 ramp(time, latch), current])
+                 ramp(time, latch), ramp(time, rwl[14]), ramp(time, rwl[15]), current])
     return trip
 
 
 def test_output_times_both_paths(tmp_path):
     trip = output_table(tmp_path)
     found = params.output(tmp_path, blocks.FAST, SUPPLY, trip)
-    assert found["t_out_latch"] == pytest.approx(0.3, abs=0.005)
+    assert found["t_out_settled"] == pytest.approx(0.3, abs=0.005)
     assert found["t_out_bitline"] == pytest.approx(0.2, abs=0.005)
     # DOUT leaves its word by a tenth of the supply 16 ps before half supply
-    assert found["t_open"] == pytest.approx(0.274, abs=0.005)
+    assert found["t_open_settled"] == pytest.approx(0.274, abs=0.005)
+    assert found["t_word"][14] == pytest.approx(WORD_DELAY, abs=0.002)
+    assert found["t_word"][15] == pytest.approx(WORD_DELAY, abs=0.002)
+    assert found["t_latch_offset"] == pytest.approx(0.0, abs=0.002)
 
 
 def test_output_with_the_latch_open_before_the_trip_fails(tmp_path):
@@ -265,15 +287,38 @@ def test_output_with_the_latch_open_before_the_trip_fails(tmp_path):
         params.output(tmp_path, blocks.FAST, SUPPLY, trip)
 
 
+def timed_found(lead):
+    return {"t_lead": lead, "t_word": {14: WORD_DELAY, 15: WORD_DELAY}, "t_latch_offset": 0.0}
+
+
+def test_timed_run_opens_the_latch_a_lead_after_the_word_line(tmp_path):
+    # LAT_EN opens 0.2 ns after the word line, as RBL reaches the trip, so
+    # a zero read waits for the slower path from the trip
+    opens = params.latch_opens(timed_found(0.2))
+    assert opens == {14: pytest.approx(WORD_DELAY + 0.2), 15: pytest.approx(WORD_DELAY + 0.2)}
+    output_table(tmp_path, latch_to_dout=0.25, trip_to_dout=0.4, opens=opens, name="timed.dat")
+    found = params.output_timed(tmp_path, blocks.FAST, SUPPLY, 0.2)
+    assert found["t_out_latch"] == pytest.approx(0.4, abs=0.005)
+    assert found["t_open_timed"] == pytest.approx(0.25 - 0.026, abs=0.005)
+    assert found["v_rbl_open"] == pytest.approx(0.9, abs=0.02)
+
+
+def test_timed_run_with_the_latch_elsewhere_fails(tmp_path):
+    output_table(tmp_path, opens=params.latch_opens(timed_found(0.2)), name="timed.dat")
+    with pytest.raises(DataError):
+        params.output_timed(tmp_path, blocks.FAST, SUPPLY, 0.25)
+
+
 # ------------------------------------------------------------------------
 # Block decks
 # ------------------------------------------------------------------------
 
 def block_decks():
-    yield blocks.clock_path_deck("h", "n", blocks.FAST)
-    yield blocks.rbl_cap_deck("h", "n", blocks.FAST)
-    yield blocks.output_deck("h", "n", blocks.FAST, 0.08)
-    yield blocks.write_path_deck("h", "n", blocks.FAST)
+    yield blocks.clock_path_deck("h", "n", blocks.FAST, SUPPLY)
+    yield blocks.rbl_cap_deck("h", "n", blocks.FAST, SUPPLY)
+    yield blocks.output_deck("h", "n", blocks.FAST, SUPPLY, 0.08)
+    yield blocks.output_deck("h", "n", blocks.FAST, SUPPLY, 0.08, {14: 0.5, 15: 0.5}, "timed.dat")
+    yield blocks.write_path_deck("h", "n", blocks.FAST, SUPPLY)
 
 
 def test_every_wire_estimate_scales_by_the_corner():
@@ -288,7 +333,7 @@ def test_every_wire_estimate_scales_by_the_corner():
 
 
 def test_clock_path_times_lat_en_at_the_spine():
-    deck = blocks.clock_path_deck("h", "n", blocks.FAST)
+    deck = blocks.clock_path_deck("h", "n", blocks.FAST, SUPPLY)
     assert "v(lat_en)" in deck and "lat_loc" not in deck
     assert "crwl_en_b  rwl_en_b  0  {12f*wire}" in deck
 
@@ -297,13 +342,147 @@ def test_clock_path_times_lat_en_at_the_spine():
 # Parameter file
 # ------------------------------------------------------------------------
 
-def test_parameter_file_names_every_field():
-    found = {mode: {field: 1.0 for _, field, _ in params.FIELDS} | {"supply": 1.8} for mode in ("fast", "lp")}
-    text = params.parameter_file("tt", 25, found, dict(params.INPUT_RULES), "rules", "generator")
+def ends_found(low=1.0, high=2.0):
+    """Block figures of both modes at both supply ends: every field is low
+    at the low end and high at the high end."""
+    return {mode.name: {end: {field: value for _, field, _ in params.FIELDS} | {"supply": supply}
+                        for end, supply, value in zip(blocks.END_NAMES, mode.ends, (low, high))}
+            for mode in blocks.MODES}
+
+
+def parameter_text(found=None):
+    return params.parameter_file("tt", 25, found or ends_found(), dict(params.INPUT_RULES), "rules", "generator")
+
+
+def test_parameter_file_names_every_field_at_both_ends():
+    text = parameter_text()
     for name, _, _ in params.FIELDS:
-        assert f"localparam real {name}_FAST" in text
-        assert f"localparam real {name}_LP" in text
+        for suffix in ("FAST_LOW", "FAST_HIGH", "LP_LOW", "LP_HIGH"):
+            assert f"localparam real {name}_{suffix} " in text
+    assert "localparam real VDD_FAST_LOW              = 1.6200;" in text
+    assert "localparam real VDD_LP_HIGH               = 1.6500;" in text
     assert "Generated by generator" in text
+    assert "hold at 25 C only" in text
+
+
+def test_parameter_file_reads_back(tmp_path):
+    path = tmp_path / "brulat_params.svh"
+    path.write_text(parameter_text())
+    values = params.read_parameter_file(path)
+    assert values["CORNER"] == "tt" and values["TEMP_C"] == pytest.approx(25.0)
+    assert values["T_LATCH_FAST_HIGH"] == pytest.approx(2.0)
+    assert values["VDD_LP_LOW"] == pytest.approx(1.45)
+    assert values["T_RA_SETUP"] == pytest.approx(params.INPUT_RULES["T_RA_SETUP"])
+
+
+@pytest.mark.parametrize("change", [
+    ("localparam real T_OUT_LATCH_LP_HIGH", "// localparam real T_OUT_LATCH_LP_HIGH"),
+    ("localparam real VDD_FAST_HIGH", "// localparam real VDD_FAST_HIGH"),
+    ("localparam real VDD_FAST_HIGH             = 1.9800", "localparam real VDD_FAST_HIGH             = 1.5000"),
+    ("localparam real I_LEAK_FAST_LOW           = 1;", "localparam real I_LEAK_FAST_LOW           = 1.0.2;"),
+    ("localparam real T_HOLD_LP_LOW             = 1;", "localparam real T_HOLD_LP_LOW             = nan1;"),
+    ("localparam real E_ZERO_LP_LOW             = 1;", "localparam real E_ZERO_LP_LOW             = 1"),
+])
+def test_parameter_file_with_a_missing_end_or_a_bad_value_fails(tmp_path, change):
+    text = parameter_text()
+    assert change[0] in text
+    path = tmp_path / "brulat_params.svh"
+    path.write_text(text.replace(change[0], change[1]))
+    with pytest.raises(DataError):
+        params.read_parameter_file(path)
+
+
+def test_parameter_file_that_is_missing_fails(tmp_path):
+    with pytest.raises(DataError):
+        params.read_parameter_file(tmp_path / "brulat_params.svh")
+
+
+def test_interpolation_between_the_ends(tmp_path):
+    path = tmp_path / "brulat_params.svh"
+    path.write_text(parameter_text())
+    values = params.read_parameter_file(path)
+    assert params.at_supply(values, "T_CLOCK", "fast", 1.62) == pytest.approx(1.0)
+    assert params.at_supply(values, "T_CLOCK", "fast", 1.98) == pytest.approx(2.0)
+    # a time through its reciprocal, halfway from 1 to 1/2
+    assert params.at_supply(values, "T_CLOCK", "fast", 1.80) == pytest.approx(1 / 0.75)
+    # anything else on a straight line
+    assert params.at_supply(values, "E_ZERO", "lp", 1.50) == pytest.approx(1.25)
+    assert params.at_supply(values, "I_LEAK", "fast", 1.80) == pytest.approx(1.5)
+
+
+# ------------------------------------------------------------------------
+# The model itself in Icarus
+# ------------------------------------------------------------------------
+
+REPORT_BENCH = """
+`timescale 1ns / 1ps
+module tb_report;
+    real vdd = `SUPPLY;
+    logic [15:0] dout;
+    brulat dut (.VDD(vdd), .VSS(0.0), .RCLK(1'b0), .RA(4'd0), .DOUT(dout), .WCLK(1'b0), .WE(1'b0),
+                .WA(4'd0), .DIN(16'd0), .SPEED(`SPEED));
+    initial begin
+        #1 dut.report();
+        $finish;
+    end
+endmodule
+"""
+
+
+def model_report(tmp_path, found, speed, supply):
+    """The model's own report at one supply, with a parameter file of known values."""
+    (tmp_path / "brulat_params.svh").write_text(parameter_text(found))
+    (tmp_path / "tb_report.sv").write_text(REPORT_BENCH)
+    binary = tmp_path / f"report_{speed}_{supply}.vvp"
+    compiled = subprocess.run(["iverilog", "-g2012", "-I", str(tmp_path), "-D", f"SPEED={speed}",
+                               "-D", f"SUPPLY={supply}", "-o", str(binary),
+                               str(ROOT / "model" / "brulat.sv"), str(tmp_path / "tb_report.sv")],
+                              capture_output=True, text=True)
+    assert compiled.returncode == 0, compiled.stderr
+    ran = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
+    assert ran.returncode == 0, ran.stderr
+    report = dict(line[len("model "):].split(" = ") for line in ran.stdout.splitlines()
+                  if line.startswith("model ") and " = " in line)
+    return report
+
+
+def model_found():
+    """Block figures whose access follows the latch path: every time at
+    the high end is 0.8 of the low end's."""
+    found = ends_found()
+    for mode in blocks.MODES:
+        for end, scale in zip(blocks.END_NAMES, (1.0, 0.8)):
+            found[mode.name][end] |= {"t_clock": 0.3 * scale, "t_p": 0.3 * scale, "t_driver": 0.3 * scale,
+                                      "c_rbl": 20.0, "v_trip": 0.8, "i_read": 200.0 * (2 - scale),
+                                      "t_latch": 0.9 * scale, "t_out_latch": 0.3 * scale,
+                                      "t_out_bitline": 0.2 * scale, "t_hold": 1.0 * scale,
+                                      "i_leak": 0.05 * (2 - scale)}
+    return found
+
+
+@pytest.mark.parametrize("speed, mode", [(1, "fast"), (0, "lp")])
+def test_model_follows_vdd_between_the_ends(tmp_path, speed, mode):
+    found = model_found()
+    ends = blocks.FAST.ends if speed else blocks.LOW_POWER.ends
+    middle = sum(ends) / 2
+    # halfway, a time is 1 / (1 + 1.25) * 2 of the low end's and a leakage 1.1 times 0.05 uA
+    for supply, scale, leakage in ((ends[0], 1.0, 0.05), (middle, 2 / 2.25, 0.055), (ends[1], 0.8, 0.06)):
+        report = model_report(tmp_path, found, speed, supply)
+        assert report["mode"] == mode
+        assert report["access_set_by"] == "LAT_EN"
+        assert float(report["access_ns"]) == pytest.approx((0.3 + 0.9 + 0.3) * scale, abs=1e-4)
+        assert float(report["hold_ns"]) == pytest.approx(1.0 * scale, abs=1e-4)
+        assert float(report["standby_ua"]) == pytest.approx(leakage, abs=1e-4)
+
+
+def test_model_and_package_read_the_file_alike(tmp_path):
+    found = model_found()
+    path = tmp_path / "brulat_params.svh"
+    for supply in (1.62, 1.71, 1.93):
+        report = model_report(tmp_path, found, 1, supply)
+        values = params.read_parameter_file(path)
+        expected = sum(params.at_supply(values, name, "fast", supply) for name in ("T_CLOCK", "T_LATCH", "T_OUT_LATCH"))
+        assert float(report["access_ns"]) == pytest.approx(expected, abs=1e-4)
 
 
 # ------------------------------------------------------------------------
@@ -349,6 +528,14 @@ def test_read_deck_runs_from_the_named_supply():
     assert f".include {macrodeck.ROOT}/ip/brulat.sp" in deck and ".include w.inc" in deck
 
 
+def test_read_deck_runs_from_a_supply_level():
+    from brulat import macrodeck
+    deck = macrodeck.read_deck("title", "h.spice", "n.spice", "w.inc", "read_lp", 1.45)
+    assert "{vdd}" not in deck and "{vdd_lp}" not in deck and "{read_supply}" in deck
+    assert ".param read_supply=1.4500" in deck.splitlines()
+    assert deck.index(".param read_supply") < deck.index("vvdd vdd 0")
+
+
 def test_replace_once_needs_exactly_one():
     from brulat import macrodeck
     with pytest.raises(DataError):
@@ -357,11 +544,12 @@ def test_replace_once_needs_exactly_one():
         macrodeck.replace_once("c", "a", "b", "text")
 
 
-def test_clock_path_probe_has_a_supply_of_its_own():
-    deck = blocks.clock_path_deck("h", "n", blocks.FAST)
-    probe = [line for line in deck.splitlines() if line.startswith(f"xio{blocks.PROBE} ")]
-    assert len(probe) == 1 and "rbl_probe" in probe[0] and "vdd_probe" in probe[0]
-    assert sum(line.startswith("xio") for line in deck.splitlines()) == 16
+def test_clock_path_probes_flip_on_a_supply_of_their_own():
+    deck = blocks.clock_path_deck("h", "n", blocks.FAST, SUPPLY)
+    probes = [line for line in deck.splitlines() if line.startswith("xio")]
+    assert len(probes) == 16
+    assert all(" rbl_probe " in line and " vdd_probe " in line for line in probes)
+    assert f"xio{blocks.PROBE}  rbl_probe pre_b lat_en dout{blocks.PROBE} " in deck
 
 
 def test_read_deck_takes_the_read_bench_tran_line():
@@ -379,3 +567,96 @@ def test_bench_without_one_tran_line_fails(tmp_path, monkeypatch, lines):
     monkeypatch.setattr(macrodeck, "ROOT", tmp_path)
     with pytest.raises(DataError):
         macrodeck.bench_tran("read_x")
+
+
+# ------------------------------------------------------------------------
+# Comparison at both supply ends and the record of every corner
+# ------------------------------------------------------------------------
+
+def cycles(values):
+    return dict(zip(model_bench.ACCESS_CYCLES, values))
+
+
+def side(access, hold, energy):
+    return {"access": cycles([access - 0.01, access, access - 0.02]), "hold": cycles([hold + 0.01, hold, hold]),
+            "energy": {cycle: energy for cycle in model_bench.ENERGY_CYCLES},
+            "rbl_path_ns": access - 0.1, "latch_path_ns": access}
+
+
+def test_comparison_of_one_end():
+    found = model_bench.comparison(side(1.47, 1.00, 2.0), side(1.50, 1.05, 2.1))
+    assert found["access_error"] == pytest.approx(2.0)
+    assert found["access_early"] == pytest.approx(2.0)
+    assert found["hold_excess"] == pytest.approx(-0.05)
+    assert found["read_energy_error"] == pytest.approx(100 * 0.1 / 2.1)
+
+
+def compared():
+    low = model_bench.comparison(side(1.52, 1.00, 2.0), side(1.50, 1.05, 2.1))
+    high = model_bench.comparison(side(0.99, 0.80, 3.0), side(1.00, 0.79, 3.0))
+    return {mode: {"low": low, "high": high} for mode in ("fast", "lp")}
+
+
+def printed(capsys, found):
+    model_bench.print_comparison(found)
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in capsys.readouterr().out.splitlines()}
+
+
+def test_rows_judge_the_worse_end(capsys):
+    figures = printed(capsys, compared())
+    # access: 1.3% at the low end, 1.0% at the high end
+    assert figures["access_error_fast_pct"] == pytest.approx(100 * 0.02 / 1.5, rel=1e-5)
+    assert figures["model_access_fast_ns"] == pytest.approx(1.52)
+    # hold: 4.8% at the low end, 1.3% at the high end
+    assert figures["hold_error_lp_pct"] == pytest.approx(100 * 0.05 / 1.05, rel=1e-5)
+    # the high end holds DOUT 10 ps long and is 1% early
+    assert figures["hold_excess_fast_ns"] == pytest.approx(0.01, rel=1e-5)
+    assert figures["access_early_lp_pct"] == pytest.approx(1.0, rel=1e-5)
+    assert figures["read_energy_error_fast_pct"] == pytest.approx(100 * 0.1 / 2.1, rel=1e-5)
+    assert figures["vdd_lp_high_v"] == pytest.approx(1.65)
+
+
+def command_log(folder, corner, capsys, found):
+    path = folder / "spec" / "model" / corner / "command.log"
+    path.parent.mkdir(parents=True)
+    model_bench.print_comparison(found)
+    path.write_text(capsys.readouterr().out)
+    return path
+
+
+def test_record_finds_a_long_hold_and_an_early_access(tmp_path, capsys):
+    command_log(tmp_path, "tt", capsys, compared())
+    figures = {"tt": model_bench.corner_figures(tmp_path, "tt")}
+    longer, early = model_bench.record_verdicts(figures)
+    assert longer == ["tt fast 1.98 V", "tt low-power 1.65 V"]
+    assert early == []
+    table = model_bench.record_table(figures, "fast")
+    assert "1.62" in table and "1.98" in table and "+0.010" in table
+
+
+def test_record_of_a_corner_that_did_not_run_fails(tmp_path, capsys):
+    with pytest.raises(DataError):
+        model_bench.corner_figures(tmp_path, "ss")
+    path = command_log(tmp_path, "tt", capsys, compared())
+    path.write_text(path.read_text().replace("macro_hold_lp_high_ns", "macro_hold_lp_top_ns"))
+    with pytest.raises(DataError):
+        model_bench.corner_figures(tmp_path, "tt")
+
+
+def test_comparison_reads_cap_the_bench_step():
+    from brulat import macrodeck
+    assert macrodeck.bench_step("read_fast") == pytest.approx(0.1)
+    assert macrodeck.capped_tran("read_fast", 0.02) == ".tran 0.1n 101n 0 0.02n"
+    assert macrodeck.capped_tran("read_lp", 0.2) == ".tran 0.25n 341n 0 0.05n"
+    deck = macrodeck.read_deck("t", "h", "n", "w", "read_fast", 1.62, largest_step=blocks.FAST.step)
+    assert [line for line in deck.splitlines() if line.startswith(".tran")] == [".tran 0.1n 101n 0 0.02n"]
+    assert blocks.FAST.step == pytest.approx(0.02) and blocks.LOW_POWER.step == pytest.approx(0.05)
+
+
+def test_bench_step_that_is_not_a_time_fails(tmp_path, monkeypatch):
+    from brulat import macrodeck
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "read_x.sp").write_text("title\n.tran 0.1n 10n 0 0.1q\n.end\n")
+    monkeypatch.setattr(macrodeck, "ROOT", tmp_path)
+    with pytest.raises(DataError):
+        macrodeck.bench_step("read_x")
