@@ -109,25 +109,30 @@ def control(lines, data, vectors):
 # ------------------------------------------------------------------------
 # Read clock path: timing block, address latch, decoder, word line
 # ------------------------------------------------------------------------
-# Cycles 0 to 3 read word 15 with RA held. RA then moves after edges 3, 4
-# and 5, so cycles 3 to 5 pay for one address bit each and cycles 4 to 9
-# read words 14, 15, 14, 14, 14 and 14.
-# Clocks stop low after cycle 9 and the last cycle gives the leakage.
-#
 # The sixteen column I/Os are probes on a supply of their own. Their RBL is
-# high up to cycle 5 and then set just after each edge, zero, one, zero,
-# one, so that every DOUT leaves the old word as the real LAT_EN spine opens
-# the latches on a settled RBL. Every latch flips in those cycles, as in a
-# read that changes every bit, because the flipping latches load the spine:
-# LAT_EN at tt, 1.62 V crossed half supply 7 to 10 ps later than with
-# fifteen of them held. The flips come after the address cycles, because
-# the latches' coupling into the spine moves charge between the two
-# supplies. Column 15's DOUT is the one that is timed.
+# set just after each edge of cycles 1 to 4, zero, one, zero, one, so that
+# every DOUT leaves the old word as the real LAT_EN spine opens the latches
+# on a settled RBL. Every latch flips in those cycles, as in a read that
+# changes every bit, because the flipping latches load the spine: LAT_EN
+# at tt, 1.62 V crossed half supply 7 to 10 ps later than with fifteen of
+# them held. Column 15's DOUT is the one that is timed.
+#
+# Cycles 5 and 6 read word 15 with RA and the probes held, which gives the
+# clock energy. RA then moves after edges 7, 8 and 9, so cycles 7 to 9 pay
+# for one address bit each and cycles 8 to 10 read words 14, 15 and 14.
+# The address cycles come after the flips, because the latches' coupling
+# into the spine moves charge between the two supplies. Clocks stop low
+# after cycle 10 and the last period gives the leakage, six periods after
+# the last flip, because the probes' supply was still settling 20 ns after
+# one.
 
-CLOCK_CYCLES = 10
+CLOCK_CYCLES = 11
 PROBE = 15
-PROBE_ZEROS = (6, 8)
-PROBE_CYCLES = (6, 7, 8, 9)
+PROBE_ZEROS = (1, 3)
+PROBE_CYCLES = (1, 2, 3, 4)
+HELD_CYCLES = (5, 6)
+ADDRESS_CYCLES = (7, 8, 9)
+WORD_CYCLES = {14: 8, 15: 9}
 
 
 def clock_path_deck(header, netlist, mode, supply):
@@ -138,7 +143,7 @@ def clock_path_deck(header, netlist, mode, supply):
     lines += source("rclk", "rclk", clock(CLOCK_CYCLES, period))
     lines += source("speed", "speed", Wave(mode.speed))
     address = Wave(1)
-    for cycle, word in ((3, 14), (4, 15), (5, 14)):
+    for cycle, word in zip(ADDRESS_CYCLES, (14, 15, 14)):
         address.set(START_NS + cycle * period + 0.5, word & 1)
     lines += source("ra0", "ra0", address)
     lines += [f"vra{bit}  ra{bit}  0  {{supply}}" for bit in (1, 2, 3)]

@@ -59,7 +59,7 @@ def clock_path(folder, mode, supply):
     time, rclk, pre, enable, rwl14, rwl15, latch, probe, current, probe_current = data.values.T
     half = supply / 2
     found = []
-    for cycle, rwl in ((4, rwl14), (5, rwl15)):
+    for cycle, rwl in ((blocks.WORD_CYCLES[14], rwl14), (blocks.WORD_CYCLES[15], rwl15)):
         start = edge(mode, cycle)
         end = edge(mode, cycle + 1)
         t_pre = blocks.must(blocks.crossing(time, pre, half, True, start, end), "PRE_B rise", data.path)
@@ -97,13 +97,12 @@ def clock_path(folder, mode, supply):
                               "probe DOUT leaving its word", data.path)
         leaves.append((t_leave - start) / NS)
 
-    # Both supplies count in the clock cycles before RA moves. The address
-    # cycles take the main supply alone, so the probes' clock share cancels
-    # in the difference.
+    # Both supplies count in the held cycles. The address cycles take the
+    # main supply alone, so the probes' clock share cancels in the difference.
     total = current + probe_current
-    held = np.mean([cycle_energy(time, total, supply, mode, cycle) for cycle in (1, 2)])
-    held_main = np.mean([cycle_energy(time, current, supply, mode, cycle) for cycle in (1, 2)])
-    moving = np.mean([cycle_energy(time, current, supply, mode, cycle) for cycle in (3, 4, 5)])
+    held = np.mean([cycle_energy(time, total, supply, mode, cycle) for cycle in blocks.HELD_CYCLES])
+    held_main = np.mean([cycle_energy(time, current, supply, mode, cycle) for cycle in blocks.HELD_CYCLES])
+    moving = np.mean([cycle_energy(time, current, supply, mode, cycle) for cycle in blocks.ADDRESS_CYCLES])
     stop = edge(mode, blocks.CLOCK_CYCLES)
     leakage = blocks.mean_current_ua(time, total, stop + 0.3 * mode.period * NS,
                                      stop + mode.period * NS)
