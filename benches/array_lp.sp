@@ -12,7 +12,8 @@ Brulat array, low-power mode, checkerboard, same-address and RA window cycles at
 * ------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------
-* 58 cycles from vdd_lp; brulat.biterrors samples DOUT at 90 percent of each cycle
+* 58 cycles from vdd_lp; brulat.biterrors samples DOUT at 90 percent of
+* each cycle, and the RA window cycles at t_acc as well
 * The largest step is a tenth of the 40 ns cycle. Without it ngspice
 * holds every step to the print step, and the edges are refined by the
 * error control in either case.

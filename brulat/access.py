@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from brulat.biterrors import Outputs, check_reads, describe
+from brulat.biterrors import Outputs, check_reads, describe, last_crossing
 from brulat.sequence import BITS, read_sequence
 from brulat.spicedata import DataError, cycle_parser, figure, note, run
 
@@ -19,26 +19,6 @@ HOLD_BAND = 0.1
 # ------------------------------------------------------------------------
 # Crossings
 # ------------------------------------------------------------------------
-
-def last_crossing(time, volts, level, begin, end):
-    """Time of the last crossing of level in [begin, end), or None.
-
-    A point exactly at the level counts as below it.
-    """
-    offset = volts - level
-    above = offset > 0
-    segments = np.nonzero(above[1:] != above[:-1])[0]
-    if segments.size == 0:
-        return None
-    head = offset[segments]
-    tail = offset[segments + 1]
-    share = head / (head - tail)
-    crossings = time[segments] + share * (time[segments + 1] - time[segments])
-    inside = crossings[(crossings >= begin) & (crossings < end)]
-    if inside.size == 0:
-        return None
-    return float(inside.max())
-
 
 def cycle_access(outputs, vdd, edge, period):
     """Latest last crossing of vdd/2 over the DOUT bits, less the edge."""

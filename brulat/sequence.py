@@ -21,6 +21,11 @@ WCLK_LEAD_NS = 0.2
 # system flop.
 LAUNCH_NS = 0.5
 
+# The datasheet's t_acc by mode, RCLK pin rising to the last DOUT bit's last
+# crossing of VDD/2. The RA searches and the RA window cycles judge reads
+# against it.
+T_ACC_NS = {"fast": 2.0, "lp": 3.61}
+
 # RA window cycles that close the sequence, counted apart as
 # ra_window_errors. Words 5 and 10 take data held by no other word, and
 # each is read once with RA arriving from the other address the window's

@@ -7,21 +7,23 @@ import re
 import numpy as np
 import pytest
 
-from brulat.sequence import (BITS, WINDOW_DATA, array_sequence,
+from brulat.sequence import (BITS, T_ACC_NS, WINDOW_DATA, array_sequence,
                              checked_bits, main_sequence,
                              same_address_sequence, window_sequence)
-from brulat.biterrors import main
-from brulat.spicedata import write_table
-from support import call
+from brulat.biterrors import Outputs, check_reads, main
+from brulat.spicedata import DataError, write_table
+from support import CASES, call
 
 START = 20.0
 PERIOD = 10.0
 EDGE = 0.05
+ACCESS = 1.5        # DOUT crosses VDD/2 this long after each read edge
+PERIODS = {"fast": 10.0, "lp": 40.0}
 
 
-def run_biterrors(path, vdd=1.8, *extra):
+def run_biterrors(path, vdd=1.8, *extra, mode="fast", period=PERIOD):
     return call(main, [path, "--vdd", vdd, "--start", START,
-                       "--period", PERIOD, *extra])
+                       "--period", period, "--mode", mode, *extra])
 
 
 def figures(stdout):
@@ -30,40 +32,53 @@ def figures(stdout):
 
 
 def dout_stream(path, vdd=1.8, faults=None, end_cycle=None, names=None,
-                order=None):
+                order=None, period=PERIOD, late=None, pulses=()):
     """DOUT of a macro that reads every word right, except for faults.
 
     faults maps (cycle, bit) to the volts that bit holds in that cycle.
-    DOUT changes 0.3 of a period after each read edge and holds until the
-    next read changes it.
+    Each bit ramps over EDGE to its new level and crosses VDD/2 ACCESS
+    after the read edge, or the time that late maps (cycle, bit) to, and
+    holds until the next read changes it. pulses holds (cycle, bit, start,
+    stop), times in ns after the edge over which the bit swings to the
+    other rail and back.
     """
     faults = faults or {}
+    late = late or {}
     cycles = array_sequence()
-    levels = np.zeros(BITS)
-    time = [0.0]
-    rows = [levels.copy()]
-    for cycle in cycles:
-        if cycle.read is None:
-            continue
-        change = START + (cycle.index + 0.3) * PERIOD
-        new = np.array([(cycle.expect >> bit) & 1 for bit in range(BITS)],
-                       dtype=float) * vdd
-        for bit in range(BITS):
-            new[bit] = faults.get((cycle.index, bit), new[bit])
-        time += [change, change + EDGE]
-        rows += [levels.copy(), new]
-        levels = new
-
-    finish = START + (len(cycles) + 1) * PERIOD
+    finish = START + (len(cycles) + 1) * period
     if end_cycle is not None:
-        finish = START + end_cycle * PERIOD
-    time.append(max(finish, time[-1] + EDGE))
-    rows.append(levels.copy())
+        finish = START + end_cycle * period
 
-    time = np.array(time)
-    rows = np.array(rows)
-    keep = time <= finish
-    columns = [time[keep] * 1e-9] + [rows[keep, bit] for bit in range(BITS)]
+    waves = []
+    for bit in range(BITS):
+        points = [(0.0, 0.0)]
+        for cycle in cycles:
+            if cycle.read is None:
+                continue
+            edge = START + cycle.index * period
+            new = faults.get((cycle.index, bit),
+                             vdd * ((cycle.expect >> bit) & 1))
+            old = points[-1][1]
+            if new != old:
+                cross = edge + late.get((cycle.index, bit), ACCESS)
+                points += [(cross - EDGE / 2, old), (cross + EDGE / 2, new)]
+            for index, pulsed, start, stop in pulses:
+                if (index, pulsed) == (cycle.index, bit):
+                    other = vdd - new
+                    points += [(edge + start - EDGE / 2, new),
+                               (edge + start + EDGE / 2, other),
+                               (edge + stop - EDGE / 2, other),
+                               (edge + stop + EDGE / 2, new)]
+        points.append((finish + period, points[-1][1]))
+        waves.append(points)
+
+    grid = np.unique(np.concatenate([[time for time, _ in wave]
+                                     for wave in waves] + [[finish]]))
+    grid = grid[grid <= finish]
+    columns = [grid * 1e-9]
+    for wave in waves:
+        times, volts = zip(*wave)
+        columns.append(np.interp(grid, times, volts))
     names = names or [f"v(dout{bit})" for bit in range(BITS)]
     order = order or list(range(BITS))
     write_table(path, ["time"] + [names[bit] for bit in order],
@@ -111,7 +126,8 @@ def test_clean_stream(tmp_path):
                                       "same_address_errors": 0,
                                       "ra_window_errors": 0,
                                       "bits_checked": 752,
-                                      "ra_window_bits_checked": 96}
+                                      "ra_window_bits_checked": 96,
+                                      "ra_window_access_ns": ACCESS}
     assert "wrong bit" not in result.stderr
 
 
@@ -167,9 +183,9 @@ def test_window_counted_apart(tmp_path):
 
 def test_sample_point_moves(tmp_path):
     path = dout_stream(tmp_path / "dout.dat")
-    result = run_biterrors(path, 1.8, "--sample", "0.2")
+    result = run_biterrors(path, 1.8, "--sample", "0.1")
     assert result.returncode == 0, result.stderr
-    # at 0.2 of the period DOUT still holds the previous read
+    # at 0.1 of the period DOUT still holds the previous read
     previous = 0
     expected_errors = 0
     for cycle in array_sequence():
@@ -179,6 +195,107 @@ def test_sample_point_moves(tmp_path):
         previous = cycle.expect
     assert expected_errors > 0
     assert figures(result.stdout)["bit_errors"] == expected_errors
+
+
+# ------------------------------------------------------------------------
+# RA window cycles at t_acc
+# ------------------------------------------------------------------------
+
+# cycle 56 reads word 10 with RA arriving at the setup and leaving at the
+# hold, and every DOUT bit changes there
+WINDOW_READ = 56
+
+
+def late_word(cycle, ns):
+    return {(cycle, bit): ns for bit in range(BITS)}
+
+
+@pytest.mark.parametrize("mode", sorted(T_ACC_NS))
+def test_window_read_after_t_acc_fails(tmp_path, mode):
+    period = PERIODS[mode]
+    late = late_word(WINDOW_READ, T_ACC_NS[mode] + 0.01)
+    path = dout_stream(tmp_path / "dout.dat", period=period, late=late)
+    result = run_biterrors(path, mode=mode, period=period)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+
+    # the word at 90% of the cycle is right, so the main count is clean
+    assert values["ra_window_errors"] == BITS
+    assert values["bit_errors"] == 0
+    assert values["ra_window_access_ns"] == pytest.approx(T_ACC_NS[mode] + 0.01)
+    assert f"cycle {WINDOW_READ} word 10" in result.stderr
+    assert "not settled by t_acc" in result.stderr
+
+
+@pytest.mark.parametrize("mode", sorted(T_ACC_NS))
+def test_window_read_just_inside_t_acc_passes(tmp_path, mode):
+    period = PERIODS[mode]
+    late = late_word(WINDOW_READ, T_ACC_NS[mode] - 0.01)
+    path = dout_stream(tmp_path / "dout.dat", period=period, late=late)
+    result = run_biterrors(path, mode=mode, period=period)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["ra_window_errors"] == 0
+    assert values["ra_window_access_ns"] == pytest.approx(T_ACC_NS[mode] - 0.01)
+
+
+def test_one_late_bit_is_one_error(tmp_path):
+    late = {(55, 9): T_ACC_NS["fast"] + 0.2}
+    result = run_biterrors(dout_stream(tmp_path / "dout.dat", late=late))
+    assert figures(result.stdout)["ra_window_errors"] == 1
+    assert "cycle 55 word 5 bit 9" in result.stderr
+
+
+def test_window_bit_that_leaves_its_side_after_t_acc_fails(tmp_path):
+    # back across VDD/2 from 5 to 6 ns, settled again by 90% of the cycle
+    pulses = [(WINDOW_READ, 4, 5.0, 6.0)]
+    result = run_biterrors(dout_stream(tmp_path / "dout.dat", pulses=pulses))
+    values = figures(result.stdout)
+    assert values["ra_window_errors"] == 1
+    assert values["ra_window_access_ns"] == pytest.approx(6.0)
+    assert f"cycle {WINDOW_READ} word 10 bit 4" in result.stderr
+
+
+def test_other_cycles_keep_their_sample_point(tmp_path):
+    # later than t_acc but settled by 90% of the cycle
+    late = late_word(20, 5.0) | late_word(49, 5.0)
+    result = run_biterrors(dout_stream(tmp_path / "dout.dat", late=late))
+    values = figures(result.stdout)
+    assert values["bit_errors"] == 0
+    assert values["same_address_errors"] == 0
+    assert values["ra_window_errors"] == 0
+
+
+def test_window_still_needs_the_full_level_late_in_the_cycle(tmp_path):
+    # past VDD/2 by t_acc, but short of 80% at 90% of the cycle
+    faults = {(WINDOW_READ, 0): 0.7 * 1.8}
+    result = run_biterrors(dout_stream(tmp_path / "dout.dat", faults=faults))
+    assert figures(result.stdout)["ra_window_errors"] == 1
+
+
+def test_missing_mode_fails(tmp_path):
+    path = dout_stream(tmp_path / "dout.dat")
+    with pytest.raises(SystemExit) as stop:
+        call(main, [path, "--vdd", 1.8, "--start", START, "--period", PERIOD])
+    assert stop.value.code != 0
+
+
+def test_window_cycles_without_t_acc_are_an_error(tmp_path):
+    outputs = Outputs(dout_stream(tmp_path / "dout.dat"))
+    with pytest.raises(DataError, match="no t_acc"):
+        check_reads(outputs, 1.8, START, PERIOD)
+
+    # the read benches' cycles have no window and need none
+    main_only = [cycle for cycle in array_sequence() if not cycle.ra_window]
+    assert all(check.right for check in
+               check_reads(outputs, 1.8, START, PERIOD, cycles=main_only))
+
+
+def test_unparsed_dout_fails():
+    result = run_biterrors(CASES / "input_timing_garbled.dat")
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "garbled" in result.stderr
 
 
 # ------------------------------------------------------------------------

@@ -16,6 +16,7 @@ from test_access import read_waves, write_waves
 from test_biterrors import dout_stream
 
 TIMING = ["--vdd", "1.8", "--start", "20", "--period", "10"]
+MODE = ["--mode", "fast"]
 FIGURE = re.compile(r"^\s*\S+\s*=\s*\S+\s*$", re.MULTILINE)
 
 
@@ -45,7 +46,7 @@ def margin_inputs_b(folder):
 
 def biterrors_inputs(folder):
     target = dout_stream(folder / "dout.dat")
-    return ["brulat.biterrors", target, *TIMING], target
+    return ["brulat.biterrors", target, *TIMING, *MODE], target
 
 
 def access_inputs(folder):
