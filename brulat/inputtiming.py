@@ -5,23 +5,18 @@
 from dataclasses import dataclass, field
 
 from brulat.access import check_cycle, last_crossing
-from brulat.biterrors import HIGH_LEVEL, LOW_LEVEL
+from brulat.biterrors import HIGH_LEVEL, LOW_LEVEL, SAMPLE
 from brulat.sequence import BITS, LAUNCH_NS, MASK
 from brulat.spicedata import DataError
 
 # ------------------------------------------------------------------------
 # Pass criteria
 # ------------------------------------------------------------------------
-
-# A timed read may be this much slower than the same read with every input
-# at its normal launch.
-ACCESS_GROWTH = 0.05
+# Every read returns its word at SAMPLE of the cycle, and a timed read also
+# meets the datasheet's t_acc (T_ACC_NS in brulat/sequence.py).
 
 # Searches stop once the last pass and the first fail are this close.
 RESOLUTION_NS = 0.01
-
-# DOUT is sampled this far into each read cycle, as in the bit-error count.
-SAMPLE = 0.9
 
 OLD = 0x5555
 NEW = 0xAAAA
@@ -43,7 +38,7 @@ class Cycle:
 class Read:
     cycle: int
     expect: int
-    timed: bool = False           # access judged against the reference
+    timed: bool = False           # access judged against t_acc
 
 
 @dataclass(frozen=True)
@@ -229,12 +224,17 @@ def read_access(outputs, vdd, edge, period):
     return latest - edge
 
 
-def judge(outputs, vdd, start_ns, period_ns, reads, reference=None):
-    """Every read must return its word, and a timed read must be no more
-    than ACCESS_GROWTH slower than its reference access in ns.
+def judge(outputs, vdd, start_ns, period_ns, reads, t_acc_ns):
+    """Every read must return its word, and a timed read must also have its
+    latest DOUT bit cross VDD/2 for the last time no later than t_acc_ns
+    after the edge.
 
-    A run that does not cover a read is an error, never a fail.
+    A run that does not cover a read, or a timed read with no t_acc, is an
+    error, never a fail.
     """
+    if t_acc_ns is None and any(read.timed for read in reads):
+        raise DataError(outputs.path, "no t_acc is given for the timed reads")
+
     verdict = Verdict(True)
     period = period_ns * 1e-9
     for read in reads:
@@ -256,15 +256,10 @@ def judge(outputs, vdd, start_ns, period_ns, reads, reference=None):
                                   f"does not cross {vdd / 2:.4g} V")
             continue
         verdict.access[read.cycle] = access * 1e9
-        if reference is None:
-            continue
-        if read.cycle not in reference:
-            raise DataError(outputs.path, f"no reference access for cycle "
-                                          f"{read.cycle}")
-        limit = reference[read.cycle] * (1 + ACCESS_GROWTH)
-        if access * 1e9 > limit:
+        if access * 1e9 > t_acc_ns:
             verdict.faults.append(f"cycle {read.cycle} access "
-                                  f"{access * 1e9:.4f} ns over {limit:.4f} ns")
+                                  f"{access * 1e9:.4f} ns over t_acc "
+                                  f"{t_acc_ns:g} ns")
     verdict.passed = not verdict.faults
     return verdict
 

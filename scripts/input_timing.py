@@ -19,16 +19,20 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from brulat.biterrors import Outputs  # noqa: E402
-from brulat.inputtiming import (ACCESS_GROWTH, RESOLUTION_NS, SAMPLE,  # noqa: E402
-                                TABLES, Search, judge)
-from brulat.sequence import BITS  # noqa: E402
+from brulat.inputtiming import (RESOLUTION_NS, SAMPLE, TABLES,  # noqa: E402
+                                Search, judge)
+from brulat.sequence import BITS, T_ACC_NS  # noqa: E402
 from brulat.spicedata import DataError, figure  # noqa: E402
 from gen_stimulus import START_NS, Plan, Step, include  # noqa: E402
 
 PROGRAM = "input_timing"
 
-MODES = {"fast": {"period": 10.0, "speed": 1, "step": "0.1n"},
-         "lp": {"period": 40.0, "speed": 0, "step": "0.25n"}}
+# Low-power decks cap the step at 0.05 ns as read_lp does. At the 0.25 ns
+# print step the slow edges of the low-power delay chain put access up to
+# 0.2 ns late (doc/design_notes.rst, entry 22), and a timed read is judged
+# against t_acc itself.
+MODES = {"fast": {"period": 10.0, "speed": 1, "step": "0.1n", "largest": "0.1n"},
+         "lp": {"period": 40.0, "speed": 0, "step": "0.25n", "largest": "0.05n"}}
 
 # Several jobs can share the machine's ngspice slots through lock files in
 # this folder, one file a slot.
@@ -72,7 +76,8 @@ def write_deck(folder, mode, kind, values, header, netlist):
              f"* {moved}", "",
              f".include {header}", f".include {netlist}"]
     lines += macro_lines() + [""] + include(plan) + [""]
-    lines += [f".tran {MODES[mode]['step']} {end:g}n", f".save {nodes}", "",
+    lines += [f".tran {MODES[mode]['step']} {end:g}n 0 {MODES[mode]['largest']}",
+              f".save {nodes}", "",
               ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
               "run", "rusage tranpoints traniter trantime",
               f"wrdata dout.dat {nodes}", ".endc", ".end"]
@@ -143,6 +148,7 @@ class Job:
         self.kind = args.kind
         self.vdd = args.vdd
         self.period = MODES[args.mode]["period"]
+        self.t_acc = T_ACC_NS[args.mode]
         self.folder = args.dir
         self.header = args.header
         self.netlist = args.netlist
@@ -169,9 +175,9 @@ class Job:
         self.runs += 1
         return outputs
 
-    def verdicts(self, outputs, reference):
+    def verdicts(self, outputs):
         return {item.name: judge(outputs, self.vdd, START_NS, self.period,
-                                 item.reads, reference)
+                                 item.reads, self.t_acc)
                 for item in self.figures}
 
     def start(self):
@@ -184,7 +190,7 @@ class Job:
                        [("reference", normal), ("safe_end", safe), ("unsafe_end", unsafe)]]
             reference, safe_run, unsafe_run = [future.result() for future in futures]
 
-        verdicts = self.verdicts(reference, None)
+        verdicts = self.verdicts(reference)
         broken = {name: verdict.faults for name, verdict in verdicts.items() if not verdict.passed}
         if broken:
             raise DataError(self.folder / "runs" / "reference",
@@ -194,7 +200,7 @@ class Job:
             self.reference |= verdict.access
 
         for outputs, values in ((safe_run, safe), (unsafe_run, unsafe)):
-            for name, verdict in self.verdicts(outputs, self.reference).items():
+            for name, verdict in self.verdicts(outputs).items():
                 search = self.searches[name]
                 index = search.safe if values is safe else search.unsafe
                 search.record(index, verdict.passed, verdict.faults)
@@ -224,7 +230,7 @@ class Job:
         # judge every probe before any search moves, so that a round's
         # probes all split the interval they were chosen in
         for outputs, (_, _, indices) in zip(results, decks):
-            verdicts = self.verdicts(outputs, self.reference)
+            verdicts = self.verdicts(outputs)
             for name, index in indices.items():
                 verdict = verdicts[name]
                 self.searches[name].record(index, verdict.passed, verdict.faults)
@@ -233,7 +239,7 @@ class Job:
     def record(self):
         return {"mode": self.mode, "kind": self.kind, "vdd": self.vdd,
                 "period_ns": self.period, "runs": self.runs,
-                "resolution_ns": RESOLUTION_NS, "access_growth": ACCESS_GROWTH,
+                "resolution_ns": RESOLUTION_NS, "t_acc_ns": self.t_acc,
                 "sample": SAMPLE, "reference_access_ns": self.reference,
                 "figures": [self.searches[item.name].summary() for item in self.figures]}
 

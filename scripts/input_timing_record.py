@@ -18,11 +18,12 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
 
-from brulat.inputtiming import (ACCESS_GROWTH, RESOLUTION_NS, SAMPLE,  # noqa: E402
-                                TABLES)
-from brulat.sequence import LAUNCH_NS  # noqa: E402
+from brulat.inputtiming import RESOLUTION_NS, SAMPLE, TABLES  # noqa: E402
+from brulat.sequence import LAUNCH_NS, T_ACC_NS  # noqa: E402
 from brulat.mismatch import rst_table  # noqa: E402
+from input_timing import MODES  # noqa: E402
 
 CONFIG = "signoff/brulat.toml"
 OUT = Path("build/timing")
@@ -366,17 +367,20 @@ def write_doc(rows, ra_records, entries, path, fresh=False):
               rst_table(lead_rows)]
 
     # criteria
+    t_acc = (f"{T_ACC_NS['fast']:.2f} ns in fast mode and {T_ACC_NS['lp']:.2f} ns "
+             "in low-power mode")
     lines += [title("Pass criteria", 2),
               "Each figure moves one input in a cycle of its own while every other "
               f"input is launched {LAUNCH_NS:g} ns after the RCLK rising edge and "
               "WCLK is the complement of RCLK. DOUT is read as a word "
               f"{SAMPLE * 100:.0f}% into each read cycle, a bit being one above 80% "
-              "and zero below 20% of VDD. A bit between the two fails.", "",
+              "and zero below 20% of VDD. A bit between the two fails. A timed "
+              "read must also meet the datasheet's t_acc "
+              f"({t_acc}), its access being the last crossing of VDD/2 of the "
+              "latest DOUT bit after the RCLK edge, as the read benches take it.", "",
               "The criteria are the following.", "",
               "- RA setup and hold. The read of the cycle returns the intended word on "
-              "every bit, and its access (the last crossing of VDD/2 of the latest "
-              f"DOUT bit) is no more than {ACCESS_GROWTH * 100:.0f}% above the same "
-              "read with RA launched normally. The neighbouring reads return their "
+              "every bit within t_acc. The neighbouring reads return their "
               "own words. For hold, the cycle in which RA moves early must still "
               "return the old address's word.",
               "- WA, WE and DIN setup and hold. The target word holds the new data "
@@ -385,9 +389,7 @@ def write_doc(rows, ra_records, entries, path, fresh=False):
               "cycles. The target and the other word hold 0x5555 before the write of "
               "0xAAAA, so the old and new data differ in every bit.",
               "- WCLK lead. The read of the cycle that writes the inverse into the "
-              "word it reads still returns the old data, and its access is no more "
-              f"than {ACCESS_GROWTH * 100:.0f}% above the same read with WCLK the "
-              "exact complement of RCLK.", ""]
+              "word it reads still returns the old data within t_acc.", ""]
 
     # method
     lines += [title("Method", 3),
@@ -405,15 +407,17 @@ def write_doc(rows, ra_records, entries, path, fresh=False):
               "every bit in one direction. One RA job searches setup and hold in "
               "both directions at one corner.", "",
               "The first step of each job runs three decks side by side: every input "
-              "at its normal launch (the reference, whose timed reads set the access "
-              "bounds and must all pass), every input at the safe end of its range, "
+              "at its normal launch (the reference, whose reads must all pass), "
+              "every input at the safe end of its range, "
               "and every input at the other end. A figure is searched only when the "
               "safe end passes and the other end fails. The search ranges are "
               f"{span['setup'][0]:+g} to {span['setup'][1]:+g} ns for setup, "
               f"{span['hold'][0]:+g} to {span['hold'][1]:+g} ns for hold and "
               f"{span['lead'][0]:g} to {span['lead'][1]:g} ns for the WCLK lead.", "",
-              "The decks cap the time step at 0.1 ns in fast mode and 0.25 ns in "
-              "low-power mode and save only DOUT. Each deck is one signoff "
+              "The decks cap the time step at "
+              f"{MODES['fast']['largest'].removesuffix('n')} ns in fast mode and "
+              f"{MODES['lp']['largest'].removesuffix('n')} ns in low-power mode, "
+              "as the read benches do, and save only DOUT. Each deck is one signoff "
               "command bench run at the job's corner, through the configuration's "
               "models, cells and extracted edge column.", ""]
 
@@ -428,11 +432,14 @@ def write_doc(rows, ra_records, entries, path, fresh=False):
         carried = ("The WA, WE, DIN and WCLK lead figures come from the earlier run "
                    f"of ``make input-timing`` at {earlier}, and are carried over "
                    "from doc/input_timing.csv as that run recorded them. The read "
-                   "address latch has changed since, but the write path has not, "
-                   "so they were not run again. Their search steps and reference "
+                   "address latch and the write decoder and drivers have changed "
+                   "since, and they were not run again. Their search steps and reference "
                    "access times are given in the record of that commit and are "
-                   "not repeated here. The RA figures of that run were taken in "
-                   "one direction only and are replaced by the runs below.")
+                   "not repeated here. That run judged each timed read against "
+                   "5% over its reference read, not against t_acc, and ran the "
+                   "low-power decks at a 0.25 ns step. The RA figures of that run "
+                   "were taken in one direction only and are replaced by the runs "
+                   "below.")
     lines += [title("Runs", 4), carried, "",
               "Each RA job is one signoff command, given below with the commit it "
               "ran at, its times and the number of ngspice runs at once (each one "
@@ -457,7 +464,7 @@ def write_doc(rows, ra_records, entries, path, fresh=False):
                                     key=lambda pair: int(pair[0])):
             access_rows.append([job_label(job), cycle, f"{access:.3f}"])
     lines += ["The RA reference runs gave the following access times of the "
-              "timed reads.", "", rst_table(access_rows)]
+              f"timed reads, against t_acc of {t_acc}.", "", rst_table(access_rows)]
 
     # every RA search, failures and range ends included
     search_rows = [["Job", "Figure", "Outcome", "Value (ns)", "Verdict", "First fault"]]
@@ -492,6 +499,10 @@ def write_record(out=OUT, doc=DOC, table=CSV, fresh=False):
             raise SystemExit(f"input_timing_record: {job.name} record is of "
                              f"{record['mode']} {record['corner']} {record['vdd']} V "
                              f"{record['temp']} C")
+        if record.get("t_acc_ns") != T_ACC_NS[job.mode]:
+            raise SystemExit(f"input_timing_record: {job.name} record judged access "
+                             f"against {record.get('t_acc_ns')} ns, not the t_acc "
+                             f"of {T_ACC_NS[job.mode]:g} ns")
         names = sorted(item["name"] for item in record["figures"])
         if names != sorted(item.name for item in TABLES["ra"][1]):
             raise SystemExit(f"input_timing_record: {job.name} has figures {names}")

@@ -13,7 +13,7 @@ from brulat.biterrors import Outputs
 from brulat.inputtiming import (HOLD_CYCLES, HOLD_FIGURES, LAUNCH_NS, MASK, NEW, OLD,
                                 RA_CYCLES, RA_FIGURES, RESOLUTION_NS, SETUP_CYCLES,
                                 SETUP_FIGURES, TABLES, Figure, Read, Search, judge)
-from brulat.sequence import BITS
+from brulat.sequence import BITS, T_ACC_NS
 from brulat.spicedata import DataError, write_table
 from support import CASES, ROOT
 
@@ -22,6 +22,7 @@ START = 20.0
 PERIOD = 10.0
 RAMP = 0.1
 ACCESS = 1.5        # every bit crosses VDD/2 this long after the edge
+T_ACC = T_ACC_NS["fast"]
 
 
 def expected_words(cycles):
@@ -64,11 +65,6 @@ def dout_record(path, words, late=None):
     write_table(path, ["time"] + [f"v(dout{bit})" for bit in range(BITS)],
                 columns)
     return Outputs(path)
-
-
-def reference_access(figures):
-    return {read.cycle: ACCESS for item in figures for read in item.reads
-            if read.timed}
 
 
 # ------------------------------------------------------------------------
@@ -128,11 +124,10 @@ def test_written_data_differs_in_every_bit():
 
 def test_ideal_record_passes_every_figure(tmp_path):
     outputs = dout_record(tmp_path / "dout.dat", expected_words(SETUP_CYCLES))
-    reference = reference_access(SETUP_FIGURES)
     for item in SETUP_FIGURES:
-        verdict = judge(outputs, VDD, START, PERIOD, item.reads, reference)
+        verdict = judge(outputs, VDD, START, PERIOD, item.reads, T_ACC)
         assert verdict.passed, (item.name, verdict.faults)
-    verdict = judge(outputs, VDD, START, PERIOD, SETUP_FIGURES[0].reads)
+    verdict = judge(outputs, VDD, START, PERIOD, SETUP_FIGURES[0].reads, T_ACC)
     assert verdict.access[3] == pytest.approx(ACCESS)
 
 
@@ -140,23 +135,55 @@ def test_disturbed_word_fails_only_its_figure(tmp_path):
     words = expected_words(SETUP_CYCLES)
     words[11] = NEW                  # word 3 took the write meant for word 2
     outputs = dout_record(tmp_path / "dout.dat", words)
-    reference = reference_access(SETUP_FIGURES)
     failed = [item.name for item in SETUP_FIGURES
               if not judge(outputs, VDD, START, PERIOD, item.reads,
-                           reference).passed]
+                           T_ACC).passed]
     assert failed == ["wa_setup"]
 
 
-def test_access_growth_is_judged_against_five_percent(tmp_path):
-    words = expected_words(SETUP_CYCLES)
-    reads = SETUP_FIGURES[0].reads
-    reference = {3: ACCESS}
-    inside = dout_record(tmp_path / "inside.dat", words, {3: 0.07})
-    over = dout_record(tmp_path / "over.dat", words, {3: 0.08})
-    assert judge(inside, VDD, START, PERIOD, reads, reference).passed
-    verdict = judge(over, VDD, START, PERIOD, reads, reference)
+# the timed read of ra_setup_rise is cycle 3 and returns the right word
+@pytest.mark.parametrize("mode", sorted(T_ACC_NS))
+def test_right_word_after_t_acc_fails(tmp_path, mode):
+    words = expected_words(RA_CYCLES)
+    reads = RA_FIGURES[0].reads
+    t_acc = T_ACC_NS[mode]
+    over = dout_record(tmp_path / "over.dat", words, {3: t_acc - ACCESS + 0.005})
+    verdict = judge(over, VDD, START, PERIOD, reads, t_acc)
     assert not verdict.passed
-    assert "access" in verdict.faults[0]
+    assert verdict.faults == [f"cycle 3 access {t_acc + 0.005:.4f} ns over "
+                              f"t_acc {t_acc:g} ns"]
+
+
+@pytest.mark.parametrize("mode", sorted(T_ACC_NS))
+def test_read_just_inside_t_acc_passes(tmp_path, mode):
+    words = expected_words(RA_CYCLES)
+    reads = RA_FIGURES[0].reads
+    t_acc = T_ACC_NS[mode]
+    inside = dout_record(tmp_path / "inside.dat", words, {3: t_acc - ACCESS - 0.005})
+    verdict = judge(inside, VDD, START, PERIOD, reads, t_acc)
+    assert verdict.passed, verdict.faults
+    assert verdict.access[3] == pytest.approx(t_acc - 0.005)
+
+
+def test_slow_read_within_t_acc_passes(tmp_path):
+    # 30% slower than the other reads, still inside t_acc
+    words = expected_words(RA_CYCLES)
+    slow = dout_record(tmp_path / "slow.dat", words, {3: 0.45})
+    assert judge(slow, VDD, START, PERIOD, RA_FIGURES[0].reads, T_ACC).passed
+
+
+def test_missing_t_acc_is_an_error(tmp_path):
+    outputs = dout_record(tmp_path / "dout.dat", expected_words(RA_CYCLES))
+    with pytest.raises(DataError, match="no t_acc"):
+        judge(outputs, VDD, START, PERIOD, RA_FIGURES[0].reads, None)
+    untimed = tuple(read for read in RA_FIGURES[0].reads if not read.timed)
+    assert judge(outputs, VDD, START, PERIOD, untimed, None).passed
+
+
+def test_search_job_takes_the_mode_t_acc():
+    sys.path.insert(0, str(ROOT / "scripts"))
+    from input_timing import MODES
+    assert set(MODES) == set(T_ACC_NS)
 
 
 def test_read_of_the_new_address_fails_hold(tmp_path):
@@ -164,8 +191,7 @@ def test_read_of_the_new_address_fails_hold(tmp_path):
     words[3] = words[4]              # RA moved before the latch closed
     outputs = dout_record(tmp_path / "dout.dat", words)
     ra_hold = HOLD_FIGURES[0]
-    verdict = judge(outputs, VDD, START, PERIOD, ra_hold.reads,
-                    reference_access(HOLD_FIGURES))
+    verdict = judge(outputs, VDD, START, PERIOD, ra_hold.reads, T_ACC)
     assert not verdict.passed
 
 
@@ -173,7 +199,7 @@ def test_unsettled_bit_fails(tmp_path):
     path = tmp_path / "dout.dat"
     outputs = dout_record(path, expected_words(SETUP_CYCLES))
     outputs.volts[0] = np.full_like(outputs.volts[0], VDD / 2)
-    verdict = judge(outputs, VDD, START, PERIOD, SETUP_FIGURES[3].reads)
+    verdict = judge(outputs, VDD, START, PERIOD, SETUP_FIGURES[3].reads, T_ACC)
     assert not verdict.passed
     assert "unsettled" in verdict.faults[0]
 
@@ -182,7 +208,7 @@ def test_record_short_of_a_read_is_an_error(tmp_path):
     words = expected_words(SETUP_CYCLES)[:10]
     outputs = dout_record(tmp_path / "dout.dat", words)
     with pytest.raises(DataError):
-        judge(outputs, VDD, START, PERIOD, SETUP_FIGURES[3].reads)
+        judge(outputs, VDD, START, PERIOD, SETUP_FIGURES[3].reads, T_ACC)
 
 
 def test_garbled_record_is_an_error():
@@ -334,7 +360,7 @@ def earlier_table(record, path, drop=None, extra=()):
     path.write_text("\n".join(lines) + "\n")
 
 
-def ra_runs(record, out, skip=None, status=0):
+def ra_runs(record, out, skip=None, status=0, t_acc=None):
     """RA job records in which every figure is found, plus the summary."""
     entries = {}
     for job in record.RA_JOBS:
@@ -352,6 +378,7 @@ def ra_runs(record, out, skip=None, status=0):
         folder.mkdir(parents=True)
         (folder / "input_timing.json").write_text(json.dumps(
             {"mode": job.mode, "corner": job.corner, "vdd": job.vdd, "temp": job.temp,
+             "t_acc_ns": T_ACC_NS[job.mode] if t_acc is None else t_acc,
              "runs": 5, "reference_access_ns": {"3": 1.8}, "figures": figures}))
     (out / "run_ra.json").write_text(json.dumps({"jobs": entries}))
 
@@ -399,6 +426,14 @@ def test_record_refuses_a_missing_or_failed_ra_job(tmp_path, skip, status):
     ra_runs(record, tmp_path, skip=skip, status=status)
     earlier_table(record, tmp_path / "table.csv")
     with pytest.raises(SystemExit):
+        record.write_record(tmp_path, tmp_path / "doc.rst", tmp_path / "table.csv")
+
+
+def test_record_refuses_a_run_judged_against_another_limit(tmp_path):
+    record = record_module()
+    ra_runs(record, tmp_path, t_acc=2.5)
+    earlier_table(record, tmp_path / "table.csv")
+    with pytest.raises(SystemExit, match="t_acc"):
         record.write_record(tmp_path, tmp_path / "doc.rst", tmp_path / "table.csv")
 
 
