@@ -14,6 +14,8 @@ Brulat array, fast mode, checkerboard, same-address and RA window cycles at 100 
 * ------------------------------------------------------------------------
 * 58 cycles; brulat.biterrors samples DOUT at 90 percent of each cycle,
 * and the RA window cycles at t_acc as well
+* The stimulus holds the step under 0.05 ns around the RA window reads
+* with a grid of breakpoints, because they are judged at t_acc.
 * The largest step is a tenth of the 10 ns cycle. Without it ngspice
 * holds every step to the print step, and the edges are refined by the
 * error control in either case.

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------
 
 import argparse
+import math
 import random
 import sys
 from dataclasses import dataclass, field
@@ -13,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from brulat.sequence import (BITS, LAUNCH_NS, MASK, READ_WORDS, READ_WRITES,  # noqa: E402
-                             WCLK_LEAD_NS, array_sequence)
+                             T_ACC_NS, WCLK_LEAD_NS, array_sequence)
 
 START_NS = 20.0          # first RCLK rising edge
 RAMP_NS = 2.0            # supply ramp from 0 V
@@ -21,6 +22,16 @@ EDGE_NS = 0.1            # 10 to 90 percent is about 80 ps
 SOURCE_OHM = "1k"
 POWER_SEED = 2026
 POWER_FAST_SEED = 2027
+
+# The RA window reads are judged at t_acc, so a source with a breakpoint
+# every GRID_NS holds ngspice's step that short from GRID_BEFORE_NS before
+# their RCLK edge to GRID_AFTER_NS past t_acc. At the array benches' own
+# largest step (1 and 4 ns) their DOUT crossed half supply up to 80 ps late
+# in fast mode and 0.25 ns late in low-power mode.
+GRID_NS = 0.05
+GRID_BEFORE_NS = 0.2
+GRID_AFTER_NS = 0.5
+GRID_POINTS_A_LINE = 8
 
 
 @dataclass
@@ -42,6 +53,7 @@ class Plan:
     steps: list
     after: dict = field(default_factory=dict)   # pin levels set once the clocks stop
     tail_ns: float = 1.0
+    grid: list = field(default_factory=list)    # (start, stop) ns of breakpoint grids
 
 
 class Wave:
@@ -128,11 +140,32 @@ def include(plan):
     for pin, wave in waves(plan).items():
         lines.append(f"v{pin} {pin}_src 0 pwl({wave.pwl(plan.supply)})")
         lines.append(f"r{pin} {pin}_src {pin} {SOURCE_OHM}")
+    if plan.grid:
+        lines += [""] + grid_source(plan.grid)
+    return lines
+
+
+def grid_source(spans):
+    """A 1 mV triangle on its own node with a corner every GRID_NS over each
+    span; every corner is a breakpoint of the transient."""
+    points = ["0 0"]
+    for start, stop in spans:
+        steps = math.ceil((stop - start) / GRID_NS - 1e-6)
+        for k in range(steps + 1):
+            level = "1m" if len(points) % 2 else "0"
+            points.append(f"{start + k * GRID_NS:.3f}n {level}")
+    lines = ["* breakpoints of the RA window reads, on a node of their own",
+             "vgrid grid 0 pwl("]
+    for first in range(0, len(points), GRID_POINTS_A_LINE):
+        lines.append("+ " + " ".join(points[first:first + GRID_POINTS_A_LINE]))
+    lines += ["+ )", f"rgrid grid 0 {SOURCE_OHM}"]
     return lines
 
 
 def array_plan(name, period, supply, speed):
     steps = []
+    grid = []
+    t_acc = T_ACC_NS["fast" if speed else "lp"]
     for cycle in array_sequence():
         step = Step(cycle.read, cycle.write, cycle.data, cycle.wclk_lead)
         if cycle.ra_setup is not None:
@@ -140,7 +173,10 @@ def array_plan(name, period, supply, speed):
         if cycle.ra_hold is not None:
             step.launch["ra"] = cycle.ra_hold
         steps.append(step)
-    return Plan(name, period, supply, speed, steps)
+        if cycle.ra_window:
+            rise = START_NS + cycle.index * period
+            grid.append((rise - GRID_BEFORE_NS, rise + t_acc + GRID_AFTER_NS))
+    return Plan(name, period, supply, speed, steps, grid=grid)
 
 
 def read_plan(name, period, speed):

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------
 
 import re
+import sys
 
 import numpy as np
 import pytest
@@ -12,7 +13,7 @@ from brulat.sequence import (BITS, T_ACC_NS, WINDOW_DATA, array_sequence,
                              same_address_sequence, window_sequence)
 from brulat.biterrors import Outputs, check_reads, main
 from brulat.spicedata import DataError, write_table
-from support import CASES, call
+from support import CASES, ROOT, call
 
 START = 20.0
 PERIOD = 10.0
@@ -296,6 +297,27 @@ def test_unparsed_dout_fails():
     assert result.returncode != 0
     assert result.stdout == ""
     assert "garbled" in result.stderr
+
+
+@pytest.mark.parametrize("mode, speed", [("fast", 1), ("lp", 0)])
+def test_window_reads_run_on_a_breakpoint_grid_past_t_acc(mode, speed):
+    sys.path.insert(0, str(ROOT / "scripts"))
+    from gen_stimulus import GRID_NS, array_plan, grid_source
+    period = PERIODS[mode]
+    plan = array_plan("array", period, "vdd", speed)
+    window = [cycle for cycle in array_sequence() if cycle.ra_window]
+    assert len(plan.grid) == len(window)
+    for (start, stop), cycle in zip(plan.grid, window):
+        edge = START + cycle.index * period
+        assert start < edge and stop > edge + T_ACC_NS[mode]
+
+    # one corner every GRID_NS over each span and none between them
+    text = " ".join(line.lstrip("+") for line in grid_source(plan.grid[:2])[2:-1])
+    corners = np.array([float(word[:-1]) for word in text.split()[2:-1:2]])
+    steps = np.diff(corners)
+    assert np.isclose(steps, GRID_NS).sum() == len(corners) - 2
+    assert corners[0] == pytest.approx(plan.grid[0][0])
+    assert corners[-1] >= plan.grid[1][1]
 
 
 # ------------------------------------------------------------------------
