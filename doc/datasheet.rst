@@ -180,29 +180,33 @@ temperature).
 ------------------------
 
 The least setup and hold of each input were found by bisection to 10 ps on
-the transistor macro with the extracted column (``make input-timing``, record
-doc/input_timing.rst). RA was searched with its four bits rising and with
-them falling, at ss, 0 C and the low end of each mode's supply and at ff,
-70 C and the high end (``make input-timing-ra`` at commit fda5a02, with the
-read clocks of this release). The write inputs were searched at commit
-b996735, setup at ss and hold at ff, each moved alone in a cycle of its own.
-The write decoder and drivers have changed since (WE gates WCLK, WA and DIN
-at their first stage, and each driver latches DIN while WE is high), and the
-write inputs were not searched again. Their figures below are those of the
-earlier write path, and the sign-off rows that launch WA, WE and DIN 0.5 ns
-after the edge and bound the word line's fall hold for the present one. A read passes when it returns the intended
-word within 5% of its normal access, a write when the target word takes its
-data and the other word keeps its own. A negative figure means that the
-input may still change after the edge (setup) or before it (hold). The
-search ran from -1 to +1 ns, and an input that passed over the whole range
-is given as at most -1 ns. The table gives the worse corner of each.
+the transistor macro with the extracted column (``make input-timing``,
+record doc/input_timing.rst). RA was searched with its four bits rising and
+with them falling, at ss, 0 C and the low end of each mode's supply and at
+ff, 70 C and the high end (``make input-timing-ra`` at commit ef8baa8, with
+the read clocks of this release). An RA read passes only when it returns the
+intended word and its last DOUT bit crosses VDD/2 for the last time within
+the t_acc of section 5.4, timed from the RCLK pin as in section 5.2. The
+write inputs were searched at commit b996735, setup at ss and hold at ff,
+each moved alone in a cycle of its own. The write decoder and drivers have
+changed since (WE gates WCLK, WA and DIN at their first stage, and each
+driver latches DIN while WE is high), and the write inputs were not searched
+again. Their figures below are those of the earlier write path, and the
+sign-off rows that launch WA, WE and DIN 0.5 ns after the edge and bound the
+word line's fall hold for the present one. In that search a read passed when
+it returned the intended word within 5% of its normal access, and a write
+when the target word took its data and the other word kept its own. A
+negative figure means that the input may still change after the edge (setup)
+or before it (hold). The search ran from -1 to +1 ns, and an input that
+passed over the whole range is given as at most -1 ns. The table gives the
+worse corner of each.
 
 =================  ============  ==============  ===============  =====================
 Input              Against       Fast mode (ns)  Low power (ns)   Worse corner
 =================  ============  ==============  ===============  =====================
 RA setup, rising   RCLK rising   0.09            0.11             ss, 0 C, low supply
 RA setup, falling  RCLK rising   0.08            0.12             ss, 0 C, low supply
-RA hold, rising    RCLK rising   -0.04           0.03             ff, 70 C, high supply
+RA hold, rising    RCLK rising   -0.04           -0.05            ff, 70 C, high supply
 RA hold, falling   RCLK rising   -0.01           -0.02            ff, 70 C, high supply
 WA setup           WCLK rising   at most -1      at most -1       ss, 0 C, low supply
 WE setup           WCLK rising   at most -1      at most -1       ss, 0 C, low supply
@@ -216,14 +220,22 @@ WCLK lead          RCLK falling  0.95            1.37             ff, 70 C, high
 The sign-off rows bound both hold paths at every corner: the read address
 latch is closed (OPEN under 0.3 V and CLOSE within 0.3 V of VDD) at most
 0.187 ns after the RCLK pin rises, and WWL falls under 0.4 V at most
-0.239 ns after the WCLK pin falls (rows hold_latch and hold_wwl, the clean-clone CI run of commit d720491 (``bash .ci/run``, 2026-12-25)).
-The rows ra_window_fast and ra_window_lp read six words a mode at every
-corner with every RA bit moving both ways 0.15 ns before and 0.10 ns after
-RCLK rises, and every read returns its word. The limits of section 5.4 take
-the worse direction of RA, rounded up, and the write limits take the
-larger of the record and the word-line bound. The WCLK lead was found only
-at ss and ff, so the limit stays at the 0.2 ns that the same-address rows
-test at every corner.
+0.239 ns after the WCLK pin falls (rows hold_latch and hold_wwl, the
+clean-clone CI run of commit d720491 (``bash .ci/run``, 2026-12-25)). The
+rows ra_window_fast and ra_window_lp read six words a mode at every corner
+with every RA bit moving both ways 0.15 ns before and 0.10 ns after RCLK
+rises. Every bit of those reads must be past VDD/2 from t_acc to the end of
+the cycle and at its level at 90% of the cycle. At ss the latest of them
+crossed VDD/2 1.909 ns after RCLK in fast mode and 3.528 ns in low-power
+mode with no wrong bit (transistor macro with the extracted column,
+``signoff sim signoff/brulat.toml array_fast --corner ss -j 1`` and the same
+for array_lp, commit ef8baa8). The other corners were not run again on this
+criterion, and in the clean-clone CI run of commit d720491, which read the
+window at 90% of the cycle only, every read returned its word. The limits of
+section 5.4 take the worse direction of RA, rounded up, and the write limits
+take the larger of the record and the word-line bound. The WCLK lead was
+found only at ss and ff, so the limit stays at the 0.2 ns that the
+same-address rows test at every corner.
 
 5.4 Timing summary
 ------------------

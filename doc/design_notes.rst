@@ -864,3 +864,54 @@ the CI runs and records before this entry, read access up to 0.2 ns long
 and DOUT hold long by as much, which is the unsafe side for hold. The model
 bench's own low-power reads keep their 0.1 ns step, within about 50 ps of
 the finer one.
+
+
+23 RA window reads timed at the array benches' largest step
+------------------------------------------------------------
+
+Once the ra_window rows judged each window read at t_acc (every bit past
+VDD/2 by then and at its level at 90% of the cycle), array_lp failed 24 of
+its 96 window bits at ss (``signoff sim signoff/brulat.toml array_lp
+--corner ss -j 1`` at commit b560b03, macro with the extracted edge column).
+Every failing bit was falling, in the reads of cycles 55 to 57, whose last
+DOUT crossing of half supply came 3.71 to 3.76 ns after RCLK against the
+3.61 ns t_acc. Cycle 55 moves no RA near the edge, and reads of the main
+sequence in the same run crossed as late as 3.92 ns, against 3.53 ns from
+read_lp at the same corner.
+
+Cause: the largest step of the array benches, 4 ns in low-power mode and
+1 ns in fast mode (entry 13), is the coarse step of entry 22. The sample at
+90% of the cycle never saw it, because DOUT has long settled there.
+
+The run decks of signoff sim were run again by hand at ss with a changed
+step, and gave the following latest crossings of half supply in the window
+reads, in ns after RCLK.
+
+============  ==============  =========================  ===================
+Mode          Bench's step    Breakpoints every 0.05 ns  0.05 ns whole run
+============  ==============  =========================  ===================
+fast          1.973           1.894                      not run
+low power     3.757           3.505                      3.516
+============  ==============  =========================  ===================
+
+The breakpoints ran from 0.3 ns before each window edge to 3.0 ns after it
+in fast mode and 4.5 ns after it in low-power mode. The low-power deck at a
+0.05 ns largest step took 48,060 time points against 7,419.
+
+Fix: scripts/gen_stimulus.py types a PWL source on a node of its own into
+the array stimulus, with a corner every 0.05 ns from 0.2 ns before each
+window edge to 0.5 ns past t_acc. Every corner is a breakpoint, so the step
+stays under 0.05 ns there, and the rest of the run keeps its own step. The
+two benches then gave no wrong bit at ss, with the latest window read at
+1.909 ns in fast mode and 3.528 ns in low-power mode (the same commands at
+commit ef8baa8). The other figures of the two runs did not move, and the
+time points rose from 6,389 to 7,534 and from 7,419 to 9,413.
+
+The RA searches of the input timing record judge their timed reads against
+t_acc too, and their low-power decks now take a 0.05 ns largest step
+(``make input-timing-ra`` at commit ef8baa8). Fourteen of the sixteen
+figures came out as before. The low-power hold with the RA bits rising went
+from -0.11 to -0.10 ns at ss and from 0.03 to -0.05 ns at ff, where the
+earlier first fail was an access of 1.770 ns against a 1.768 ns bound, 5%
+over a reference read taken at the 0.25 ns step. No probe of the new
+searches failed on access.
