@@ -175,9 +175,12 @@ The long benches cap ngspice's internal step where the circuit allows it
 (1 ns in the fast-mode array and standby benches, 4 ns in the low-power
 array bench), read_lp caps it at 0.05 ns below its print step, and the other
 read and power benches keep their print step (doc/sim_step.rst,
-`make step-record`, made before read_lp's step changed). The full-array and
-power benches cost the following at the typical corner in the CI run above
-(ngspice 45 with KLU, one thread).
+`make step-record`, made before read_lp's step changed). Since that CI run
+the array benches also hold the step under 0.05 ns around their RA window
+reads with a grid of breakpoints, because those reads are judged at t_acc,
+which added 18 and 27% time points at ss (design notes, entry 23). The
+full-array and power benches cost the following at the typical corner in
+the CI run above (ngspice 45 with KLU, one thread).
 
 | Bench | Simulated time | Time points | Transient analysis time reported by ngspice |
 |---|---|---|---|
