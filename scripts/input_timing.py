@@ -27,10 +27,12 @@ from gen_stimulus import START_NS, Plan, Step, include  # noqa: E402
 
 PROGRAM = "input_timing"
 
-# Low-power decks cap the step at 0.05 ns as read_lp does. At the 0.25 ns
-# print step the slow edges of the low-power delay chain put access up to
-# 0.2 ns late (doc/design_notes.rst, entry 22), and a timed read is judged
-# against t_acc itself.
+# Low-power decks cap the step at 0.05 ns, as read_lp did when the record
+# was made. At the 0.25 ns print step with ngspice's default error control
+# the slow edges of the low-power delay chain put access up to 0.2 ns late
+# (doc/design_notes.rst, entry 22), and a timed read is judged against
+# t_acc itself. read_lp now holds its error with trtol instead (entry 25),
+# which these decks do not take.
 MODES = {"fast": {"period": 10.0, "speed": 1, "step": "0.1n", "largest": "0.1n"},
          "lp": {"period": 40.0, "speed": 0, "step": "0.25n", "largest": "0.05n"}}
 
