@@ -27,11 +27,11 @@ every corner.
 - 256 bits as 16 words of 16 bits, one read and one write in every cycle.
 - A read returns the word from before the same cycle's write, also at the same
   address.
-- Fast-mode read access 2.0 ns at most (1.95 ns at ss, 0 C, 1.62 V),
-  low-power read access 3.61 ns at most (3.53 ns at ss, 0 C, 1.45 V), both
-  with the slow wire.
-- 49.5 uW at 25 MHz and 1.55 V and 268 uW at 100 MHz and 1.80 V with writes
-  and reads of random data, 1.61 pJ per read in low-power mode, 0.145 uA
+- Fast-mode read access 2.0 ns at most (1.83 ns at ss, 0 C, 1.62 V),
+  low-power read access 3.61 ns at most (3.41 ns at ss, 0 C, 1.45 V), each
+  limit covering the slow wire and the mismatch tail.
+- 50.5 uW at 25 MHz and 1.55 V and 269 uW at 100 MHz and 1.80 V with writes
+  and reads of random data, 1.64 pJ per read in low-power mode, 0.133 uA
   standby at ff, 1.98 V and 70 C.
 - Cell area 12.28 um² a bit in the drawn column.
 - A real-number SystemVerilog model (model/brulat.sv) and a self-test
@@ -142,32 +142,35 @@ The read access is the last DOUT bit's last crossing of VDD/2 after RCLK
 rises, in reads that change every bit. The output hold is the first time any
 DOUT bit moves 10% of VDD from its old word. The following table gives both
 at each corner at the low end of each supply, with the corner's own wire
-factor, from the transistor macro with the extracted column in the clean-clone CI run of commit d720491 (``bash .ci/run``, 2026-12-25) (rows
-access_fast and access_lp, each at 0 and 70 C).
+factor, from the transistor macro with the extracted column in the
+clean-clone CI run of commit 2e42d6b (``bash .ci/run``, 2026-12-25), rows
+access_fast and access_lp, each at 0 and 70 C. These are corner figures
+without mismatch, and section 5.4 adds the wire and mismatch shifts.
 
 ======  ==========  ================  ===============  ================  ===============
 Corner  Temp (C)    Fast access (ns)  Fast hold (ns)   Low-power access  Low-power hold
                     1.62 V            1.62 V           1.45 V (ns)       1.45 V (ns)
 ======  ==========  ================  ===============  ================  ===============
-tt      0           1.578             1.318            2.835             2.506
-tt      70          1.541             1.318            2.650             2.360
-ss      0           1.953             1.599            3.529             3.089
-ss      70          1.918             1.584            3.281             2.889
-ff      0           1.281             1.090            2.290             2.041
-ff      70          1.297             1.098            2.172             1.953
-fs      0           1.555             1.278            2.735             2.384
-fs      70          1.592             1.308            2.650             2.333
-sf      0           1.649             1.388            3.129             2.797
-sf      70          1.557             1.349            2.772             2.493
+tt      0           1.468             1.318            2.712             2.509
+tt      70          1.449             1.312            2.544             2.365
+ss      0           1.829             1.605            3.408             3.101
+ss      70          1.811             1.592            3.198             2.898
+ff      0           1.196             1.084            2.184             2.046
+ff      70          1.190             1.090            2.074             1.946
+fs      0           1.465             1.298            2.620             2.387
+fs      70          1.483             1.322            2.548             2.331
+sf      0           1.522             1.384            3.014             2.807
+sf      70          1.459             1.338            2.662             2.493
 ======  ==========  ================  ===============  ================  ===============
 
-The ss rows run with the wire at the slow end of the kit's spread (1.40),
-and the ff rows with it at the fast end (0.75). The output hold is shortest
-at the top of each supply range. At ff with the fast wire it is at least
-0.754 ns in fast mode (1.98 V, 0 C) and 1.481 ns in low-power mode (1.65 V,
-0 C), rows dout_hold_fast and dout_hold_lp of the same run at both
-temperatures. The low-power figures come from read_lp at a largest step of
-0.05 ns (design notes, entry 22).
+The ss rows run with the estimated wire at the slow end of the kit's spread
+(1.40), and the ff rows with it at the fast end (0.75). The output hold is
+shortest at the top of each supply range. At ff with the fast wire it is at
+least 0.750 ns in fast mode (1.98 V, 0 C) and 1.478 ns in low-power mode
+(1.65 V, 0 C), rows dout_hold_fast and dout_hold_lp of the same run at both
+temperatures. Both read benches run with ngspice's truncation error held
+tight (trtol = 1), within 8 ps of a step ten times finer (design notes,
+entry 25).
 
 Access against supply at three corners is shown below (make datasheet-runs,
 transistor macro with the extracted column, each corner at its own
@@ -221,7 +224,7 @@ The sign-off rows bound both hold paths at every corner: the read address
 latch is closed (OPEN under 0.3 V and CLOSE within 0.3 V of VDD) at most
 0.187 ns after the RCLK pin rises, and WWL falls under 0.4 V at most
 0.239 ns after the WCLK pin falls (rows hold_latch and hold_wwl, the
-clean-clone CI run of commit d720491 (``bash .ci/run``, 2026-12-25)). The
+clean-clone CI run of commit 2e42d6b (``bash .ci/run``, 2026-12-25)). The
 rows ra_window_fast and ra_window_lp read six words a mode at every corner
 with every RA bit moving both ways 0.15 ns before and 0.10 ns after RCLK
 rises. Every bit of those reads must be past VDD/2 from t_acc to the end of
@@ -229,9 +232,9 @@ the cycle and at its level at 90% of the cycle. At ss the latest of them
 crossed VDD/2 1.909 ns after RCLK in fast mode and 3.528 ns in low-power
 mode with no wrong bit (transistor macro with the extracted column,
 ``signoff sim signoff/brulat.toml array_fast --corner ss -j 1`` and the same
-for array_lp, commit ef8baa8). The other corners were not run again on this
-criterion, and in the clean-clone CI run of commit d720491, which read the
-window at 90% of the cycle only, every read returned its word. The limits of
+for array_lp, commit ef8baa8, before the column's output path was widened).
+In the clean-clone CI run of commit 2e42d6b every window read of every
+corner met this criterion. The limits of
 section 5.4 take the worse direction of RA, rounded up, and the write limits
 take the larger of the record and the word-line bound. The WCLK lead was
 found only at ss and ff, so the limit stays at the 0.2 ns that the
@@ -305,16 +308,16 @@ limits on read access are 4 ns in fast mode and 15 ns in low-power mode.
 =======
 
 The specification's power figures come from the transistor macro with the
-extracted column in the clean-clone CI run of commit d720491 (``bash .ci/run``, 2026-12-25).
+extracted column in the clean-clone CI run of commit 2e42d6b (``bash .ci/run``, 2026-12-25).
 
 =======================================================  ================  ========  ======================
 Figure                                                   Condition         Result    Limit
 =======================================================  ================  ========  ======================
-Average power, writes and reads of random data, 25 MHz   tt, 1.55 V        49.5 uW   100 uW
-Energy per read cycle, WE low                            tt, 1.55 V        1.61 pJ   1 pJ (stretch, missed)
-Average power, writes and reads of random data, 100 MHz  tt, 1.80 V        268 uW    300 uW (project row)
-Energy per read cycle, WE low, fast mode                 tt, 1.80 V        1.91 pJ
-Standby current, clocks stopped low                      ff, 1.98 V, 70 C  0.145 uA  5 uA
+Average power, writes and reads of random data, 25 MHz   tt, 1.55 V        50.5 uW   100 uW
+Energy per read cycle, WE low                            tt, 1.55 V        1.64 pJ   1 pJ (stretch, missed)
+Average power, writes and reads of random data, 100 MHz  tt, 1.80 V        269 uW    300 uW (project row)
+Energy per read cycle, WE low, fast mode                 tt, 1.80 V        1.92 pJ
+Standby current, clocks stopped low                      ff, 1.98 V, 70 C  0.133 uA  5 uA
 =======================================================  ================  ========  ======================
 
 The model takes its energy parameters from block runs at each corner
@@ -389,22 +392,32 @@ follows.
 model/brulat.sv is a real-number SystemVerilog model with the macro's pins.
 Its read access follows the circuit's path. From PRE_B at the spine two
 paths meet at the output latch, the word line with the RBL fall to the
-latch trip and LAT_EN at the spine, and the later one starts the latch and
-the DOUT driver:
+latch trip and LAT_EN at the spine. DOUT moves once both have reached the
+latch, so the access is the later of the two paths, each with its own
+output stage:
 
-   t_acc = t_clock + max(T_p + t_driver + C_RBL (VDD - V_trip) / I_read, T_latch) + t_out
+   t_acc = t_clock + max(T_p + t_driver + C_RBL (VDD - V_trip) / I_read + t_out,RBL,  T_latch + t_out,LAT)
 
 where t_clock runs from the RCLK pin to PRE_B at the spine, T_p is the
 non-overlap to RWL_EN, t_driver the read word line at half supply, C_RBL the
 larger read bitline of the schematic and the drawn column, V_trip the RBL
 level that flips the output latch, I_read the cell's read current averaged
-over that swing, T_latch the time from PRE_B to LAT_EN, both at the spine,
-and t_out the latch and DOUT driver into 10 fF, timed from LAT_EN at the
-spine or from RBL at the trip, whichever sets the access. Each term comes
-from its own block run at the corner, with the wire estimates scaled by the
-corner's wire factor. The model prints which path sets the access of each
-mode. LAT_EN sets it at every corner in both modes, 64 to 157 ps after RBL
-has reached the trip (``make model-hold`` at commit 523b875).
+over that swing and T_latch the time from PRE_B to LAT_EN, both at the
+spine. t_out,RBL is the latch and DOUT driver into 10 fF timed from RBL at
+the trip with the latch open, and t_out,LAT the same stage timed from
+LAT_EN with the latch opening onto an RBL that is still falling, as in the
+macro. Each term comes from its own block run at the corner, with the wire
+estimates scaled by the corner's wire factor. The model prints which path
+sets the access. LAT_EN sets it at tt at both ends of both supplies.
+
+Every parameter is taken at both ends of each mode's supply range (fast
+mode 1.62 and 1.98 V, low-power mode 1.45 and 1.65 V) at the corner's own
+temperature: 25 C at tt, 0 C at ss and sf, and 70 C at ff and fs. The model
+reads them at its VDD input through the share s = (VDD - VDD_low) /
+(VDD_high - VDD_low) of the range. Each time T follows its reciprocal,
+1/T = 1/T_low + s (1/T_high - 1/T_low), because a path's speed is close to
+linear in VDD, and every other parameter follows a straight line. The
+parameter file states the corner and its temperature.
 
 The output hold is the faster of two block paths: a probe column I/O on the
 real spine, and LAT_EN at the spine plus the output block. It is taken
@@ -419,10 +432,11 @@ parameters of section 6.
 ``make model-params`` writes one parameter file a corner under
 model/params/, and ``-I model/params/CORNER`` selects it. The model bench of
 sign-off runs the block simulations at tt, the read benches' cycles on the
-model in Icarus and on the transistor macro with the extracted column, and
-compares them.
+model in Icarus and on the transistor macro with the extracted column, at
+both ends of each mode's supply, and the rows judge the worse end.
 
-The model bench of the clean-clone CI run of commit d720491 (``bash .ci/run``, 2026-12-25) gives the following figures at tt, with the
+The model bench of the clean-clone CI run of commit 2e42d6b (``bash
+.ci/run``, 2026-12-25) gives the following figures at tt, 25 C, with the
 blocks and the transistor macro (extracted edge column) simulated in the
 same run. The access is the latest of the read cycles that change every
 DOUT bit, the hold the earliest, and the energy the mean of the six
@@ -431,51 +445,34 @@ read-only cycles of the read sequence.
 =====================================  ============  ============  =======  ======
 Figure                                 Model         Transistors   Error    Limit
 =====================================  ============  ============  =======  ======
-Read access, fast mode, 1.80 V         1.252 ns      1.269 ns      1.3%     15%
-Read access, low-power mode, 1.55 V    2.346 ns      2.316 ns      1.3%     15%
-DOUT hold, fast mode, 1.80 V           1.033 ns      1.079 ns      4.2%     15%
-DOUT hold, low-power mode, 1.55 V      2.028 ns      2.052 ns      1.2%     15%
-Energy per read, fast mode, 1.80 V     2.288 pJ      2.343 pJ      2.3%
-Energy per read, low power, 1.55 V     1.716 pJ      1.751 pJ      2.0%     15%
+Read access, fast mode, 1.62 V         1.468 ns      1.459 ns      0.6%     15%
+Read access, fast mode, 1.98 V         1.018 ns      1.002 ns      1.6%     15%
+Read access, low-power mode, 1.45 V    2.653 ns      2.643 ns      0.4%     15%
+Read access, low-power mode, 1.65 V    1.953 ns      1.914 ns      2.0%     15%
+DOUT hold, fast mode, 1.62 V           1.279 ns      1.316 ns      2.8%     15%
+DOUT hold, fast mode, 1.98 V           0.879 ns      0.906 ns      3.0%     15%
+DOUT hold, low-power mode, 1.45 V      2.406 ns      2.444 ns      1.5%     15%
+DOUT hold, low-power mode, 1.65 V      1.750 ns      1.778 ns      1.6%     15%
+Energy per read, fast mode, 1.62 V     1.859 pJ      1.901 pJ      2.3%
+Energy per read, fast mode, 1.98 V     2.828 pJ      2.895 pJ      2.3%
+Energy per read, low power, 1.45 V     1.512 pJ      1.547 pJ      2.3%     15%
+Energy per read, low power, 1.65 V     1.981 pJ      2.029 pJ      2.4%     15%
 =====================================  ============  ============  =======  ======
 
-The model's stages at tt are the following, from the same block runs.
+The model's access is later than the transistors' at all four points, and
+the rows model_early_fast and model_early_lp fail a model that is shorter
+by more than 2% at either end. Its hold is shorter at all four, the safe
+side.
 
-=====================================  ============  ============
-Stage                                  Fast, 1.80 V  Low, 1.55 V
-=====================================  ============  ============
-t_clock                                0.270 ns      0.354 ns
-T_p                                    0.242 ns      0.945 ns
-t_driver                               0.241 ns      0.345 ns
-C_RBL (VDD - V_trip) / I_read          0.130 ns      0.164 ns
-T_latch                                0.706 ns      1.606 ns
-LAT_EN after RBL at the trip           0.093 ns      0.153 ns
-t_out, from LAT_EN                     0.275 ns      0.385 ns
-C_RBL, schematic column                21.9 fF       21.9 fF
-C_RBL, drawn column                    16.4 fF       16.4 fF
-V_trip                                 0.808 V       0.707 V
-I_read                                 167 uA        112 uA
-=====================================  ============  ============
-
-The model's DOUT hold was compared with the transistors at every corner
-that has parameters (``make model-hold``, record doc/model_hold.rst). It
-gives the following differences, model less transistors, where a negative
-figure is the safe side.
-
-======  ==================  ==================  ==================  ==================
-Corner  Fast, model (ns)    Fast, less macro    Low power, model    Low power, less
-                            (ns)                (ns)                macro (ns)
-======  ==================  ==================  ==================  ==================
-tt      1.033               -0.046              2.028               -0.024
-ss      1.546               -0.053              3.037               -0.052
-ff      0.767               -0.018              1.456               -0.041
-fs      1.291               -0.017              2.316               -0.017
-sf      0.886               -0.008              1.814               -0.069
-======  ==================  ==================  ==================  ==================
-
-The record ran at commit 523b875 with each corner's own supplies, the model
-taking its parameters from its own block runs in the same run, and the
-low-power transistor reads at a 0.05 ns largest step.
+The record of every corner at both supply ends (``make model-record``,
+doc/model_record.rst) was made on the circuit before the column's output
+path was widened (design notes, entry 23) and is not part of this release;
+it was not run again on the present circuit, and doc/model_hold.rst, the
+earlier record of each corner at one supply, predates both the column
+change and the model's supply terms. The committed parameter files of the
+corners other than tt were written by ``make model-params`` at commit
+969ad74, before the column change, and only the tt figures above come from
+the present circuit.
 
 9 Self-test controller
 ======================
@@ -531,7 +528,7 @@ The kit's stock OpenROAD flow places and routes it on sky130hd at 100 MHz
 (scripts/bist_flow.sh), timed at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty with a 5% derate. Its port budgets are those of
 section 5.4. It gives the following figures (bench bist_flow of the
-clean-clone CI run of commit d720491, 139 s of flow).
+clean-clone CI run of commit 2e42d6b, 162 s of flow).
 
 =====================================  ============
 Figure                                 Value

@@ -45,14 +45,12 @@ is its datasheet, doc/datasheet.rst.
 ## 2 Results
 
 The figures below come from `bash .ci/run` on a clean clone of commit
-d720491 on 2026-12-25, with an empty HOME, which ran `signoff run -j 7` on
+2e42d6b on 2026-12-25, with an empty HOME, which ran `signoff run -j 7` on
 signoff/brulat.toml and then on signoff/column.toml. Its last lines were
 SIGNOFF PASS for both configurations, with the spec group of
-signoff/brulat.toml passing 42 of 42 items in 2,071 s and its four planted
-faults caught in 401 s. The commits after it change only README.md,
-doc/datasheet.rst and doc/design_review.rst, to give these figures and the
-review's findings, and doc/energy_split.rst, whose attempt-2 run was made
-again by make energy-split at its own commit with the same figures.
+signoff/brulat.toml passing 44 of 44 items in 2,148 s and its four planted
+faults caught in 766 s. The commits after it change only README.md,
+doc/datasheet.rst and doc/design_review.rst, to give these figures.
 Each is the worst over the corners and mismatch samples that its row names.
 Every macro bench runs column 15 from its drawn layout, extracted by Magic
 with capacitance only at typical interconnect, and the other 15 columns from
@@ -69,17 +67,17 @@ paths of schematic blocks that do not pass through the column.
 | Same-address read of old data, both modes | 0 | 0 | every corner | extracted column |
 | Reads with every RA bit moving both ways 0.15 ns before and 0.10 ns after RCLK, both modes (project rows ra_window_fast, ra_window_lp) | 0 | 0 of 96 bits a mode | every corner | extracted column |
 | Words read back by the read benches, both modes (project rows read_data_fast, read_data_lp) | 0 | 0 of 96 bits a run | every corner, 0 and 70 C | extracted column |
-| Read access, fast mode, 1.62 V | 4 ns (stretch 2.5 ns; datasheet 2.0 ns) | 1.953 ns | ss, 0 C, 1.62 V | extracted column |
-| Read access, low-power mode, 1.45 V | 15 ns (datasheet 3.61 ns) | 3.529 ns | ss, 0 C, 1.45 V | extracted column |
-| DOUT hold, fast mode, top of the supply (project row dout_hold_fast) | at least 0.74 ns | 0.754 ns | ff, 0 C, 1.98 V | extracted column |
-| DOUT hold, low-power mode, top of the supply (project row dout_hold_lp) | at least 1.45 ns | 1.481 ns | ff, 0 C, 1.65 V | extracted column |
-| DOUT excursion in repeated same-data reads, fast mode (project row) | 10% of VDD | 0.35% | sf, 0 C, 1.62 V | extracted column |
-| DOUT excursion in repeated same-data reads, low-power mode (project row) | 10% of VDD | 0.35% | sf, 0 C, 1.45 V | extracted column |
-| Average power, low-power mode, 25 MHz, 1.55 V | 100 uW | 49.5 uW | tt | extracted column |
-| Average power, fast mode, 100 MHz, 1.80 V (project row power_fast) | 300 uW | 267.7 uW | tt | extracted column |
-| Energy per read, low-power mode, 1.55 V | stretch 1 pJ | 1.61 pJ (stretch missed) | tt | extracted column |
-| Energy per read, fast mode, 1.80 V (power_fast bench) | | 1.91 pJ | tt | extracted column |
-| Standby current, clocks stopped | 5 uA | 0.145 uA | ff, 1.98 V, 70 C | extracted column |
+| Read access, fast mode, 1.62 V (project row access_fast_datasheet at 1.91 ns, t_acc less the wire and mismatch shifts) | 4 ns (stretch 2.5 ns; datasheet 2.0 ns) | 1.829 ns | ss, 0 C, 1.62 V | extracted column |
+| Read access, low-power mode, 1.45 V (project row access_lp_datasheet at 3.44 ns) | 15 ns (datasheet 3.61 ns) | 3.408 ns | ss, 0 C, 1.45 V | extracted column |
+| DOUT hold, fast mode, top of the supply (project row dout_hold_fast, t_oh of 0.70 ns plus the shifts) | at least 0.74 ns | 0.750 ns | ff, 0 C, 1.98 V | extracted column |
+| DOUT hold, low-power mode, top of the supply (project row dout_hold_lp, t_oh of 1.42 ns plus the shifts) | at least 1.46 ns | 1.478 ns | ff, 0 C, 1.65 V | extracted column |
+| DOUT excursion in repeated same-data reads, fast mode (project row) | 10% of VDD | 0.38% | fs, 70 C, 1.62 V | extracted column |
+| DOUT excursion in repeated same-data reads, low-power mode (project row) | 10% of VDD | 0.41% | sf, 0 C, 1.45 V | extracted column |
+| Average power, low-power mode, 25 MHz, 1.55 V | 100 uW | 50.5 uW | tt | extracted column |
+| Average power, fast mode, 100 MHz, 1.80 V (project row power_fast) | 300 uW | 269.5 uW | tt | extracted column |
+| Energy per read, low-power mode, 1.55 V | stretch 1 pJ | 1.64 pJ (stretch missed) | tt | extracted column |
+| Energy per read, fast mode, 1.80 V (power_fast bench) | | 1.92 pJ | tt | extracted column |
+| Standby current, clocks stopped | 5 uA | 0.133 uA | ff, 1.98 V, 70 C | extracted column |
 | Hold SNM, 1.45 V, 50 samples a corner | at least 250 mV | 423.8 mV | sf, 1.45 V, mismatch sample 18 | schematic cell |
 | Write margin, sf, 1.45 V, 50 samples | at least 150 mV | 531.6 mV | sf, 0 C, mismatch sample 1 | schematic cell |
 | Write margin, fs, 1.45 V, 50 samples (project row) | at least 150 mV | 270.6 mV | fs, 0 C, mismatch sample 1 | schematic cell |
@@ -91,75 +89,78 @@ The energy per read went from 2.36 pJ to 1.61 pJ with the clocking and the
 write path reworked for it, and the stretch row of 1 pJ stays unmet after
 three recorded attempts. doc/energy.rst gives the least energy that this
 architecture allows (0.70 to 0.79 pJ), the energy of each block before and
-after, and the attempts. Fast-mode access grew from 1.85 to 1.95 ns in the
-rework, because the output latch's NMOS now takes the LAT_EN spine's own
-edge, and stays within the 2.5 ns stretch.
+after, and the attempts. The column's output path was then widened for its
+read under local mismatch (design notes, entry 23), which costs 0.03 pJ a
+read (1.64 pJ) and makes fast-mode access 0.12 ns shorter (1.953 to
+1.829 ns, with the read benches' tighter error control of entry 25 in the
+same figure).
+
+The datasheet's t_acc and t_oh now cover the worst corner, the wire at its
+worse end on every capacitor and the column's mismatch tail (doc/datasheet.rst,
+section 5.4). The wire crossing was run again on this circuit
+(doc/crossings_wire.rst) and the column's mismatch record is
+doc/column_mismatch.rst. t_acc stays at 2.0 ns and 3.61 ns, and t_oh is
+0.70 ns in fast mode and 1.42 ns in low-power mode, where it was 0.74 and
+1.45 ns without the mismatch shift. The rows on the corner figures take
+t_acc less the shifts and t_oh plus them.
 
 The drawn column has its own configuration, signoff/column.toml, whose last
 line in the same CI run was SIGNOFF PASS. It drives the extracted column
 from the timing block, address latch and read decoder as the macro does,
 with the other fifteen columns' loads on the spines, and gives the
-following figures.
-
-| Check or figure | Limit | Result |
-|---|---|---|
-| DRC, KLayout deck and Magic's full rules | no violation | no violation |
-| LVS, Magic and netgen | match | 143 devices and 40 ports match |
-| Extracted wiring | | 92.3 fF |
-| RWL to DOUT, the slower of a zero after a one and a one after a zero (column's share of the fast access) | 0.8 ns | 0.749 ns at ss, 1.62 V, 0 C (tt 1.80 V: 0.493 ns, ff 1.98 V: 0.366 ns) |
-| DOUT rise while a zero is read after a zero | 160 mV | 2.92 mV (ff; tt 2.15 mV, ss 1.91 mV) |
-| DOUT droop while a one is read after a one | 160 mV | 5.25 mV (ss; tt 4.66 mV, ff 4.51 mV) |
-
-After that run the column's output path was sized again for the far cell's
-read under local mismatch (design notes, entry 23), and signoff/column.toml
-gained the row column_read_mismatch, which holds RWL to DOUT at ss to 0.8 ns
-in each of 50 fixed-seed mismatch samples. `signoff run -j 2
-signoff/column.toml` at commit 27b2ad4 ended in SIGNOFF PASS with the
-following figures of the extracted column. The spec group took 313 s on two
-workers, where it took under a minute before the row.
+following figures. Its spec group took 101 s on seven workers.
 
 | Check or figure | Limit | Result |
 |---|---|---|
 | DRC, KLayout deck and Magic's full rules | no violation | no violation |
 | LVS, Magic and netgen | match | 143 devices and 40 ports match |
 | Extracted wiring | | 92.6 fF |
-| RWL to DOUT, as above | 0.8 ns | 0.649 ns at ss, 1.62 V, 0 C (tt 1.80 V: 0.432 ns, ff 1.98 V: 0.314 ns) |
-| RWL to DOUT at ss, 1.62 V, 0 C, 50 mismatch samples | 0.8 ns | 0.618 to 0.716 ns, worst in sample 10 |
+| RWL to DOUT, the slower of a zero after a one and a one after a zero (column's share of the fast access) | 0.8 ns | 0.649 ns at ss, 1.62 V, 0 C (tt 1.80 V: 0.432 ns, ff 1.98 V: 0.314 ns) |
+| RWL to DOUT at ss, 1.62 V, 0 C, every one of 50 fixed-seed mismatch samples (row column_read_mismatch) | 0.8 ns | 0.618 to 0.716 ns, worst in sample 10 |
 | DOUT rise while a zero is read after a zero | 160 mV | 2.52 mV (ff; tt 2.48 mV, ss 1.79 mV) |
 | DOUT droop while a one is read after a one | 160 mV | 5.34 mV (ss; tt 4.47 mV, ff 4.60 mV) |
 
-The macro rows were not run in full on this circuit. The benches of entry 23
-gave fast-mode access at ss, 1.62 V, 0 C of 1.872 ns, DOUT hold at ff of
-0.753 ns (fast mode, 1.98 V) and 1.481 ns (low-power mode, 1.65 V), both at
-0 C, and 50.5 uW and 1.639 pJ a read in power_lp at tt, 1.55 V. The column's
-mismatch record (doc/column_mismatch.rst) shifts the worst access by +77 ps
-in fast mode and +141 ps in low-power mode at ss, and the earliest DOUT
-departure by -25 ps in fast mode at ff, where 5 of its 50 samples leave the
-old word before t_oh of 0.74 ns. That hold under mismatch is open.
+The column's mismatch record (doc/column_mismatch.rst, `make
+column-mismatch` at commit 27b2ad4, extracted column) shifts the worst
+access by +77 ps in fast mode and +141 ps in low-power mode at ss, and the
+earliest DOUT departure by -25 ps (three sigma -31 ps) in fast mode and
+-29 ps (three sigma -40 ps) in low-power mode at ff. In fast mode 5 of its
+50 samples leave the old word before 0.74 ns, which is why t_oh is now
+0.70 ns. The one read that sets that departure was not sized again.
 
 The model, self-test and controller rows of the same run are the following.
 The flow's port budgets come from the datasheet (section 5.4 of
 doc/datasheet.rst). The model's figures compare it with the transistor
-macro, extracted column included, in the same run. LAT_EN, not the bitline,
-sets the access in both modes, and the model prints so.
+macro, extracted column included, in the same run, at both ends of each
+mode's supply at 25 C. The model takes each corner's parameters at both
+supply ends and interpolates its timing and energy in VDD (doc/datasheet.rst,
+section 8).
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| Model read access against the transistors, fast mode, tt, 1.80 V | 15% | 1.3% (1.252 ns against 1.269 ns) | model and extracted column |
-| Model read access against the transistors, low-power mode, tt, 1.55 V | 15% | 1.3% (2.346 ns against 2.316 ns) | model and extracted column |
-| Model DOUT hold against the transistors, fast mode, tt (project row) | 15% | 4.2% (1.033 ns against 1.079 ns) | model and extracted column |
-| Model DOUT hold against the transistors, low-power mode, tt (project row) | 15% | 1.2% (2.028 ns against 2.052 ns) | model and extracted column |
-| Model energy per read against the transistors, low-power mode (project row) | 15% | 2.0% (1.716 pJ against 1.751 pJ) | model and extracted column |
+| Model read access against the transistors, fast mode, tt, worse of 1.62 and 1.98 V | 15% | 1.6% at 1.98 V (1.018 ns against 1.002 ns; 1.62 V: 1.468 against 1.459 ns) | model and extracted column |
+| Model read access against the transistors, low-power mode, tt, worse of 1.45 and 1.65 V | 15% | 2.0% at 1.65 V (1.953 ns against 1.914 ns; 1.45 V: 2.653 against 2.643 ns) | model and extracted column |
+| Model access shorter than the transistors', fast mode, either supply end (project row model_early_fast) | 2% | none; the model is 0.6% to 1.6% later | model and extracted column |
+| Model access shorter than the transistors', low-power mode, either supply end (project row model_early_lp) | 2% | none; the model is 0.4% to 2.0% later | model and extracted column |
+| Model DOUT hold against the transistors, fast mode, tt, worse end (project row) | 15% | 3.0% at 1.98 V (0.879 ns against 0.906 ns) | model and extracted column |
+| Model DOUT hold against the transistors, low-power mode, tt, worse end (project row) | 15% | 1.6% at 1.65 V (1.750 ns against 1.778 ns) | model and extracted column |
+| Model energy per read against the transistors, low-power mode, worse end (project row) | 15% | 2.4% at 1.65 V (1.981 pJ against 2.029 pJ) | model and extracted column |
 | Self-test bench around the model, wrong verdicts | 0 | 0 of 8 cases | Icarus |
 | Outputs unknown after reset | 0 | 0 | Icarus |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 2.598 ns (slow corner) | routed controller |
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.162 ns (fast corner) | routed controller |
 | Detailed-route violations | 0 | 0 | routed controller |
 
-The model's DOUT hold stays under the transistors' at every corner in both
-modes, by 8 to 69 ps (doc/model_hold.rst, `make model-hold` at commit
-523b875). Its access is up to 68 ps earlier than the transistors' in fast
-mode (design review, R18).
+The model's record at every corner and both supply ends (`make
+model-record`, doc/model_record.rst) has not been made on this circuit, so
+the CI rows above compare the model with it at tt only, and
+doc/model_hold.rst is the earlier record at one supply a corner, from
+before the model's supply terms and the column change. The parameter files
+of ss, ff, fs and sf were written before the column change too. The input-timing searches of RA (doc/input_timing.rst) now pass a
+read only when it returns its word by t_acc; they were run on the same
+earlier column, with every figure within the datasheet's 0.15 ns setup and
+0.10 ns hold, and were not run again after the column changed. The
+address latch and decoder that set those figures did not change.
 
 The 1,000-sample record of the cell (doc/mismatch.rst) repeats the 50-sample
 least values above and lowers the least write margin at fs, 0 C to
@@ -180,42 +181,43 @@ below QB, so the margin, read at the first step where Q falls below QB, is
 the flip point to within one 1 mV step: 726.1 mV on that side. The other 13
 runs were not run again, and the runs of this CI run were not counted.
 
-The whole of `bash .ci/run` took 41.9 minutes of wall time (2,513 s, 11:03
-to 11:45 UTC), over the 30 minutes that the specification aims at, with no
-other simulation running on the machine's eight cores. The processes that
-it started used 241 minutes of CPU (237 user and 4 system, from the shell's
-`times`, which .ci/run prints), over the aim of about 180 core-minutes that
-keeps a CI machine of two cores within its 120 minutes. The spec group of signoff/brulat.toml took 2,071 s on seven
-workers, its faults 401 s and signoff/column.toml under a minute. The
-transient analyses alone add up to 11,780 s of one core: 4,691 s in the
-twelve read_lp runs, 2,663 s in the five array_lp runs, 2,230 s in the five
-array_fast runs, 1,021 s in the twelve read_fast runs, 620 s in power_lp,
-410 s in power_fast and 144 s in standby. The read_lp runs cost four times
-what they did before this release, because their largest step went from
-0.25 to 0.05 ns to read low-power access and hold correctly (design notes,
-entry 22). Seven runs at once also stretch each run by up to 1.8 times
-against the same run alone (read_lp at tt, 1.45 V, 0 C: 402 s here against
-221 s alone), so a machine with fewer cores spends less CPU on the same
-runs, but no CI run on two cores was made and the total is not known there.
+The whole of `bash .ci/run` took 50.7 minutes of wall time (3,040 s, 16:02
+to 16:53 UTC), over the 30 minutes that the specification aims at. For most
+of it a record outside CI ran two more ngspice jobs on the machine's eight
+cores beside the seven workers, so the wall time is longer than the run
+alone would take. The processes that CI started used 217.5 minutes of CPU
+(214.1 user and 3.4 system, from the shell's `times`, which .ci/run prints),
+over the aim of about 180 core-minutes that keeps a CI machine of two cores
+within its 120 minutes; no CI run on two cores was made, and the total is
+not known there. The spec group of signoff/brulat.toml took 2,148 s on
+seven workers, its faults 766 s (the model bench, which now reads the
+macro at both ends of each supply, runs again under timing_speed_tied) and
+signoff/column.toml about two minutes. The transient analyses of the macro
+benches add up to 9,631 s of one core: 2,888 s in the five array_lp runs,
+2,227 s in the five array_fast runs, 1,942 s in the twelve read_lp runs,
+1,629 s in the twelve read_fast runs, 493 s in power_lp, 353 s in
+power_fast and 99 s in standby. read_lp costs 59% less than in the run
+before, and read_fast 60% more, since both now hold ngspice's truncation
+error tight (design notes, entry 25), and the array benches cost 13% more
+for the breakpoints around their RA window reads (entry 26).
 
 The long benches cap ngspice's internal step where the circuit allows it
 (1 ns in the fast-mode array and standby benches, 4 ns in the low-power
-array bench), read_lp caps it at 0.05 ns below its print step, and the other
-read and power benches keep their print step (doc/sim_step.rst,
-`make step-record`, made before read_lp's step changed). Since that CI run
-the array benches also hold the step under 0.05 ns around their RA window
-reads with a grid of breakpoints, because those reads are judged at t_acc,
-which added 18 and 27% time points at ss (design notes, entry 26). The
-full-array and power benches cost the following at the typical corner in
-the CI run above (ngspice 45 with KLU, one thread).
+array bench), and the read and power benches keep their print step
+(doc/sim_step.rst, `make step-record`, made before the read benches took
+trtol = 1). The array benches also hold the step under 0.05 ns around
+their RA window reads with a grid of breakpoints, because those reads are
+judged at t_acc (design notes, entry 26). The full-array, power and
+low-power read benches cost the following at the typical corner in the CI
+run above (ngspice 45 with KLU, one thread).
 
 | Bench | Simulated time | Time points | Transient analysis time reported by ngspice |
 |---|---|---|---|
-| array_fast | 601 ns | 5,933 | 444 s |
-| array_lp | 2,341 ns | 7,109 | 526 s |
-| power_lp | 1,661 ns | 9,685 | 620 s |
-| power_fast | 431 ns | 6,423 | 410 s |
-| read_lp, 0 C, 1.45 V | 341 ns | 6,987 | 402 s |
+| array_fast | 601 ns | 7,118 | 442 s |
+| array_lp | 2,341 ns | 9,119 | 556 s |
+| power_lp | 1,661 ns | 9,651 | 493 s |
+| power_fast | 431 ns | 6,439 | 353 s |
+| read_lp, 0 C, 1.45 V | 341 ns | 3,194 | 179 s |
 
 ## 3 Pins and operation
 
@@ -246,12 +248,14 @@ word again moves DOUT by under 1% of VDD. The following times from RCLK
 rising are the least hold and the greatest access over the sign-off corners
 at the low end of each supply, and the least hold at ff with the fast wire
 at the top of each supply (rows dout_hold_fast and dout_hold_lp), all from
-the CI run above with the extracted column.
+the CI run above with the extracted column. They are corner figures, and
+the datasheet's t_acc and t_oh add the wire and mismatch shifts to them
+(2.0 and 0.70 ns in fast mode, 3.61 and 1.42 ns in low-power mode).
 
 | Mode | DOUT holds the old word for at least | At the top of the supply, ff | New word valid by |
 |---|---|---|---|
-| Fast, 1.62 V | 1.090 ns (ff, 0 C) | 0.754 ns (ff, 0 C, 1.98 V) | 1.953 ns (ss, 0 C) |
-| Low power, 1.45 V | 1.953 ns (ff, 70 C) | 1.481 ns (ff, 0 C, 1.65 V) | 3.529 ns (ss, 0 C) |
+| Fast, 1.62 V | 1.084 ns (ff, 0 C) | 0.750 ns (ff, 0 C, 1.98 V) | 1.829 ns (ss, 0 C) |
+| Low power, 1.45 V | 1.946 ns (ff, 70 C) | 1.478 ns (ff, 0 C, 1.65 V) | 3.408 ns (ss, 0 C) |
 
 A hold is the first time any DOUT bit moves 10% of VDD from its old level.
 
@@ -400,7 +404,7 @@ Several records run outside CI, each with its result committed.
 | `make input-timing-ra` | RA setup and hold with its bits rising and falling, both modes, ss and ff (doc/input_timing.rst) |
 | `make energy-split`, `make energy-doc` | the read energy of each block at tt, 1.55 V (doc/energy_split.rst, summed up in doc/energy.rst) |
 | `make model-params` | the model's parameter files of the five corners (model/params/) |
-| `make model-hold` | the model's DOUT hold against the transistors at every corner (doc/model_hold.rst) |
+| `make model-record` | the model's access and DOUT hold against the transistors at every corner and both supply ends (doc/model_record.rst; not yet run on this circuit, and doc/model_hold.rst is the earlier one-supply record) |
 | `make step-record`, `make step-doc` | the long benches before and after their transient step cap (doc/sim_step.rst) |
 | `make datasheet-runs`, `make datasheet-plots` | the runs behind the datasheet's curves, and the curves |
 | `make bist-flow`, `make bist-picture` | the controller through the stock flow, and its picture |
