@@ -49,8 +49,9 @@ The figures below come from `bash .ci/run` on a clean clone of commit
 signoff/brulat.toml and then on signoff/column.toml. Its last lines were
 SIGNOFF PASS for both configurations, with the spec group of
 signoff/brulat.toml passing 44 of 44 items in 2,148 s and its four planted
-faults caught in 766 s. The commits after it change only README.md,
-doc/datasheet.rst and doc/design_review.rst, to give these figures.
+faults caught in 766 s. The commits after it change only README.md and
+doc/datasheet.rst, to give these figures, and the reason text of the
+stretch energy row in signoff/pending.
 Each is the worst over the corners and mismatch samples that its row names.
 Every macro bench runs column 15 from its drawn layout, extracted by Magic
 with capacitance only at typical interconnect, and the other 15 columns from
