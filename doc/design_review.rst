@@ -374,9 +374,10 @@ fix and the run that covers it.
      - Not fixed in this change, so it stands as a known limit of the
        model: its access may be up to 68 ps early in fast mode and 7 ps in
        low-power mode, and a system bench should sample DOUT no earlier
-       than the datasheet's t_acc.
-     - the make model-hold record, which gives both accesses at every
-       corner
+       than the datasheet's t_acc. Repaired later with R13 in section 7.
+     - the make model-hold record, which gave both accesses at every
+       corner, and since R13 the rows model_early_fast and model_early_lp
+       and the make model-record record
    * - R19
      - README and the datasheet still gave figures of the circuit before the
        change (the column's LVS count and extraction, the energy per read,
