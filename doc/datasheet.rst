@@ -464,15 +464,24 @@ the rows model_early_fast and model_early_lp fail a model that is shorter
 by more than 2% at either end. Its hold is shorter at all four, the safe
 side.
 
-The record of every corner at both supply ends (``make model-record``,
-doc/model_record.rst) was made on the circuit before the column's output
-path was widened (design notes, entry 23) and is not part of this release;
-it was not run again on the present circuit, and doc/model_hold.rst, the
-earlier record of each corner at one supply, predates both the column
-change and the model's supply terms. The committed parameter files of the
-corners other than tt were written by ``make model-params`` at commit
-969ad74, before the column change, and only the tt figures above come from
-the present circuit.
+The record of every corner at both supply ends (doc/model_record.rst,
+``make model-record`` at commit 0005eaf, each corner at its own
+temperature, model against the transistor macro with the extracted column)
+gives the following least margins over its twenty points.
+
+=========================================  ==============================================
+Figure                                     Least margin, where
+=========================================  ==============================================
+Model hold less transistors' hold          -14 ps, ff, low-power mode, 1.65 V
+Model access early against transistors'    0.05% (1 ps), ss, fast mode, 1.62 V
+Model access late against transistors'     2.5% at most, ff, low-power mode, 1.65 V
+=========================================  ==============================================
+
+The model never holds DOUT longer than the transistors in that record. The
+committed parameter files of ss, ff, fs and sf were written by ``make
+model-params`` at commit 969ad74, before the column's output path was
+widened, and the record's runs took their parameters from their own block
+runs.
 
 9 Self-test controller
 ======================

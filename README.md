@@ -152,12 +152,15 @@ section 8).
 | Worst hold slack, slow and fast corners, 5% derate | at least 0 ns | 0.162 ns (fast corner) | routed controller |
 | Detailed-route violations | 0 | 0 | routed controller |
 
-The model's record at every corner and both supply ends (`make
-model-record`, doc/model_record.rst) has not been made on this circuit, so
-the CI rows above compare the model with it at tt only, and
-doc/model_hold.rst is the earlier record at one supply a corner, from
-before the model's supply terms and the column change. The parameter files
-of ss, ff, fs and sf were written before the column change too. The input-timing searches of RA (doc/input_timing.rst) now pass a
+The model's record at every corner and both supply ends
+(doc/model_record.rst, `make model-record` at commit 0005eaf, the CI
+commit's code, model against the transistor macro with the extracted
+column) finds the model's DOUT hold 14 to 45 ps under the transistors' at
+all twenty points and its access never more than 0.05% early (ss, fast
+mode, 1.62 V: 1.826 against 1.827 ns), and at most 2.5% late. The
+committed parameter files of ss, ff, fs and sf were written by make
+model-params before the column change; the record's own block runs did
+not use them. The input-timing searches of RA (doc/input_timing.rst) now pass a
 read only when it returns its word by t_acc; they were run on the same
 earlier column, with every figure within the datasheet's 0.15 ns setup and
 0.10 ns hold, and were not run again after the column changed. The
@@ -348,7 +351,7 @@ widened within the same outline for the far cell's read under mismatch
 | scripts/ | netlist and stimulus writers, the model bench, the controller's benches and flow, the crossing, mismatch and input timing runs, and the datasheet plots |
 | tests/ | pytest tests of the package, with inputs in tests/cases/ and planted faults in tests/faults/ |
 | signoff/ | the macro and column configurations, the copy of the locked limits, and the pending list |
-| doc/ | datasheet, design review, design notes, read energy and its split by block, range crossings, input timing, model hold by corner, transient step record, 1,000-sample mismatch record, column read under mismatch, plots and layout pictures |
+| doc/ | datasheet, design review, design notes, read energy and its split by block, range crossings, input timing, the model against the transistors by corner, transient step record, 1,000-sample mismatch record, column read under mismatch, plots and layout pictures |
 | requirements.txt, requirements-plots.txt | pinned Python packages for build/venv, and matplotlib for the plots |
 
 ## 6 Sign-off and tests
@@ -405,7 +408,7 @@ Several records run outside CI, each with its result committed.
 | `make input-timing-ra` | RA setup and hold with its bits rising and falling, both modes, ss and ff (doc/input_timing.rst) |
 | `make energy-split`, `make energy-doc` | the read energy of each block at tt, 1.55 V (doc/energy_split.rst, summed up in doc/energy.rst) |
 | `make model-params` | the model's parameter files of the five corners (model/params/) |
-| `make model-record` | the model's access and DOUT hold against the transistors at every corner and both supply ends (doc/model_record.rst; not yet run on this circuit, and doc/model_hold.rst is the earlier one-supply record) |
+| `make model-record` | the model's access and DOUT hold against the transistors at every corner and both supply ends (doc/model_record.rst) |
 | `make step-record`, `make step-doc` | the long benches before and after their transient step cap (doc/sim_step.rst) |
 | `make datasheet-runs`, `make datasheet-plots` | the runs behind the datasheet's curves, and the curves |
 | `make bist-flow`, `make bist-picture` | the controller through the stock flow, and its picture |
