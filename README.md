@@ -49,9 +49,11 @@ The figures below come from `bash .ci/run` on a clean clone of commit
 signoff/brulat.toml and then on signoff/column.toml. Its last lines were
 SIGNOFF PASS for both configurations, with the spec group of
 signoff/brulat.toml passing 44 of 44 items in 2,148 s and its four planted
-faults caught in 766 s. The commits after it change only README.md and
-doc/datasheet.rst, to give these figures, and the reason text of the
-stretch energy row in signoff/pending.
+faults caught in 766 s. The commits after it change only documents: README.md
+and doc/datasheet.rst to give these figures, the reason text of the stretch
+energy row in signoff/pending, one line of doc/design_review.rst, and the
+model record doc/model_record.rst, made by make model-record on the CI
+commit's code, which replaces the older doc/model_hold.rst.
 Each is the worst over the corners and mismatch samples that its row names.
 Every macro bench runs column 15 from its drawn layout, extracted by Magic
 with capacitance only at typical interconnect, and the other 15 columns from
