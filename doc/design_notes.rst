@@ -1087,3 +1087,113 @@ from -0.11 to -0.10 ns at ss and from 0.03 to -0.05 ns at ff, where the
 earlier first fail was an access of 1.770 ns against a 1.768 ns bound, 5%
 over a reference read taken at the 0.25 ns step. No probe of the new
 searches failed on access.
+
+27 Model timing and energy of one supply
+----------------------------------------
+
+Every parameter of the model came from block runs at the corner's own
+supplies (1.80 V and 1.55 V at tt), and VDD was read only by the check of the
+supply range. At tt, 1.62 V the model gave the access of 1.80 V, 1.252 ns,
+where the transistor macro with the extracted column gave 1.558 ns, 20%
+later. The ff file was taken at 70 C, so its DOUT hold said nothing of ff at
+0 C, where the transistors' hold is shortest.
+
+Cause: one block run a mode, at one supply, and no temperature named in the
+file.
+
+Fix: the block runs are made at both ends of each mode's supply range (1.62
+and 1.98 V in fast mode, 1.45 and 1.65 V in low-power mode) at the corner's
+temperature, which the parameter file names. The model reads a time through
+its reciprocal and every other parameter on a straight line in VDD between
+the two ends. Block runs at tt in the middle of each range gave the following
+against the two ways of reading the ends (working tree of commit 969ad74,
+``brulat.modelparams.mode_parameters`` at 1.80 and 1.55 V with the header of
+``make model-params``).
+
+=====================================  ===========  ==============  ===============
+Figure                                 Block run    Time through    Straight line
+                                       at mid       its reciprocal  in the time
+=====================================  ===========  ==============  ===============
+Access, fast mode, 1.80 V              1.256 ns     +1.1%           +4.5%
+DOUT hold, fast mode, 1.80 V           1.034 ns     +1.0%           +4.6%
+Access, low-power mode, 1.55 V         2.336 ns     -0.04%          +2.4%
+DOUT hold, low-power mode, 1.55 V      2.024 ns     +0.7%           +3.2%
+=====================================  ===========  ==============  ===============
+
+The energies on a straight line were within 1.4% of the block runs at mid
+supply, and the leakage within 5%. The hold read through the reciprocal lies
+10 and 14 ps above the block run at mid supply, inside the 20 ps by which
+T_HOLD is taken below the fastest block path (entry 14). At the same
+supplies the CI run of commit d720491 gave the transistors 1.269 and
+2.316 ns of access and 1.079 and 2.052 ns of hold, against the model's
+1.269 and 2.335 ns and 1.044 and 2.038 ns.
+
+28 Model access earlier than the transistors
+--------------------------------------------
+
+The record of commit 523b875 (``make model-hold``) had the model's fast-mode
+access below the transistors' at every corner, by 9 to 68 ps (1.885 against
+1.953 ns at ss). The macro's read deck at ss, 1.62 V, 0 C was run by hand
+with the spines, the word lines and the bitlines and latch nodes of columns
+0 and 15 saved, beside the block decks, on the working tree after commit
+549003b. Four causes were found, the last the largest.
+
+- The output block replayed LAT_EN as a ramp over the whole swing that
+  lasted the spine's 10 to 90% time, so its edge was 25% fast.
+- The clock path block's fifteen other column I/Os read a one in every
+  cycle, so no latch flipped as LAT_EN rose. With every latch flipping,
+  LAT_EN at tt, 1.62 V crossed half supply 7 to 10 ps later.
+- The output block opened the latch on a settled RBL. In the macro at ss,
+  1.62 V, 0 C and a 0.02 ns step, LAT_EN crosses half supply with the
+  schematic column's RBL at 0.77 V, still above the trip of 0.72 V, and
+  the drawn column's at 0.35 V. Opening the latch as the macro does
+  lengthened LAT_EN to DOUT by 4 ps at tt, 1.62 V and 6 ps at ss, 1.62 V.
+- The model bench's transistor reads took read_fast's largest step of
+  0.1 ns. At ss, 1.62 V, 0 C the zero read's access was 1.953 ns at that
+  step and 1.895 ns at 0.02 ns. At 0.1 ns LAT_EN crossed half supply
+  1.046 ns after PRE_B in cycle 4 and 1.015 ns in cycle 2, which reads the
+  same word after the same one; at 0.02 ns both took 1.002 ns. At tt,
+  1.62 V, 25 C the access was 1.558 ns at 0.1 and 0.05 ns and 1.540 ns at
+  0.02 ns. The block runs, at 0.05 ns, gave LAT_EN 1.010 ns after PRE_B at
+  ss, 1.62 V, 24 ps earlier than at 0.1 ns. The low-power read at tt, 1.45 V
+  gave 2.759 ns at read_lp's 0.05 ns and 2.739 ns at 0.02 ns, and its DOUT
+  hold moved by 5 ps.
+
+Fix: the output block replays LAT_EN over 1/0.8 of its 10 to 90% time, and
+the clock path block flips all sixteen latches in its timed cycles. The
+flips come before the address cycles, because with them in the same cycles
+the latches' coupling into the spine moved charge between the probes' supply
+and the main one and took 0.013 pJ from E_ADDRESS at tt, 1.62 V. The
+leakage is taken six periods after the last flip, because the probes'
+supply was still settling 20 ns after one and raised I_LEAK at tt, 1.62 V
+from 0.045 to 0.073 uA. A second
+output run opens the latch a lead after the word line crosses half supply,
+the lead being the clock path's LAT_EN less its word line, both from PRE_B,
+and times LAT_EN to DOUT there (T_OUT_LATCH). The access is the later of the
+word line, RBL fall and output from the trip, and of LAT_EN and that output.
+The model bench's fast-mode transistor reads cap read_fast's step at
+0.02 ns, and the block runs take the same step in fast mode and read_lp's
+0.05 ns in low-power mode. The block runs at ss, 1.62 V then give an access
+of 1.899 ns against the transistors' 1.895 ns at 0.02 ns.
+
+The record made on the circuit of entry 23, at the CI commit's code
+(``make model-record`` at commit 0005eaf, doc/model_record.rst), has the
+model's DOUT hold 14 to 45 ps under the transistors' at all twenty points,
+and its access at most 0.05% early (ss, fast mode, 1.62 V, 1 ps) and at
+most 2.5% late. The read benches themselves now hold ngspice's truncation
+error tight (entry 25), and the model bench's transistor reads take that
+option beside their own step cap.
+
+Two block runs stopped with ngspice's step too small once the step was
+shared: the clock block at ss, 0.02 ns, at the end of the run, and the
+low-power output block at ss, 0.05 ns, on a source's edge, both where the
+time fell on a whole number of steps. The block runs take their largest step
+2% under the print step.
+
+The model bench at tt (``signoff sim signoff/brulat.toml model --corner tt
+-j 1``, two ngspice runs at a time) took 336 s of wall time and 443 s of CPU
+at commit 549003b, with two block sets and two transistor reads, and 835 s
+and 1,658 s at the working tree after commit 969ad74, with four of each, on
+a machine that other simulations loaded to a load average of 7 to 8. The
+low-power reads took 5.4 minutes of it, the fast reads at 0.02 ns 4 minutes
+and the block runs 4.5 minutes.

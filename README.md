@@ -51,7 +51,8 @@ SIGNOFF PASS for both configurations, with the spec group of
 signoff/brulat.toml passing 44 of 44 items in 2,148 s and its four planted
 faults caught in 766 s. The commits after it change only documents: README.md
 and doc/datasheet.rst to give these figures, the reason text of the stretch
-energy row in signoff/pending, one line of doc/design_review.rst, and the
+energy row in signoff/pending, one line of doc/design_review.rst, the
+model's two design notes (entries 27 and 28 of doc/design_notes.rst), and the
 model record doc/model_record.rst, made by make model-record on the CI
 commit's code, which replaces the older doc/model_hold.rst.
 Each is the worst over the corners and mismatch samples that its row names.
