@@ -8,6 +8,7 @@ import math
 import re
 import statistics
 import sys
+import textwrap
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -215,6 +216,13 @@ def record_fields(case):
             str(case.samples), f"{case.least:.1f}", str(case.least_sample),
             f"{case.mean:.1f}", f"{case.sigma:.1f}", f"{case.limit:g}",
             f"{case.sigma_to_limit:.2f}", str(case.below_limit)]
+
+
+def fill(text):
+    """A paragraph of a generated document, wrapped at 78 columns."""
+    # a number keeps its unit on the same line
+    joined = re.sub(r"(\d) (V|C|s|ns|ps|pJ|%)(?!\w)", "\\1\0\\2", " ".join(text.split()))
+    return textwrap.fill(joined, 78, break_on_hyphens=False).replace("\0", " ")
 
 
 def rst_table(rows):

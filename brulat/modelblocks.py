@@ -247,8 +247,8 @@ def rbl_cap_deck(header, netlist, mode, supply):
 # line, which times it from RBL at the trip.
 #
 # The timed run opens the latch in the late cycles as the macro does, a
-# lead after the word line crosses half supply, while the RBL of a zero
-# read is still falling. The lead is the clock path block's LAT_EN less its
+# gap after the word line crosses half supply, while the RBL of a zero
+# read is still falling. The gap is the clock path block's LAT_EN less its
 # word line, both from PRE_B.
 
 OUTPUT_READS = (15, 15, 14, 14, 15, 14, 15, 14, 15)

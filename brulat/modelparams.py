@@ -140,6 +140,15 @@ def rbl_cap(folder, supply, trip):
     return found
 
 
+def latch_to_dout(time, dout, supply, zero, t_latch, start, end, path):
+    """LAT_EN to DOUT at half supply, and LAT_EN to DOUT leaving its old
+    word by a tenth of the supply, in ns."""
+    t_dout = blocks.must(blocks.crossing(time, dout, supply / 2, not zero, t_latch, end), "DOUT edge", path)
+    level = 0.9 * supply if zero else 0.1 * supply
+    t_leave = blocks.must(blocks.crossing(time, dout, level, not zero, start, end), "DOUT leaving its word", path)
+    return (t_dout - t_latch) / NS, (t_leave - t_latch) / NS
+
+
 def output(folder, mode, supply, trip):
     data = table(folder, "output.dat", 9)
     time, rbl_edge, dout_edge, rbl_column, dout_column, latch, rwl14, rwl15, current = data.values.T
@@ -172,13 +181,9 @@ def output(folder, mode, supply, trip):
                                      data.path)
                 if t_trip > t_latch:
                     data.fail(f"cycle {cycle}: RBL reaches the trip after LAT_EN opens")
-            t_dout = blocks.must(blocks.crossing(time, dout, half, not zero, t_latch, end), "DOUT edge",
-                                 data.path)
-            level = 0.9 * supply if zero else 0.1 * supply
-            t_leave = blocks.must(blocks.crossing(time, dout, level, not zero, start, end),
-                                  "DOUT leaving its word", data.path)
-            outputs.append((t_dout - t_latch) / NS)
-            opens.append((t_leave - t_latch) / NS)
+            output, opened = latch_to_dout(time, dout, supply, zero, t_latch, start, end, data.path)
+            outputs.append(output)
+            opens.append(opened)
 
         # early cycles that read a zero after a one: from RBL at the trip
         for cycle in range(blocks.LATE_CYCLES, len(reads)):
@@ -210,16 +215,16 @@ def output(folder, mode, supply, trip):
 
 def latch_opens(found):
     """LAT_EN rise of the timed run after each word's select: the word line's
-    delay from its select, then the clock path's lead of LAT_EN over the
-    word line, less the source's own delay to half supply."""
-    return {word: delay + found["t_lead"] - found["t_latch_offset"] for word, delay in found["t_word"].items()}
+    delay from its select, then the clock path's gap from the word line to
+    LAT_EN, less the source's own delay to half supply."""
+    return {word: delay + found["t_gap"] - found["t_latch_offset"] for word, delay in found["t_word"].items()}
 
 
-# The timed run places LAT_EN to within a few ps of the clock path's lead
-LEAD_TOLERANCE_NS = 0.005
+# The timed run places LAT_EN to within a few ps of the clock path's gap
+GAP_TOLERANCE_NS = 0.005
 
 
-def output_timed(folder, mode, supply, lead):
+def output_timed(folder, mode, supply, gap):
     data = table(folder, "timed.dat", 9)
     time, rbl_edge, dout_edge, rbl_column, dout_column, latch, rwl14, rwl15, _ = data.values.T
     half = supply / 2
@@ -235,17 +240,13 @@ def output_timed(folder, mode, supply, lead):
         t_rwl = blocks.must(blocks.crossing(time, rwl[reads[cycle]], half, True, start, end), "RWL rise",
                             data.path)
         t_latch = blocks.must(blocks.crossing(time, latch, half, True, start, end), "LAT_EN rise", data.path)
-        if abs((t_latch - t_rwl) / NS - lead) > LEAD_TOLERANCE_NS:
+        if abs((t_latch - t_rwl) / NS - gap) > GAP_TOLERANCE_NS:
             data.fail(f"cycle {cycle}: LAT_EN opens {(t_latch - t_rwl) / NS:.4f} ns after the word line, "
-                      f"not {lead:.4f} ns")
+                      f"not {gap:.4f} ns")
         for rbl, dout in ((rbl_edge, dout_edge), (rbl_column, dout_column)):
-            t_dout = blocks.must(blocks.crossing(time, dout, half, not zero, t_latch, end), "DOUT edge",
-                                 data.path)
-            level = 0.9 * supply if zero else 0.1 * supply
-            t_leave = blocks.must(blocks.crossing(time, dout, level, not zero, start, end),
-                                  "DOUT leaving its word", data.path)
-            outputs.append((t_dout - t_latch) / NS)
-            opens.append((t_leave - t_latch) / NS)
+            output, opened = latch_to_dout(time, dout, supply, zero, t_latch, start, end, data.path)
+            outputs.append(output)
+            opens.append(opened)
             if zero:
                 levels.append(float(np.interp(t_latch, time, rbl)))
     if not outputs or not levels:
@@ -303,10 +304,10 @@ def mode_parameters(folder, header, netlist, mode, supply, jobs=1):
     found |= leakage(folder)
     blocks.simulate(folder, "output", blocks.output_deck(header, netlist, mode, supply, found["t_latch_edge"]))
     found |= output(folder, mode, supply, found["v_trip"])
-    found["t_lead"] = found["t_latch"] - found["t_p"] - found["t_driver"]
+    found["t_gap"] = found["t_latch"] - found["t_p"] - found["t_driver"]
     blocks.simulate(folder, "timed", blocks.output_deck(header, netlist, mode, supply, found["t_latch_edge"],
                                                         latch_opens(found), "timed.dat"))
-    found |= output_timed(folder, mode, supply, found["t_lead"])
+    found |= output_timed(folder, mode, supply, found["t_gap"])
 
     found["supply"] = supply
     found["c_rbl"] = max(found["c_rbl_column"], found["c_rbl_edge"])

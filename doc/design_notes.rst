@@ -1167,8 +1167,8 @@ and the main one and took 0.013 pJ from E_ADDRESS at tt, 1.62 V. The
 leakage is taken six periods after the last flip, because the probes'
 supply was still settling 20 ns after one and raised I_LEAK at tt, 1.62 V
 from 0.045 to 0.073 uA. A second
-output run opens the latch a lead after the word line crosses half supply,
-the lead being the clock path's LAT_EN less its word line, both from PRE_B,
+output run opens the latch a gap after the word line crosses half supply,
+the gap being the clock path's LAT_EN less its word line, both from PRE_B,
 and times LAT_EN to DOUT there (T_OUT_LATCH). The access is the later of the
 word line, RBL fall and output from the trip, and of LAT_EN and that output.
 The model bench's fast-mode transistor reads cap read_fast's step at

@@ -7,14 +7,13 @@ import argparse
 import re
 import statistics
 import sys
-import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from brulat.mismatch import rst_table  # noqa: E402
+from brulat.mismatch import fill, rst_table  # noqa: E402
 
 BENCH = "column_read"
 
@@ -231,12 +230,6 @@ ngspice jobs of one thread, were the following.''')}
 
 {commands}
 """
-
-
-def fill(text):
-    # a number keeps its unit on the same line
-    joined = re.sub(r"(\d) (V|C|s|ns|ps|%)(?!\w)", "\\1\0\\2", " ".join(text.split()))
-    return textwrap.fill(joined, 78, break_on_hyphens=False).replace("\0", " ")
 
 
 # ------------------------------------------------------------------------

@@ -7,14 +7,13 @@ import argparse
 import math
 import re
 import sys
-import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from brulat.mismatch import rst_table  # noqa: E402
+from brulat.mismatch import fill, rst_table  # noqa: E402
 
 BENCH = "energy_split"
 BLOCKS = {"timing_pj": "Timing block with its spine drivers",
@@ -211,12 +210,6 @@ The commands were the following.
 
 {commands}
 """
-
-
-def fill(text):
-    # a number keeps its unit on the same line
-    joined = re.sub(r"(\d) (V|s|ns|pJ|%)(?!\w)", "\\1\0\\2", " ".join(text.split()))
-    return textwrap.fill(joined, 78, break_on_hyphens=False).replace("\0", " ")
 
 
 # ------------------------------------------------------------------------

@@ -69,7 +69,7 @@ def write_parameters(env, found, command):
     return target
 
 
-PRINTED = ("t_clock", "t_p", "t_driver", "t_bitline", "t_latch", "t_wait", "t_lead", "t_out_latch",
+PRINTED = ("t_clock", "t_p", "t_driver", "t_bitline", "t_latch", "t_wait", "t_gap", "t_out_latch",
            "t_out_settled", "t_out_bitline", "v_rbl_open", "t_latch_early", "t_latch_edge", "t_open",
            "t_hold_spine", "t_hold_sum", "t_hold", "c_rbl_column", "c_rbl_edge", "v_trip", "i_read",
            "e_clock", "e_address", "e_zero", "e_rise", "e_fall", "e_wclock", "e_write", "e_bitline", "i_leak")

@@ -48,6 +48,12 @@ def make_record(root, samples=SAMPLES, skip=None, status=None):
     return root
 
 
+
+def assert_record_fails(folder, doc, message):
+    result = call(column_mismatch.main, [folder, "--samples", SAMPLES, "--doc", doc])
+    assert result.returncode == 1
+    assert message in result.stderr
+
 def test_known_runs_give_the_table(tmp_path):
     folder = make_record(tmp_path / "column", status=("lp_ss", 1))
     doc = tmp_path / "column_mismatch.rst"
@@ -72,17 +78,13 @@ def test_known_runs_give_the_table(tmp_path):
 def test_failure_without_a_missed_row_fails(tmp_path):
     folder = make_record(tmp_path / "column")
     (folder / "fast_ff.log").write_text("Traceback (most recent call last):\nsignoff sim exit status 2\n")
-    result = call(column_mismatch.main, [folder, "--samples", SAMPLES, "--doc", tmp_path / "doc.rst"])
-    assert result.returncode == 1
-    assert "status 2 and no row missed" in result.stderr
+    assert_record_fails(folder, tmp_path / "doc.rst", "status 2 and no row missed")
 
 
 def test_missing_sample_fails(tmp_path):
     folder = make_record(tmp_path / "column", skip=("fast_ff", 2))
     doc = tmp_path / "column_mismatch.rst"
-    result = call(column_mismatch.main, [folder, "--samples", SAMPLES, "--doc", doc])
-    assert result.returncode == 1
-    assert "2 mismatch samples" in result.stderr
+    assert_record_fails(folder, doc, "2 mismatch samples")
     assert not doc.exists()
 
 
@@ -90,24 +92,18 @@ def test_unfinished_stamp_fails(tmp_path):
     folder = make_record(tmp_path / "column")
     stamp = folder / "run.txt"
     stamp.write_text("".join(line + "\n" for line in stamp.read_text().splitlines() if not line.startswith("end")))
-    result = call(column_mismatch.main, [folder, "--samples", SAMPLES, "--doc", tmp_path / "doc.rst"])
-    assert result.returncode == 1
-    assert "did not finish" in result.stderr
+    assert_record_fails(folder, tmp_path / "doc.rst", "did not finish")
 
 
 def test_run_without_its_figure_fails(tmp_path):
     folder = make_record(tmp_path / "column")
     log = folder / "lp_ff" / "spec" / "column_read" / "ff_speed_0.0_temp_0.0_vdd_1.65_sample_1" / "run.log"
     log.write_text("rwl_to_dout_ns      =  6.5e-01\n")
-    result = call(column_mismatch.main, [folder, "--samples", SAMPLES, "--doc", tmp_path / "doc.rst"])
-    assert result.returncode == 1
-    assert "no dout_leave_ns" in result.stderr
+    assert_record_fails(folder, tmp_path / "doc.rst", "no dout_leave_ns")
 
 
 def test_wrong_mode_fails(tmp_path):
     folder = make_record(tmp_path / "column")
     deck = folder / "lp_ss" / "spec" / "column_read" / "ss_speed_0.0_vdd_1.45_sample_2" / "run.sp"
     deck.write_text(deck.read_text().replace(".param speed=0.0\n", ""))
-    result = call(column_mismatch.main, [folder, "--samples", SAMPLES, "--doc", tmp_path / "doc.rst"])
-    assert result.returncode == 1
-    assert "not in low power mode" in result.stderr
+    assert_record_fails(folder, tmp_path / "doc.rst", "not in low power mode")

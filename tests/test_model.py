@@ -287,11 +287,11 @@ def test_output_with_the_latch_open_before_the_trip_fails(tmp_path):
         params.output(tmp_path, blocks.FAST, SUPPLY, trip)
 
 
-def timed_found(lead):
-    return {"t_lead": lead, "t_word": {14: WORD_DELAY, 15: WORD_DELAY}, "t_latch_offset": 0.0}
+def timed_found(gap):
+    return {"t_gap": gap, "t_word": {14: WORD_DELAY, 15: WORD_DELAY}, "t_latch_offset": 0.0}
 
 
-def test_timed_run_opens_the_latch_a_lead_after_the_word_line(tmp_path):
+def test_timed_run_opens_the_latch_a_gap_after_the_word_line(tmp_path):
     # LAT_EN opens 0.2 ns after the word line, as RBL reaches the trip, so
     # a zero read waits for the slower path from the trip
     opens = params.latch_opens(timed_found(0.2))
