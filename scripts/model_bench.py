@@ -9,6 +9,7 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -305,8 +306,18 @@ FIGURE = re.compile(r"^([A-Za-z_]\w*) = (\S+)$")
 RECORDED = ("vdd_{mode}_{end}_v", "model_access_{mode}_{end}_ns", "macro_access_{mode}_{end}_ns",
             "access_early_{mode}_{end}_pct", "model_hold_{mode}_{end}_ns", "macro_hold_{mode}_{end}_ns",
             "hold_excess_{mode}_{end}_ns", "model_rbl_path_{mode}_{end}_ns", "model_latch_path_{mode}_{end}_ns")
-# the project rows' bound on an early model access
-EARLY_LIMIT_PCT = 2.0
+CONFIG = ROOT / "signoff" / "brulat.toml"
+EARLY_ROWS = ("model_early_fast", "model_early_lp")
+
+
+def early_limit_pct(config=CONFIG):
+    """The bound of the rows on an early model access, which the record
+    applies at every corner."""
+    rows = {row.get("name"): row for row in tomllib.loads(Path(config).read_text()).get("spec", [])}
+    limits = {rows[name].get("max") for name in EARLY_ROWS if name in rows}
+    if len(limits) != 1 or None in limits or any(name not in rows for name in EARLY_ROWS):
+        raise DataError(config, f"rows {', '.join(EARLY_ROWS)} give no single max")
+    return float(limits.pop())
 
 
 def corner_figures(folder, corner):
@@ -350,12 +361,13 @@ def record_verdicts(figures):
     """Points where the model holds DOUT longer than the transistors, and
     where its access is early by more than the project rows allow."""
     longer, early = [], []
+    limit = early_limit_pct()
     for corner, found in figures.items():
         for mode, end, supply in POINTS:
             label = f"{corner} {MODE_WORDS[mode]} {supply:.2f} V"
             if found[f"hold_excess_{mode}_{end}_ns"] > 0:
                 longer.append(label)
-            if found[f"access_early_{mode}_{end}_pct"] > EARLY_LIMIT_PCT:
+            if found[f"access_early_{mode}_{end}_pct"] > limit:
                 early.append(label)
     return longer, early
 
@@ -365,6 +377,7 @@ MODE_WORDS = {"fast": "fast", "lp": "low-power"}
 
 def command_record(args):
     figures = {corner: corner_figures(args.folder, corner) for corner in args.corners}
+    limit = early_limit_pct()
     stamp = Path(args.stamp)
     if not stamp.exists():
         raise DataError(stamp, "no run stamp")
@@ -379,9 +392,9 @@ def command_record(args):
         f"{closest[1]}, {MODE_WORDS[closest[2]]} mode, {closest[3]:.2f} V, at {closest[0] * 1000:+.0f} ps."
         if not longer else
         f"The model holds DOUT longer than the transistors at {', '.join(longer)}.", "",
-        f"The model's access is never early by more than {EARLY_LIMIT_PCT:g}%. "
+        f"The model's access is never early by more than {limit:g}%. "
         if not early else
-        f"The model's access is early by more than {EARLY_LIMIT_PCT:g}% at {', '.join(early)}. ",
+        f"The model's access is early by more than {limit:g}% at {', '.join(early)}. ",
     ]
     verdict[-1] += ("The model's access is never below the transistors'."
                     if latest[0] <= 0 else
@@ -403,7 +416,7 @@ def command_record(args):
              "100 (transistors - model) / transistors, so a negative figure is a model access later than "
              "the transistors'. A model hold longer than the transistors' would hide a hold violation, "
              "and an early model access would hide a late path, so the model must never hold DOUT longer "
-             f"and must never be early by more than {EARLY_LIMIT_PCT:g}%.", "",
+             f"and must never be early by more than {limit:g}%.", "",
              "1 Fast mode", "===========", "", "Fast mode gives the following figures.", "",
              record_table(figures, "fast"), "",
              "2 Low-power mode", "================", "", "Low-power mode gives the following figures.", "",

@@ -663,3 +663,14 @@ def test_bench_step_that_is_not_a_time_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(macrodeck, "ROOT", tmp_path)
     with pytest.raises(DataError):
         macrodeck.bench_step("read_x")
+
+
+def test_early_limit_comes_from_the_rows(tmp_path):
+    assert model_bench.early_limit_pct() == pytest.approx(2.0)
+    config = tmp_path / "brulat.toml"
+    config.write_text('[[spec]]\nname = "model_early_fast"\nmax = 2\n\n[[spec]]\nname = "model_early_lp"\nmax = 3\n')
+    with pytest.raises(DataError):
+        model_bench.early_limit_pct(config)
+    config.write_text('[[spec]]\nname = "model_early_fast"\nmax = 2\n')
+    with pytest.raises(DataError):
+        model_bench.early_limit_pct(config)
