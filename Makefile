@@ -5,7 +5,7 @@
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CONFIG  := signoff/brulat.toml
-CONFIGS := $(CONFIG) signoff/column.toml
+CONFIGS := $(CONFIG) signoff/column.toml signoff/macro.toml
 GDS     := build/gds/brulat_column_edge.gds
 CORES   := $(shell nproc)
 MEMORY  := $(shell awk '/MemTotal/ {print int($$2 / 3200000)}' /proc/meminfo)
@@ -18,12 +18,12 @@ comma := ,
 # signoff's post steps call python3, which must be the environment's
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-GENERATED := ip/brulat.sp ip/brulat_column.sp ip/brulat_column_edge.sp benches/wireloads.inc benches/brulat_split.inc
+GENERATED := ip/brulat.sp ip/brulat_column.sp ip/brulat_column_edge.sp benches/split_wireloads.inc benches/brulat_split.inc
 STIMULUS  := $(patsubst %,benches/stimulus/%.inc,array_fast array_lp read_fast read_lp power_lp power_fast standby ra_capture)
 
 .PHONY: all venv plots-venv netlists check-generated pytest signoff test typical cell-leakage read-path write-hold \
         mismatch-1000 mismatch-summary column-mismatch column-mismatch-doc plots crossings crossings-doc crossings-wire crossings-wire-doc \
-        layout model model-params model-record datasheet-runs datasheet-plots bist-flow bist-picture input-timing \
+        layout model model-params model-record datasheet-runs datasheet-plots bist-flow bist-picture ffrf-area input-timing \
         input-timing-doc input-timing-ra step-record step-doc step-clean energy-split energy-doc clean
 
 all: netlists
@@ -53,10 +53,14 @@ check-generated: netlists
 	git diff --exit-code -- $(GENERATED) $(STIMULUS)
 
 # ------------------------------------------------------------------------
-# Drawn edge column
+# Drawn column and macro, with the macro's LEF
 # ------------------------------------------------------------------------
+BLOCKS := brulat_timing brulat_ralatch brulat_rdec brulat_wdec brulat_wdrv
+
 layout: venv
 	$(PYTHON) layout/brulat_column_edge.py $(GDS)
+	for block in $(BLOCKS); do $(PYTHON) layout/$$block.py build/gds/$$block.gds || exit 1; done
+	$(PYTHON) layout/brulat.py build/gds/brulat.gds build/lef/brulat.lef
 
 # ------------------------------------------------------------------------
 # Tests and sign-off
@@ -157,6 +161,7 @@ column-mismatch-doc: venv
 plots: plots-venv layout
 	$(PYTHON) scripts/plot_mismatch.py $(MC_ARGS) --png doc/mismatch_histogram.png
 	$(PYTHON) layout/plot_column.py $(GDS)
+	$(PYTHON) layout/plot_macro.py build/gds/brulat.gds
 
 # ------------------------------------------------------------------------
 # Real-number model
@@ -259,6 +264,10 @@ bist-flow:
 
 bist-picture: venv
 	$(PYTHON) layout/plot_bist.py $(BIST_GDS) doc/bist_layout.png
+
+# Flip-flop register file of the same size, for the area comparison
+ffrf-area:
+	sh scripts/ffrf_flow.sh doc/ffrf_area.rst
 
 # ------------------------------------------------------------------------
 # Input setup, hold and WCLK lead, outside CI

@@ -5,7 +5,7 @@ Brulat read energy of each block, low-power mode at 25 MHz
 * ------------------------------------------------------------------------
 .include ../ip/brulat_column.sp
 .include brulat_split.inc
-.include wireloads.inc
+.include split_wireloads.inc
 .include stimulus/power_lp.inc
 
 xdut rclk ra0 ra1 ra2 ra3

@@ -2,9 +2,8 @@
 * macro.inc  macro instance with its wire and pin loads
 * ------------------------------------------------------------------------
 
-.include ../ip/brulat.sp
-.include ../ip/brulat_column.sp
-.include wireloads.inc
+* The macro is the extraction of its drawn layout, which signoff supplies
+* with the cells, so the deck includes no netlist of its own.
 
 xdut rclk ra0 ra1 ra2 ra3
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15

@@ -11,21 +11,9 @@ ROOT = Path(__file__).resolve().parent.parent
 DOUT = " ".join(f"v(dout{bit})" for bit in range(16))
 
 
-def replace_once(text, old, new, what):
-    if text.count(old) != 1:
-        raise DataError(what, f"expected '{old}' once, found it "
-                              f"{text.count(old)} times")
-    return text.replace(old, new)
-
-
-def macro_text(wireloads):
-    """benches/macro.inc with its includes made absolute and its wire loads
-    taken from the given file."""
-    path = ROOT / "benches" / "macro.inc"
-    macro = path.read_text()
-    for cell in ("brulat.sp", "brulat_column.sp"):
-        macro = replace_once(macro, f".include ../ip/{cell}", f".include {ROOT}/ip/{cell}", path)
-    return replace_once(macro, ".include wireloads.inc", f".include {wireloads}", path)
+def macro_text():
+    """benches/macro.inc, the macro's instance and its DOUT loads."""
+    return (ROOT / "benches" / "macro.inc").read_text()
 
 
 def bench_tran(name):
@@ -72,7 +60,7 @@ def capped_tran(name, largest_step):
     return " ".join([*words[:3], words[3] if len(words) > 3 else "0", f"{largest_step:g}n"])
 
 
-def read_deck(title, header, netlist, wireloads, name, supply, supply_current=False, largest_step=None):
+def read_deck(title, header, netlist, name, supply, supply_current=False, largest_step=None):
     """A read bench's cycles on the macro, its DOUT written to dout.dat and,
     when asked, the supply current to supply.dat. The stimulus runs from the
     named supply parameter, or from a level in volts when supply is a
@@ -89,7 +77,7 @@ def read_deck(title, header, netlist, wireloads, name, supply, supply_current=Fa
     writes = [f"wrdata dout.dat {DOUT}"] + (["wrdata supply.dat i(vvdd)"] if supply_current else [])
     return "\n".join([
         title, "",
-        f".include {header}", f".include {netlist}", *level, macro_text(wireloads),
+        f".include {header}", f".include {netlist}", *level, macro_text(),
         stimulus, "",
         *bench_options(name),
         bench_tran(name) if largest_step is None else capped_tran(name, largest_step),

@@ -11,7 +11,32 @@ import numpy as np
 
 from brulat.macrodeck import bench_step
 from brulat.spicedata import DataError
-from brulat.wirecap import BITLINE_FF, GROUP_FF, SPINE_FF, WORDLINE_FF, wire
+from brulat.wirecap import net_capacitance
+
+
+# ------------------------------------------------------------------------
+# Wire between the blocks
+# ------------------------------------------------------------------------
+# The blocks run from their own extractions, and each net that joins them
+# carries its capacitance in the drawn macro's extraction, taken from the
+# same cell netlist.
+_LOADS = {}
+
+
+def wire_load(netlist, net):
+    """A capacitor value for a net between blocks, from the macro's extraction."""
+    path = Path(netlist)
+    if path not in _LOADS:
+        try:
+            text = path.read_text()
+        except OSError as error:
+            raise DataError(path, f"cannot read the cell netlist: {error.strerror}") from None
+        _LOADS[path] = net_capacitance(text, "brulat", path)
+    loads = _LOADS[path]
+    if net not in loads:
+        raise DataError(path, f"the macro's extraction has no capacitance on {net}")
+    return f"{loads[net]:.3f}f"
+
 
 ROOT = Path(__file__).resolve().parent.parent
 EDGE_NS = 0.1
@@ -154,8 +179,7 @@ def clock_path_deck(header, netlist, mode, supply):
 
     # spines and the column I/O probes, their RBL driven hard through
     # precharge, so that no read current reaches the supply measured here
-    lines += [f"c{net}  {net}  0  {wire(SPINE_FF)}" for net in ("pre_b", "rwl_en_b", "lat_en")]
-    lines += [f"chigh{group}  xrdec.high{group}  0  {wire(GROUP_FF)}" for group in range(4)]
+    lines += [f"c{net}  {net}  0  {wire_load(netlist, net)}" for net in ("pre_b", "rwl_en_b", "lat_en")]
     probe = Wave(1)
     for cycle in PROBE_CYCLES:
         probe.set(START_NS + cycle * period + 0.1, 0 if cycle in PROBE_ZEROS else 1)
@@ -167,7 +191,7 @@ def clock_path_deck(header, netlist, mode, supply):
 
     # word lines 14 and 15: wire and sixteen read-device gates
     for row in (14, 15):
-        lines.append(f"cwire{row}  rwl{row}  0  {wire(WORDLINE_FF)}")
+        lines.append(f"cwire{row}  rwl{row}  0  {wire_load(netlist, f'rwl{row}')}")
         lines += [f"xgate{row}_{column}  0 rwl{row} 0 0  {READ_GATE}" for column in range(16)]
 
     stop = START_NS + CLOCK_CYCLES * period + period
@@ -220,7 +244,8 @@ def rbl_cap_deck(header, netlist, mode, supply):
     lines += source("lat", "lat_en", Wave(0).set(SINK_ON_NS - 1.0, 1))
     lines += ["", f"xcol   high high rbl_col {words} {words} pre_b lat_en dout_col vdd 0 brulat_column",
               f"xedge  high high rbl_edge {words} {words} pre_b lat_en dout_edge vdd 0 brulat_column_edge",
-              f"cwire  rbl_col  0  {wire(BITLINE_FF)}", "cdcol  dout_col  0  10f", "cdedge  dout_edge  0  10f", ""]
+              f"cwire  rbl_col  0  {wire_load(netlist, 'rbl0')}", "cdcol  dout_col  0  10f", "cdedge  dout_edge  0  10f",
+              ""]
     ramp = f"pwl(0 0 {SINK_ON_NS}n 0 {SINK_ON_NS + 0.01}n {SINK_UA}u)"
     lines += [f"isinkcol   rbl_col   0  {ramp}", f"isinkedge  rbl_edge  0  {ramp}", "",
               f".tran 0.02n {SINK_ON_NS + 8.0:g}n", ".save v(rbl_col) v(rbl_edge)"]
@@ -309,12 +334,12 @@ def output_deck(header, netlist, mode, supply, latch_edge, opens=None, data="out
         lines += source(f"sel{row}", f"sel{row}", rwl[row], high="{supply}")
         lines += [f"xinv{row}  sel{row} sel{row}_b vdrive 0 brulat_inv1",
                   f"xdrv{row}  sel{row}_b rwl{row} vdrive 0 brulat_inv4",
-                  f"cwire{row}  rwl{row}  0  {wire(WORDLINE_FF)}"]
+                  f"cwire{row}  rwl{row}  0  {wire_load(netlist, f'rwl{row}')}"]
         lines += [f"xgate{row}_{column}  0 rwl{row} 0 0  {READ_GATE}" for column in range(14)]
     lines += ["", f"xedge  wbl wblb rbl {' '.join(rows_r)} {' '.join(rows_w)} pre_b lat_en dout vdd 0 "
               "brulat_column_edge", "cdout  dout  0  10f",
               f"xcol  wbl wblb rbl_col {' '.join(rows_r)} {' '.join(rows_w)} pre_b lat_en dout_col vdd_col 0 "
-              "brulat_column", f"cwire  rbl_col  0  {wire(BITLINE_FF)}", "cdcol  dout_col  0  10f", ""]
+              "brulat_column", f"cwire  rbl_col  0  {wire_load(netlist, 'rbl0')}", "cdcol  dout_col  0  10f", ""]
     stop = START_NS + len(OUTPUT_READS) * mode.period
     saved = ["v(rbl)", "v(dout)", "v(rbl_col)", "v(dout_col)", "v(lat_en)", "v(rwl14)", "v(rwl15)",
              "i(vsupply)"]
@@ -358,9 +383,9 @@ def write_path_deck(header, netlist, mode, supply):
     for column in range(16):
         lines.append(f"xwdrv{column}  din we wbl{column} wblb{column} vdd 0 brulat_wdrv")
         for line in ("wbl", "wblb"):
-            lines.append(f"c{line}{column}  {line}{column}  0  {wire(BITLINE_FF)}")
+            lines.append(f"c{line}{column}  {line}{column}  0  {wire_load(netlist, f'{line}{column}')}")
             lines += [f"xj{line}{column}_{row}  {line}{column} 0 0 0  {ACCESS_GATE}" for row in range(16)]
-    lines += [f"cwire15  wwl15  0  {wire(WORDLINE_FF)}", f"cwen  xwdec.en_b  0  {wire(SPINE_FF)}"]
+    lines += [f"cwire15  wwl15  0  {wire_load(netlist, 'wwl15')}"]
     lines += [f"xgate15_{index}  0 wwl15 0 0  {ACCESS_GATE}" for index in range(32)]
     stop = START_NS + WRITE_CYCLES * period + period
     lines += ["", tran(mode, stop), ".save v(wclk) v(wwl15) i(vsupply)"]

@@ -275,7 +275,8 @@ def check_scale(scale):
                                  f"not {scale!r}")
 
 
-# Estimated wire loads of the schematic columns, word lines and spines, fF
+# Estimated wire loads of the split-supply schematic macro's columns, word
+# lines and spines, fF
 BITLINE_FF = 12
 WORDLINE_FF = 9
 SPINE_FF = 12
@@ -398,3 +399,32 @@ def main(argv=None):
 
 if __name__ == "__main__":
     sys.exit(main())
+
+
+# ------------------------------------------------------------------------
+# Wire of the drawn macro
+# ------------------------------------------------------------------------
+
+def net_capacitance(text, subcircuit="brulat", path="netlist"):
+    """Capacitance on each net of one subcircuit in fF, every capacitor
+    counted in full on both of its nets, so that a coupling capacitor loads
+    each side as a grounded one would."""
+    totals = {}
+    inside = False
+    seen = 0
+    for number, line in enumerate(text.splitlines(), 1):
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == subcircuit.lower():
+            inside = True
+            seen += 1
+        elif head == ".ends" and inside:
+            inside = False
+        elif inside and head.startswith("c"):
+            _, farads = scale_line(line, 1.0, path, number)
+            for net in {words[1].lower(), words[2].lower()}:
+                totals[net] = totals.get(net, 0.0) + farads * 1e15
+    if seen != 1:
+        raise DataError(path, f"subcircuit {subcircuit} found {seen} times")
+    return totals
+

@@ -8,21 +8,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from draw import box, contact, diff_contacts, label, layout, run, square, track, via, via2, via_stack, wire, write
+
 OUT = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/brulat_column_edge.gds")
-
-# ------------------------------------------------------------------------
-# Layers of the sky130A GDS map
-# ------------------------------------------------------------------------
-LAYERS = {
-    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
-    "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
-    "met1_label": (68, 5), "met2_label": (69, 5),
-}
-
-layout = db.Layout()
-layout.dbu = 0.001
-layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
 # cell pitch, um
 WIDTH = 6.60
@@ -33,79 +21,6 @@ WORDS = 16
 # met2 tracks along the column; RBL and the write bitlines are drawn at the
 # minimum width between their vias to cut their capacitance
 VSS_LEFT, RBL, VSS_MID, WBL, VDD, WBLB, VSS_RIGHT = 0.25, 0.975, 1.50, 2.01, AXIS, 5.49, 6.325
-
-
-# ------------------------------------------------------------------------
-# Drawing helpers
-# ------------------------------------------------------------------------
-def box(cell, name, x0, y0, x1, y1):
-    cell.shapes(layer[name]).insert(db.DBox(min(x0, x1), min(y0, y1), max(x0, x1), max(y0, y1)))
-
-
-def square(cell, name, x, y, size):
-    box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
-
-
-def contact(cell, x, y, top="li", poly=False, li_across=True):
-    """Cut stack at (x, y) from diffusion (or poly) up to li, met1 or met2."""
-    if top != "m1only":
-        square(cell, "licon", x, y, 0.17)
-        if li_across:
-            box(cell, "li", x - 0.17, y - 0.085, x + 0.17, y + 0.085)
-        else:
-            box(cell, "li", x - 0.085, y - 0.17, x + 0.085, y + 0.17)
-    if poly:
-        if li_across:
-            box(cell, "poly", x - 0.165, y - 0.135, x + 0.165, y + 0.135)
-        else:
-            box(cell, "poly", x - 0.135, y - 0.165, x + 0.135, y + 0.165)
-        square(cell, "npc", x, y, 0.37)
-    if top in ("m1", "m2", "m1only"):
-        square(cell, "mcon", x, y, 0.17)
-        box(cell, "met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-    if top == "m2":
-        via(cell, x, y)
-
-
-def via(cell, x, y):
-    """via with met1 and met2 pads, 0.085 over the cut at the sides."""
-    square(cell, "via", x, y, 0.15)
-    box(cell, "met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-    box(cell, "met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-
-
-def diff_contacts(cell, x, edge, width):
-    """licons centred across a diffusion of the given width below edge, with their li; top first."""
-    count = int((width - 0.29) / 0.35 + 1e-6) + 1
-    rows = [edge - width / 2 + 0.175 * (count - 1) - 0.35 * index for index in range(count)]
-    for y in rows:
-        square(cell, "licon", x, y, 0.17)
-    box(cell, "li", x - 0.085, rows[-1] - 0.165, x + 0.085, rows[0] + 0.165)
-    return rows
-
-
-def via_stack(cell, x, y):
-    """mcon and via on an li line, up to met2."""
-    square(cell, "mcon", x, y, 0.17)
-    via(cell, x, y)
-
-
-def track(cell, name, x, y0, y1, width=0.26):
-    box(cell, name, x - width / 2, y0, x + width / 2, y1)
-
-
-def run(cell, name, y, x0, x1, width=0.26):
-    box(cell, name, x0, y - width / 2, x1, y + width / 2)
-
-
-def wire(cell, name, points, width=0.26):
-    """Manhattan path of met2 or li with square ends."""
-    for (xa, ya), (xb, yb) in zip(points, points[1:]):
-        box(cell, name, min(xa, xb) - width / 2, min(ya, yb) - width / 2, max(xa, xb) + width / 2, max(ya, yb) + width / 2)
-
-
-def label(cell, name, text, x, y):
-    cell.shapes(layer[name + "_label"]).insert(db.DText(text, x, y))
 
 
 # ------------------------------------------------------------------------
@@ -193,7 +108,7 @@ box(cell, "tap", 3.545, -0.125, 3.955, 0.125)
 for x in (VSS_LEFT, AXIS, VSS_RIGHT):
     square(cell, "licon", x, 0.0, 0.17)
 box(cell, "psdm", 0.0, -0.33, 0.50, 0.33)
-box(cell, "psdm", 6.075, -0.33, 6.575, 0.33)
+box(cell, "psdm", 6.075, -0.33, WIDTH, 0.33)       # meets the next column's
 box(cell, "nsdm", 3.42, -0.33, 4.08, 0.33)
 box(cell, "nsdm", 4.94, -0.33, 6.055, HEIGHT)
 
@@ -415,10 +330,35 @@ for x, y in ((4.35, UPPER), (BACK_X, NF1_HEAD), (2.75, LOWER), (3.75, LOWER)):
     via(io, x, y)
 
 # ------------------------------------------------------------------------
+# Macro connections
+# ------------------------------------------------------------------------
+# PRE_B and LAT_EN rise to the macro's met3 spines, DOUT leaves on met2
+# through the bottom edge, and two supply tracks reach that edge for the
+# macro's lower straps. The DOUT via sits under the lat_en wire's tier, on
+# the far side of it from the latch.
+BOTTOM = P2_BOTTOM - 0.18
+DOUT_VIA = VDD2 + 0.41
+PRE_VIA = PRE_GATE + 0.245
+LAT_VIA = 2.90
+
+box(io, "met1", PRE_GATE, UPPER - 0.13, PRE_VIA + 0.16, UPPER + 0.13)
+via(io, PRE_VIA, UPPER)
+via2(io, PRE_VIA, UPPER)
+via2(io, LAT_VIA, TIER)
+box(io, "met1", contacts[2] - 0.16, DOUT_VIA - 0.13, contacts[2] + 0.16, TIER)
+via(io, contacts[2], DOUT_VIA)
+track(io, "met2", contacts[2], BOTTOM, DOUT_VIA)
+track(io, "met2", VSS_LEFT, BOTTOM, RAIL)
+track(io, "met2", VSS_RIGHT, BOTTOM, VDD2)
+
+# ------------------------------------------------------------------------
 # Column: cells flipped in pairs above the I/O
 # ------------------------------------------------------------------------
+# The body carries no labels, so that the macro can place it sixteen times.
+body = layout.create_cell("brulat_column_body")
+body.insert(db.DCellInstArray(io.cell_index(), db.DTrans()))
 top = layout.create_cell("brulat_column_edge")
-top.insert(db.DCellInstArray(io.cell_index(), db.DTrans()))
+top.insert(db.DCellInstArray(body.cell_index(), db.DTrans()))
 for row in range(WORDS):
     if row % 2:
         place = db.DTrans(db.DTrans.M0, 0, (row + 1) * HEIGHT)
@@ -428,7 +368,7 @@ for row in range(WORDS):
         place = db.DTrans(0, row * HEIGHT)
         word = row * HEIGHT + 1.105
         read = row * HEIGHT + 1.475
-    top.insert(db.DCellInstArray(cell.cell_index(), place))
+    body.insert(db.DCellInstArray(cell.cell_index(), place))
     label(top, "met1", f"wwl{row}", 0.05, word)
     label(top, "met1", f"rwl{row}", 0.05, read)
 
@@ -440,6 +380,5 @@ label(top, "met1", "pre_b", PRE_GATE, UPPER)
 label(top, "met1", "lat_en", gates[0], TIER)
 label(top, "met1", "dout", contacts[2], TIER)
 
-OUT.parent.mkdir(parents=True, exist_ok=True)
-layout.write(str(OUT))
-print(f"wrote {OUT}")
+if __name__ == "__main__":
+    write(OUT)

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ------------------------------------------------------------------------
-# gen_netlists.py  types out the column, macro and wire loads
+# gen_netlists.py  types out the column and macro netlists
 # ------------------------------------------------------------------------
 
 import argparse
@@ -71,12 +71,12 @@ def macro(split=False):
     return lines
 
 
-def wire_loads():
-    lines = banner("wireloads.inc", "estimated wire loads on the macro's nets")
-    lines += ["* Placed by flat name on the instance xdut. The drawn edge column carries its",
-              "* own extracted bitline capacitance, so its bitlines get no estimate here.",
-              "* Every estimate scales by the corner's wire parameter, so that slow",
-              "* transistors meet slow wire. The extraction stays at typical interconnect.", ""]
+def split_wire_loads():
+    lines = banner("split_wireloads.inc", "estimated wire loads of the split-supply macro")
+    lines += ["* The signed-off macro is the drawn one and carries no estimate. The",
+              "* split-supply macro of the energy split record is a schematic, so it",
+              "* keeps these, placed by flat name on the instance xdut. The edge column",
+              "* there is the drawn one's extraction, so its bitlines get none.", ""]
 
     lines += ["* bitlines"]
     for bit in range(BITS):
@@ -102,7 +102,7 @@ def wire_loads():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Type out the column, macro and wire-load netlists.")
+    parser = argparse.ArgumentParser(description="Type out the column and macro netlists.")
     parser.add_argument("--root", default=Path(__file__).resolve().parent.parent, type=Path)
     root = parser.parse_args().root
 
@@ -111,7 +111,7 @@ def main():
         "ip/brulat_column_edge.sp": column("brulat_column_edge"),
         "ip/brulat.sp": macro(),
         "benches/brulat_split.inc": macro(split=True),
-        "benches/wireloads.inc": wire_loads(),
+        "benches/split_wireloads.inc": split_wire_loads(),
     }
     for path, lines in outputs.items():
         (root / path).write_text("\n".join(lines) + "\n")

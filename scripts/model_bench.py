@@ -177,7 +177,7 @@ def parse_model(text, path, mode, supply):
 def transistor_deck(env, mode, supply):
     name, _ = READS[mode]
     return macrodeck.read_deck(f"Brulat model comparison: {name} on the transistor macro at {supply:.2f} V",
-                               env["HEADER"], env["NETLIST"], ROOT / "benches" / "wireloads.inc",
+                               env["HEADER"], env["NETLIST"],
                                name, supply, supply_current=True, largest_step=MODE[mode].step)
 
 

@@ -124,7 +124,7 @@ def same_decks(out, runs, final):
         if final.startswith(run.commit):
             continue
         paths = [f"benches/{run.bench}.sp", "benches/macro.inc", "benches/dout.inc",
-                 "benches/stimulus", "benches/wireloads.inc", "ip"]
+                 "benches/stimulus", "ip", "layout"]
         differs = subprocess.run(["git", "-C", str(out / "after" / "tree"), "diff", "--quiet",
                                   "-I", r"^\*", run.commit, final, "--", *paths])
         if differs.returncode != 0:

@@ -34,7 +34,7 @@ LIMITS = "signoff/brulat.limits.toml"
 BENCH = "wire_crossing"
 OUT = Path("build/wire/cases")
 DOC = Path("doc/crossings_wire.rst")
-EDGE = "brulat_column_edge"
+MACRO = "brulat"
 
 # the read benches: 8 cycles from 20 ns; 3, 4 and 6 change every bit of
 # DOUT, 5 and 7 read the word it already holds
@@ -65,23 +65,19 @@ def environment():
 
 
 def scaled_files(folder, netlist, scale):
-    """Copies of the cell netlist and the wire loads with every wire
-    capacitor times scale."""
+    """A copy of the cell netlist with every capacitor of the extracted
+    macro times scale."""
     folder.mkdir(parents=True, exist_ok=True)
     source = Path(netlist)
-    edge = wirecap.scale_capacitors(source.read_text(), scale, source, EDGE)
-    loads_path = ROOT / "benches" / "wireloads.inc"
-    loads = wirecap.scale_capacitors(loads_path.read_text(), scale, loads_path)
-    (folder / "cells.spice").write_text(edge.text)
-    (folder / "wireloads.inc").write_text(loads.text)
-    return edge, loads
+    macro = wirecap.scale_capacitors(source.read_text(), scale, source, MACRO)
+    (folder / "cells.spice").write_text(macro.text)
+    return macro
 
 
 def read_deck(env, mode, folder):
     name, _, supply = READS[mode]
     return macrodeck.read_deck(f"Brulat wire crossing: {name} with scaled wire capacitance",
-                               env["HEADER"], f"{folder}/cells.spice", f"{folder}/wireloads.inc",
-                               name, supply)
+                               env["HEADER"], f"{folder}/cells.spice", name, supply)
 
 
 def measure(path, vdd, period_ns):
@@ -113,17 +109,15 @@ def run_mode(env, mode, folder):
 def command_bench(args):
     env = environment()
     folder = Path(env["DIR"]) / "wire"
-    edge, loads = scaled_files(folder, env["NETLIST"], args.scale)
+    macro = scaled_files(folder, env["NETLIST"], args.scale)
     with ThreadPoolExecutor(max_workers=max(1, min(args.jobs, 2))) as pool:
         futures = {mode: pool.submit(run_mode, env, mode, folder)
                    for mode in READS}
         found = {mode: future.result() for mode, future in futures.items()}
 
     figure("wire_scale", args.scale)
-    figure("edge_capacitors", edge.count)
-    figure("edge_wire_ff", edge.farads * args.scale * 1e15)
-    figure("load_capacitors", loads.count)
-    figure("load_wire_ff", loads.farads * args.scale * 1e15)
+    figure("macro_capacitors", macro.count)
+    figure("macro_wire_ff", macro.farads * args.scale * 1e15)
     for mode in READS:
         figure(f"access_{mode}_ns", found[mode]["access"])
         figure(f"dout_hold_{mode}_ns", found[mode]["dout_hold"])
@@ -370,10 +364,10 @@ def write_doc(records, found, factors, bounds):
         f"python3 {GENERATOR} run) from the runs under {OUT.as_posix()}; "
         f"{stamp or 'no run recorded'}. Do not edit.\n\n",
         "=" * 31 + "\nBrulat wire against transistors\n" + "=" * 31 + "\n\n",
-        "The macro's passives are wire capacitance. The 15 schematic columns, "
-        "the word lines and the clock spines carry fixed estimated loads, "
-        "and the drawn edge column carries the capacitors that Magic "
-        "extracts at the PDK's typical interconnect. The PDK's res and cap "
+        "The macro's passives are wire capacitance. The whole macro is "
+        "drawn, and its extraction carries the capacitors that Magic "
+        "extracts at the PDK's typical interconnect, with no estimated load "
+        "left. The PDK's res and cap "
         "corner settings move none of them. Here every one of these "
         "capacitors is scaled by one factor taken from the kit's "
         "interconnect corners, and the read benches run with the slow "
@@ -390,7 +384,8 @@ def write_doc(records, found, factors, bounds):
         "alone (0.17 um li1, 0.14 um met1 and met2). That is the width of "
         "the drawn bitlines, and the met1 word lines are drawn 0.23 um wide. "
         "The drawn column uses li1, met1 and met2, and "
-        "the tables below are those of its wires at their drawn spacings, "
+        "the tables below are those of its wires at their drawn spacings "
+        "(the macro's met3 straps and spines are not in them), "
         "with the isolated wire of each table for the ground capacitance "
         "alone. The ratios of the calibre rule set are as follows.\n\n",
         spread_table(found), "\n",
@@ -408,17 +403,16 @@ def write_doc(records, found, factors, bounds):
         "and the spef_extractor set holds the same capacitance in all "
         "three files. ``python3 -m brulat.wirecap`` reads the rule files "
         "and prints every ratio and both factors.\n\n",
-        "The factor applies to the estimated loads of the schematic columns, "
-        "word lines and spines and to every capacitor of the extracted edge "
-        "column, which Magic took from its own typical values. Device "
+        "The factor applies to every capacitor of the extracted macro, "
+        "which Magic took from its own typical values. Device "
         "junctions stay as the models give them, and the 10 fF DOUT pin "
         "loads of the benches are not scaled. The decks hold no wire "
         "resistance, so only the capacitance is crossed.\n\n",
         title("Cases", 2),
         "The wire_crossing command bench in benches/crossings.toml, which "
         "includes the sign-off configuration and stays outside CI, builds "
-        "the read_fast and read_lp decks on the macro from copies of the "
-        "cell netlist and the wire loads with the capacitors scaled, and "
+        "the read_fast and read_lp decks on the macro from a copy of the "
+        "cell netlist with the macro's capacitors scaled, and "
         "takes access as the latest DOUT bit over cycles 3, 4 and 6 and "
         "hold as the earliest departure, as the sign-off read benches do. "
         "Fast mode runs from the corner's supply and low-power mode from "

@@ -16,6 +16,8 @@ from support import ROOT
 sys.path.insert(0, str(ROOT / "scripts"))
 import model_bench  # noqa: E402
 
+WIRE_NETLIST = str(ROOT / "tests" / "cases" / "macro_wire.spice")
+
 SUPPLY = 1.8
 
 
@@ -145,7 +147,7 @@ def test_write_path_splits_clock_write_and_bitline(tmp_path):
 
 
 def test_write_path_moves_din_only_in_idle_and_flip_cycles():
-    deck = blocks.write_path_deck("h", "n", blocks.FAST, SUPPLY)
+    deck = blocks.write_path_deck("h", WIRE_NETLIST, blocks.FAST, SUPPLY)
     din = next(line for line in deck.splitlines() if line.startswith("vdin "))
     edges = [float(word[:-1]) for word in din.split("pwl(")[1].rstrip(")").split()[0::2]]
     centres = sorted({round(edges[index] + blocks.EDGE_NS / 2, 3) for index in range(1, len(edges), 2)})
@@ -314,28 +316,25 @@ def test_timed_run_with_the_latch_elsewhere_fails(tmp_path):
 # ------------------------------------------------------------------------
 
 def block_decks():
-    yield blocks.clock_path_deck("h", "n", blocks.FAST, SUPPLY)
-    yield blocks.rbl_cap_deck("h", "n", blocks.FAST, SUPPLY)
-    yield blocks.output_deck("h", "n", blocks.FAST, SUPPLY, 0.08)
-    yield blocks.output_deck("h", "n", blocks.FAST, SUPPLY, 0.08, {14: 0.5, 15: 0.5}, "timed.dat")
-    yield blocks.write_path_deck("h", "n", blocks.FAST, SUPPLY)
+    yield blocks.clock_path_deck("h", WIRE_NETLIST, blocks.FAST, SUPPLY)
+    yield blocks.rbl_cap_deck("h", WIRE_NETLIST, blocks.FAST, SUPPLY)
+    yield blocks.output_deck("h", WIRE_NETLIST, blocks.FAST, SUPPLY, 0.08)
+    yield blocks.output_deck("h", WIRE_NETLIST, blocks.FAST, SUPPLY, 0.08, {14: 0.5, 15: 0.5}, "timed.dat")
+    yield blocks.write_path_deck("h", WIRE_NETLIST, blocks.FAST, SUPPLY)
 
 
-def test_every_wire_estimate_scales_by_the_corner():
-    import gen_netlists
-    assert (blocks.BITLINE_FF, blocks.WORDLINE_FF, blocks.SPINE_FF) == \
-        (gen_netlists.BITLINE_FF, gen_netlists.WORDLINE_FF, gen_netlists.SPINE_FF)
+def test_block_decks_carry_no_estimated_wire():
     for deck in block_decks():
         for line in deck.splitlines():
             words = line.split()
-            if line.startswith("c") and len(words) == 4 and words[3] != "10f":
-                assert words[3].endswith("f*wire}"), line
+            if line.startswith("c") and len(words) == 4:
+                assert "wire" not in words[3], line
 
 
 def test_clock_path_times_lat_en_at_the_spine():
-    deck = blocks.clock_path_deck("h", "n", blocks.FAST, SUPPLY)
+    deck = blocks.clock_path_deck("h", WIRE_NETLIST, blocks.FAST, SUPPLY)
     assert "v(lat_en)" in deck and "lat_loc" not in deck
-    assert "crwl_en_b  rwl_en_b  0  {12f*wire}" in deck
+    assert "crwl_en_b  rwl_en_b  0  15.000f" in deck
 
 
 # ------------------------------------------------------------------------
@@ -520,32 +519,24 @@ def test_input_rules_need_the_record(tmp_path):
 
 def test_read_deck_runs_from_the_named_supply():
     from brulat import macrodeck
-    deck = macrodeck.read_deck("title", "h.spice", "n.spice", "w.inc", "read_lp", "vdd_lp",
+    deck = macrodeck.read_deck("title", "h.spice", "n.spice", "read_lp", "vdd_lp",
                                supply_current=True)
     assert "{vdd}" not in deck and "{vdd_lp}" in deck
     assert ".tran 0.25n 341n" in deck
     assert "wrdata supply.dat i(vvdd)" in deck
-    assert f".include {macrodeck.ROOT}/ip/brulat.sp" in deck and ".include w.inc" in deck
+    assert ".include n.spice" in deck and "ip/brulat.sp" not in deck
 
 
 def test_read_deck_runs_from_a_supply_level():
     from brulat import macrodeck
-    deck = macrodeck.read_deck("title", "h.spice", "n.spice", "w.inc", "read_lp", 1.45)
+    deck = macrodeck.read_deck("title", "h.spice", "n.spice", "read_lp", 1.45)
     assert "{vdd}" not in deck and "{vdd_lp}" not in deck and "{read_supply}" in deck
     assert ".param read_supply=1.4500" in deck.splitlines()
     assert deck.index(".param read_supply") < deck.index("vvdd vdd 0")
 
 
-def test_replace_once_needs_exactly_one():
-    from brulat import macrodeck
-    with pytest.raises(DataError):
-        macrodeck.replace_once("a a", "a", "b", "text")
-    with pytest.raises(DataError):
-        macrodeck.replace_once("c", "a", "b", "text")
-
-
 def test_clock_path_probes_flip_on_a_supply_of_their_own():
-    deck = blocks.clock_path_deck("h", "n", blocks.FAST, SUPPLY)
+    deck = blocks.clock_path_deck("h", WIRE_NETLIST, blocks.FAST, SUPPLY)
     probes = [line for line in deck.splitlines() if line.startswith("xio")]
     assert len(probes) == 16
     assert all(" rbl_probe " in line and " vdd_probe " in line for line in probes)
@@ -556,7 +547,7 @@ def test_read_deck_takes_the_read_bench_tran_and_option_lines():
     from brulat import macrodeck
     for name, tran, options in (("read_fast", ".tran 0.1n 101n 0 0.1n", [".option trtol=1"]),
                                 ("read_lp", ".tran 0.25n 341n 0 0.25n", [".option trtol=1"])):
-        deck = macrodeck.read_deck("t", "h", "n", "w", name, "vdd")
+        deck = macrodeck.read_deck("t", "h", "n", name, "vdd")
         assert [line for line in deck.splitlines() if line.startswith(".tran")] == [tran]
         assert [line for line in deck.splitlines() if line.startswith(".option")] == options
 
@@ -651,7 +642,7 @@ def test_comparison_reads_cap_the_bench_step():
     assert macrodeck.capped_tran("read_fast", 0.02) == ".tran 0.1n 101n 0 0.02n"
     assert macrodeck.capped_tran("read_lp", 0.2) == ".tran 0.25n 341n 0 0.2n"
     assert macrodeck.capped_tran("read_lp", 0.3) == ".tran 0.25n 341n 0 0.25n"
-    deck = macrodeck.read_deck("t", "h", "n", "w", "read_fast", 1.62, largest_step=blocks.FAST.step)
+    deck = macrodeck.read_deck("t", "h", "n", "read_fast", 1.62, largest_step=blocks.FAST.step)
     assert [line for line in deck.splitlines() if line.startswith(".tran")] == [".tran 0.1n 101n 0 0.02n"]
     assert blocks.FAST.step == pytest.approx(0.02) and blocks.LOW_POWER.step == pytest.approx(0.05)
 
@@ -674,3 +665,17 @@ def test_early_limit_comes_from_the_rows(tmp_path):
     config.write_text('[[spec]]\nname = "model_early_fast"\nmax = 2\n')
     with pytest.raises(DataError):
         model_bench.early_limit_pct(config)
+
+
+def test_block_decks_take_wire_from_the_macro_extraction():
+    deck = blocks.clock_path_deck("h", WIRE_NETLIST, blocks.FAST, SUPPLY)
+    assert "clat_en  lat_en  0  47.000f" in deck.splitlines()
+    assert "cwire15  rwl15  0  29.000f" in deck.splitlines()
+    assert "xrdec.high" not in deck
+
+
+def test_block_deck_without_the_net_in_the_extraction_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt brulat a vss\nCw0 a vss 1f\n.ends\n")
+    with pytest.raises(DataError, match="no capacitance on pre_b"):
+        blocks.clock_path_deck("h", str(netlist), blocks.FAST, SUPPLY)

@@ -169,9 +169,9 @@ def test_every_capacitor_scaled():
     assert "Cload dout vss 5.25e-15" in scaled.text.splitlines()
 
 
-def test_project_wire_loads():
+def test_split_macro_wire_loads():
     scaled = wirecap.scale_capacitors(
-        (ROOT / "benches" / "wireloads.inc").read_text(), 1.0)
+        (ROOT / "benches" / "split_wireloads.inc").read_text(), 1.0)
     # 45 bitlines at 12 fF, 32 word lines at 9 fF, 4 spines at 12 fF and
     # 4 gated predecode lines at 3 fF
     assert scaled.count == 85
