@@ -17,8 +17,8 @@ xn  y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.55  ad=0.122  as=0.122 
 .ends
 
 .subckt brulat_timing_delay a y vdd vss
-xp  y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.37  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ T_l wires add the rest of the delay
-xn  y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.37  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ same length as the PMOS
+xp  y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42  l=0.22  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ T_l wires add the rest of the delay
+xn  y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.22  ad=0.122  as=0.122  pd=1.42  ps=1.42  $ same length as the PMOS
 .ends
 
 * Only the rising PRE_B edge is timed against the word line, so the PMOS

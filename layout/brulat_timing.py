@@ -117,7 +117,7 @@ INV2 = inverter("inv2", 0.84, 1.68)
 INV4 = inverter("inv4", 0.84, 1.68, fingers=2)
 INV8 = inverter("inv8", 0.84, 1.68, fingers=4)
 LONG = inverter("long", 0.42, 0.42, length=0.55)
-DELAY = inverter("delay", 0.42, 0.42, length=0.37)
+DELAY = inverter("delay", 0.42, 0.42, length=0.22)
 SKEW = inverter("skew", 0.42, 1.68, fingers=2)
 NAND2 = Gate("nand2", [("c", "y", "vdd"), ("g", "a", 0.84, 0.84, 0.15, 0.18), ("c", None, "y"),
                        ("g", "b", 0.84, 0.84, 0.15, 0.18), ("c", "vss", "vdd")])
