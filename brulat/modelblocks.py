@@ -323,7 +323,7 @@ def output_deck(header, netlist, mode, supply, latch_edge, opens=None, data="out
     kind = "settled" if opens is None else "timed"
     lines = title(f"reads of the drawn and a schematic column through their output latches, {kind}", mode)
     lines += head(header, netlist, supply)
-    lines += [f".include {ROOT}/ip/brulat_column.sp", ""]
+    lines += [f".include {ROOT}/ip/brulat_column.sp", f".include {ROOT}/ip/brulat_gates.sp", ""]
     lines += ["vsupply  vdd  0  pwl(0 0 1n {supply})", "vcolumn  vdd_col  0  pwl(0 0 1n {supply})",
               "vdrive  vdrive  0  pwl(0 0 1n {supply})", ""]
     lines += source("pre", "pre_b", pre) + source("lat", "lat_en", lat)

@@ -11,8 +11,8 @@
 .subckt brulat_ralatch_nor a b y vdd vss
 xpa  n1  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.18  ad=0.487  as=0.487  pd=3.94  ps=3.94  $ stack of two, doubled
 xpb  y   b  n1   vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.18  ad=0.487  as=0.487  pd=3.94  ps=3.94  $ stack of two, doubled
-xna  y   a  vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.365  as=0.365  pd=3.10  ps=3.10  $ closes the latch within 0.25 ns at ss
-xnb  y   b  vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.365  as=0.365  pd=3.10  ps=3.10  $ equal to the RCLK side
+xna  y   a  vss  vss  sky130_fd_pr__nfet_01v8  w=2.52  l=0.15  ad=0.731  as=0.731  pd=5.62  ps=5.62  $ doubled, OPEN carries 12.6 fF of drawn wire
+xnb  y   b  vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.365  as=0.365  pd=3.10  ps=3.10  $ RCLK_D only delays the reopening
 .ends
 
 * ------------------------------------------------------------------------

@@ -144,7 +144,9 @@ class Gate:
 
 
 INV1 = Gate("inv1", [("c", "vss", "vdd"), ("g", "a", "a", 0.42, 0.84, 0.15, 0.18), ("c", "y", "y")])
-NOR = Gate("nor", [("c", "y", "vdd"), ("g", "a", "a", 1.26, 1.68, 0.15, 0.18), ("c", "vss", None),
+# clock gate, with the RCLK NMOS in two fingers and no PMOS over the outer one
+NOR = Gate("nor", [("c", "vss", None), ("g", "a", "a", 1.26, 0.0, 0.15, 0.18), ("c", "y", "vdd"),
+                   ("g", "a", "a", 1.26, 1.68, 0.15, 0.18), ("c", "vss", None),
                    ("g", "b", "b", 1.26, 1.68, 0.15, 0.18), ("c", "y", "y")])
 # CLOSE driver: three PMOS fingers of 1.68 over two NMOS fingers of 0.42
 CLOSE = Gate("close", [("c", "vss", "vdd"), ("g", "a", "a", 0.42, 1.68, 0.15, 0.18), ("c", "y", "y"),
