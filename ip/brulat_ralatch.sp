@@ -11,8 +11,8 @@
 .subckt brulat_ralatch_nor a b y vdd vss
 xpa  n1  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.18  ad=0.487  as=0.487  pd=3.94  ps=3.94  $ stack of two, doubled
 xpb  y   b  n1   vdd  sky130_fd_pr__pfet_01v8  w=1.68  l=0.18  ad=0.487  as=0.487  pd=3.94  ps=3.94  $ stack of two, doubled
-xna  y   a  vss  vss  sky130_fd_pr__nfet_01v8  w=2.52  l=0.15  ad=0.731  as=0.731  pd=5.62  ps=5.62  $ doubled, OPEN carries 12.6 fF of drawn wire
-xnb  y   b  vss  vss  sky130_fd_pr__nfet_01v8  w=1.26  l=0.15  ad=0.365  as=0.365  pd=3.10  ps=3.10  $ RCLK_D only delays the reopening
+xna  y   a  vss  vss  sky130_fd_pr__nfet_01v8  w=2.74  l=0.15  ad=0.795  as=0.795  pd=6.06  ps=6.06  $ OPEN also drives the widened CLOSE PMOS
+xnb  y   b  vss  vss  sky130_fd_pr__nfet_01v8  w=1.37  l=0.15  ad=0.397  as=0.397  pd=3.32  ps=3.32  $ shares the diffusion of xna
 .ends
 
 * ------------------------------------------------------------------------
@@ -59,7 +59,7 @@ xqb   back   q_b     vdd    vss  brulat_inv1
 xopen   rclk   rclk_d  open   vdd  vss  brulat_ralatch_nor
 * CLOSE rises through a wide PMOS, because the input PMOS stay on until it
 * is within 0.3 V of the supply.
-xclosep close  open  vdd  vdd  sky130_fd_pr__pfet_01v8  w=5.04  l=0.18  ad=1.462  as=1.462  pd=10.66  ps=10.66  $ skewed for a fast rise
+xclosep close  open  vdd  vdd  sky130_fd_pr__pfet_01v8  w=7.56  l=0.18  ad=2.192  as=2.192  pd=15.70  ps=15.70  $ widened, CLOSE carries its drawn wire
 xclosen close  open  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26   ps=2.26   $ a slow fall only reopens the latch later
 
 * address bits

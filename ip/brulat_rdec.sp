@@ -5,11 +5,27 @@
 .include brulat_gates.sp
 
 * ------------------------------------------------------------------------
+* Row gate and RWL driver
+* ------------------------------------------------------------------------
+
+.subckt brulat_rdec_nand a b y vdd vss
+xpa  y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.47  l=0.18  ad=0.426  as=0.426  pd=3.52  ps=3.52  $ drives the larger driver, the word-line fall
+xpb  y  b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=1.47  l=0.18  ad=0.426  as=0.426  pd=3.52  ps=3.52  $ drawn equal to xpa on one diffusion
+xna  y  a  n1   vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94  ps=3.94  $ stack of two, drives the larger driver, the word-line rise
+xnb  n1 b  vss  vss  sky130_fd_pr__nfet_01v8  w=1.68  l=0.15  ad=0.487  as=0.487  pd=3.94  ps=3.94  $ stack of two, drives the larger driver, the word-line rise
+.ends
+
+.subckt brulat_rdec_drive a y vdd vss
+xp  y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=5.88  l=0.18  ad=1.705  as=1.705  pd=12.34 ps=12.34  $ 29 fF of wire and 16 read-buffer gates
+xn  y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=2.52  l=0.15  ad=0.731  as=0.731  pd=5.62  ps=5.62   $ keeps the word-line fall
+.ends
+
+* ------------------------------------------------------------------------
 * Group gate, NOR of the group select and RWL_EN_B
 * ------------------------------------------------------------------------
 .subckt brulat_rdec_gate sel_b en_b y vdd vss
-xps  n1  sel_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.18  ad=0.974  as=0.974  pd=7.30  ps=7.30  $ stack of two, four times the NMOS, the word-line rise
-xpe  y   en_b   n1   vdd  sky130_fd_pr__pfet_01v8  w=3.36  l=0.18  ad=0.974  as=0.974  pd=7.30  ps=7.30  $ stack of two, four times the NMOS, the word-line rise
+xps  n1  sel_b  vdd  vdd  sky130_fd_pr__pfet_01v8  w=5.74  l=0.18  ad=1.665  as=1.665  pd=12.06 ps=12.06 $ stack of two, seven times the NMOS, drives four row NANDs and 6 fF of line
+xpe  y   en_b   n1   vdd  sky130_fd_pr__pfet_01v8  w=5.74  l=0.18  ad=1.665  as=1.665  pd=12.06 ps=12.06 $ stack of two, seven times the NMOS, drives four row NANDs and 6 fF of line
 xns  y   sel_b  vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ one NMOS pulls down alone
 xne  y   en_b   vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ one NMOS pulls down alone
 .ends
@@ -48,38 +64,38 @@ xhigh3   high3_b  rwl_en_b  high3  vdd  vss  brulat_rdec_gate
 * Row gates and RWL drivers
 * ------------------------------------------------------------------------
 * The gated high line arrives last, so it takes the input next to the output.
-xrow0   high0  low0  row0_b   vdd  vss  brulat_nand2
-xrow1   high0  low1  row1_b   vdd  vss  brulat_nand2
-xrow2   high0  low2  row2_b   vdd  vss  brulat_nand2
-xrow3   high0  low3  row3_b   vdd  vss  brulat_nand2
-xrow4   high1  low0  row4_b   vdd  vss  brulat_nand2
-xrow5   high1  low1  row5_b   vdd  vss  brulat_nand2
-xrow6   high1  low2  row6_b   vdd  vss  brulat_nand2
-xrow7   high1  low3  row7_b   vdd  vss  brulat_nand2
-xrow8   high2  low0  row8_b   vdd  vss  brulat_nand2
-xrow9   high2  low1  row9_b   vdd  vss  brulat_nand2
-xrow10  high2  low2  row10_b  vdd  vss  brulat_nand2
-xrow11  high2  low3  row11_b  vdd  vss  brulat_nand2
-xrow12  high3  low0  row12_b  vdd  vss  brulat_nand2
-xrow13  high3  low1  row13_b  vdd  vss  brulat_nand2
-xrow14  high3  low2  row14_b  vdd  vss  brulat_nand2
-xrow15  high3  low3  row15_b  vdd  vss  brulat_nand2
+xrow0   high0  low0  row0_b   vdd  vss  brulat_rdec_nand
+xrow1   high0  low1  row1_b   vdd  vss  brulat_rdec_nand
+xrow2   high0  low2  row2_b   vdd  vss  brulat_rdec_nand
+xrow3   high0  low3  row3_b   vdd  vss  brulat_rdec_nand
+xrow4   high1  low0  row4_b   vdd  vss  brulat_rdec_nand
+xrow5   high1  low1  row5_b   vdd  vss  brulat_rdec_nand
+xrow6   high1  low2  row6_b   vdd  vss  brulat_rdec_nand
+xrow7   high1  low3  row7_b   vdd  vss  brulat_rdec_nand
+xrow8   high2  low0  row8_b   vdd  vss  brulat_rdec_nand
+xrow9   high2  low1  row9_b   vdd  vss  brulat_rdec_nand
+xrow10  high2  low2  row10_b  vdd  vss  brulat_rdec_nand
+xrow11  high2  low3  row11_b  vdd  vss  brulat_rdec_nand
+xrow12  high3  low0  row12_b  vdd  vss  brulat_rdec_nand
+xrow13  high3  low1  row13_b  vdd  vss  brulat_rdec_nand
+xrow14  high3  low2  row14_b  vdd  vss  brulat_rdec_nand
+xrow15  high3  low3  row15_b  vdd  vss  brulat_rdec_nand
 
-xdrv0   row0_b    rwl0   vdd  vss  brulat_inv4
-xdrv1   row1_b    rwl1   vdd  vss  brulat_inv4
-xdrv2   row2_b    rwl2   vdd  vss  brulat_inv4
-xdrv3   row3_b    rwl3   vdd  vss  brulat_inv4
-xdrv4   row4_b    rwl4   vdd  vss  brulat_inv4
-xdrv5   row5_b    rwl5   vdd  vss  brulat_inv4
-xdrv6   row6_b    rwl6   vdd  vss  brulat_inv4
-xdrv7   row7_b    rwl7   vdd  vss  brulat_inv4
-xdrv8   row8_b    rwl8   vdd  vss  brulat_inv4
-xdrv9   row9_b    rwl9   vdd  vss  brulat_inv4
-xdrv10  row10_b   rwl10  vdd  vss  brulat_inv4
-xdrv11  row11_b   rwl11  vdd  vss  brulat_inv4
-xdrv12  row12_b   rwl12  vdd  vss  brulat_inv4
-xdrv13  row13_b   rwl13  vdd  vss  brulat_inv4
-xdrv14  row14_b   rwl14  vdd  vss  brulat_inv4
-xdrv15  row15_b   rwl15  vdd  vss  brulat_inv4
+xdrv0   row0_b    rwl0   vdd  vss  brulat_rdec_drive
+xdrv1   row1_b    rwl1   vdd  vss  brulat_rdec_drive
+xdrv2   row2_b    rwl2   vdd  vss  brulat_rdec_drive
+xdrv3   row3_b    rwl3   vdd  vss  brulat_rdec_drive
+xdrv4   row4_b    rwl4   vdd  vss  brulat_rdec_drive
+xdrv5   row5_b    rwl5   vdd  vss  brulat_rdec_drive
+xdrv6   row6_b    rwl6   vdd  vss  brulat_rdec_drive
+xdrv7   row7_b    rwl7   vdd  vss  brulat_rdec_drive
+xdrv8   row8_b    rwl8   vdd  vss  brulat_rdec_drive
+xdrv9   row9_b    rwl9   vdd  vss  brulat_rdec_drive
+xdrv10  row10_b   rwl10  vdd  vss  brulat_rdec_drive
+xdrv11  row11_b   rwl11  vdd  vss  brulat_rdec_drive
+xdrv12  row12_b   rwl12  vdd  vss  brulat_rdec_drive
+xdrv13  row13_b   rwl13  vdd  vss  brulat_rdec_drive
+xdrv14  row14_b   rwl14  vdd  vss  brulat_rdec_drive
+xdrv15  row15_b   rwl15  vdd  vss  brulat_rdec_drive
 
 .ends

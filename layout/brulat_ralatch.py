@@ -145,13 +145,15 @@ class Gate:
 
 INV1 = Gate("inv1", [("c", "vss", "vdd"), ("g", "a", "a", 0.42, 0.84, 0.15, 0.18), ("c", "y", "y")])
 # clock gate, with the RCLK NMOS in two fingers and no PMOS over the outer one
-NOR = Gate("nor", [("c", "vss", None), ("g", "a", "a", 1.26, 0.0, 0.15, 0.18), ("c", "y", "vdd"),
-                   ("g", "a", "a", 1.26, 1.68, 0.15, 0.18), ("c", "vss", None),
-                   ("g", "b", "b", 1.26, 1.68, 0.15, 0.18), ("c", "y", "y")])
-# CLOSE driver: three PMOS fingers of 1.68 over two NMOS fingers of 0.42
-CLOSE = Gate("close", [("c", "vss", "vdd"), ("g", "a", "a", 0.42, 1.68, 0.15, 0.18), ("c", "y", "y"),
-                       ("g", "a", "a", 0.42, 1.68, 0.15, 0.18), ("c", "vss", "vdd"),
-                       ("g", "a", "a", 0.0, 1.68, 0.15, 0.18), ("c", None, "y")])
+# The NMOS stop at 1.37 um, the widest that keeps the shared gate contact
+# 0.19 um off their diffusion.
+NOR = Gate("nor", [("c", "vss", None), ("g", "a", "a", 1.37, 0.0, 0.15, 0.18), ("c", "y", "vdd"),
+                   ("g", "a", "a", 1.37, 1.68, 0.15, 0.18), ("c", "vss", None),
+                   ("g", "b", "b", 1.37, 1.68, 0.15, 0.18), ("c", "y", "y")])
+# CLOSE driver: three PMOS fingers of 2.52 over two NMOS fingers of 0.42
+CLOSE = Gate("close", [("c", "vss", "vdd"), ("g", "a", "a", 0.42, 2.52, 0.15, 0.18), ("c", "y", "y"),
+                       ("g", "a", "a", 0.42, 2.52, 0.15, 0.18), ("c", "vss", "vdd"),
+                       ("g", "a", "a", 0.0, 2.52, 0.15, 0.18), ("c", None, "y")])
 INPUT = Gate("input", [("c", "vss", "vdd"), ("g", "d", "d", 0.84, 2.10, 0.15, 0.18), ("c", None, None),
                        ("c", None, None), ("g", "open", "close", 0.84, 2.10, 0.15, 0.18), ("c", "store", "store")])
 KEEPER = Gate("keeper", [("c", "store", "store"), ("g", "close", "open", 0.42, 0.42, 0.30, 0.30), ("c", None, None),

@@ -17,6 +17,10 @@ ROWS     = 16
 BOTTOM   = -0.80
 TOP      = ROWS * PITCH + 0.80
 NAND_W   = 0.84
+ROW_NAND_N = 1.68                        # row NAND NMOS stack, twice the predecoder's
+ROW_NAND_P = 1.47                        # row NAND PMOS pair
+DRIVE_P  = 1.47                          # RWL driver PMOS, four fingers
+DRIVE_N  = 0.63                          # RWL driver NMOS, four fingers
 GAP_P    = 0.80                          # row NAND PMOS to driver PMOS, room for an ntap
 A_PAD    = 1.36                          # NAND input a (next to the output)
 B_PAD    = 0.50                          # NAND input b
@@ -26,7 +30,7 @@ FINGERS  = (0.235, 0.695, 1.165, 1.625)  # folded devices, sources on 0, 0.93, 1
 DRAINS   = (0.465, 1.395)
 STRIPE   = 0.52                          # vdd and vss stripes
 LINE     = 0.40                          # predecoded line pitch
-INPUT    = 0.60                          # address line pitch
+INPUT    = 0.55                          # address line pitch
 
 
 # ------------------------------------------------------------------------
@@ -120,10 +124,10 @@ def transistors(cell, kind, x0, x1, y0, y1):
 # NMOS, where the met1 stubs land. The vss contacts sit at vss_x, on the
 # lower edge over the source and on the upper edge over a ptap.
 
-def nand2(cell, left, vss_x):
-    n_right = left + NAND_W
+def nand2(cell, left, vss_x, n_width=NAND_W, p_width=NAND_W):
+    n_right = left + n_width
     p_left = n_right + 0.685
-    p_right = p_left + NAND_W
+    p_right = p_left + p_width
     xa, xb = left - 0.205, left - 0.65
 
     transistors(cell, "n", left, n_right, -0.145, 0.935)
@@ -158,24 +162,24 @@ def nand2(cell, left, vss_x):
 
 
 # ------------------------------------------------------------------------
-# Row cell: NAND2 and inv4 RWL driver
+# Row cell: NAND2 and RWL driver
 # ------------------------------------------------------------------------
 # The driver is folded into four fingers a side, sources on rows 0, 0.93
-# and 1.86 and drains between, so that it is only 0.84 + 0.42 um wide. Its
+# and 1.86 and drains between, so that it is only 1.47 + 0.63 um wide. Its
 # NMOS sits next to the array, away from the well. The NAND's vss contacts
 # move out over its input pads, which leaves the width between the NAND
 # and the driver's PMOS free for the predecoded lines.
 row = layout.create_cell("brulat_rdec_row")
-drive_n_left = -0.665 - 0.42
-drive_n_right = drive_n_left + 0.42
-drive_p_left = drive_n_left - 0.52 - 0.84
-drive_p_right = drive_p_left + 0.84
-ROW_NAND = drive_p_left - GAP_P - 0.685 - 2 * NAND_W
+drive_n_left = -0.665 - DRIVE_N
+drive_n_right = drive_n_left + DRIVE_N
+drive_p_left = drive_n_left - 0.52 - DRIVE_P
+drive_p_right = drive_p_left + DRIVE_P
+ROW_NAND = drive_p_left - GAP_P - 0.685 - ROW_NAND_N - ROW_NAND_P
 ROW_VSS_LEFT = ROW_NAND - 0.65
 ROW_VDD = drive_p_left + 0.42
-ROW_VSS = drive_n_left + 0.21
+ROW_VSS = drive_n_right - 0.21
 
-nand = nand2(row, ROW_NAND, ROW_VSS_LEFT)
+nand = nand2(row, ROW_NAND, ROW_VSS_LEFT, ROW_NAND_N, ROW_NAND_P)
 ROW_A, ROW_B = nand["xa"], nand["xb"]
 for y in (0.0, PITCH):
     box(row, "li", nand["p_left"] + 0.06, y - 0.085, drive_p_right - 0.06, y + 0.085)
@@ -185,7 +189,9 @@ transistors(row, "p", drive_p_left, drive_p_right, -0.145, PITCH + 0.145)
 transistors(row, "n", drive_n_left, drive_n_right, -0.145, PITCH + 0.145)
 drive_rows = (0.0, DRAINS[0], 0.93, DRAINS[1], PITCH)
 p_rows = {y: licon_row(row, drive_p_left, drive_p_right, y) for y in drive_rows}
-n_rows = {y: licon_row(row, drive_n_left, drive_n_right, y) for y in drive_rows}
+n_rows = {y: licon_row(row, drive_n_left, drive_n_right, y) for y in drive_rows if y != 0.93}
+# The middle source keeps one contact, clear of the drain link in the gap.
+n_rows[0.93] = licon_row(row, drive_n_right - 0.42, drive_n_right, 0.93)
 
 # gates: inner fingers reach the input contact, all four join in the gap
 join = drive_p_right + 0.26
@@ -236,7 +242,7 @@ PRE_P = PRE_N + NAND_W + 0.685
 PRE_VSS = PRE_N - 0.65
 PRE_VDD = PRE_P + 0.16                   # as far left as the NAND PMOS li allows
 ENABLE = (-0.32, 1.35)                   # en contact, in the gate's frame
-GATE_P_W = 1.68                          # one of the two chains of the group gate
+GATE_P_W = 2.87                          # one of the two chains of the group gate
 
 
 def vss_edges(cell, xs):
