@@ -323,7 +323,10 @@ def output_deck(header, netlist, mode, supply, latch_edge, opens=None, data="out
     kind = "settled" if opens is None else "timed"
     lines = title(f"reads of the drawn and a schematic column through their output latches, {kind}", mode)
     lines += head(header, netlist, supply)
-    lines += [f".include {ROOT}/ip/brulat_column.sp", f".include {ROOT}/ip/brulat_gates.sp", ""]
+    # The word-line driver is the read decoder's own; the decoder's schematic
+    # definition yields to its extraction in the cell netlist above.
+    lines += [f".include {ROOT}/ip/brulat_column.sp", f".include {ROOT}/ip/brulat_gates.sp",
+              f".include {ROOT}/ip/brulat_rdec.sp", ""]
     lines += ["vsupply  vdd  0  pwl(0 0 1n {supply})", "vcolumn  vdd_col  0  pwl(0 0 1n {supply})",
               "vdrive  vdrive  0  pwl(0 0 1n {supply})", ""]
     lines += source("pre", "pre_b", pre) + source("lat", "lat_en", lat)
@@ -333,7 +336,7 @@ def output_deck(header, netlist, mode, supply, latch_edge, opens=None, data="out
     for row in (14, 15):
         lines += source(f"sel{row}", f"sel{row}", rwl[row], high="{supply}")
         lines += [f"xinv{row}  sel{row} sel{row}_b vdrive 0 brulat_inv1",
-                  f"xdrv{row}  sel{row}_b rwl{row} vdrive 0 brulat_inv4",
+                  f"xdrv{row}  sel{row}_b rwl{row} vdrive 0 brulat_rdec_drive",
                   f"cwire{row}  rwl{row}  0  {wire_load(netlist, f'rwl{row}')}"]
         lines += [f"xgate{row}_{column}  0 rwl{row} 0 0  {READ_GATE}" for column in range(14)]
     lines += ["", f"xedge  wbl wblb rbl {' '.join(rows_r)} {' '.join(rows_w)} pre_b lat_en dout vdd 0 "

@@ -1197,3 +1197,231 @@ and 1,658 s at the working tree after commit 969ad74, with four of each, on
 a machine that other simulations loaded to a load average of 7 to 8. The
 low-power reads took 5.4 minutes of it, the fast reads at 0.02 ns 4 minutes
 and the block runs 4.5 minutes.
+
+Drawn macro
+===========
+
+Entries 29 to 33 were met while the whole macro was drawn (layout/brulat.py
+and one script a block, `make layout`). Their figures come from the macro
+extracted by Magic, capacitance only, unless they say otherwise.
+
+29 Column implant short of its own pitch
+----------------------------------------
+
+Sixteen copies of the drawn column side by side failed psdm.1 at 165 places
+in KLayout's deck, every one on a cell's supply edge between two columns.
+
+Cause: the p-tap implant on the right of each cell stopped at 6.575 um, so
+that of the next column's left tap stood 0.025 um away, far under the
+0.38 um spacing. The column had only ever been checked alone.
+
+Fix: the right tap implant runs to the 6.60 um pitch and merges with the
+next column's. The read decoder's driver implant runs to its edge at x = 0
+for the same reason and abuts column 0's.
+
+30 Periphery under Magic's full rules
+-------------------------------------
+
+Each periphery block passed KLayout's deck before Magic's full rules, and
+Magic then failed several of them on the same few rules.
+
+Cause: Magic wants a poly contact 0.235 um from P diffusion (licon.9 with
+psdm.5a) where KLayout's deck asks 0.19 um, a tap contact 0.12 um in from
+the tap's end, li 0.08 um past a row of licons that it treats as one
+contact area, and mcon 0.19 um apart where licon may be 0.17 um. Two
+placements also moved shapes off the 5 nm grid: mirrored rows placed at
+r x 1.86 in floating point (a 1 nm step at y = 14.88) and folded fingers on
+a 0.465 um pitch.
+
+Fix: gate contacts beside a PMOS sit 0.32 um from its edge, tap contacts
+and li ends keep Magic's margins, mcon rows have their own 0.36 um pitch,
+and every placement is snapped to the 5 nm grid. In the address latch,
+pin drops grouped by x alone had joined two latch nodes in different rows
+into one met2 line (LVS found 42 nets against 43); drops are now grouped by
+x and row.
+
+31 Drawn timing block half again slower than its schematic
+----------------------------------------------------------
+
+The first drawn macro read in 2.310 ns at tt, 1.62 V, 0 C in fast mode
+(`signoff sim signoff/brulat.toml read_fast --corner tt`, working tree
+before commit 6ba9eac). The same deck on the schematic macro with no wire
+estimate read in 1.386 ns, and DOUT hold grew by as much.
+
+Cause: the timing block's own wires. A deck of the timing block alone, its
+schematic beside its extraction at tt, 1.62 V, 0 C with the macro's
+extracted loads on its outputs, gave RWL_EN_B 0.983 ns against 0.627 ns and
+LAT_EN 1.974 ns against 1.236 ns after RCLK. Every stage of the chain was
+30 to 100% slower, since each minimum inverter and long-channel stage now
+drives 2 to 8 fF of wire beside a gate load of about 1.5 fF. The macro's
+spines also came out heavier than their estimates (PRE_B 25.8 fF, LAT_EN
+47.1 fF, RWL_EN_B 15.0 fF against 12 fF each).
+
+Fix: the block was set again for its drawn wires. The four inverters of the
+short T_p chain and two of the three long-channel stages are gone, the one
+long stage left is 0.55 um long, the two T_l stages have their own length
+(0.37 um at first, 0.22 um after entry 34), the RCLK input is an inv4 and
+the last PRE_B stage is skewed toward its rising edge. The LAT_EN delay after RWL_EN_B was set 0.25 ns longer than
+the schematic's, because the drawn word line and bitline are that much
+slower. The same deck then gave RWL_EN_B 0.603 ns and LAT_EN 1.440 ns, with
+the falling edges' non-overlap at least the schematic's in both modes, and
+the drawn block has 12 fewer devices. At ss, 1.62 V, 0 C the macro then
+read in 2.146 ns, and at 1.45 V in low-power mode in 3.529 ns.
+
+32 Word lines three times their estimate
+----------------------------------------
+
+Each read word line carries 29.2 fF of wire in the extraction, and each
+write word line 34.5 fF, against the 9 fF that the schematic benches
+estimated for all 16 columns. Read bitlines came out lighter (8.5 fF against
+12 fF).
+
+Cause: the met1 word lines run 105.6 um at 0.23 um width with the other word
+line of the row 0.14 um away, over the cells' poly and li, so coupling to
+the neighbour and the cell's own wiring carry most of it.
+
+Fix: the read path was timed again on the drawn macro (entry 31). The
+model's block runs no longer use estimates: each net between blocks carries
+its capacitance in the macro's extraction, read from the cell netlist of the
+same run.
+
+33 Write-bitline crossing shorted to the supply
+-----------------------------------------------
+
+The planted fault that crosses bit 7's write bitlines between its driver and
+the array first shorted WBLB to VDD, so LVS reported the supply instead of
+the crossing.
+
+Cause: the lower crossing wire in met1 ran 0.25 um above the array's top
+edge, over the met1 pad of the cell's VDD contact on that edge.
+
+Fix: the crossing runs 0.45 um above the edge, clear of the pads, and LVS
+now reports only the two exchanged bitlines.
+
+34 Read access at ss over the datasheet's t_acc
+-----------------------------------------------
+
+With the timing block of entry 31 the drawn macro read in 2.146 ns at ss,
+1.62 V, 0 C and in 3.529 ns at 1.45 V, over the rows access_fast_datasheet
+(1.91 ns) and access_lp_datasheet (3.44 ns) that hold the datasheet's t_acc
+(``signoff sim signoff/brulat.toml read_fast --corner ss`` and ``read_lp``,
+commit 6ba9eac).
+
+Cause: the output latch still opened 0.25 ns after the drawn bitline
+crossed half supply at tt, a margin carried over from the schematic, while
+DOUT never moved on a zero read after a zero (0.35% of VDD at ss).
+
+Fix: the two T_l stages were shortened in steps, each read at ss, 1.62 V,
+0 C on a copy of the tree: 0.30 um gave 2.014 ns, and 0.22 um gives
+1.892 ns, with 3.134 ns at 1.45 V in low-power mode and the DOUT excursion
+still 0.35% at ss and 0.39% at sf. The planted fault that shortens T_l had
+drawn the two stages at the minimum length, which now leaves DOUT quiet
+(0.34% at tt, 0 C, 1.62 V), so the fault now takes LAT_EN from RCLK(T_p)
+instead, and DOUT then pulses to 102% of VDD.
+
+35 Address latch closing late
+-----------------------------
+
+The drawn macro's latch closed 0.262 ns after RCLK at ss, 1.62 V, 0 C in
+fast mode (``signoff sim signoff/brulat.toml array_fast --corner ss``,
+commit 6ba9eac), over the 0.25 ns of the row hold_latch_fast.
+
+Cause: OPEN carries 12.6 fF of drawn wire, and the NOR's one 1.26 um RCLK
+pull-down set its fall, after which CLOSE only starts to rise. A deck of
+the latch alone at ss, its schematic beside its extraction, gave CLOSE
+within 0.3 V of VDD 0.241 ns after RCLK against 0.139 ns.
+
+Fix: the RCLK pull-down went to 2.52 um, drawn as two fingers on one
+drain, which gave 0.186 ns in the same deck. At 1.45 V, the low-power row's
+supply, it still gave 0.237 ns, and the macro adds about 20 ps of RCLK pin
+wire to the 0.25 ns row hold_latch_lp. The CLOSE pull-up is now 7.56 um in
+three fingers and the RCLK pull-down 2.74 um (1.37 um a finger, the widest
+that keeps the shared gate contact 0.19 um from the diffusion), and the
+deck gives 0.159 ns at 1.62 V and 0.202 ns at 1.45 V.
+
+36 Read word line slow under its drawn wire
+-------------------------------------------
+
+A deck of the read decoder alone at tt, 1.62 V, 0 C, with 45 fF on the
+selected word line (its 29.2 fF of drawn wire and sixteen read-buffer
+gates), gave RWL_EN_B falling to RWL rising in 0.404 ns from the extraction
+against 0.339 ns from the schematic, on the read access path that holds
+only 18 ps to its row at ss (entry 34).
+
+Cause: the inv4 driver was sized for 9 fF of estimated wire. Growing only
+the rising-edge devices (driver and group gate PMOS) slowed the fall to
+0.409 ns, because the larger driver loads the row NAND's output, which one
+0.84 um PMOS pulls up.
+
+Fix: the RWL driver is 5.88 um PMOS and 2.52 um NMOS, the row NAND 1.68 um
+NMOS and 1.47 um PMOS, and the group gate's PMOS stack 5.74 um. The deck
+gives 0.305 ns rising and 0.360 ns falling. The decoder grew from 12.94 to
+15.00 um wide, and 120 um of gate, of which about 13 um switch on each
+read.
+
+
+37 Write word line off late in low-power mode
+---------------------------------------------
+
+The drawn macro takes WWL under 0.4 V 0.2725 ns after WCLK falls at ss,
+1.45 V, 0 C (``signoff sim signoff/brulat.toml array_lp --corner ss``, commit
+9819c5f), over the 0.25 ns of the row hold_wwl_lp. Fast mode gives
+0.220 ns at ss, 1.62 V.
+
+Cause: each write word line carries 34.5 fF of drawn wire and 32 access
+gates, about 52 fF against the 45 fF that the 3.0 um pull-down was sized
+for, and the block's own WCLK route (13.7 fF) and en_b spine (13.2 fF) add
+about 14 ps each. A deck of the write decoder alone at that corner, with
+52 fF on the selected line, gave 0.317 ns from the extraction against
+0.304 ns from the schematic.
+
+Attempt: the pull-down, the en_b pull-up and the WCLK NMOS were swept in
+the schematic. Every one of the 16 pull-downs hangs on en_b, so a wider one
+slows en_b as much as it speeds the line (4.5 um gave 0.309 ns against
+0.304 ns), and the best sizes found gained 13 ps while slowing the rise by
+0.18 ns. A buffered en_b was slower still. The block was left as it was.
+Gating en_b per group of four rows with the high predecode, so that only the
+selected group's pull-downs load it, is the change that remains; the row
+stays pending.
+
+38 Low-power DOUT hold under its row
+------------------------------------
+
+With the timing block of entries 31 and 34 the drawn macro holds DOUT
+1.352 ns after RCLK in low-power mode at ff, 1.65 V, 70 C (``signoff sim
+signoff/brulat.toml read_lp --corner ff``, commit d1f8092), under the
+1.46 ns of the row dout_hold_lp. Fast mode holds
+0.792 ns against 0.74 ns.
+
+Cause: the low-power T_p now comes from one long stage where three stood,
+so the output latch opens earlier after RCLK, and the hold, which the
+latch's opening sets, shrank with it.
+
+Attempt: the long stage at 0.75 um instead of 0.55 um raised the hold to
+1.387 ns at that corner and the access at ss, 1.45 V only from 3.134 to
+3.156 ns, but a gate that long does not fit the block's 0.42 um column
+pitch (it fails licon.5 and poly.7, and LVS reads it as 0.67 um), so it was
+not kept. A second pair of long stages in the low-power chain, which the
+block's rows have room for, is the change that remains; the row stays
+pending.
+
+39 Reads with RA moving at the window's edges
+---------------------------------------------
+
+With RA moving 0.15 ns before and 0.10 ns after RCLK rises, the drawn macro
+returns 20 wrong bits of 96 at ss, 1.62 V, 0 C in fast mode, whose reads of
+the window take 2.379 ns against 1.875 ns for the read bench's, and 24
+wrong bits at ss, 1.45 V in low-power mode (``signoff sim
+signoff/brulat.toml array_fast --corner ss`` and ``array_lp``, commit
+d7bd010). The rows ra_window_fast and ra_window_lp read at t_acc (2.0 and
+3.61 ns) and fail.
+
+Cause: not analysed yet. The address path is slower once drawn, with 12 to
+17 fF of wire on each of the eight address lines that the latch's minimum
+output inverters drive, and the read decoder's predecoded lines carry 9 to
+10 fF. In low-power mode the latch closes 0.225 ns after RCLK at that
+corner, where the schematic closed in 0.187 ns, so an address launched
+0.10 ns after RCLK may also reach the decoder before the latch shuts. Which
+edge of the window fails has not been read from the runs.
+
+Fix: none yet; both rows stand in signoff/pending.

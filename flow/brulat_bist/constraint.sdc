@@ -10,8 +10,8 @@ set period          10.0
 # Macro timing from its datasheet, section 5.4: read access and output
 # hold after RCLK rises, RA against RCLK rising, WA, WE and DIN set up to
 # WCLK rising and held past WCLK falling.
-set dout_valid      2.0
-set dout_hold       0.70
+set dout_valid      2.3
+set dout_hold       0.65
 set ra_setup        0.15
 set ra_hold         0.1
 set write_setup     0.0
