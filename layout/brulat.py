@@ -75,6 +75,10 @@ def wwl_y(row):
     return row * ROW + 1.105 if row % 2 == 0 else (row + 1) * ROW - 1.105
 
 
+def rwl_y(row):
+    return row * ROW + 1.475 if row % 2 == 0 else (row + 1) * ROW - 1.475
+
+
 def hline(metal, y, x0, x1, width):
     box(top, metal, x0, y - width / 2, x1, y + width / 2)
 
@@ -251,6 +255,22 @@ vline("met2", clock_x, BOTTOM + 0.27, clock_bottom + 0.10, LINE_W)
 speed_x, speed_y = at(timing_cell, TIMING, "speed")
 vline("met2", speed_x, BOTTOM, speed_y + 0.10, LINE_W)
 pin("speed", "met2", speed_x - 0.14, BOTTOM, speed_x + 0.14, BOTTOM + 0.60, "INPUT")
+
+
+# ------------------------------------------------------------------------
+# Inner nets that the model's block runs load, labelled so that a layout
+# fault can still be probed by name
+# ------------------------------------------------------------------------
+label(top, "met3", "pre_b", PITCH / 2, column.UPPER)
+label(top, "met3", "lat_en", PITCH / 2, column.TIER)
+label(top, "met2", "rwl_en_b", GAP_LINES[0], (CHANNEL[1] + UNDER[0]) / 2)
+label(top, "met2", "rbl0", column.RBL, ROW / 2)
+for row in range(WORDS):
+    label(top, "met1", f"rwl{row}", ARRAY_WIDTH / 2, rwl_y(row))
+    label(top, "met1", f"wwl{row}", ARRAY_WIDTH / 2, wwl_y(row))
+for bit in range(BITS):
+    for name, track_x in (("wbl", column.WBL), ("wblb", column.WBLB)):
+        label(top, "met2", f"{name}{bit}", bit * PITCH + track_x, ARRAY_TOP + 0.10)
 
 
 # ------------------------------------------------------------------------
