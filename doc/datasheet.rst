@@ -11,15 +11,11 @@ sense enable. A pin selects a fast mode (100 MHz, 1.62 to 1.98 V) or a
 low-power mode (25 MHz, 1.45 to 1.65 V).
 
 Each figure below names the run that made it and whether it comes from the
-transistor macro with its edge column extracted from the drawn layout, from
-the schematic cell, or from the real-number model. The transistor macro runs
-column 15 from its drawn layout, extracted by Magic with capacitance only,
-and the other 15 columns and the periphery from their schematics with
-estimated wire loads. Each corner scales every estimated wire load by its
-own wire factor (1.40 at ss, 0.75 at ff and 1.00 at tt, fs and sf, from the
-kit's interconnect spread), so slow transistors meet slow wire and fast meet
-fast. The drawn column's extraction stays at Magic's typical interconnect in
-every corner.
+drawn macro extracted by Magic, from the schematic cell, or from the
+real-number model. The whole macro is drawn, and its extraction carries the
+wire capacitance of every net at the PDK's typical interconnect, with no
+estimated load. The corners do not scale it. Section 5.4 adds the shift of
+the kit's interconnect spread to the timing limits.
 
 1 Features
 ==========
@@ -27,13 +23,14 @@ every corner.
 - 256 bits as 16 words of 16 bits, one read and one write in every cycle.
 - A read returns the word from before the same cycle's write, also at the same
   address.
-- Fast-mode read access 2.0 ns at most (1.83 ns at ss, 0 C, 1.62 V),
-  low-power read access 3.61 ns at most (3.41 ns at ss, 0 C, 1.45 V), each
+- Fast-mode read access 2.3 ns at most (1.88 ns at ss, 0 C, 1.62 V),
+  low-power read access 3.75 ns at most (3.11 ns at ss, 0 C, 1.45 V), each
   limit covering the slow wire and the mismatch tail.
-- 50.5 uW at 25 MHz and 1.55 V and 269 uW at 100 MHz and 1.80 V with writes
-  and reads of random data, 1.64 pJ per read in low-power mode, 0.133 uA
+- 72.4 uW at 25 MHz and 1.55 V and 395 uW at 100 MHz and 1.80 V with writes
+  and reads of random data, 2.26 pJ per read in low-power mode, 0.207 uA
   standby at ff, 1.98 V and 70 C.
-- Cell area 12.28 um² a bit in the drawn column.
+- 9,339 um² drawn, 36.5 um² a bit, against 11,557 um² of cells for a
+  flip-flop register file of the same size from the stock flow.
 - A real-number SystemVerilog model (model/brulat.sv) and a self-test
   controller (rtl/brulat_bist.sv) with checkerboard and March C- tests.
 
@@ -141,40 +138,40 @@ long WCLK may rise before RCLK falls.
 The read access is the last DOUT bit's last crossing of VDD/2 after RCLK
 rises, in reads that change every bit. The output hold is the first time any
 DOUT bit moves 10% of VDD from its old word. The following table gives both
-at each corner at the low end of each supply, with the corner's own wire
-factor, from the transistor macro with the extracted column in the
-clean-clone CI run of commit 2e42d6b (``bash .ci/run``, 2026-12-25), rows
-access_fast and access_lp, each at 0 and 70 C. These are corner figures
-without mismatch, and section 5.4 adds the wire and mismatch shifts.
+at each corner at the low end of each supply, from the drawn macro in the
+clean-clone CI run of commit 9ef9449 (``bash .ci/run``, 2026-12-25), rows
+access_fast and access_lp, each at 0 and 70 C. These are corner figures at
+typical interconnect without mismatch, and section 5.4 adds the wire and
+mismatch shifts.
 
 ======  ==========  ================  ===============  ================  ===============
 Corner  Temp (C)    Fast access (ns)  Fast hold (ns)   Low-power access  Low-power hold
                     1.62 V            1.62 V           1.45 V (ns)       1.45 V (ns)
 ======  ==========  ================  ===============  ================  ===============
-tt      0           1.468             1.318            2.712             2.509
-tt      70          1.449             1.312            2.544             2.365
-ss      0           1.829             1.605            3.408             3.101
-ss      70          1.811             1.592            3.198             2.898
-ff      0           1.196             1.084            2.184             2.046
-ff      70          1.190             1.090            2.074             1.946
-fs      0           1.465             1.298            2.620             2.387
-fs      70          1.483             1.322            2.548             2.331
-sf      0           1.522             1.384            3.014             2.807
-sf      70          1.459             1.338            2.662             2.493
+tt      0           1.526             1.398            2.484             2.294
+tt      70          1.483             1.360            2.313             2.150
+ss      0           1.875             1.698            3.114             2.839
+ss      70          1.812             1.648            2.862             2.631
+ff      0           1.239             1.142            1.969             1.840
+ff      70          1.217             1.122            1.872             1.754
+fs      0           1.516             1.368            2.424             2.207
+fs      70          1.514             1.364            2.347             2.144
+sf      0           1.595             1.485            2.708             2.544
+sf      70          1.498             1.398            2.376             2.241
 ======  ==========  ================  ===============  ================  ===============
 
-The ss rows run with the estimated wire at the slow end of the kit's spread
-(1.40), and the ff rows with it at the fast end (0.75). The output hold is
-shortest at the top of each supply range. At ff with the fast wire it is at
-least 0.750 ns in fast mode (1.98 V, 0 C) and 1.478 ns in low-power mode
-(1.65 V, 0 C), rows dout_hold_fast and dout_hold_lp of the same run at both
-temperatures. Both read benches run with ngspice's truncation error held
-tight (trtol = 1), within 8 ps of a step ten times finer (design notes,
-entry 25).
+The output hold is shortest at the top of each supply range. At ff it is at
+least 0.792 ns in fast mode (1.98 V, 0 C) and 1.353 ns in low-power mode
+(1.65 V, 70 C), rows dout_hold_fast and dout_hold_lp of the same run at
+both temperatures; the low-power figure is under its row (section 5.4).
+Both read benches run with ngspice's truncation error held tight
+(trtol = 1), within 8 ps of a step ten times finer (design notes, entry 25).
 
 Access against supply at three corners is shown below (make datasheet-runs,
-transistor macro with the extracted column, each corner at its own
-temperature).
+each corner at its own temperature). The curves were made on the schematic
+macro with its edge column drawn, before the whole macro was drawn, and
+were not made again; the drawn macro reads about 0.05 to 0.10 ns later than
+they show at the low end of each supply (the table above).
 
 .. image:: access_supply.png
    :alt: Read access against VDD at tt, ss and ff in both modes
@@ -220,70 +217,69 @@ DIN hold           WCLK falling  -0.01           -0.02            ff, 70 C, high
 WCLK lead          RCLK falling  0.95            1.37             ff, 70 C, high supply
 =================  ============  ==============  ===============  =====================
 
-The sign-off rows bound both hold paths at every corner: the read address
-latch is closed (OPEN under 0.3 V and CLOSE within 0.3 V of VDD) at most
-0.187 ns after the RCLK pin rises, and WWL falls under 0.4 V at most
-0.239 ns after the WCLK pin falls (rows hold_latch and hold_wwl, the
-clean-clone CI run of commit 2e42d6b (``bash .ci/run``, 2026-12-25)). The
-rows ra_window_fast and ra_window_lp read six words a mode at every corner
-with every RA bit moving both ways 0.15 ns before and 0.10 ns after RCLK
-rises. Every bit of those reads must be past VDD/2 from t_acc to the end of
-the cycle and at its level at 90% of the cycle. At ss the latest of them
-crossed VDD/2 1.909 ns after RCLK in fast mode and 3.528 ns in low-power
-mode with no wrong bit (transistor macro with the extracted column,
-``signoff sim signoff/brulat.toml array_fast --corner ss -j 1`` and the same
-for array_lp, commit ef8baa8, before the column's output path was widened).
-In the clean-clone CI run of commit 2e42d6b every window read of every
-corner met this criterion. The limits of
-section 5.4 take the worse direction of RA, rounded up, and the write limits
-take the larger of the record and the word-line bound. The WCLK lead was
-found only at ss and ff, so the limit stays at the 0.2 ns that the
-same-address rows test at every corner.
+The searches above ran on the schematic periphery with the extracted
+column and were not run again on the drawn macro. On the drawn macro the
+sign-off rows give the following (clean-clone CI run of commit 9ef9449 (``bash .ci/run``, 2026-12-25), drawn
+macro). The read address latch is closed (OPEN under 0.3 V and CLOSE within
+0.3 V of VDD) at most 0.225 ns after the RCLK pin rises, and WWL
+falls under 0.4 V at most 0.278 ns after the WCLK pin falls (rows
+hold_latch and hold_wwl); the low-power word-line figure misses its 0.25 ns
+row at ss (design notes, entry 37). The rows ra_window_fast and
+ra_window_lp read six words a mode at every corner with every RA bit
+moving both ways 0.15 ns before and 0.10 ns after RCLK rises, and every bit
+of those reads must be past VDD/2 from the former t_acc (2.0 and 3.61 ns) to
+the end of the cycle. At ss the drawn macro returns wrong bits in both
+modes (design notes, entry 39), so the RA setup and hold of section 5.4 are
+not met by the drawn macro at ss, and both rows stand in signoff/pending.
+The write limits take the larger of the record and the word-line bound.
+The WCLK lead was found only at ss and ff, so the limit stays at the 0.2 ns
+that the same-address rows test at every corner.
 
 5.4 Timing summary
 ------------------
 
 The access and output hold limits cover the worst corner of section 5.2,
 the wire at its worse end on every capacitor and the tail of local
-mismatch, which no CI corner holds together. The drawn column is extracted
-at typical interconnect, so the CI corners scale only the estimated wires.
-The wire shift is taken from the wire crossing (doc/crossings_wire.rst,
-``make crossings-wire`` at commit 79f2a31), whose slow case scales every
-estimated and extracted capacitor by 1.40 at ss and whose fast case by 0.75
-at ff, against the same corner figure. The mismatch shift is taken from the
-column's mismatch record (doc/column_mismatch.rst, ``make column-mismatch``
-at commit 27b2ad4, 50 fixed-seed samples of the extracted column with the
-timing block, address latch and decoder that clock it). It is the larger of
-three sigma and the worst of the 50 samples, from the run without mismatch,
-of RCLK rising to DOUT valid at ss and of DOUT leaving its old word at ff.
-The corner figures are those of the read benches at 0 C (``signoff sim
-signoff/brulat.toml read_fast`` and ``read_lp``, at commit c9c2fef,
-transistor macro with the extracted column). The following table gives how
+mismatch, which no CI corner holds together. The drawn macro is extracted
+at typical interconnect, and the CI corners do not scale it. The wire
+shift is taken from the wire crossing (doc/crossings_wire.rst, ``make
+crossings-wire`` at commit 9819c5f, drawn macro), whose slow case scales
+every extracted capacitor by 1.40 at ss and whose fast case by 0.75 at ff,
+against the same corner with the extraction as it is. The crossing ran
+before the read decoder and address latch were grown (design notes,
+entries 35 and 36), which moves the corner figure by 17 ps and the shift
+by less. The mismatch shift is taken from the column's mismatch record
+(doc/column_mismatch.rst, ``make column-mismatch`` at commit 27b2ad4, 50
+fixed-seed samples of the extracted column with the schematic timing
+block, address latch and decoder that clock it), which was not run again on
+the drawn macro. It is the larger of three sigma and the worst of the 50
+samples. The corner figures are those of the read benches at 0 C in the
+clean-clone CI run of commit 9ef9449 (``bash .ci/run``, 2026-12-25) (drawn macro). The following table gives how
 each limit is made up, in ns.
 
 =====  =========  ======================  ======  ======  ========  =====  =========
 Limit  Mode       Corner                  Corner  Wire    Mismatch  Sum    Published
 =====  =========  ======================  ======  ======  ========  =====  =========
-t_acc  Fast       ss, 0 C, 1.62 V         1.829   +0.009  +0.077    1.915  2.0
-t_acc  Low power  ss, 0 C, 1.45 V         3.408   +0.024  +0.141    3.573  3.61
-t_oh   Fast       ff, 0 C, 1.98 V         0.750   -0.001  -0.031    0.718  0.70
-t_oh   Low power  ff, 0 C, 1.65 V         1.478   0.000   -0.040    1.438  1.42
+t_acc  Fast       ss, 0 C, 1.62 V         1.875    +0.273  +0.077    2.225   2.3
+t_acc  Low power  ss, 0 C, 1.45 V         3.114    +0.461  +0.141    3.716   3.75
+t_oh   Fast       ff, 0 C, 1.98 V         0.792    -0.071  -0.031    0.690   0.65
+t_oh   Low power  ff, 0 C, 1.65 V         1.356    -0.119  -0.040    1.197   1.15
 =====  =========  ======================  ======  ======  ========  =====  =========
 
 Sigma is 23.3 ps and 44.0 ps for the access and 10.2 ps and 13.4 ps for the
 hold, in fast and low-power mode. The worst sample sets the access shift
-and three sigma the hold shift. The 50 samples draw every device of one
-column and of the shared clock blocks. The macro reads sixteen columns, so
-if the whole spread were in the column, about one macro in fifty would have
-a column beyond three sigma. The access limits are rounded up and the
-holds rounded down. The project rows access_fast_datasheet and
-access_lp_datasheet hold every sign-off run to t_acc less both shifts
-(1.91 and 3.44 ns), and dout_hold_fast and dout_hold_lp to t_oh plus both
-shifts (0.74 and 1.46 ns), so each limit keeps holding as the corner figures
-move. Every other access and hold figure of this datasheet is a corner
-figure with the corner's own wire factor on the estimated wires, the
-extracted column at typical interconnect and no mismatch, unless it says
-otherwise.
+and three sigma the hold shift. The access limits are rounded up and the
+holds rounded down. The drawn wire's spread moves the read far more than
+the estimated wire did (+0.273 ns against +0.009 ns at ss in fast mode),
+because every capacitor of the macro now scales, so t_acc and t_oh were
+widened from 2.0, 3.61, 0.70 and 1.42 ns. The project rows keep the former
+budget at the nominal wire: access_fast_datasheet and access_lp_datasheet
+hold every sign-off run to 1.91 and 3.44 ns, and dout_hold_fast and
+dout_hold_lp to 0.74 and 1.46 ns. The drawn macro meets all but the last,
+which stands in signoff/pending (design notes, entry 38). The self-test
+controller's constraints take the published 2.3 and 0.65 ns. Every other
+access and hold figure of this datasheet is a corner figure of the drawn
+macro at typical interconnect, with no mismatch, unless it says otherwise.
 
 The input limits take the figures of section 5.3. The model checks them
 and drives DOUT to X when one is broken. The following table gives every
@@ -292,8 +288,8 @@ timing limit.
 =========  ===================================================  ===========  ===========  ====
 Symbol     Parameter                                            Fast mode    Low power    Unit
 =========  ===================================================  ===========  ===========  ====
-t_acc      RCLK rising to DOUT valid, at most                   2.0          3.61         ns
-t_oh       RCLK rising to DOUT leaving its old word, at least   0.70         1.42         ns
+t_acc      RCLK rising to DOUT valid, at most                   2.3          3.75         ns
+t_oh       RCLK rising to DOUT leaving its old word, at least   0.65         1.15         ns
 t_su(RA)   RA setup to RCLK rising, at least                    0.15         0.15         ns
 t_h(RA)    RA hold after RCLK rising, at least                  0.10         0.10         ns
 t_su(W)    WA, WE, DIN setup to WCLK rising, at least           0            0            ns
@@ -301,50 +297,62 @@ t_h(W)     WA, WE, DIN hold after WCLK falling, at least        0.25         0.2
 t_lead     WCLK rising before RCLK falling, at most             0.2          0.2          ns
 =========  ===================================================  ===========  ===========  ====
 
-WA, WE and DIN must stay stable while WCLK is high. The specification's
+WA, WE and DIN must stay stable while WCLK is high. The drawn macro does
+not yet meet t_su(RA) and t_h(RA) at ss (section 5.3), nor the former
+low-power t_oh budget of 1.46 ns at ff that its row holds, and both stand
+in signoff/pending. The specification's
 limits on read access are 4 ns in fast mode and 15 ns in low-power mode.
 
 6 Power
 =======
 
-The specification's power figures come from the transistor macro with the
-extracted column in the clean-clone CI run of commit 2e42d6b (``bash .ci/run``, 2026-12-25).
+The specification's power figures come from the drawn macro in the
+clean-clone CI run of commit 9ef9449 (``bash .ci/run``, 2026-12-25).
 
 =======================================================  ================  ========  ======================
 Figure                                                   Condition         Result    Limit
 =======================================================  ================  ========  ======================
-Average power, writes and reads of random data, 25 MHz   tt, 1.55 V        50.5 uW   100 uW
-Energy per read cycle, WE low                            tt, 1.55 V        1.64 pJ   1 pJ (stretch, missed)
-Average power, writes and reads of random data, 100 MHz  tt, 1.80 V        269 uW    300 uW (project row)
-Energy per read cycle, WE low, fast mode                 tt, 1.80 V        1.92 pJ
-Standby current, clocks stopped low                      ff, 1.98 V, 70 C  0.133 uA  5 uA
+Average power, writes and reads of random data, 25 MHz   tt, 1.55 V        72.4 uW   100 uW
+Energy per read cycle, WE low                            tt, 1.55 V        2.26 pJ   1 pJ (stretch, missed)
+Average power, writes and reads of random data, 100 MHz  tt, 1.80 V        395 uW    300 uW (project row, missed)
+Energy per read cycle, WE low, fast mode                 tt, 1.80 V        2.76 pJ
+Standby current, clocks stopped low                      ff, 1.98 V, 70 C  0.207 uA  5 uA
 =======================================================  ================  ========  ======================
 
-The model takes its energy parameters from block runs at each corner
-(section 8). At tt they give the following energies per event (model/params
-of commit 1e8b737, ``make model-params``).
+The drawn macro spends 38% more per read than the schematic macro with
+estimated wire did (1.64 pJ), because its word lines and spines carry two
+to four times the estimate (design notes, entry 32). The fast-mode row of
+300 uW stands in signoff/pending.
 
-===========================================  ==================  =====================
-Event                                        Fast, 1.80 V (pJ)   Low power, 1.55 V (pJ)
-===========================================  ==================  =====================
-Read clocks and column I/O, every cycle      1.130               0.860
-WCLK and write decoder, every cycle, WE low  0.009               0.007
-Each RA bit that changes                     0.097               0.071
-Each stored zero read (RBL fall, recharge)   0.078               0.058
-Each DOUT bit that rises, 10 fF              0.062               0.046
-Each DOUT bit that falls, 10 fF              0.027               0.019
-Enabled write (latches, decoder, word line)  0.491               0.357
-Each write bitline that rises                0.088               0.065
-===========================================  ==================  =====================
+The model takes its energy parameters from block runs at each corner
+(section 8). At tt they give the following energies per event in pJ, at
+both ends of each mode's supply (model/params of commit 9ef9449, ``make
+model-params`` on the drawn blocks).
+
+===========================================  ========  ========  ========  ========
+Event                                        Fast      Fast      Low       Low
+                                             1.62 V    1.98 V    1.45 V    1.65 V
+===========================================  ========  ========  ========  ========
+Read clocks and column I/O, every cycle      1.407     2.138     1.150     1.505
+WCLK and write decoder, every cycle, WE low  0.007     0.001     0.006     0.008
+Each RA bit that changes                     0.175     0.268     0.139     0.182
+Each stored zero read (RBL fall, recharge)   0.056     0.085     0.045     0.059
+Each DOUT bit that rises, 10 fF              0.050     0.075     0.040     0.052
+Each DOUT bit that falls, 10 fF              0.021     0.032     0.017     0.022
+Enabled write (latches, decoder, word line)  0.504     0.778     0.400     0.525
+Each write bitline that rises                0.065     0.098     0.052     0.068
+===========================================  ========  ========  ========  ========
 
 The write drivers latch DIN while WE is high and keep their bitlines while
 WE is low, so a write charges only the bitline of each bit whose data
 changed, and a cycle with WE low moves no write node. A cycle that neither
 writes nor changes DOUT or RA, reading a word of ones, therefore costs
-1.14 pJ in fast mode and 0.87 pJ in low-power mode, with leakage added.
+1.41 pJ in fast mode at 1.62 V and 1.16 pJ in low-power mode at 1.45 V,
+with leakage added.
 
 An average read of random data costs the parts below, summed by the model
-from the same parameter file. doc/energy.rst gives the energy of each block
+from the parameter file before the whole macro was drawn; the picture was
+not made again. doc/energy.rst gives the energy of each block
 measured on the transistor macro, before and after the clocking was
 reworked, and the least energy that this architecture allows.
 
@@ -406,8 +414,9 @@ over that swing and T_latch the time from PRE_B to LAT_EN, both at the
 spine. t_out,RBL is the latch and DOUT driver into 10 fF timed from RBL at
 the trip with the latch open, and t_out,LAT the same stage timed from
 LAT_EN with the latch opening onto an RBL that is still falling, as in the
-macro. Each term comes from its own block run at the corner, with the wire
-estimates scaled by the corner's wire factor. The model prints which path
+macro. Each term comes from its own block run at the corner, on the drawn
+blocks' own extractions, with each net between blocks loaded by its
+capacitance in the drawn macro's extraction. The model prints which path
 sets the access. LAT_EN sets it at tt at both ends of both supplies.
 
 Every parameter is taken at both ends of each mode's supply range (fast
@@ -432,12 +441,12 @@ parameters of section 6.
 ``make model-params`` writes one parameter file a corner under
 model/params/, and ``-I model/params/CORNER`` selects it. The model bench of
 sign-off runs the block simulations at tt, the read benches' cycles on the
-model in Icarus and on the transistor macro with the extracted column, at
+model in Icarus and on the drawn macro's extraction, at
 both ends of each mode's supply, and the rows judge the worse end.
 
-The model bench of the clean-clone CI run of commit 2e42d6b (``bash
+The model bench of the clean-clone CI run of commit 9ef9449 (``bash
 .ci/run``, 2026-12-25) gives the following figures at tt, 25 C, with the
-blocks and the transistor macro (extracted edge column) simulated in the
+drawn blocks and the drawn macro simulated from their extractions in the
 same run. The access is the latest of the read cycles that change every
 DOUT bit, the hold the earliest, and the energy the mean of the six
 read-only cycles of the read sequence.
@@ -445,29 +454,30 @@ read-only cycles of the read sequence.
 =====================================  ============  ============  =======  ======
 Figure                                 Model         Transistors   Error    Limit
 =====================================  ============  ============  =======  ======
-Read access, fast mode, 1.62 V         1.468 ns      1.459 ns      0.6%     15%
-Read access, fast mode, 1.98 V         1.018 ns      1.002 ns      1.6%     15%
-Read access, low-power mode, 1.45 V    2.653 ns      2.643 ns      0.4%     15%
-Read access, low-power mode, 1.65 V    1.953 ns      1.914 ns      2.0%     15%
-DOUT hold, fast mode, 1.62 V           1.279 ns      1.316 ns      2.8%     15%
-DOUT hold, fast mode, 1.98 V           0.879 ns      0.906 ns      3.0%     15%
-DOUT hold, low-power mode, 1.45 V      2.406 ns      2.444 ns      1.5%     15%
-DOUT hold, low-power mode, 1.65 V      1.750 ns      1.778 ns      1.6%     15%
-Energy per read, fast mode, 1.62 V     1.859 pJ      1.901 pJ      2.3%
-Energy per read, fast mode, 1.98 V     2.828 pJ      2.895 pJ      2.3%
-Energy per read, low power, 1.45 V     1.512 pJ      1.547 pJ      2.3%     15%
-Energy per read, low power, 1.65 V     1.981 pJ      2.029 pJ      2.4%     15%
+Read access, fast mode, 1.62 V         1.490 ns      1.508 ns      1.2%     15%
+Read access, fast mode, 1.98 V         1.025 ns      1.037 ns      1.2%     15%
+Read access, low-power mode, 1.45 V    2.387 ns      2.413 ns      1.1%     15%
+Read access, low-power mode, 1.65 V    1.754 ns      1.764 ns      0.6%     15%
+DOUT hold, fast mode, 1.62 V           1.308 ns      1.383 ns      5.4%     15%
+DOUT hold, fast mode, 1.98 V           0.896 ns      0.954 ns      6.1%     15%
+DOUT hold, low-power mode, 1.45 V      2.141 ns      2.235 ns      4.2%     15%
+DOUT hold, low-power mode, 1.65 V      1.568 ns      1.636 ns      4.1%     15%
+Energy per read, fast mode, 1.62 V     2.330 pJ      2.482 pJ      6.1%
+Energy per read, fast mode, 1.98 V     3.525 pJ      3.763 pJ      6.3%
+Energy per read, low power, 1.45 V     1.888 pJ      2.014 pJ      6.3%     15%
+Energy per read, low power, 1.65 V     2.466 pJ      2.630 pJ      6.2%     15%
 =====================================  ============  ============  =======  ======
 
-The model's access is later than the transistors' at all four points, and
-the rows model_early_fast and model_early_lp fail a model that is shorter
-by more than 2% at either end. Its hold is shorter at all four, the safe
-side.
+The model's access is now 0.6% to 1.2% earlier than the transistors', inside
+the 2% of the rows model_early_fast and model_early_lp; the cause of that
+has not been analysed. Its hold is shorter at all four points, the safe
+side, and its energy 6% low.
 
 The record of every corner at both supply ends (doc/model_record.rst,
 ``make model-record`` at commit 0005eaf, each corner at its own
 temperature, model against the transistor macro with the extracted column)
-gives the following least margins over its twenty points.
+was made before the whole macro was drawn and was not made again. It gave
+the following least margins over its twenty points.
 
 =========================================  ==============================================
 Figure                                     Least margin, where
@@ -537,7 +547,7 @@ The kit's stock OpenROAD flow places and routes it on sky130hd at 100 MHz
 (scripts/bist_flow.sh), timed at the slow (ss, 100 C, 1.60 V) and fast
 (ff, -40 C, 1.95 V) Liberty with a 5% derate. Its port budgets are those of
 section 5.4. It gives the following figures (bench bist_flow of the
-clean-clone CI run of commit 2e42d6b, 162 s of flow).
+clean-clone CI run of commit 9ef9449, 87 s of flow).
 
 =====================================  ============
 Figure                                 Value
@@ -558,20 +568,43 @@ Core area                              7,888 um²
 10 Layout
 =========
 
-Column 15 is drawn by a klayout.db script and passes DRC in KLayout and
-Magic and LVS in netgen (signoff/column.toml). Magic extracts it with
-capacitance only at the PDK's typical interconnect, in every corner, while
-the corners' wire factor scales only the estimated wire loads. The drawn layout gives the
-following sizes.
+The macro is drawn by klayout.db scripts, one a block, and passes DRC in
+KLayout's deck and Magic's full rules and LVS in netgen (signoff/macro.toml,
+which also checks its LEF view). Its pins are on met2 at its edges and its
+supply pins are four pairs of met4 stripes that run its height. The LEF
+view, views/brulat.lef, gives the outline, every pin on its metal and
+obstructions over all other metal from li1 to met4. The drawn layout gives
+the following sizes.
 
 =====================================  ============================
 Item                                   Value
 =====================================  ============================
+Macro outline                          178.77 x 52.24 um, 9,339 um²
+Area per bit                           36.5 um²
 Cell pitch                             6.60 x 1.86 um
-Area per bit                           12.28 um²
-Column, 16 cells and I/O               6.60 x 37.175 um, 245.36 um²
-Extracted RBL wiring                   8.36 fF
+Cell area per bit                      12.28 um²
+Column, 16 cells and I/O               6.60 x 37.175 um
 =====================================  ============================
 
+A 16 x 16 register file of flip-flops with the same ports, through the
+stock OpenROAD flow on sky130hd at 100 MHz, has 11,557 um² of cells in a
+core of 23,753 um² (doc/ffrf_area.rst, ``make ffrf-area``).
+
+Pins lie on the outline as follows.
+
+=========================  =====  =========================================
+Pins                       Metal  Edge
+=========================  =====  =========================================
+DIN[15:0]                  met2   top, one on each column's pitch
+WE, WA[3:0], WCLK          met2   top, above the write decoder
+DOUT[15:0]                 met2   bottom, one on each column's pitch
+SPEED                      met2   bottom, below the timing block
+RA[3:0], RCLK              met2   left, beside the address latch
+vdd, vss                   met4   four pairs of stripes, bottom to top
+=========================  =====  =========================================
+
+.. image:: macro_layout.png
+   :alt: The drawn macro
+
 .. image:: column_layout.png
-   :alt: The drawn edge column
+   :alt: One drawn column

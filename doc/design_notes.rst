@@ -1413,8 +1413,11 @@ returns 20 wrong bits of 96 at ss, 1.62 V, 0 C in fast mode, whose reads of
 the window take 2.379 ns against 1.875 ns for the read bench's, and 24
 wrong bits at ss, 1.45 V in low-power mode (``signoff sim
 signoff/brulat.toml array_fast --corner ss`` and ``array_lp``, commit
-d7bd010). The rows ra_window_fast and ra_window_lp read at t_acc (2.0 and
-3.61 ns) and fail.
+d7bd010). The clean-clone CI run of commit 9ef9449 gives the same at ss,
+and 16 wrong bits at fs in fast mode and 24 at fs and 16 at tt and sf in
+low-power mode, where the window's reads take no longer than t_acc, so
+those are wrong words and not late ones. The rows ra_window_fast and
+ra_window_lp read at t_acc (2.0 and 3.61 ns) and fail.
 
 Cause: not analysed yet. The address path is slower once drawn, with 12 to
 17 fF of wire on each of the eight address lines that the latch's minimum
@@ -1425,3 +1428,21 @@ corner, where the schematic closed in 0.187 ns, so an address launched
 edge of the window fails has not been read from the runs.
 
 Fix: none yet; both rows stand in signoff/pending.
+
+40 Planted SPEED fault that stopped the model bench
+---------------------------------------------------
+
+The first clean-clone CI run of the drawn macro (commit 4249e0e) did not
+catch the planted fault that ties the timing block's SPEED input to VDD:
+the model bench stopped with "the macro's extraction has no capacitance on
+pre_b", so the row model_access_lp gave no value instead of failing.
+
+Cause: under a layout fault LVS no longer matches, and the extraction keeps
+only the names of nets labelled in the macro's top cell. The model's block
+runs read the wire of pre_b, lat_en, rwl_en_b, the word lines, rbl0 and the
+write bitlines from the extraction by name, and those nets were labelled
+only inside the blocks.
+
+Fix: layout/brulat.py labels each of those nets on its metal in the top
+cell. LVS still matches the clean macro, and in a copy with the fault
+applied the extraction names pre_b again.

@@ -10,7 +10,9 @@ enable. An inverter-chain timing block sets the non-overlap between precharge,
 read word line and output latch, and the SPEED pin switches it between a fast
 mode (100 MHz, 1.62 to 1.98 V) and a low-power mode (25 MHz, 1.45 to 1.65 V).
 The circuit is hand-written SPICE on sky130_fd_pr__nfet_01v8 and
-sky130_fd_pr__pfet_01v8, simulated in ngspice.
+sky130_fd_pr__pfet_01v8. The whole macro is drawn by klayout.db scripts and
+passes DRC and LVS, and every macro figure is simulated in ngspice on its
+extraction.
 
 The customer's view of the macro (pins, operating conditions, timing at
 every corner, power, cell margins, the model and the self-test controller)
@@ -45,110 +47,120 @@ is its datasheet, doc/datasheet.rst.
 ## 2 Results
 
 The figures below come from `bash .ci/run` on a clean clone of commit
-2e42d6b on 2026-12-25, with an empty HOME, which ran `signoff run -j 7` on
-signoff/brulat.toml and then on signoff/column.toml. Its last lines were
-SIGNOFF PASS for both configurations, with the spec group of
-signoff/brulat.toml passing 44 of 44 items in 2,148 s and its four planted
-faults caught in 766 s. The commits after it change only documents: README.md
-and doc/datasheet.rst to give these figures, the reason text of the stretch
-energy row in signoff/pending, one line of doc/design_review.rst, the
-model's two design notes (entries 27 and 28 of doc/design_notes.rst), and the
-model record doc/model_record.rst, made by make model-record on the CI
-commit's code, which replaces the older doc/model_hold.rst.
-Each is the worst over the corners and mismatch samples that its row names.
-Every macro bench runs column 15 from its drawn layout, extracted by Magic
-with capacitance only at typical interconnect, and the other 15 columns from
-the schematic with estimated wire loads scaled by the corner's wire factor
-(1.40 at ss, 0.75 at ff, 1.00 at tt, fs and sf). Such a figure is marked
-"extracted column" below. The cell rows run the schematic cell. The address
-latch and write word-line figures are taken in the same full-array runs, on
-paths of schematic blocks that do not pass through the column.
+9ef9449 on 2026-12-25, with an empty HOME, which ran `signoff run -j 7` on
+signoff/brulat.toml, signoff/column.toml and signoff/macro.toml. Its last
+lines were SIGNOFF OPEN for signoff/brulat.toml, whose every failing item
+stands in signoff/pending, and SIGNOFF PASS for the other two. The spec
+group of signoff/brulat.toml met 39 of its 44 items and left the other 5
+open (all pending) in 2,313 s,
+and its four planted faults were caught in 1,006 s. The commits after it
+change only documents. Each figure is the worst over the corners and
+mismatch samples that its row names. Every macro bench runs the whole drawn
+macro, extracted by Magic with capacitance only at typical interconnect
+(section 4); such a figure is marked "drawn macro" below. The cell rows run
+the schematic cell.
 
 | Figure | Limit | Result | Worst at | Source |
 |---|---|---|---|---|
-| Bit errors, fast mode, 752 bits | 0 | 0 | every corner | extracted column |
-| Bit errors, low-power mode, 752 bits | 0 | 0 | every corner | extracted column |
-| Same-address read of old data, both modes | 0 | 0 | every corner | extracted column |
-| Reads with every RA bit moving both ways 0.15 ns before and 0.10 ns after RCLK, both modes (project rows ra_window_fast, ra_window_lp) | 0 | 0 of 96 bits a mode | every corner | extracted column |
-| Words read back by the read benches, both modes (project rows read_data_fast, read_data_lp) | 0 | 0 of 96 bits a run | every corner, 0 and 70 C | extracted column |
-| Read access, fast mode, 1.62 V (project row access_fast_datasheet at 1.91 ns, t_acc less the wire and mismatch shifts) | 4 ns (stretch 2.5 ns; datasheet 2.0 ns) | 1.829 ns | ss, 0 C, 1.62 V | extracted column |
-| Read access, low-power mode, 1.45 V (project row access_lp_datasheet at 3.44 ns) | 15 ns (datasheet 3.61 ns) | 3.408 ns | ss, 0 C, 1.45 V | extracted column |
-| DOUT hold, fast mode, top of the supply (project row dout_hold_fast, t_oh of 0.70 ns plus the shifts) | at least 0.74 ns | 0.750 ns | ff, 0 C, 1.98 V | extracted column |
-| DOUT hold, low-power mode, top of the supply (project row dout_hold_lp, t_oh of 1.42 ns plus the shifts) | at least 1.46 ns | 1.478 ns | ff, 0 C, 1.65 V | extracted column |
-| DOUT excursion in repeated same-data reads, fast mode (project row) | 10% of VDD | 0.38% | fs, 70 C, 1.62 V | extracted column |
-| DOUT excursion in repeated same-data reads, low-power mode (project row) | 10% of VDD | 0.41% | sf, 0 C, 1.45 V | extracted column |
-| Average power, low-power mode, 25 MHz, 1.55 V | 100 uW | 50.5 uW | tt | extracted column |
-| Average power, fast mode, 100 MHz, 1.80 V (project row power_fast) | 300 uW | 269.5 uW | tt | extracted column |
-| Energy per read, low-power mode, 1.55 V | stretch 1 pJ | 1.64 pJ (stretch missed) | tt | extracted column |
-| Energy per read, fast mode, 1.80 V (power_fast bench) | | 1.92 pJ | tt | extracted column |
-| Standby current, clocks stopped | 5 uA | 0.133 uA | ff, 1.98 V, 70 C | extracted column |
+| Bit errors, fast mode, 752 bits | 0 | 0 | every corner | drawn macro |
+| Bit errors, low-power mode, 752 bits | 0 | 0 | every corner | drawn macro |
+| Same-address read of old data, both modes | 0 | 0 | every corner | drawn macro |
+| Reads with every RA bit moving both ways 0.15 ns before and 0.10 ns after RCLK, both modes (project rows ra_window_fast, ra_window_lp) | 0 | 20 of 96 bits (fast; fs 16), 24 of 96 (low power; fs 24, tt and sf 16), pending | ss | drawn macro |
+| Words read back by the read benches, both modes (project rows read_data_fast, read_data_lp) | 0 | 0 of 96 bits a run | every corner, 0 and 70 C | drawn macro |
+| Read access, fast mode, 1.62 V (project row access_fast_datasheet at 1.91 ns, the former budget) | 4 ns (stretch 2.5 ns; datasheet 2.3 ns) | 1.875 ns | ss, 0 C, 1.62 V | drawn macro |
+| Read access, low-power mode, 1.45 V (project row access_lp_datasheet at 3.44 ns) | 15 ns (datasheet 3.75 ns) | 3.114 ns | ss, 0 C, 1.45 V | drawn macro |
+| DOUT hold, fast mode, top of the supply (project row dout_hold_fast) | at least 0.74 ns | 0.792 ns | ff, 0 C, 1.98 V | drawn macro |
+| DOUT hold, low-power mode, top of the supply (project row dout_hold_lp) | at least 1.46 ns | 1.353 ns, pending | ff, 70 C, 1.65 V | drawn macro |
+| DOUT excursion in repeated same-data reads, fast mode (project row) | 10% of VDD | 0.42% | sf, 0 C, 1.62 V | drawn macro |
+| DOUT excursion in repeated same-data reads, low-power mode (project row) | 10% of VDD | 0.43% | sf, 0 C, 1.45 V | drawn macro |
+| Average power, low-power mode, 25 MHz, 1.55 V | 100 uW | 72.4 uW | tt | drawn macro |
+| Average power, fast mode, 100 MHz, 1.80 V (project row power_fast) | 300 uW | 395.5 uW, pending | tt | drawn macro |
+| Energy per read, low-power mode, 1.55 V | stretch 1 pJ | 2.26 pJ (stretch missed) | tt | drawn macro |
+| Energy per read, fast mode, 1.80 V (power_fast bench) | | 2.76 pJ | tt | drawn macro |
+| Standby current, clocks stopped | 5 uA | 0.207 uA | ff, 1.98 V, 70 C | drawn macro |
 | Hold SNM, 1.45 V, 50 samples a corner | at least 250 mV | 423.8 mV | sf, 1.45 V, mismatch sample 18 | schematic cell |
 | Write margin, sf, 1.45 V, 50 samples | at least 150 mV | 531.6 mV | sf, 0 C, mismatch sample 1 | schematic cell |
 | Write margin, fs, 1.45 V, 50 samples (project row) | at least 150 mV | 270.6 mV | fs, 0 C, mismatch sample 1 | schematic cell |
-| RCLK pin to address latch closed, OPEN under 0.3 V and CLOSE within 0.3 V of VDD | 0.25 ns | 0.187 ns | ss, low-power mode | schematic blocks in the array |
-| WCLK pin falling to WWL under 0.4 V | 0.25 ns | 0.239 ns | ss, low-power mode | schematic blocks in the array |
-| RWL off to WWL on, same word, WCLK 0.2 ns early | at least 0 ns | 0.242 ns | ff, fast mode | extracted column |
+| RCLK pin to address latch closed, OPEN under 0.3 V and CLOSE within 0.3 V of VDD | 0.25 ns | 0.225 ns | ss, low-power mode | drawn macro |
+| WCLK pin falling to WWL under 0.4 V (project rows hold_wwl_fast, hold_wwl_lp) | 0.25 ns | 0.217 ns fast; 0.278 ns low power, pending | ss | drawn macro |
+| RWL off to WWL on, same word, WCLK 0.2 ns early | at least 0 ns | 0.679 ns | ff, fast mode | drawn macro |
 
-The energy per read went from 2.36 pJ to 1.61 pJ with the clocking and the
-write path reworked for it, and the stretch row of 1 pJ stays unmet after
-three recorded attempts. doc/energy.rst gives the least energy that this
-architecture allows (0.70 to 0.79 pJ), the energy of each block before and
-after, and the attempts. The column's output path was then widened for its
-read under local mismatch (design notes, entry 23), which costs 0.03 pJ a
-read (1.64 pJ) and makes fast-mode access 0.12 ns shorter (1.953 to
-1.829 ns, with the read benches' tighter error control of entry 25 in the
-same figure).
+Five rows of signoff/brulat.toml miss on the drawn macro and stand in
+signoff/pending with their figures: ra_window_fast and ra_window_lp (design
+notes, entry 39), dout_hold_lp (entry 38), hold_wwl_lp (entry 37) and
+power_fast, beside the stretch energy row. The drawn word lines and spines
+carry two to four times the wire that the schematic benches estimated, so
+the read path was set again on the drawn macro (entries 31, 34 to 36). The
+first drawn macro read in 2.310 ns at tt in fast mode; the signed-off one
+reads in 1.875 ns at ss, against 1.829 ns for the schematic macro with its
+edge column drawn. The same wire costs energy: a low-power read takes
+2.26 pJ against 1.64 pJ, and fast mode draws 395.5 uW against 269.5 uW.
 
-The datasheet's t_acc and t_oh now cover the worst corner, the wire at its
-worse end on every capacitor and the column's mismatch tail (doc/datasheet.rst,
-section 5.4). The wire crossing was run again on this circuit
-(doc/crossings_wire.rst) and the column's mismatch record is
-doc/column_mismatch.rst. t_acc stays at 2.0 ns and 3.61 ns, and t_oh is
-0.70 ns in fast mode and 1.42 ns in low-power mode, where it was 0.74 and
-1.45 ns without the mismatch shift. The rows on the corner figures take
-t_acc less the shifts and t_oh plus them.
+The datasheet's t_acc and t_oh cover the worst corner, the wire at its
+worse end on every capacitor and the column's mismatch tail
+(doc/datasheet.rst, section 5.4). The wire crossing was run again on the
+drawn macro (doc/crossings_wire.rst, commit 9819c5f, before the read
+decoder and address latch were grown), where every extracted capacitor
+scales, and it moves the read far more than the estimated wire did
+(+0.273 ns at ss in fast mode against +0.009 ns). t_acc is now 2.3 ns in
+fast mode and 3.75 ns in low-power mode, and t_oh 0.65 and 1.15 ns, where
+they were 2.0, 3.61, 0.70 and 1.42 ns. The project rows keep the former
+budget (1.91, 3.44, 0.74 and 1.46 ns). The column's mismatch record
+(doc/column_mismatch.rst) was not run again on the drawn macro.
 
-The drawn column has its own configuration, signoff/column.toml, whose last
-line in the same CI run was SIGNOFF PASS. It drives the extracted column
-from the timing block, address latch and read decoder as the macro does,
+The drawn macro alone has its own configuration, signoff/macro.toml, whose
+last line in the same CI run was SIGNOFF PASS. It gives the following.
+
+| Check or figure | Limit | Result |
+|---|---|---|
+| DRC, KLayout deck and Magic's full rules | no violation | no violation |
+| LVS, Magic and netgen | match | 3,034 devices and 46 ports match |
+| LEF view against the layout | true | 46 pins, no metal outside a PIN or OBS, 178.77 by 52.24 um |
+| Extracted wiring | | 2,459 fF |
+| RCLK to DOUT, fast mode at ss, 1.62 V, 0 C (row macro_access_fast) | 1.91 ns | 1.875 ns |
+| Planted fault: A0 and AB0 exchanged in the read decoder | lvs fails | caught |
+
+The drawn column keeps its own configuration, signoff/column.toml, whose
+last line in the same CI run was SIGNOFF PASS. It drives the extracted
+column from the schematic timing block, address latch and read decoder,
 with the other fifteen columns' loads on the spines, and gives the
-following figures. Its spec group took 101 s on seven workers.
+following figures.
 
 | Check or figure | Limit | Result |
 |---|---|---|
 | DRC, KLayout deck and Magic's full rules | no violation | no violation |
 | LVS, Magic and netgen | match | 143 devices and 40 ports match |
-| Extracted wiring | | 92.6 fF |
-| RWL to DOUT, the slower of a zero after a one and a one after a zero (column's share of the fast access) | 0.8 ns | 0.649 ns at ss, 1.62 V, 0 C (tt 1.80 V: 0.432 ns, ff 1.98 V: 0.314 ns) |
-| RWL to DOUT at ss, 1.62 V, 0 C, every one of 50 fixed-seed mismatch samples (row column_read_mismatch) | 0.8 ns | 0.618 to 0.716 ns, worst in sample 10 |
-| DOUT rise while a zero is read after a zero | 160 mV | 2.52 mV (ff; tt 2.48 mV, ss 1.79 mV) |
-| DOUT droop while a one is read after a one | 160 mV | 5.34 mV (ss; tt 4.47 mV, ff 4.60 mV) |
+| Extracted wiring | | 93.2 fF |
+| RWL to DOUT, the slower of a zero after a one and a one after a zero (column's share of the fast access) | 0.8 ns | 0.579 ns at ss, 1.62 V, 0 C (0.260 ns at ff) |
+| RWL to DOUT at ss, 1.62 V, 0 C, every one of 50 fixed-seed mismatch samples (row column_read_mismatch) | 0.8 ns | at most 0.614 ns, worst in sample 2 |
+| DOUT rise while a zero is read after a zero | 160 mV | 16.8 mV (ff) |
+| DOUT droop while a one is read after a one | 160 mV | 7.36 mV (ff) |
 
-The column's mismatch record (doc/column_mismatch.rst, `make
-column-mismatch` at commit 27b2ad4, extracted column) shifts the worst
-access by +77 ps in fast mode and +141 ps in low-power mode at ss, and the
-earliest DOUT departure by -25 ps (three sigma -31 ps) in fast mode and
--29 ps (three sigma -40 ps) in low-power mode at ff. In fast mode 5 of its
-50 samples leave the old word before 0.74 ns, which is why t_oh is now
-0.70 ns. The one read that sets that departure was not sized again.
+The column's bench takes the timing block's schematic, whose latch enable
+now opens sooner after the word line (design notes, entry 34), so its read
+is shorter and its zero rise larger than before. The column's mismatch
+record (doc/column_mismatch.rst, `make column-mismatch` at commit 27b2ad4,
+extracted column with the former timing block) shifts the worst access by
++77 ps in fast mode and +141 ps in low-power mode at ss, and the earliest
+DOUT departure by -25 ps (three sigma -31 ps) in fast mode and -29 ps
+(three sigma -40 ps) in low-power mode at ff. It was not run again.
 
 The model, self-test and controller rows of the same run are the following.
 The flow's port budgets come from the datasheet (section 5.4 of
-doc/datasheet.rst). The model's figures compare it with the transistor
-macro, extracted column included, in the same run, at both ends of each
-mode's supply at 25 C. The model takes each corner's parameters at both
-supply ends and interpolates its timing and energy in VDD (doc/datasheet.rst,
-section 8).
+doc/datasheet.rst). The model's figures compare it with the drawn macro in
+the same run, at both ends of each mode's supply at 25 C, with the model's
+block runs on the drawn blocks' extractions and the macro's wire between
+them (doc/datasheet.rst, section 8).
 
 | Figure | Limit | Result | Source |
 |---|---|---|---|
-| Model read access against the transistors, fast mode, tt, worse of 1.62 and 1.98 V | 15% | 1.6% at 1.98 V (1.018 ns against 1.002 ns; 1.62 V: 1.468 against 1.459 ns) | model and extracted column |
-| Model read access against the transistors, low-power mode, tt, worse of 1.45 and 1.65 V | 15% | 2.0% at 1.65 V (1.953 ns against 1.914 ns; 1.45 V: 2.653 against 2.643 ns) | model and extracted column |
-| Model access shorter than the transistors', fast mode, either supply end (project row model_early_fast) | 2% | none; the model is 0.6% to 1.6% later | model and extracted column |
-| Model access shorter than the transistors', low-power mode, either supply end (project row model_early_lp) | 2% | none; the model is 0.4% to 2.0% later | model and extracted column |
-| Model DOUT hold against the transistors, fast mode, tt, worse end (project row) | 15% | 3.0% at 1.98 V (0.879 ns against 0.906 ns) | model and extracted column |
-| Model DOUT hold against the transistors, low-power mode, tt, worse end (project row) | 15% | 1.6% at 1.65 V (1.750 ns against 1.778 ns) | model and extracted column |
-| Model energy per read against the transistors, low-power mode, worse end (project row) | 15% | 2.4% at 1.65 V (1.981 pJ against 2.029 pJ) | model and extracted column |
+| Model read access against the transistors, fast mode, tt, worse of 1.62 and 1.98 V | 15% | 1.2% at 1.98 V (1.025 ns against 1.037 ns; 1.62 V: 1.490 against 1.508 ns) | model and drawn macro |
+| Model read access against the transistors, low-power mode, tt, worse of 1.45 and 1.65 V | 15% | 1.1% at 1.45 V (2.387 ns against 2.413 ns; 1.65 V: 1.754 against 1.764 ns) | model and drawn macro |
+| Model access shorter than the transistors', fast mode, either supply end (project row model_early_fast) | 2% | 1.2% early at 1.98 V | model and drawn macro |
+| Model access shorter than the transistors', low-power mode, either supply end (project row model_early_lp) | 2% | 1.1% early at 1.45 V | model and drawn macro |
+| Model DOUT hold against the transistors, fast mode, tt, worse end (project row) | 15% | 6.1% at 1.98 V (0.896 ns against 0.954 ns) | model and drawn macro |
+| Model DOUT hold against the transistors, low-power mode, tt, worse end (project row) | 15% | 4.2% at 1.45 V (2.141 ns against 2.235 ns) | model and drawn macro |
+| Model energy per read against the transistors, low-power mode, worse end (project row) | 15% | 6.3% at 1.45 V (1.888 pJ against 2.014 pJ) | model and drawn macro |
 | Self-test bench around the model, wrong verdicts | 0 | 0 of 8 cases | Icarus |
 | Outputs unknown after reset | 0 | 0 | Icarus |
 | Worst setup slack, slow and fast corners, 5% derate | at least 0 ns | 2.598 ns (slow corner) | routed controller |
@@ -156,18 +168,11 @@ section 8).
 | Detailed-route violations | 0 | 0 | routed controller |
 
 The model's record at every corner and both supply ends
-(doc/model_record.rst, `make model-record` at commit 0005eaf, the CI
-commit's code, model against the transistor macro with the extracted
-column) finds the model's DOUT hold 14 to 45 ps under the transistors' at
-all twenty points and its access never more than 0.05% early (ss, fast
-mode, 1.62 V: 1.826 against 1.827 ns), and at most 2.5% late. The
-committed parameter files of ss, ff, fs and sf were written by make
-model-params before the column change; the record's own block runs did
-not use them. The input-timing searches of RA (doc/input_timing.rst) now pass a
-read only when it returns its word by t_acc; they were run on the same
-earlier column, with every figure within the datasheet's 0.15 ns setup and
-0.10 ns hold, and were not run again after the column changed. The
-address latch and decoder that set those figures did not change.
+(doc/model_record.rst, `make model-record` at commit 0005eaf) and the
+input-timing searches of RA (doc/input_timing.rst) were made on the
+schematic macro with its edge column drawn and were not made again on the
+drawn macro. The committed parameter files of the five corners were written
+again by make model-params on the drawn blocks (commit 9ef9449).
 
 The 1,000-sample record of the cell (doc/mismatch.rst) repeats the 50-sample
 least values above and lowers the least write margin at fs, 0 C to
@@ -188,43 +193,41 @@ below QB, so the margin, read at the first step where Q falls below QB, is
 the flip point to within one 1 mV step: 726.1 mV on that side. The other 13
 runs were not run again, and the runs of this CI run were not counted.
 
-The whole of `bash .ci/run` took 50.7 minutes of wall time (3,040 s, 16:02
-to 16:53 UTC), over the 30 minutes that the specification aims at. For most
-of it a record outside CI ran two more ngspice jobs on the machine's eight
-cores beside the seven workers, so the wall time is longer than the run
-alone would take. The processes that CI started used 217.5 minutes of CPU
-(214.1 user and 3.4 system, from the shell's `times`, which .ci/run prints),
-over the aim of about 180 core-minutes that keeps a CI machine of two cores
-within its 120 minutes; no CI run on two cores was made, and the total is
-not known there. The spec group of signoff/brulat.toml took 2,148 s on
-seven workers, its faults 766 s (the model bench, which now reads the
-macro at both ends of each supply, runs again under timing_speed_tied) and
-signoff/column.toml about two minutes. The transient analyses of the macro
-benches add up to 9,631 s of one core: 2,888 s in the five array_lp runs,
-2,227 s in the five array_fast runs, 1,942 s in the twelve read_lp runs,
-1,629 s in the twelve read_fast runs, 493 s in power_lp, 353 s in
-power_fast and 99 s in standby. read_lp costs 59% less than in the run
-before, and read_fast 60% more, since both now hold ngspice's truncation
-error tight (design notes, entry 25), and the array benches cost 13% more
-for the breakpoints around their RA window reads (entry 26).
+The whole of `bash .ci/run` took 59.6 minutes of wall time (3,574 s), over
+the 30 minutes that the specification aims at, on the machine's eight cores
+with seven workers and nothing else running. The processes that CI started
+used 266.5 minutes of CPU (263.0 user and 3.5 system, from the shell's
+`times`, which .ci/run prints), over the aim of about 180 core-minutes that
+keeps a CI machine of two cores within its 120 minutes; no CI run on two
+cores was made, and at this total such a run would take over two hours. The
+spec group of signoff/brulat.toml took 2,313 s, its four faults 1,006 s
+(three of them now rebuild the layout and extract it again, and
+timing_speed_tied runs the model bench again), signoff/column.toml about
+two minutes and signoff/macro.toml about three. The transient analyses of
+the macro benches add up to 10,245 s of one core, 6% more than on the
+schematic macro with its edge column drawn (9,631 s): 3,040 s in the five
+array_lp runs, 2,533 s in the five array_fast runs, 2,029 s in the twelve
+read_lp runs, 1,536 s in the twelve read_fast runs, 572 s in power_lp,
+411 s in power_fast and 124 s in standby. The extraction's 14,000
+capacitors cost little against the 3,034 transistors.
 
 The long benches cap ngspice's internal step where the circuit allows it
 (1 ns in the fast-mode array and standby benches, 4 ns in the low-power
 array bench), and the read and power benches keep their print step
-(doc/sim_step.rst, `make step-record`, made before the read benches took
-trtol = 1). The array benches also hold the step under 0.05 ns around
-their RA window reads with a grid of breakpoints, because those reads are
-judged at t_acc (design notes, entry 26). The full-array, power and
-low-power read benches cost the following at the typical corner in the CI
-run above (ngspice 45 with KLU, one thread).
+(doc/sim_step.rst, `make step-record`, made on the schematic macro before
+the read benches took trtol = 1, and not made again). The array benches
+also hold the step under 0.05 ns around their RA window reads with a grid of
+breakpoints (design notes, entry 26). The full-array, power and low-power
+read benches cost the following at the typical corner in the CI run above
+(ngspice 45 with KLU, one thread, the drawn macro's extraction).
 
 | Bench | Simulated time | Time points | Transient analysis time reported by ngspice |
 |---|---|---|---|
-| array_fast | 601 ns | 7,118 | 442 s |
-| array_lp | 2,341 ns | 9,119 | 556 s |
-| power_lp | 1,661 ns | 9,651 | 493 s |
-| power_fast | 431 ns | 6,439 | 353 s |
-| read_lp, 0 C, 1.45 V | 341 ns | 3,194 | 179 s |
+| array_fast | 601 ns | 6,507 | 492 s |
+| array_lp | 2,341 ns | 8,382 | 654 s |
+| power_lp | 1,661 ns | 9,122 | 572 s |
+| power_fast | 431 ns | 6,010 | 411 s |
+| read_lp, 0 C, 1.45 V | 341 ns | 2,781 | 171 s |
 
 ## 3 Pins and operation
 
@@ -282,57 +285,86 @@ each block.
 No block draws a bias current or holds a reference, so nothing has to start
 up. The supply ramps from 0 V in every macro bench with the clocks low.
 
-## 4 Drawn edge column
+## 4 Drawn macro
 
-Column 15 is drawn by layout/brulat_column_edge.py, a klayout.db script that
-writes build/gds/brulat_column_edge.gds (`make layout`). The 8T cell is drawn
-once and placed 16 times, flipped in pairs so that neighbouring rows share
-their supply contacts on one edge and their bitline contacts on the other.
-The two half cells are mirror images about the cell's centre line, because
-the hold margin rests on their match. The column I/O (precharge device,
-output latch, the one local LAT_EN inverter, DOUT driver) is placed in two
-rows below the cells on the same pitch. The PRE_B and LAT_EN spines reach
-the gates of the precharge device and the latch directly. The other 15
-columns are still schematic.
+The whole macro is drawn, one klayout.db script a block in layout/, and
+layout/brulat.py assembles it (`make layout` writes build/gds/ and the LEF
+view build/lef/brulat.lef, committed as views/brulat.lef). The drawn column
+is placed sixteen times, and column 15 is still the far end of the read word
+lines. The 8T cell is drawn once and placed 16 times a column, flipped in
+pairs so that neighbouring rows share their supply contacts on one edge and
+their bitline contacts on the other, and its two half cells are mirror
+images, because the hold margin rests on their match. The
+read decoder with its sixteen RWL drivers abuts column 0 on the 1.86 um row
+pitch, and the write decoder with its WWL drivers stands 0.8 um off
+column 15. The write drivers sit on the column pitch above the array, and
+the timing block and the address latch are stacked left of the read
+decoder, the latch turned over so that its outputs face a routing channel
+that carries the address lines to the decoder. Every row driver of a
+decoder is one cell placed sixteen times, mirrored in pairs as the cells
+are, so the drivers match shape for shape. The timing block and the
+address latch route their nets on met1 tracks between rows from a table in
+each script (ROUTES); the tables were chosen with a search over net orders
+that was run once while drawing and is not kept in the repository.
 
-The drawn layout gives the following sizes.
+The PRE_B and LAT_EN spines run in met3 along the column I/O row, from the
+timing block to the last column, and each column takes them through a via
+stack beside its precharge and latch gates. Supplies come in on two met3
+straps above the array and two below it, two across the write drivers,
+and four pairs of met4 stripes that run the macro's height and carry the
+vdd and vss pins. Signal pins are met2 at the macro's edge: DIN, WA, WE
+and WCLK at the top, DOUT, SPEED at the bottom, RA and RCLK on the left.
+
+The drawn macro gives the following sizes (signoff/macro.toml, LEF check).
 
 | Item | Value |
 |---|---|
-| Cell pitch | 6.60 x 1.86 um |
-| Area per bit | 12.28 um² |
-| Column, 16 cells and I/O | 6.60 x 37.175 um, 245.36 um² |
-| Column height outside the 16 cells (I/O, well edge) | 7.415 um, 20% of the column |
+| Macro outline | 178.77 x 52.24 um, 9,339 um² |
+| Area per bit | 36.5 um² (cells alone 12.28 um²) |
+| Cell array, 256 cells | 105.6 x 29.76 um, 34% of the outline |
+| Column, 16 cells and I/O | 6.60 x 37.175 um |
+| Read decoder and RWL drivers | 15.00 x 31.36 um |
+| Write decoder and WWL drivers | 33.76 x 41.20 um |
+| Write driver, one column | 6.60 x 9.84 um |
+| Timing block | 16.58 x 17.20 um |
+| Read address latch | 15.84 x 22.52 um |
 
-Magic extracts capacitance only, at the PDK's typical interconnect values.
-The corners' wire factor (1.40 at ss, 0.75 at ff, 1.00 elsewhere) scales the
-estimated wire loads of the other columns, word lines and spines, but not the
-drawn column's extraction, which stays at typical interconnect in every
-corner.
-The extraction (`signoff extract signoff/column.toml brulat_column_edge`)
-holds 92.6 fF of wiring, of which the main nets carry the following.
+A 16 x 16 register file of flip-flops with the same ports, through the
+stock OpenROAD flow on sky130hd at 100 MHz, has 11,557 um² of cells (260
+flip-flops, 830 cells) in a core of 23,753 um² (doc/ffrf_area.rst, `make
+ffrf-area`, flow/ffrf/). The drawn macro's outline is 81% of that cell
+area and 39% of that core, and it reads in one cycle with no clock tree of
+its own.
 
-| Net | Extracted | Estimate for a schematic column |
+Magic extracts the whole macro with capacitance only, at the PDK's typical
+interconnect, and every macro bench runs that extraction. No estimated wire
+is left in the signed-off benches: benches/wireloads.inc is gone, and its
+estimates live on only in benches/split_wireloads.inc for the
+split-supply energy record, which runs a schematic macro. The corners'
+wire factor now scales nothing in the sign-off runs, so the wire crossing
+(doc/crossings_wire.rst) scales every capacitor of the extraction instead.
+The extraction holds 2,459 fF of wiring, of which the main nets carry
+the following.
+
+| Net | Extracted | Former estimate |
 |---|---|---|
-| RBL | 8.32 fF | 12 fF |
-| WBL | 6.27 fF | 12 fF |
-| WBLB | 5.52 fF | 12 fF |
-| RWL, one row, this column's share | 1.75 fF | 9 fF for all 16 columns |
-| WWL, one row, this column's share | 2.05 fF | 9 fF for all 16 columns |
-| Output latch node | 1.32 fF | none |
-| PRE_B, this column's share | 0.27 fF | 12 fF for all 16 columns |
-| LAT_EN, this column's share | 1.59 fF | 12 fF for all 16 columns |
+| RBL, one column | 8.5 fF | 12 fF |
+| WBL, WBLB, one column | 7.3, 6.6 fF | 12 fF |
+| RWL, one row | 29.2 fF | 9 fF |
+| WWL, one row | 34.5 fF | 9 fF |
+| PRE_B spine | 25.8 fF | 12 fF |
+| LAT_EN spine | 47.1 fF | 12 fF |
+| RWL_EN_B | 15.0 fF | 12 fF |
 
-The drawn bitlines are lighter than the estimate, which stays on the 15
-schematic columns. The word-line estimates cover all 16 columns and stay as
-they were, so the edge column's share of each word line is counted twice.
-Only the output latch node was found short of drive once drawn (design
-notes, entry 10). The redrawn I/O runs it in li and poly, with no metal
-(entry 16). The latch's input pair and the local LAT_B inverter were then
-widened within the same outline for the far cell's read under mismatch
-(entry 23).
+The word lines and spines came out two to four times their estimates, and
+the drawn timing block half again slower than its schematic (design notes,
+entries 31 and 32), so the read path was set again on the drawn macro. The
+model's block runs now take the drawn blocks' extractions and load each net
+between blocks with its capacitance in the macro's extraction.
 
-![Drawn edge column](doc/column_layout.png)
+![Drawn macro](doc/macro_layout.png)
+
+![One drawn column](doc/column_layout.png)
 
 ![Two bit cells, a mirrored pair](doc/bitcell_layout.png)
 
@@ -341,11 +373,12 @@ widened within the same outline for the far cell's read under mismatch
 | Path | Contents |
 |---|---|
 | ip/ | one subcircuit a file; brulat.sp and the two column files are typed out by scripts/gen_netlists.py |
-| layout/ | the klayout.db script of the edge column and the scripts that draw the layout pictures |
+| layout/ | one klayout.db script a drawn block, the macro's assembly with its LEF writer (brulat.py), the shared drawing primitives (draw.py) and the scripts that draw the layout pictures |
+| views/ | the macro's LEF view, written by layout/brulat.py |
 | model/ | the real-number SystemVerilog model, its read testbench, and the parameter files of the five corners (model/params/CORNER, written by `make model-params`) |
 | rtl/ | the self-test controller in SystemVerilog |
-| flow/ | the stock OpenROAD flow's configuration and constraints of the controller |
-| benches/ | ngspice decks, one for each transistor row; stimulus/ and wireloads.inc are typed out by scripts |
+| flow/ | the stock OpenROAD flow's configuration and constraints of the controller, and of the flip-flop register file that the macro's area is set against (flow/ffrf/) |
+| benches/ | ngspice decks, one for each transistor row; stimulus/ and split_wireloads.inc are typed out by scripts |
 | benches/blocks/ | block benches run by hand (cell leakage, read clock path, write hold, read address capture in both directions, gate charge of the minimum devices) |
 | benches/energy_split.sp, benches/brulat_split.inc | the read energy of each block, on the macro with one supply a block, typed out by scripts/gen_netlists.py |
 | benches/bist/ | the controller's Icarus testbenches |
@@ -353,7 +386,7 @@ widened within the same outline for the far cell's read under mismatch
 | brulat/ | measurement package: bit errors, access time and DOUT hold, butterfly SNM, write margin, mismatch statistics, the model's block runs and input timing |
 | scripts/ | netlist and stimulus writers, the model bench, the controller's benches and flow, the crossing, mismatch and input timing runs, and the datasheet plots |
 | tests/ | pytest tests of the package, with inputs in tests/cases/ and planted faults in tests/faults/ |
-| signoff/ | the macro and column configurations, the copy of the locked limits, and the pending list |
+| signoff/ | the macro's rows (brulat.toml), the drawn macro alone (macro.toml), the drawn column (column.toml), the copy of the locked limits, and the pending list |
 | doc/ | datasheet, design review, design notes, read energy and its split by block, range crossings, input timing, the model against the transistors by corner, transient step record, 1,000-sample mismatch record, column read under mismatch, plots and layout pictures |
 | requirements.txt, requirements-plots.txt | pinned Python packages for build/venv, and matplotlib for the plots |
 
@@ -377,8 +410,9 @@ bash .ci/run
 
 The test command that CI runs is `make test`. It checks that the generated
 netlists and stimulus equal what the scripts type out, runs the Python tests,
-draws the edge column, runs `signoff run -j JOBS` on signoff/brulat.toml and
-on signoff/column.toml, and prints signoff/pending. JOBS is the number of
+draws the column, the blocks and the macro, runs `signoff run -j JOBS` on
+signoff/brulat.toml, signoff/column.toml and signoff/macro.toml, and prints
+signoff/pending. JOBS is the number of
 cores, or fewer where memory holds less than 3.2 GB a worker. .ci/run first installs make,
 git and python3-venv and makes the pinned environment in build/venv.
 Working runs of one bench at one corner use
@@ -389,10 +423,11 @@ a copy of the project and that its run must catch.
 
 | Fault | Patch | Must fail |
 |---|---|---|
-| Write driver gates take DIN and its complement the wrong way round | tests/faults/wdrv_polarity_slip.patch | read_data_fast_typical |
+| Bit 7's write bitlines drawn crossed between its driver and the array | tests/faults/wbl_crossed.patch | read_data_fast_typical |
 | WBL and WBLB exchanged at the shared contacts of rows 8 and 9 of the drawn column | tests/faults/column_wbl_swap.patch | lvs of signoff/column.toml |
-| The timing block's SPEED input tied to VDD at the top level, so low-power mode runs on the fast mode's chain | tests/faults/timing_speed_tied.patch | model_access_lp |
-| The two long delay stages before the output latch's LAT_EN drawn as minimum inverters, inside the timing block that the model characterises | tests/faults/timing_latch_delay_short.patch | dout_glitch_fast_typical |
+| The timing block's SPEED input drawn tied to VDD in the macro, so low-power mode runs on the fast mode's chain | tests/faults/timing_speed_tied.patch | model_access_lp |
+| The output latch's enable drawn on RCLK(T_p) instead of RCLK(T_l) in the timing block | tests/faults/timing_latch_on_tp.patch | dout_glitch_fast_typical |
+| A0 and AB0 exchanged at the read decoder's low predecode pair | tests/faults/rdec_address_swap.patch | lvs of signoff/macro.toml |
 | The controller takes the first failing address one pipeline stage early | tests/faults/bist_fail_addr_early.patch | bist_bench |
 
 The self-test bench's own faulty models (a stuck bit, a coupling fault
@@ -416,3 +451,4 @@ Several records run outside CI, each with its result committed.
 | `make datasheet-runs`, `make datasheet-plots` | the runs behind the datasheet's curves, and the curves |
 | `make bist-flow`, `make bist-picture` | the controller through the stock flow, and its picture |
 | `make plots` | the mismatch histogram and the layout pictures |
+| `make ffrf-area` | the flip-flop register file through the stock flow, for the area comparison (doc/ffrf_area.rst) |
