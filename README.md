@@ -54,7 +54,7 @@ stands in signoff/pending, and SIGNOFF PASS for the other two. The spec
 group of signoff/brulat.toml met 39 of its 44 items and left the other 5
 open (all pending) in 2,313 s,
 and its four planted faults were caught in 1,006 s. The commits after it
-change only documents. Each figure is the worst over the corners and
+change only documents and the reason text of signoff/pending. Each figure is the worst over the corners and
 mismatch samples that its row names. Every macro bench runs the whole drawn
 macro, extracted by Magic with capacitance only at typical interconnect
 (section 4); such a figure is marked "drawn macro" below. The cell rows run
