@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from draw import box, diff_contacts, label, layout, square, write
+from draw import box, diff_contacts, label, layout, pin_stack, square, track_via, write
 
 PREFIX = "brulat_ralatch"
 
@@ -31,13 +31,6 @@ HEIGHT   = 5.465
 WELL     = 2.30
 IMPLANT  = 2.30
 TRACKS   = (N_PIN, 1.11, 1.59, GATE_N, GATE_P, 3.11, 3.59, 4.07, P_PIN)
-
-
-def pin_stack(cell, x, y):
-    square(cell, "mcon", x, y, 0.17)
-    box(cell, "met1", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
-    square(cell, "via", x, y, 0.15)
-    box(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
 # ------------------------------------------------------------------------
@@ -258,11 +251,6 @@ ROUTES = {
     "back1":    [(2, 2), (3, 5), 7.7],
     "back0":    [(1, 2), (3, 6), 8.68],
 }
-
-
-def track_via(cell, x, y):
-    square(cell, "via", x, y, 0.15)
-    box(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
 for net, places in pins.items():

@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from draw import box, label, layout, square, write
+from draw import box, label, layout, square, via_stack, write
 
 # Gates run horizontally, so a device's width is its extent in x. Every
 # band is 1.86 high; odd bands are mirrored, so that sources on the band
@@ -88,14 +88,6 @@ def via_upright(cell, x, y):
     square(cell, "via", x, y, 0.15)
     box(cell, "met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
     box(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
-
-
-def supply_stack(cell, x, y):
-    """mcon and via from an edge li strip up to a supply stripe"""
-    square(cell, "mcon", x, y, 0.17)
-    square(cell, "via", x, y, 0.15)
-    box(cell, "met1", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-    box(cell, "met2", x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
 
 def ptap(cell, x, y):
@@ -223,9 +215,9 @@ box(row, "li", drive_n_right + 0.31, -0.165, drive_n_right + 0.48, 0.165)
 
 for x in (ROW_VSS_LEFT, ROW_VDD, ROW_VSS):
     for y in (0.0, PITCH):
-        supply_stack(row, x, y)
+        via_stack(row, x, y)
 for x in (ROW_VDD, ROW_VSS):
-    supply_stack(row, x, 0.93)
+    via_stack(row, x, 0.93)
 ROW_WELL = (nand["p_left"] - 0.18, drive_p_right + 0.18)
 
 
@@ -326,8 +318,8 @@ def pair(name, second, input_x):
     box(cell, "li", input_x - 0.085, 0.845, input_x + 0.085, 2 * PITCH - 0.93)
 
     for y in (0.0, PITCH, 2 * PITCH):
-        supply_stack(cell, PRE_VSS, y)
-        supply_stack(cell, PRE_VDD, y)
+        via_stack(cell, PRE_VSS, y)
+        via_stack(cell, PRE_VDD, y)
     return cell
 
 

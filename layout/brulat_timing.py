@@ -7,7 +7,7 @@ import sys
 
 import klayout.db as db
 
-from draw import box, diff_contacts, label, layout, square, write
+from draw import box, diff_contacts, label, layout, pin_stack, square, track_via, write
 
 PREFIX = "brulat_timing"
 
@@ -29,13 +29,6 @@ HEIGHT   = 4.135             # rail to rail
 WELL     = 1.75              # nwell edge
 IMPLANT  = 1.60              # nsdm and psdm boundary
 TRACKS   = (N_PIN, 1.11, GATE, 2.07, 2.55, 3.03, P_PIN)
-
-
-def pin_stack(cell, x, y):
-    square(cell, "mcon", x, y, 0.17)
-    box(cell, "met1", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
-    square(cell, "via", x, y, 0.15)
-    box(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
 # ------------------------------------------------------------------------
@@ -233,11 +226,6 @@ ROUTES = {
     "tl_late":  [(2, 5), (3, 3), 8.56],
     "tl_b":     [(1, 0), (2, 2), (3, 2), 0.7],
 }
-
-
-def track_via(cell, x, y):
-    square(cell, "via", x, y, 0.15)
-    box(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
 
 
 for net, places in pins.items():

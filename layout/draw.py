@@ -87,6 +87,20 @@ def via_stack(cell, x, y):
     via(cell, x, y)
 
 
+def pin_stack(cell, x, y):
+    """mcon and via on a gate or diffusion pin, with pads along a vertical met2 riser."""
+    square(cell, "mcon", x, y, 0.17)
+    box(cell, "met1", x - 0.13, y - 0.17, x + 0.13, y + 0.17)
+    square(cell, "via", x, y, 0.15)
+    box(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
+def track_via(cell, x, y):
+    """via from a met1 track up to a vertical met2 riser."""
+    square(cell, "via", x, y, 0.15)
+    box(cell, "met2", x - 0.13, y - 0.16, x + 0.13, y + 0.16)
+
+
 def track(cell, name, x, y0, y1, width=0.26):
     box(cell, name, x - width / 2, y0, x + width / 2, y1)
 
