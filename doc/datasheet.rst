@@ -26,8 +26,10 @@ the kit's interconnect spread to the timing limits.
 - Fast-mode read access 2.3 ns at most (1.88 ns at ss, 0 C, 1.62 V),
   low-power read access 3.75 ns at most (3.11 ns at ss, 0 C, 1.45 V), each
   limit covering the slow wire and the mismatch tail.
-- 72.4 uW at 25 MHz and 1.55 V and 395 uW at 100 MHz and 1.80 V with writes
-  and reads of random data, 2.26 pJ per read in low-power mode, 0.207 uA
+- 72.4 uW at 25 MHz and 1.55 V and 395 uW at 100 MHz and 1.80 V with a
+  write every other cycle, DIN and WA held while WE is low, and 21 of the 32
+  reads from words not yet written (section 6); 2.26 pJ per read in
+  low-power mode with WE low in that cycle and the one before; 0.207 uA
   standby at ff, 1.98 V and 70 C.
 - 9,339 um² drawn, 36.5 um² a bit, against 11,557 um² of cells for a
   flip-flop register file of the same size from the stock flow.
@@ -260,10 +262,10 @@ each limit is made up, in ns.
 =====  =========  ======================  ======  ======  ========  =====  =========
 Limit  Mode       Corner                  Corner  Wire    Mismatch  Sum    Published
 =====  =========  ======================  ======  ======  ========  =====  =========
-t_acc  Fast       ss, 0 C, 1.62 V         1.875    +0.273  +0.077    2.225   2.3
-t_acc  Low power  ss, 0 C, 1.45 V         3.114    +0.461  +0.141    3.716   3.75
-t_oh   Fast       ff, 0 C, 1.98 V         0.792    -0.071  -0.031    0.690   0.65
-t_oh   Low power  ff, 0 C, 1.65 V         1.356    -0.119  -0.040    1.197   1.15
+t_acc  Fast       ss, 0 C, 1.62 V         1.875   +0.273  +0.077    2.225  2.3
+t_acc  Low power  ss, 0 C, 1.45 V         3.114   +0.461  +0.141    3.716  3.75
+t_oh   Fast       ff, 0 C, 1.98 V         0.792   -0.071  -0.031    0.690  0.65
+t_oh   Low power  ff, 0 C, 1.65 V         1.356   -0.119  -0.040    1.197  1.15
 =====  =========  ======================  ======  ======  ========  =====  =========
 
 Sigma is 23.3 ps and 44.0 ps for the access and 10.2 ps and 13.4 ps for the
@@ -309,15 +311,45 @@ limits on read access are 4 ns in fast mode and 15 ns in low-power mode.
 The specification's power figures come from the drawn macro in the
 clean-clone CI run of commit 9ef9449 (``bash .ci/run``, 2026-12-25).
 
-=======================================================  ================  ========  ======================
-Figure                                                   Condition         Result    Limit
-=======================================================  ================  ========  ======================
-Average power, writes and reads of random data, 25 MHz   tt, 1.55 V        72.4 uW   100 uW
-Energy per read cycle, WE low                            tt, 1.55 V        2.26 pJ   1 pJ (stretch, missed)
-Average power, writes and reads of random data, 100 MHz  tt, 1.80 V        395 uW    300 uW (project row, missed)
-Energy per read cycle, WE low, fast mode                 tt, 1.80 V        2.76 pJ
-Standby current, clocks stopped low                      ff, 1.98 V, 70 C  0.207 uA  5 uA
-=======================================================  ================  ========  ======================
+.. list-table::
+   :header-rows: 1
+   :widths: 50 18 10 22
+
+   * - Figure
+     - Condition
+     - Result
+     - Limit
+   * - Average power at 25 MHz: a random word read in every cycle, a random
+       word written in every other cycle, DIN and WA held while WE is low,
+       and 21 of the 32 reads from words not yet written
+     - tt, 1.55 V
+     - 72.4 uW
+     - 100 uW
+   * - Energy per read cycle, WE low in that cycle and the one before
+     - tt, 1.55 V
+     - 2.26 pJ
+     - 1 pJ (stretch, missed)
+   * - Average power at 100 MHz, with the same kind of stimulus (a write
+       every other cycle, DIN and WA held while WE is low, 21 of the 32
+       reads from words not yet written)
+     - tt, 1.80 V
+     - 395 uW
+     - 300 uW (project row, missed)
+   * - Energy per read cycle, WE low in that cycle and the one before, fast
+       mode
+     - tt, 1.80 V
+     - 2.76 pJ
+     -
+   * - Standby current, clocks stopped low
+     - ff, 1.98 V, 70 C
+     - 0.207 uA
+     - 5 uA
+
+The power runs are the power_lp and power_fast benches over 32 cycles. The
+words that their reads return were not all written first, and DIN and WA do
+not move in a cycle with WE low. These figures therefore do not bound a
+stimulus that writes every word before the window and moves DIN and WA in
+every cycle, which can draw more; that stimulus has not been run.
 
 The drawn macro spends 38% more per read than the schematic macro with
 estimated wire did (1.64 pJ), because its word lines and spines carry two
@@ -345,10 +377,16 @@ Each write bitline that rises                0.065     0.098     0.052     0.068
 
 The write drivers latch DIN while WE is high and keep their bitlines while
 WE is low, so a write charges only the bitline of each bit whose data
-changed, and a cycle with WE low moves no write node. A cycle that neither
-writes nor changes DOUT or RA, reading a word of ones, therefore costs
-1.41 pJ in fast mode at 1.62 V and 1.16 pJ in low-power mode at 1.45 V,
-with leakage added.
+changed. A DIN that changes on the edge where WE falls, as flip-flops on
+RCLK launch it (section 4), can pass the latch before WE closes it, because
+the WE pin carries the sixteen drivers and the write decoder and its edge
+is slow; the first cycle with WE low after a write can then swing the write
+bitlines once. Later cycles with WE low move no write node. The cycle in
+which WE falls therefore costs more than the read-energy rows above, which
+were run with WE low in that cycle and the one before. A cycle after one
+with WE low that neither writes nor changes DOUT or RA, reading a word of
+ones, costs 1.41 pJ in fast mode at 1.62 V and 1.16 pJ in low-power mode at
+1.45 V, with leakage added.
 
 An average read of random data costs the parts below, summed by the model
 from the parameter file before the whole macro was drawn; the picture was

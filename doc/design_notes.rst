@@ -384,14 +384,14 @@ The hold term took three attempts, each with the model bench
 tree after commit e248c73 and the third at commit 37c0cbc, as the following
 table gives.
 
-=======  ==============================================  =========  ====================  ====================
-Attempt  Hold term                                       Corner     Fast, model / macro   Low power, model / macro
-=======  ==============================================  =========  ====================  ====================
-1        output block on the drawn column alone          tt         1.135 / 1.065 ns      2.141 / 2.095 ns
-2        drawn and schematic columns, faster of the two  tt         1.059 / 1.065 ns      2.061 / 2.095 ns
-2        drawn and schematic columns, faster of the two  ff         0.792 / 0.785 ns      1.510 / 1.510 ns
+=======  ==============================================  =========  ======================  ========================
+Attempt  Hold term                                       Corner     Fast, model / macro     Low power, model / macro
+=======  ==============================================  =========  ======================  ========================
+1        output block on the drawn column alone          tt         1.135 / 1.065 ns        2.141 / 2.095 ns
+2        drawn and schematic columns, faster of the two  tt         1.059 / 1.065 ns        2.061 / 2.095 ns
+2        drawn and schematic columns, faster of the two  ff         0.792 / 0.785 ns        1.510 / 1.510 ns
 3        also a probe column I/O on the real spine       all        see doc/model_hold.rst
-=======  ==============================================  =========  ====================  ====================
+=======  ==============================================  =========  ======================  ========================
 
 In the first attempt the model held DOUT 70 ps too long in fast mode. The
 drawn column's extracted I/O is 60 to 75 ps slower than the 15 schematic
@@ -660,7 +660,7 @@ Write power
 ===========
 
 20 Write bitlines recharged in every write
------------------------------------------
+------------------------------------------
 
 The power_fast bench, which writes random data in every other cycle, gave
 330.1 uW at tt, 1.80 V and 100 MHz against the 300 uW of the project row
@@ -678,8 +678,9 @@ between writes.
 Fix: each driver holds DIN in a latch that is transparent while WE is high,
 and drives WBL and WBLB from the latch's two nodes through inverters. The
 bitlines keep the last data written while WE is low, so a write charges the
-bitline of a bit only when its data changed, and a cycle with WE low still
-moves no write node. The stages are given in the following table.
+bitline of a bit only when its data changed; the datasheet (section 6)
+gives when a cycle with WE low can still move a write node. The stages are
+given in the following table.
 
 =================  ==============================================  =============================================
 Stage              Devices                                         Reason

@@ -397,6 +397,13 @@ fix and the run that covers it.
        the word-line hold rows and the write_driver block bench cover the
        new write path.
      - the array rows at every corner
+   * - R21
+     - Later: with inputs from flip-flops on RCLK, DIN can pass the
+       driver latch during WE's slow fall, swinging the write bitlines
+       once; the power runs held DIN and WA.
+     - low
+     - The datasheet states both.
+     - datasheet section 6, no bench
 
 7 Findings on the timing promises
 =================================

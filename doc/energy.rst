@@ -11,7 +11,8 @@ read in low-power mode at tt and 1.55 V. This record gives the least energy
 that the architecture allows, the energy of each block before and after the
 clocking was reworked for it, and the attempts made. Every figure is at tt,
 1.55 V and 25 C, in low-power mode, over the eight read-only cycles of the
-power_lp stimulus (random words, WE low), unless it says otherwise.
+power_lp stimulus (random words, WE low in each cycle and the one before),
+unless it says otherwise.
 
 1 Floor of the architecture
 ===========================

@@ -50,7 +50,7 @@ xne  n2  en    vss  vss  sky130_fd_pr__nfet_01v8  w=0.42  l=0.15  ad=0.122  as=0
 * ------------------------------------------------------------------------
 .subckt brulat_wdrv_keeper a en en_b y vdd vss
 xpa  n1  a     vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ as in brulat_inv1
-xpe  y   en_b  n1   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ as xpa; gated by the WE pin, it holds data_n against a DIN rise as WE falls
-xne  y   en    n2   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ on with we_n, twice the minimum to pull back a DIN fall that meets WE falling
+xpe  y   en_b  n1   vdd  sky130_fd_pr__pfet_01v8  w=0.84  l=0.18  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ as xpa; gated by the WE pin, it holds data_n against a DIN rise that comes as a fast WE edge falls (write_driver bench)
+xne  y   en    n2   vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ on with we_n, twice the minimum to pull back a DIN fall that meets a fast WE fall (write_driver bench)
 xna  n2  a     vss  vss  sky130_fd_pr__nfet_01v8  w=0.84  l=0.15  ad=0.244  as=0.244  pd=2.26  ps=2.26  $ as xne
 .ends

@@ -73,10 +73,10 @@ the schematic cell.
 | DOUT hold, low-power mode, top of the supply (project row dout_hold_lp) | at least 1.46 ns | 1.353 ns, pending | ff, 70 C, 1.65 V | drawn macro |
 | DOUT excursion in repeated same-data reads, fast mode (project row) | 10% of VDD | 0.42% | sf, 0 C, 1.62 V | drawn macro |
 | DOUT excursion in repeated same-data reads, low-power mode (project row) | 10% of VDD | 0.43% | sf, 0 C, 1.45 V | drawn macro |
-| Average power, low-power mode, 25 MHz, 1.55 V | 100 uW | 72.4 uW | tt | drawn macro |
-| Average power, fast mode, 100 MHz, 1.80 V (project row power_fast) | 300 uW | 395.5 uW, pending | tt | drawn macro |
-| Energy per read, low-power mode, 1.55 V | stretch 1 pJ | 2.26 pJ (stretch missed) | tt | drawn macro |
-| Energy per read, fast mode, 1.80 V (power_fast bench) | | 2.76 pJ | tt | drawn macro |
+| Average power, low-power mode, 25 MHz, 1.55 V, a write every other cycle, DIN and WA held while WE is low, 21 of the 32 reads from words not yet written | 100 uW | 72.4 uW | tt | drawn macro |
+| Average power, fast mode, 100 MHz, 1.80 V, a write every other cycle, DIN and WA held while WE is low, 21 of the 32 reads from words not yet written (project row power_fast) | 300 uW | 395.5 uW, pending | tt | drawn macro |
+| Energy per read, low-power mode, 1.55 V, WE low in that cycle and the one before | stretch 1 pJ | 2.26 pJ (stretch missed) | tt | drawn macro |
+| Energy per read, fast mode, 1.80 V, WE low in that cycle and the one before (power_fast bench) | | 2.76 pJ | tt | drawn macro |
 | Standby current, clocks stopped | 5 uA | 0.207 uA | ff, 1.98 V, 70 C | drawn macro |
 | Hold SNM, 1.45 V, 50 samples a corner | at least 250 mV | 423.8 mV | sf, 1.45 V, mismatch sample 18 | schematic cell |
 | Write margin, sf, 1.45 V, 50 samples | at least 150 mV | 531.6 mV | sf, 0 C, mismatch sample 1 | schematic cell |
@@ -94,7 +94,8 @@ the read path was set again on the drawn macro (entries 31, 34 to 36). The
 first drawn macro read in 2.310 ns at tt in fast mode; the signed-off one
 reads in 1.875 ns at ss, against 1.829 ns for the schematic macro with its
 edge column drawn. The same wire costs energy: a low-power read takes
-2.26 pJ against 1.64 pJ, and fast mode draws 395.5 uW against 269.5 uW.
+2.26 pJ against 1.64 pJ, and fast mode draws 395.5 uW against 269.5 uW,
+each under the stimulus of its row in the table above.
 
 The datasheet's t_acc and t_oh cover the worst corner, the wire at its
 worse end on every capacitor and the column's mismatch tail
