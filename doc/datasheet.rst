@@ -345,11 +345,10 @@ clean-clone CI run of commit 9ef9449 (``bash .ci/run``, 2026-12-25).
      - 0.207 uA
      - 5 uA
 
-The power runs are the power_lp and power_fast benches over 32 cycles. The
-words that their reads return were not all written first, and DIN and WA do
-not move in a cycle with WE low. These figures therefore do not bound a
-stimulus that writes every word before the window and moves DIN and WA in
-every cycle, which can draw more; that stimulus has not been run.
+The power rows are the power_lp and power_fast benches over 32 cycles. They
+do not bound a stimulus that writes every word before the window and moves
+DIN and WA in every cycle, which can draw more; that stimulus has not been
+run.
 
 The drawn macro spends 38% more per read than the schematic macro with
 estimated wire did (1.64 pJ), because its word lines and spines carry two
@@ -379,14 +378,13 @@ The write drivers latch DIN while WE is high and keep their bitlines while
 WE is low, so a write charges only the bitline of each bit whose data
 changed. A DIN that changes on the edge where WE falls, as flip-flops on
 RCLK launch it (section 4), can pass the latch before WE closes it, because
-the WE pin carries the sixteen drivers and the write decoder and its edge
-is slow; the first cycle with WE low after a write can then swing the write
+the WE pin carries the sixteen drivers and the write decoder and its edge is
+slow; the first cycle with WE low after a write can then swing the write
 bitlines once. Later cycles with WE low move no write node. The cycle in
-which WE falls therefore costs more than the read-energy rows above, which
-were run with WE low in that cycle and the one before. A cycle after one
-with WE low that neither writes nor changes DOUT or RA, reading a word of
-ones, costs 1.41 pJ in fast mode at 1.62 V and 1.16 pJ in low-power mode at
-1.45 V, with leakage added.
+which WE falls therefore costs more than the read-energy rows above. A cycle
+after one with WE low that neither writes nor changes DOUT or RA, reading a
+word of ones, costs 1.41 pJ in fast mode at 1.62 V and 1.16 pJ in low-power
+mode at 1.45 V, with leakage added.
 
 An average read of random data costs the parts below, summed by the model
 from the parameter file before the whole macro was drawn; the picture was
