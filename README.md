@@ -56,7 +56,7 @@ open (all pending) in 2,313 s,
 and its four planted faults were caught in 1,006 s. The commits after it
 change documents, comments and the reason text of signoff/pending, and
 redraw three blocks through the shared primitives with their GDS compared
-equal (cf6002d). A clean-clone run of commit 773633e on 2026-12-26, after
+equal (cf6002d). A clean-clone run of commit 4087bb7 on 2026-12-26, after
 those commits, gave the same verdicts, and the figures that its log prints
 (the five open rows, the stretch rows, the macro's access and area) equal
 those given here. Each figure is the worst over the corners and
@@ -210,9 +210,9 @@ spec group of signoff/brulat.toml took 2,313 s, its four faults 1,006 s
 (three of them now rebuild the layout and extract it again, and
 timing_speed_tied runs the model bench again), signoff/column.toml about
 two minutes and signoff/macro.toml about three. The clean-clone run of
-commit 773633e took 63.1 minutes (3,786 s) and 284.8 core-minutes (280.9
-user and 3.9 system) on the same eight cores, with the spec group in
-2,492 s and the faults in 1,053 s. The transient analyses of
+commit 4087bb7 took 61.1 minutes (3,665 s) and 274.3 core-minutes (270.6
+user and 3.8 system) on the same eight cores, with the spec group in
+2,393 s and the faults in 1,031 s, again over both aims. The transient analyses of
 the macro benches add up to 10,245 s of one core, 6% more than on the
 schematic macro with its edge column drawn (9,631 s): 3,040 s in the five
 array_lp runs, 2,533 s in the five array_fast runs, 2,029 s in the twelve
